@@ -1,0 +1,159 @@
+# ----------------------------------------------------------------------------
+# bench_cancel.py    Whole-circuit calibration with the search logic
+# ----------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+import numpy as np
+
+from becanto import deck, measure, spice, trim
+
+CLOCK = 20e-9
+EN_RISE = 100e-9
+LOAD = 110e-9
+CLOCKS = 32
+HELD = 2
+AVERAGED = 8
+STEPS = 16
+START_OFFSET = 4
+VVP = deck.ROOT / "build" / "rtl" / "search_cosim.vvp"
+
+# Windows: the canceller-off clock before en rises, the 32 clocks from the
+# falling edge that loads the start codes, and two clocks after done.
+OFF_WINDOW = (EN_RISE - CLOCK, EN_RISE)
+SEARCH_START = LOAD
+HELD_START = LOAD + (CLOCKS + 2) * CLOCK
+STOP = HELD_START + HELD * CLOCK
+
+
+# ----------------------------------------------------------------------------
+# Logic around the frontend
+# ----------------------------------------------------------------------------
+
+def bits(value, width):
+    """Two's complement bits of value, most significant first, as node names."""
+    return ["one" if (value >> bit) & 1 else "zero" for bit in reversed(range(width))]
+
+
+def logic(init_i, init_q, steps):
+    """Bench clock buffer, bridges and the search logic under d_cosim."""
+    inputs = (["clk", "rst_n", "en_d", "one"] + bits(init_i, 7) + bits(init_q, 7) +
+              bits(steps, 8) + ["cmp_d"])
+    outputs = ([f"mi{bit}" for bit in reversed(range(6))] + ["ni"] +
+               [f"mq{bit}" for bit in reversed(range(6))] + ["nq", "az", "strobe", "rng", "done"])
+    return "\n".join([
+        "* bench clock, buffered by two inverters on their own supply",
+        "vddd  vddd  0 {vdd}",
+        f"vclk  clks  0 pulse(0 {{vdd}} 0 100p 100p {CLOCK / 2 - 100e-12:g} {CLOCK:g})",
+        "rclk  clks  clkr 50",
+        "xbuf1 clkr  clkb vddd 0 bench_inverter",
+        "xbuf2 clkb  clka vddd 0 bench_inverter",
+        "",
+        "* reset, transmitter on, tie levels",
+        "vrst  rstn  0 pulse(0 {vdd} 5n 100p 100p 1 2)",
+        f"ven   ena   0 pulse(0 {{vdd}} {EN_RISE:g} 100p 100p 1 2)",
+        "vhi   hi    0 {vdd}",
+        "vlo   lo    0 0",
+        "",
+        ".model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p",
+        ".model to_analog  dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
+        f'.model search_logic d_cosim simulation="ivlng" lib_args=["libvvp"] delay=100p sim_args=["{VVP}"]',
+        "abridge_in [clka rstn ena cmp hi lo] [clk rst_n en_d cmp_d one zero] to_digital",
+        f"asearch [{' '.join(inputs)}]",
+        f"+ [{' '.join('d_' + name for name in outputs)}] search_logic",
+        f"abridge_out [{' '.join('d_' + name for name in outputs)}] [{' '.join(outputs)}] to_analog",
+        "vden  den   0 {vdd}",
+        "",
+        ".subckt bench_inverter a y vdd vss",
+        "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "cw y vss 5f",
+        ".ends bench_inverter",
+        ""])
+
+
+def transient_script(vdd):
+    """Transient to one nanosecond past the last window.
+
+    Gear integration is used because the trapezoidal rule stopped this
+    transient on a time step too small.
+    """
+    codes = []
+    for axis in ("i", "q"):
+        magnitude = " + ".join(f"{2 ** bit}*v(m{axis}{bit})" for bit in range(6))
+        codes.append(f"let code_{axis} = ({magnitude}) / {vdd:g} * (1 - 2 * v(n{axis}) / {vdd:g})")
+    return "\n".join([
+        ".control",
+        "set num_threads=1",
+        "option method=gear",
+        f"tran 5p {STOP + 1e-9:g} 0 20p",
+        "let vo = v(outp) - v(outn)",
+        "let supply = -i(vdd)",
+        *codes,
+        "wrdata transient.txt vo supply code_i code_q",
+        ".endc", ".end", ""])
+
+
+# ----------------------------------------------------------------------------
+# Measures
+# ----------------------------------------------------------------------------
+
+def clock_code(time, code, start):
+    """Code held in the middle of a clock window."""
+    return int(round(float(np.interp(start + CLOCK / 2, time, code))))
+
+
+def main():
+    env = spice.environment()
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    if not VVP.is_file():
+        raise spice.SpiceError(f"{VVP} is missing; run make rtl")
+    phase = deck.CANCEL_PHASE_DEG
+
+    # AC trim at this corner
+    trim_text = (deck.preamble("cancel trim", header, netlist, folder) +
+                 deck.fixture(phase, deck.code_levels(0, 0)))
+    counter = iter(range(1000))
+    optimum, _ = trim.trim(lambda pairs: trim.residuals(
+        pairs, trim_text, folder, f"cancel_trim_{next(counter)}", vdd))
+    start = [trim.clamp(code + START_OFFSET) for code in optimum]
+
+    # Whole circuit with the search logic
+    text = (deck.preamble("cancel transient", header, netlist, folder) +
+            deck.fixture(phase, None, control_source=False) +
+            logic(start[0], start[1], STEPS) + transient_script(vdd))
+    spice.run(text, folder, "cancel_transient")
+    time, vo, supply, code_i, code_q = spice.columns(folder / "transient.txt", 4)
+
+    # Tone at the load, clock by clock
+    def power(start_time):
+        return measure.tone_power(time, vo, deck.F_TX, start_time, start_time + CLOCK, deck.LOAD_OHM)
+
+    power_off = measure.tone_power(time, vo, deck.F_TX, *OFF_WINDOW, deck.LOAD_OHM)
+    starts = [SEARCH_START + index * CLOCK for index in range(CLOCKS)]
+    powers = [power(start_time) for start_time in starts]
+    held = [power(HELD_START + index * CLOCK) for index in range(HELD)]
+    suppression = measure.suppression_db(power_off, powers, AVERAGED)
+    final = (clock_code(time, code_i, HELD_START + CLOCK), clock_code(time, code_q, HELD_START + CLOCK))
+    mean_power = float(np.trapezoid(supply, time) / (time[-1] - time[0])) * vdd
+
+    rows = [f"optimum {optimum[0]} {optimum[1]} start {start[0]} {start[1]} phase {phase:g}",
+            f"off {power_off:.4e} W"]
+    rows += [f"clock {index} code {clock_code(time, code_i, begin)} {clock_code(time, code_q, begin)} "
+             f"power {value:.4e} W" for index, (begin, value) in enumerate(zip(starts, powers))]
+    rows += [f"held {index} power {value:.4e} W" for index, value in enumerate(held)]
+    (folder / "cancel_clocks.txt").write_text("\n".join(rows) + "\n")
+
+    print(f"suppression_db = {suppression:.3f}")
+    print(f"power_mw = {mean_power * 1e3:.3f}")
+    print(f"code_i = {final[0]}")
+    print(f"code_q = {final[1]}")
+    print(f"held_suppression_db = {10 * np.log10(power_off / held[-1]):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,102 @@
+# ----------------------------------------------------------------------------
+# bench_rx.py    Gain, noise figure and match at the trimmed code
+# ----------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+from becanto import deck, measure, spice, trim
+
+SWEEP_POINTS = 7
+RX_INDEX = 3
+
+
+def small_signal_script(temp_c):
+    """AC over 2.11 to 2.17 GHz and .noise at 2.14 GHz, echoed as rows."""
+    return "\n".join([
+        ".control",
+        "set num_threads=1",
+        f"ac lin {SWEEP_POINTS} 2.11e9 2.17e9",
+        "let vo_re = real(v(outp) - v(outn))",
+        "let vo_im = imag(v(outp) - v(outn))",
+        "let vp_re = real(v(rfin))",
+        "let vp_im = imag(v(rfin))",
+        "echo row vo_re $&vo_re",
+        "echo row vo_im $&vo_im",
+        "echo row vp_re $&vp_re",
+        "echo row vp_im $&vp_im",
+        f"noise v(outp,outn) vant lin 1 {deck.F_RX:g} {deck.F_RX:g}",
+        "let input_noise = inoise_spectrum",
+        "echo row input_noise $&input_noise",
+        ".endc", ".end", ""])
+
+
+def small_signal(netlist_text, folder, name, temp_c):
+    """Gain at 2.14 GHz, worst S11 over the band and NF at 2.14 GHz."""
+    text = spice.run(netlist_text + small_signal_script(temp_c), folder, name)
+    rows = spice.values(text, "row")
+    for key, size in (("vo_re", SWEEP_POINTS), ("vo_im", SWEEP_POINTS), ("vp_re", SWEEP_POINTS),
+                      ("vp_im", SWEEP_POINTS), ("input_noise", 1)):
+        if len(rows.get(key, [])) != size:
+            raise spice.SpiceError(f"{name}: row {key} missing or short")
+    load = [complex(re, im) for re, im in zip(rows["vo_re"], rows["vo_im"])]
+    port = [complex(re, im) for re, im in zip(rows["vp_re"], rows["vp_im"])]
+    gain = measure.power_gain_db(load[RX_INDEX], deck.LOAD_OHM, 1.0, deck.PORT_OHM)
+    s11 = measure.worst([measure.reflection_db(value, 1.0) for value in port], lowest=False)
+    nf = measure.noise_figure_db(rows["input_noise"][0] ** 2, deck.PORT_OHM, temp_c)
+    return gain, s11, nf
+
+
+def main():
+    env = spice.environment()
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    temp = float(env["SIGNOFF_TEMP"])
+    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+
+    def trim_netlist(phase):
+        return (deck.preamble(f"rx trim at {phase:.1f} deg", header, netlist, folder) +
+                deck.fixture(phase, deck.code_levels(0, 0)))
+
+    def rx_netlist(code, primary_open=False):
+        return (deck.preamble("rx small signal", header, netlist, folder, primary_open) +
+                deck.fixture(0.0, deck.code_levels(*code), rx_ac=1.0))
+
+    # Leakage phases on the four bisectors
+    probes = list(trim.PROBES)
+    values = trim.residuals(probes, trim_netlist(0.0), folder, "rx_probe", vdd)
+    phases = trim.bisector_phases(probes, values, 0.0)
+
+    # Primary open
+    gain_open, s11_open, nf_open = small_signal(rx_netlist((0, 0), True), folder, "rx_open", temp)
+
+    # Trimmed code in each quadrant
+    gains, s11s, nfs, penalties = [], [], [], []
+    log = []
+    for signs, (phase, _) in phases.items():
+        tag = f"{'p' if signs[0] > 0 else 'n'}{'p' if signs[1] > 0 else 'n'}"
+        netlist_text = trim_netlist(phase)
+        counter = iter(range(1000))
+        code, residual = trim.trim(lambda pairs: trim.residuals(
+            pairs, netlist_text, folder, f"rx_trim_{tag}_{next(counter)}", vdd))
+        gain, s11, nf = small_signal(rx_netlist(code), folder, f"rx_{tag}", temp)
+        gains.append(gain)
+        s11s.append(s11)
+        nfs.append(nf)
+        penalties.append(nf - nf_open)
+        log.append(f"quadrant {tag} phase {phase:.2f} code {code[0]} {code[1]} "
+                   f"gain {gain:.3f} s11 {s11:.3f} nf {nf:.3f}")
+    (folder / "rx_quadrants.txt").write_text("\n".join(log) + "\n")
+
+    print(f"gain_db = {measure.worst(gains, lowest=True):.3f}")
+    print(f"nf_db = {measure.worst(nfs, lowest=False):.3f}")
+    print(f"nf_penalty_db = {measure.worst(penalties, lowest=False):.3f}")
+    print(f"s11_max_db = {measure.worst(s11s, lowest=False):.3f}")
+    print(f"gain_open_db = {gain_open:.3f}")
+    print(f"s11_open_max_db = {s11_open:.3f}")
+    print(f"nf_open_db = {nf_open:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,107 @@
+# ----------------------------------------------------------------------------
+# measure.py    Tone, gain, noise and match measurements
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+SAMPLES_PER_PERIOD = 32
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Tone power from a transient
+# ----------------------------------------------------------------------------
+
+def tone_phasor(time, value, freq, start, stop):
+    """Complex peak amplitude of the tone at freq over [start, stop), one-period DFT."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal 1-D vectors")
+    if not np.all(np.isfinite(value)) or np.any(np.diff(time) < 0):
+        raise MeasureError("waveform is not finite or time is not monotonic")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record")
+
+    periods = (stop - start) * freq
+    whole = round(periods)
+    if whole < 1 or abs(periods - whole) > 1e-6 * periods:
+        raise MeasureError(f"window holds {periods:.6f} periods, not a whole number")
+
+    count = whole * SAMPLES_PER_PERIOD
+    grid = start + (stop - start) * np.arange(count) / count
+    samples = np.interp(grid, time, value)
+    kernel = np.exp(-2j * math.pi * freq * (grid - start))
+    return 2.0 * np.sum(samples * kernel) / count
+
+
+def tone_power(time, value, freq, start, stop, load_ohm):
+    """Mean power of the tone in a resistive load, from its differential voltage."""
+    amplitude = abs(tone_phasor(time, value, freq, start, stop))
+    return amplitude ** 2 / (2.0 * load_ohm)
+
+
+def suppression_db(power_off, clock_powers, last):
+    """Canceller-off power over the mean of the last clocks, in dB."""
+    powers = np.asarray(clock_powers, dtype=float)
+    if last < 1 or powers.size < last:
+        raise MeasureError(f"{powers.size} clock powers, need at least {last}")
+    if power_off <= 0 or np.any(powers <= 0):
+        raise MeasureError("tone powers must be positive")
+    return 10.0 * math.log10(power_off / float(np.mean(powers[-last:])))
+
+
+# ----------------------------------------------------------------------------
+# Small-signal figures
+# ----------------------------------------------------------------------------
+
+def power_gain_db(v_load, load_ohm, v_source, source_ohm):
+    """Transducer gain: power in the load over the source's available power."""
+    if v_source == 0 or load_ohm <= 0 or source_ohm <= 0:
+        raise MeasureError("source voltage and resistances must be nonzero")
+    delivered = abs(v_load) ** 2 / (2.0 * load_ohm)
+    available = abs(v_source) ** 2 / (8.0 * source_ohm)
+    return 10.0 * math.log10(delivered / available)
+
+
+def reflection_db(v_port, v_source):
+    """S11 of a port fed from a source whose resistance is the reference."""
+    if v_source == 0:
+        raise MeasureError("source voltage must be nonzero")
+    gamma = 2.0 * v_port / v_source - 1.0
+    if abs(gamma) == 0:
+        return -300.0
+    return 20.0 * math.log10(abs(gamma))
+
+
+def noise_figure_db(input_noise_v2, source_ohm, temp_c):
+    """NF from the noise referred to the source EMF, source at the bench temperature.
+
+    The source resistor's own noise at the bench temperature is removed and
+    replaced by its noise at 290 K, so the figure keeps the standard
+    definition at the hot and cold corners.
+    """
+    if not (input_noise_v2 > 0) or source_ohm <= 0:
+        raise MeasureError("input noise must be positive")
+    kelvin = temp_c + 273.15
+    source_bench = 4.0 * BOLTZMANN * kelvin * source_ohm
+    source_t0 = 4.0 * BOLTZMANN * T0 * source_ohm
+    added = input_noise_v2 - source_bench
+    if added < 0:
+        raise MeasureError("input noise below that of the source alone")
+    return 10.0 * math.log10(1.0 + added / source_t0)
+
+
+def worst(values, lowest):
+    """Worst figure of a set: the lowest where a minimum binds, else the highest."""
+    numbers = [float(value) for value in values]
+    if not numbers or not all(math.isfinite(value) for value in numbers):
+        raise MeasureError("no finite values to choose from")
+    return min(numbers) if lowest else max(numbers)

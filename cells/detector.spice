@@ -1,0 +1,150 @@
+* ----------------------------------------------------------------------------
+* detector.spice    Square-law leakage detector with two ranges
+* ----------------------------------------------------------------------------
+.subckt detector dp dn det ibias range en vdd vss
+* ----------------------------------------------------------------------------
+* Control inputs
+* ----------------------------------------------------------------------------
+* minimum inverter, range to rangeb
+xir1  rangeb  range   vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
++     ad=0.145  as=0.145  pd=1.58  ps=1.58
+* minimum inverter, PMOS twice the NMOS
+xir2  rangeb  range   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15
++     ad=0.29   as=0.29   pd=2.58  ps=2.58
+* minimum inverter, rangeb back to true polarity
+xir3  ranget  rangeb  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
++     ad=0.145  as=0.145  pd=1.58  ps=1.58
+* minimum inverter
+xir4  ranget  rangeb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15
++     ad=0.29   as=0.29   pd=2.58  ps=2.58
+* minimum inverter, en to enb
+xie1  enb     en      vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
++     ad=0.145  as=0.145  pd=1.58  ps=1.58
+* minimum inverter
+xie2  enb     en      vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15
++     ad=0.29   as=0.29   pd=2.58  ps=2.58
+* 1 um, drives the two tail switches
+xie3  ent     enb     vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15
++     ad=0.29   as=0.29   pd=2.58  ps=2.58
+* 2 um, drives the two tail switches
+xie4  ent     enb     vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15
++     ad=0.58   as=0.58   pd=4.58  ps=4.58
+* ----------------------------------------------------------------------------
+* Gate bias
+* ----------------------------------------------------------------------------
+* The pair gates sit on 0.93 Mohm, so their own noise has a 300 ns time
+* constant and cancels between two samples 20 ns apart. Hold en high for
+* about 2 us before the first comparison: turning the pairs on moves their
+* gate charge, which settles on that same time constant.
+* 48 um in 6 um fingers like the pairs, 50 uA sets the pair currents
+xmb   ibias   ibias   vss  vss  sky130_fd_pr__nfet_01v8  w=48   l=0.15  nf=8
++     ad=6.96   as=6.96   pd=52.64  ps=52.64
+* 93 kohm, filters the diode noise with xcf
+xrf   ibias   bias    vss  sky130_fd_pr__res_high_po   w=0.35  l=100
+* 9.8 pF, pole near 170 kHz
+xcf   bias    vss     sky130_fd_pr__cap_mim_m3_1  w=70  l=70
+* 0.93 Mohm, low-range gate bias
+xrb1  bias    gl1     vss  sky130_fd_pr__res_high_po   w=0.35  l=1000
+* 0.93 Mohm, low-range gate bias
+xrb2  bias    gl2     vss  sky130_fd_pr__res_high_po   w=0.35  l=1000
+* 0.93 Mohm, high-range gate bias
+xrb3  bias    gh1     vss  sky130_fd_pr__res_high_po   w=0.35  l=1000
+* 0.93 Mohm, high-range gate bias
+xrb4  bias    gh2     vss  sky130_fd_pr__res_high_po   w=0.35  l=1000
+* ----------------------------------------------------------------------------
+* Low-range pair
+* ----------------------------------------------------------------------------
+* 250 fF, couples 0.67 of the drain swing with the pair's 0.1 pF of gate
+xcl1  dp      gl1     sky130_fd_pr__cap_mim_m3_1  w=11.18  l=11.18
+* 250 fF, matches xcl1
+xcl2  dn      gl2     sky130_fd_pr__cap_mim_m3_1  w=11.18  l=11.18
+* 96 um, 75 uA near weak inversion, gm/Id about 21
+xm1   dl      gl1     sl   vss  sky130_fd_pr__nfet_01v8  w=96  l=0.15  nf=16
++     ad=13.92  as=13.92  pd=105.28  ps=105.28
+* 96 um, separate instance, matches xm1
+xm2   dl      gl2     sl   vss  sky130_fd_pr__nfet_01v8  w=96  l=0.15  nf=16
++     ad=13.92  as=13.92  pd=105.28  ps=105.28
+* 60 um, under 10 ohm so the switch adds no degeneration
+xtl   sl      ent     vss  vss  sky130_fd_pr__nfet_01v8  w=60  l=0.15  nf=12
++     ad=8.7    as=8.7    pd=66.96  ps=66.96
+* ----------------------------------------------------------------------------
+* High-range pair
+* ----------------------------------------------------------------------------
+* 18 fF into 60 fF and the gate, 14 dB below the low range
+xch1  dp      gh1     sky130_fd_pr__cap_mim_m3_1  w=3     l=3
+* 18 fF, matches xch1
+xch2  dn      gh2     sky130_fd_pr__cap_mim_m3_1  w=3     l=3
+* 60 fF, lower leg of the attenuator
+xcs1  gh1     vss     sky130_fd_pr__cap_mim_m3_1  w=5.48  l=5.48
+* 60 fF, matches xcs1
+xcs2  gh2     vss     sky130_fd_pr__cap_mim_m3_1  w=5.48  l=5.48
+* 36 um, same current density as the low-range pair
+xm3   dh      gh1     sh   vss  sky130_fd_pr__nfet_01v8  w=36  l=0.15  nf=6
++     ad=5.22   as=5.22   pd=39.48  ps=39.48
+* 36 um, separate instance, matches xm3
+xm4   dh      gh2     sh   vss  sky130_fd_pr__nfet_01v8  w=36  l=0.15  nf=6
++     ad=5.22   as=5.22   pd=39.48  ps=39.48
+* 20 um, own tail so the other pair's rectified current cannot move sh
+xth   sh      ent     vss  vss  sky130_fd_pr__nfet_01v8  w=20  l=0.15  nf=4
++     ad=2.9    as=2.9    pd=22.32  ps=22.32
+* ----------------------------------------------------------------------------
+* Cascodes and range steering
+* ----------------------------------------------------------------------------
+* Both pairs always conduct and range only steers their currents, so a range
+* change leaves every gate charge as it was. The cascodes keep the pair
+* drains still while the steering switches move.
+* 20 um, holds dl near 0.4 V
+xkl   cl      casc    dl   vss  sky130_fd_pr__nfet_01v8  w=20  l=0.15  nf=4
++     ad=2.9    as=2.9    pd=22.32  ps=22.32
+* 10 um, holds dh near 0.4 V
+xkh   ch      casc    dh   vss  sky130_fd_pr__nfet_01v8  w=10  l=0.15  nf=2
++     ad=1.45   as=1.45   pd=11.16  ps=11.16
+* 66 kohm, upper leg, cascode gate at two thirds of vdd
+xrc1  vdd     casc    vss  sky130_fd_pr__res_high_po   w=0.35  l=70
+* 131 kohm, lower leg
+xrc2  casc    vss     vss  sky130_fd_pr__res_high_po   w=0.35  l=140
+* 0.8 pF, holds the cascode gate
+xcc   casc    vss     sky130_fd_pr__cap_mim_m3_1  w=20  l=20
+* 20 um, low-range current to the mirror
+xsl1  pd      rangeb  cl   vss  sky130_fd_pr__nfet_01v8  w=20  l=0.15  nf=4
++     ad=2.9    as=2.9    pd=22.32  ps=22.32
+* 20 um, low-range current to vdd in the high range
+xsl2  vdd     ranget  cl   vss  sky130_fd_pr__nfet_01v8  w=20  l=0.15  nf=4
++     ad=2.9    as=2.9    pd=22.32  ps=22.32
+* 10 um, high-range current to the mirror
+xsh1  pd      ranget  ch   vss  sky130_fd_pr__nfet_01v8  w=10  l=0.15  nf=2
++     ad=1.45   as=1.45   pd=11.16  ps=11.16
+* 10 um, high-range current to vdd in the low range
+xsh2  vdd     rangeb  ch   vss  sky130_fd_pr__nfet_01v8  w=10  l=0.15  nf=2
++     ad=1.45   as=1.45   pd=11.16  ps=11.16
+* ----------------------------------------------------------------------------
+* Mirror and output filter
+* ----------------------------------------------------------------------------
+* 24 um at L 0.5, 150 uA with pd above 0.65 V at 1.62 V
+xmpd  pd      pd      vdd  vdd  sky130_fd_pr__pfet_01v8  w=24  l=0.5  nf=4
++     ad=3.48   as=3.48   pd=26.32  ps=26.32
+* 24 um, 1:1 copy into det
+xmpo  det     pd      vdd  vdd  sky130_fd_pr__pfet_01v8  w=24  l=0.5  nf=4
++     ad=3.48   as=3.48   pd=26.32  ps=26.32
+* 1.9 kohm, det near 0.27 V in the low range
+xrd   det     vss     vss  sky130_fd_pr__res_high_po   w=0.69  l=3
+* 0.7 pF, with xrd and the wiring tau is about 1.5 ns
+xcd   det     vss     sky130_fd_pr__cap_mim_m3_1  w=18.7  l=18.7
+* ----------------------------------------------------------------------------
+* Wire estimates
+* ----------------------------------------------------------------------------
+cw1   gl1     vss  5f
+cw2   gl2     vss  5f
+cw3   gh1     vss  3f
+cw4   gh2     vss  3f
+cw5   dl      vss  5f
+cw6   dh      vss  5f
+cw7   cl      vss  5f
+cw8   ch      vss  5f
+cw9   sl      vss  5f
+cw10  sh      vss  5f
+cw11  pd      vss  15f
+cw12  det     vss  10f
+cw13  bias    vss  10f
+cw14  casc    vss  5f
+.ends detector

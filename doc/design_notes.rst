@@ -1,0 +1,132 @@
+Design notes
+============
+
+Each note gives a failure met during design, its cause and the fix. Figures name the run that
+made them. All are schematic simulations unless stated.
+
+1. Receive path
+---------------
+
+1.1 Mirror ratios 30 to 40% off
+   Cause: the kit's model bins give a different current per finger when width and finger count
+   change together, and one finger behaves unlike two or more. Fix: every ratioed device in
+   ``lna_core`` and ``bias`` is one identical unit repeated.
+
+1.2 Core current 4.0 mA instead of 5.0 mA
+   Cause: the mirror diode and the input pair sat at different drain voltages. Fix: the diode's
+   gate is taken from the top of a one-unit cascode replica, so the diode runs at the pair's drain
+   voltage.
+
+1.3 Bias mirror starved at ss_cold and 1.62 V
+   Cause: the PMOS threshold is near 1 V there, so a 4 um PMOS diode left 0.38 V for the NMOS
+   mirror, which gave 17 uA instead of 25 uA. Fix: 40 um PMOS units and an L 1 NMOS reference and
+   mirror (23.8 to 25.1 uA over the corners).
+
+1.4 Stacked-diode cascode bias out of headroom
+   Cause: two NMOS gate-source drops need about 1.6 V. Fix: ``vcas`` is the reference diode's
+   gate-source voltage plus 0.29 V across a resistor in the same branch, at no extra current.
+
+1.5 Kit model error "Dsub negative"
+   Cause: the BSIM bin reached by w 4, nf 2, l 1. Fix: that geometry is not used.
+
+1.6 Stability factor 1.005 at 100 MHz
+   Cause: 20 kohm output returns left the output port almost purely reactive below the band.
+   Fix: 1.8 kohm returns, which give a least mu of 1.05 and cost about 0.2 dB of gain in band.
+
+2. Canceller
+------------
+
+2.1 Code transfer expanding with code
+   Cause: the loop resonance walked into the band as the code rose, because the RC-CR outputs are
+   not low-impedance nodes and the divider impedance seen from L3 moves with code (about 20%
+   from code 0 to 63). Fix: the resonance is checked at codes 0 and 63 on both axes at both
+   capacitor corners and kept below 1.8 GHz.
+
+2.2 Q arm weaker than the I arm
+   Cause: the CR arm loses C2 / (C2 + divider input), while the RC arm takes the divider input as
+   its own capacitor. The Q axis stays 1 to 3 dB weaker at tt and ff_cold. Not fixed; bridge and
+   shunt elements tried in the ideal-element estimate did not close the gap.
+
+2.3 Switch capacitance cuts the divider output
+   Cause: the channel and junction capacitance of the reverser and array switches shunts ``top``,
+   ``ref``, ``cp`` and ``cn`` to ground. 800 um reverser switches lost 14 dB of drive. Fix: small
+   switches (110 um in the reversers, 2.5 um a unit in the arrays), which leaves about 9 ohm of
+   switch resistance in the loop at tt and 13 ohm at ss_hot against the 1.5 ohm target.
+
+2.4 Angle between the I and Q vectors 34 to 46 degrees from quadrature
+   Cause: not isolated. The ideal-element estimate gave 18 degrees. The canceller bench prints the
+   worst over the axis sweeps and the code grid together.
+
+2.5 Sizing attempts
+   The table below records each sizing of the canceller loop. Rows E are the ideal-element
+   estimate (numpy phasor model of the loop with L1, L2 and a stand-in LNA input), rows T are the
+   ``canceller`` bench on transistors. Range is the largest leakage, in dB above -23 dBm, that
+   code 63 cancels on the weaker axis at the worst corner run.
+
+   ======== ====== ======= =============================== ================== ========== =========
+   Attempt  L3     Unit    RC-CR                           Switches           Range      R_r
+   ======== ====== ======= =============================== ================== ========== =========
+   E1       2.6 nH 52 fF   114 ohm, 0.28 pF, 1.23 pF, 74   0.6 + 0.4 ohm      +6.8 dB    15 ohm
+   E2       6.2 nH 30.6 fF 105 ohm, 2.04 pF, 43 ohm        as E1              +3.4 dB    10-12 ohm
+   E3       6.1 nH 21 fF   80 ohm, 2.2 pF, 43 ohm          110 um, 2.5 um     +0.9 dB    15-17 ohm
+   T1       6 nH   21.1 fF as E3                           as E3              -2.6 dB    13-17 ohm
+   T2       5 nH   21.1 fF as E3                           as E3              -0.8 dB    19-28 ohm
+   ======== ====== ======= =============================== ================== ========== =========
+
+   E1 ignores the resonance rule and lets the loop resonance cross the band. E2 holds the
+   resonance out of 1.8 to 2.3 GHz at every code. E3 adds the switch capacitance. T1 resonated
+   at 1.32 to 1.62 GHz, which left room to raise it. T2 (5 nH) gained about 2 dB of range at every
+   corner and lost 6 to 10 ohm of reflected resistance.
+
+3. Detector and comparator
+--------------------------
+
+3.1 Detector step too small
+   Cause: a single pair behind a series range switch, whose switch added about 55 fF at the gate,
+   gave 0.44 to 0.87 mV for a 1 dB step. Fix: two pairs that always conduct, one for each range,
+   with the range steering their currents to the mirror.
+
+3.2 Detector noise too high, and the drains loaded
+   Cause: 0.7 kohm gate-bias resistors gave 470 uV of decision noise and loaded each LNA drain
+   with 1.4 kohm. Fix: 0.93 Mohm gate bias and a 93 kohm, 9.8 pF filter on the bias node, so the
+   resistor noise is nearly equal in two samples 20 ns apart and cancels.
+
+3.3 High range dead
+   Cause: the two pairs shared a tail, and the low pair's rectified current raised the shared
+   source by 12 mV. Fix: a tail for each pair.
+
+3.4 Range change kicking the gates
+   Cause: the pair drains jumped when the steering switches moved and coupled through Cgd. Fix:
+   cascodes on both pairs.
+
+3.5 Comparator never settled in autozero
+   Cause: 1 um autozero switches, and a first operating point with ``az`` open. Fix: wider
+   transmission-gate switches, and benches start with ``az`` high.
+
+3.6 Offset left after autozero
+   Cause: the storage capacitors saw ``det`` on one side and ground on the other, so switch charge
+   settled differently. Fix: the reference side carries a copy of the detector's output impedance.
+
+3.7 Comparator always gave one answer
+   Cause: the SR latch loaded the two StrongARM outputs unequally. Fix: a buffer on each output.
+
+3.8 Wrong decisions under mismatch
+   Cause: 4 um latch inputs, 7 of 20 seeds failed at tt and the latch stuck at ff_hot. Fix: 32 um
+   at L 0.5 latch inputs and 8 um at L 0.5 cross-coupled pairs.
+
+3.9 Thin comparator margin at the hot corners
+   Cause: the preamplifier gain is about 7, the stored preamplifier offset reaches the latch at
+   unity gain, and the latch inputs sit near 1.3 V where gm/Id is low. At ff_hot the latch input
+   difference was of the wrong sign while the decision was right. Not fixed yet; the ``rank``
+   bench prints ``margin_mv`` beside the error count.
+
+4. Benches
+----------
+
+4.1 Whole-circuit transient stopped on a time step too small
+   Cause: the trapezoidal rule in the ``cancel`` transient. Fix: Gear integration.
+
+4.2 Trim failed to settle
+   Cause: a window search that moved two codes a round from a global linear fit could not reach
+   an optimum 12 codes away. Fix: each round refits the line on the window around the estimate
+   and moves to its null.

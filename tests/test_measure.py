@@ -1,0 +1,146 @@
+# ----------------------------------------------------------------------------
+# test_measure.py    Tests of the tone, gain, noise and match measures
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from becanto import measure
+
+F = 1.95e9
+CLOCK = 20e-9
+
+
+def tone(amplitude, phase_deg, freq=F, stop=2 * CLOCK, points=40000, seed=1):
+    generator = np.random.default_rng(seed)
+    time = np.sort(generator.uniform(0.0, stop, points))
+    time[0], time[-1] = 0.0, stop
+    return time, amplitude * np.cos(2 * math.pi * freq * time + math.radians(phase_deg))
+
+
+# ----------------------------------------------------------------------------
+# One-period DFT
+# ----------------------------------------------------------------------------
+
+def test_phasor_amplitude_and_phase():
+    time, value = tone(0.3, 30.0)
+    phasor = measure.tone_phasor(time, value, F, CLOCK, 2 * CLOCK)
+    assert abs(phasor) == pytest.approx(0.3, rel=2e-3)
+    assert math.degrees(np.angle(phasor)) == pytest.approx(30.0, abs=0.5)
+
+
+def test_phasor_sign_of_phase():
+    time, lead = tone(0.1, 45.0)
+    _, lag = tone(0.1, -45.0)
+    ahead = np.angle(measure.tone_phasor(time, lead, F, 0.0, CLOCK))
+    behind = np.angle(measure.tone_phasor(time, lag, F, 0.0, CLOCK))
+    assert math.degrees(ahead - behind) == pytest.approx(90.0, abs=0.5)
+
+
+def test_power_in_load():
+    time, value = tone(1.0, 0.0)
+    assert measure.tone_power(time, value, F, 0.0, CLOCK, 100.0) == pytest.approx(5e-3, rel=5e-3)
+
+
+def test_other_tone_rejected():
+    time, value = tone(1.0, 0.0, freq=F + 1.0 / CLOCK)
+    assert abs(measure.tone_phasor(time, value, F, 0.0, CLOCK)) < 2e-3
+
+
+def test_window_must_hold_whole_periods():
+    time, value = tone(1.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_phasor(time, value, F, 0.0, 0.9 * CLOCK)
+
+
+def test_window_outside_record_fails():
+    time, value = tone(1.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_phasor(time, value, F, CLOCK, 3 * CLOCK)
+
+
+def test_garbled_waveform_fails():
+    time, value = tone(1.0, 0.0)
+    value[100] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.tone_phasor(time, value, F, 0.0, CLOCK)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_phasor(time[:10], value, F, 0.0, CLOCK)
+
+
+# ----------------------------------------------------------------------------
+# Suppression
+# ----------------------------------------------------------------------------
+
+def test_suppression_uses_the_last_clocks():
+    clocks = [1e-3] * 24 + [1e-5] * 8
+    assert measure.suppression_db(1e-3, clocks, 8) == pytest.approx(20.0)
+    assert measure.suppression_db(1e-3, clocks[::-1], 8) == pytest.approx(0.0)
+
+
+def test_suppression_is_a_mean_of_power():
+    clocks = [1e-5] * 7 + [9e-5]
+    assert measure.suppression_db(2e-3, clocks, 8) == pytest.approx(20.0)
+
+
+def test_suppression_short_or_empty_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.suppression_db(1e-3, [1e-5] * 7, 8)
+    with pytest.raises(measure.MeasureError):
+        measure.suppression_db(0.0, [1e-5] * 8, 8)
+
+
+# ----------------------------------------------------------------------------
+# Gain, match and noise
+# ----------------------------------------------------------------------------
+
+def test_gain_of_matched_divider_is_zero():
+    assert measure.power_gain_db(0.5, 50.0, 1.0, 50.0) == pytest.approx(0.0, abs=1e-9)
+    assert measure.power_gain_db(1.0, 50.0, 1.0, 50.0) == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_gain_counts_the_load():
+    assert measure.power_gain_db(1.0, 100.0, 1.0, 50.0) == pytest.approx(3.0103, abs=1e-3)
+
+
+def test_reflection_known_loads():
+    assert measure.reflection_db(0.5, 1.0) < -200
+    assert measure.reflection_db(1.0, 1.0) == pytest.approx(0.0, abs=1e-9)
+    assert measure.reflection_db(1.0 / 3.0, 1.0) == pytest.approx(-9.542, abs=1e-3)
+    assert measure.reflection_db(2.0 / 3.0, 1.0) == pytest.approx(-9.542, abs=1e-3)
+
+
+def test_noise_figure_of_source_alone_is_zero():
+    for temp in (-40.0, 27.0, 85.0):
+        noise = 4 * measure.BOLTZMANN * (temp + 273.15) * 50.0
+        assert measure.noise_figure_db(noise, 50.0, temp) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_noise_figure_of_doubled_noise():
+    noise = 2 * 4 * measure.BOLTZMANN * measure.T0 * 50.0
+    assert measure.noise_figure_db(noise, 50.0, measure.T0 - 273.15) == pytest.approx(3.0103, abs=1e-3)
+
+
+def test_noise_figure_bad_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figure_db(0.0, 50.0, 27.0)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figure_db(float("nan"), 50.0, 27.0)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_figure_db(1e-20, 50.0, 27.0)
+
+
+def test_worst_in_both_orders():
+    assert measure.worst([12.5, 13.0], lowest=True) == 12.5
+    assert measure.worst([13.0, 12.5], lowest=True) == 12.5
+    assert measure.worst([4.9, 5.2], lowest=False) == 5.2
+    assert measure.worst([5.2, 4.9], lowest=False) == 5.2
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([], lowest=True)
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0, float("nan")], lowest=False)
