@@ -71,12 +71,43 @@ made them. All are schematic simulations unless stated.
    E3       6.1 nH 21 fF   80 ohm, 2.2 pF, 43 ohm          110 um, 2.5 um     +0.9 dB    15-17 ohm
    T1       6 nH   21.1 fF as E3                           as E3              -2.6 dB    13-17 ohm
    T2       5 nH   21.1 fF as E3                           as E3              -0.8 dB    19-28 ohm
+   A3       4.4 nH 21.1 fF 70 ohm, 1.9 pF, 44 ohm          125 um, 2.3 um     +1.1 dB    22-37 ohm
    ======== ====== ======= =============================== ================== ========== =========
 
    E1 ignores the resonance rule and lets the loop resonance cross the band. E2 holds the
    resonance out of 1.8 to 2.3 GHz at every code. E3 adds the switch capacitance. T1 resonated
    at 1.32 to 1.62 GHz, which left room to raise it. T2 (5 nH) gained about 2 dB of range at every
-   corner and lost 6 to 10 ohm of reflected resistance.
+   corner and lost 6 to 10 ohm of reflected resistance. A3 relaxed the resonance rule: at ff_cold
+   two code corners with the Q code at 63 resonate at 1.80 and 1.84 GHz. It gained about 2 dB of
+   range at ss_hot over T2 but left the noise figure at ss_hot at 5.55 dB, over the 5.5 dB limit
+   (``rx``, ss_hot); with 140 um reverser switches (A3b) it reached 5.48 dB with +0.9 dB of range.
+   Neither comes near the +6 dB and margin that the search row needs on one axis at the worst
+   corner, so T2, which keeps more noise-figure margin, stays in the design. The range of A3 at
+   tt and ss_hot comes from a transistor-level AC evaluator of the loop that agreed with the
+   ``canceller`` bench within 0.15 dB where both were run.
+
+2.6 Noise-figure penalty against amplitude range
+   Stronger loops buy range at the cost of the resistance they reflect into L2. The table below
+   is from the ``canceller`` bench (range) and the ``rx`` bench at tt (the rest), on transistors.
+   Range is the largest leakage above -23 dBm that code 63 cancels on the weaker axis at tt.
+   S1 and S2 are points beyond A3: S1 has L3 3.6 nH, 62 ohm, 2.0 pF and 45 ohm in the RC-CR,
+   140 um reverser switches and 2.25 um a unit; S2 is S1 with a 2.5 um unit switch, whose loop
+   resonance (2.02 to 2.34 GHz) crossed into the band.
+
+   ======== ========== ============ ======== ======= ========
+   Loop     Range tt   NF penalty   NF       Gain    S11
+   ======== ========== ============ ======== ======= ========
+   T1       -0.6 dB    1.49 dB      4.25 dB  15.3 dB -10.8 dB
+   T2       +1.4 dB    1.87 dB      4.63 dB  14.8 dB -10.9 dB
+   A3       +2.0 dB    2.15 dB      4.91 dB  14.5 dB -10.9 dB
+   S1       +2.9 dB    2.77 dB      5.53 dB  13.7 dB -11.3 dB
+   S2       +0.5 dB    3.12 dB      5.87 dB  13.2 dB -12.2 dB
+   ======== ========== ============ ======== ======= ========
+
+   Up to S1 each decibel of range costs about 0.35 dB of noise-figure penalty, and S1 already
+   misses the 5.5 dB noise figure at tt and ss_hot. No loop reaches the 19 dB search over +6 dB
+   of leakage, and none comes near the 0.3 dB penalty. The best penalty is that of T1, 1.49 dB.
+   The A3 range at tt is from the evaluator described above.
 
 3. Detector and comparator
 --------------------------
@@ -124,7 +155,12 @@ made them. All are schematic simulations unless stated.
 ----------
 
 4.1 Whole-circuit transient stopped on a time step too small
-   Cause: the trapezoidal rule in the ``cancel`` transient. Fix: Gear integration.
+   Cause: not found. With the trapezoidal rule the ``cancel`` transient stopped at 510 ns at tt,
+   and with Gear integration and a 10 ps largest step it still stopped at ss_hot, at 510 ns and,
+   with a 5 ps step, at 240 ns. Both times fall on clock edges, where the bridges, the logic and
+   the comparator latch all move. A series resistor on the detector enable and a shunt on every
+   node changed nothing. Fix: Gear integration with a 20 ps largest step (25 points a period of
+   1.95 GHz), which ran at all five corners.
 
 4.2 Trim failed to settle
    Cause: a window search that moved two codes a round from a global linear fit could not reach
