@@ -98,7 +98,7 @@ def fixture(leak_phase_deg, levels, rx_ac=0.0, tx_on=True, control_source=True,
     if control_source:
         for name, level in zip(CONTROLS, levels):
             lines.append(f"v{name:<5} {name:<6} 0 {'{vdd}' if level else '0'}")
-        lines += ["vaz    az     0 0",
+        lines += ["vaz    az     0 {vdd}",
                   "vstb   strobe 0 0",
                   "vrng   rng    0 0",
                   f"vden   den    0 {'{vdd}' if detector_on else '0'}"]

@@ -34,21 +34,26 @@ def environment():
     return found
 
 
-def run(deck, folder, name, limit_lines=None):
-    """Run one batch deck in folder; return the log, raising on any simulator error."""
+def run(deck, folder, name):
+    """Run one batch deck in folder; return its standard output, raising on any simulator error.
+
+    Standard error goes to a file of its own, because ngspice writes its notes
+    there unbuffered and they would otherwise break rows echoed on stdout.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
+    err = folder / f"{name}.err"
     path.write_text(deck)
-    with open(log, "w") as out:
+    with open(log, "w") as out, open(err, "w") as messages:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                              stderr=messages, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
-    bad = ERRORS.search(text)
+    bad = ERRORS.search(text) or ERRORS.search(err.read_text(errors="replace"))
     if done.returncode != 0 or bad:
         where = bad.group(0).strip() if bad else f"exit code {done.returncode}"
-        raise SpiceError(f"{name}: ngspice failed ({where}); see {log}")
+        raise SpiceError(f"{name}: ngspice failed ({where}); see {log} and {err}")
     return text
 
 

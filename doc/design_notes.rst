@@ -86,7 +86,16 @@ made them. All are schematic simulations unless stated.
    tt and ss_hot comes from a transistor-level AC evaluator of the loop that agreed with the
    ``canceller`` bench within 0.15 dB where both were run.
 
-2.6 Noise-figure penalty against amplitude range
+2.6 Noise figure over the limit at ff_hot
+   Cause: with T2 (L3 5 nH) the whole sign-off run gave a noise figure of 5.79 dB at ff_hot
+   (``rx``, worst quadrant), 3.26 dB with the primary open plus a 2.53 dB penalty. At the fast
+   capacitor corner the loop resonance rises towards the band and the loop reflects 29 ohm into
+   L2. Fix: L3 5.5 nH (r3 13.82 ohm for Q 5). T1 (6 nH) gave 5.23 dB at ff_hot but only 13.8 dB of
+   suppression at ss_hot, with the I code at 63 (``cancel``). 5.5 nH gave 5.48 dB at ff_hot,
+   21.0 dB of suppression at ss_hot with the I code at 63 and 29.8 dB at ss_cold. Both limits are
+   met with little margin; the range of this loop is the open problem of the design.
+
+2.7 Noise-figure penalty against amplitude range
    Stronger loops buy range at the cost of the resistance they reflect into L2. The table below
    is from the ``canceller`` bench (range) and the ``rx`` bench at tt (the rest), on transistors.
    Range is the largest leakage above -23 dBm that code 63 cancels on the weaker axis at tt.
