@@ -99,6 +99,13 @@ def transient_script(vdd):
 # Measures
 # ----------------------------------------------------------------------------
 
+def start_code(optimum):
+    """Start code 4 LSB above the optimum, or below it where that passes full scale."""
+    if optimum + START_OFFSET <= deck.FULL_SCALE:
+        return optimum + START_OFFSET
+    return optimum - START_OFFSET
+
+
 def clock_code(time, code, start):
     """Code held in the middle of a clock window."""
     return int(round(float(np.interp(start + CLOCK / 2, time, code))))
@@ -119,7 +126,7 @@ def main():
     counter = iter(range(1000))
     optimum, _ = trim.trim(lambda pairs: trim.residuals(
         pairs, trim_text, folder, f"cancel_trim_{next(counter)}", vdd))
-    start = [trim.clamp(code + START_OFFSET) for code in optimum]
+    start = [start_code(code) for code in optimum]
 
     # Whole circuit with the search logic
     text = (deck.preamble("cancel transient", header, netlist, folder) +

@@ -78,10 +78,13 @@ def preamble(title, header, netlist, folder, primary_open=False):
     return "\n".join([title, f".include {header}", f".include {netlist}", f".include {top}", ""])
 
 
-def fixture(leak_phase_deg, levels, rx_ac=0.0, tx_on=True, control_source=True,
-            detector_on=True):
-    """Ports, supplies and static controls around one frontend instance."""
-    tx_emf = TX_EMF if tx_on else 0.0
+def fixture(leak_phase_deg, levels, rx_ac=0.0, control_source=True):
+    """Ports, supplies and static controls around one frontend instance.
+
+    With rx_ac set, the antenna port carries that AC magnitude and the coupler
+    port none, for gain, match and noise; otherwise both carry their 1.95 GHz
+    phasors, for the trim.
+    """
     leak_ac = f"ac {LEAK_EMF:.6g} {leak_phase_deg:.6g}" if not rx_ac else f"ac {rx_ac:.6g} 0"
     lines = [
         "vdd   vdd   0     {vdd}",
@@ -91,7 +94,7 @@ def fixture(leak_phase_deg, levels, rx_ac=0.0, tx_on=True, control_source=True,
         f"vant  ant   0     dc 0 {leak_ac} "
         f"sin(0 {LEAK_EMF:.6g} {F_TX:g} 0 0 {leak_phase_deg:.6g})",
         f"rant  ant   rfin  {PORT_OHM:g}",
-        f"vtx   tx    0     dc 0 ac {tx_emf if not rx_ac else 0:.6g} 0 sin(0 {tx_emf:.6g} {F_TX:g} 0 0 0)",
+        f"vtx   tx    0     dc 0 ac {0 if rx_ac else TX_EMF:.6g} 0 sin(0 {TX_EMF:.6g} {F_TX:g} 0 0 0)",
         f"rtx   tx    txin  {PORT_OHM:g}",
         f"rload outp  outn  {LOAD_OHM:g}",
     ]
@@ -101,7 +104,7 @@ def fixture(leak_phase_deg, levels, rx_ac=0.0, tx_on=True, control_source=True,
         lines += ["vaz    az     0 {vdd}",
                   "vstb   strobe 0 0",
                   "vrng   rng    0 0",
-                  f"vden   den    0 {'{vdd}' if detector_on else '0'}"]
+                  "vden   den    0 {vdd}"]
     lines.append("xfe rfin txin outp outn iref " + " ".join(CONTROLS) +
                  " az strobe rng den cmp vdd vss frontend")
     return "\n".join(lines) + "\n"

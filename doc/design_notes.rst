@@ -72,6 +72,7 @@ made them. All are schematic simulations unless stated.
    T1       6 nH   21.1 fF as E3                           as E3              -2.6 dB    13-17 ohm
    T2       5 nH   21.1 fF as E3                           as E3              -0.8 dB    19-28 ohm
    A3       4.4 nH 21.1 fF 70 ohm, 1.9 pF, 44 ohm          125 um, 2.3 um     +1.1 dB    22-37 ohm
+   T3       5.5 nH 21.1 fF as E3                           as E3              below 0 dB 15-23 ohm
    ======== ====== ======= =============================== ================== ========== =========
 
    E1 ignores the resonance rule and lets the loop resonance cross the band. E2 holds the
@@ -107,6 +108,7 @@ made them. All are schematic simulations unless stated.
    Loop     Range tt   NF penalty   NF       Gain    S11
    ======== ========== ============ ======== ======= ========
    T1       -0.6 dB    1.49 dB      4.25 dB  15.3 dB -10.8 dB
+   T3       +0.3 dB    1.65 dB      4.41 dB  15.1 dB -10.8 dB
    T2       +1.4 dB    1.87 dB      4.63 dB  14.8 dB -10.9 dB
    A3       +2.0 dB    2.15 dB      4.91 dB  14.5 dB -10.9 dB
    S1       +2.9 dB    2.77 dB      5.53 dB  13.7 dB -11.3 dB
@@ -116,7 +118,9 @@ made them. All are schematic simulations unless stated.
    Up to S1 each decibel of range costs about 0.35 dB of noise-figure penalty, and S1 already
    misses the 5.5 dB noise figure at tt and ss_hot. No loop reaches the 19 dB search over +6 dB
    of leakage, and none comes near the 0.3 dB penalty. The best penalty is that of T1, 1.49 dB.
-   The A3 range at tt is from the evaluator described above.
+   The A3 range at tt is from the evaluator described above. T3, the loop in the design, is
+   described in 2.6; its nominal code is 63 on both axes at ss_cold and ss_hot, so the nominal
+   leakage is cancelled there only where both axes contribute.
 
 3. Detector and comparator
 --------------------------
@@ -159,6 +163,24 @@ made them. All are schematic simulations unless stated.
    unity gain, and the latch inputs sit near 1.3 V where gm/Id is low. At ff_hot the latch input
    difference was of the wrong sign while the decision was right. Not fixed yet; the ``rank``
    bench prints ``margin_mv`` beside the error count.
+
+3.10 Wrong decisions under mismatch at ff_hot, ss_cold and ss_hot
+   The whole sign-off run gave wrong decisions in 9 of 20 seeds at ff_hot, 4 at ss_cold and 1 at
+   ss_hot (``rank``), none at tt and ff_cold. Two causes were found. At ss_cold the preamplifier
+   outputs sit near 0.95 V, where both halves of the autozero transmission gate barely conduct,
+   so the end of ``az`` still held 30 to 44 mV of the previous decision. At ff_hot the detector
+   step is only about 1.4 mV against 436 uV of decision noise, and a systematic offset of about
+   0.4 mV referred to ``det`` remains with no mismatch; its source was not found. A reworked
+   comparator was tried: 6 kohm preamplifier loads and 10 um PMOS autozero switches, a second gain
+   stage and output offset storage into the latch at two thirds of vdd. It cleared seed 14 at
+   ss_cold (a scratch deck) but still failed 10 of 20 seeds at ff_hot, so it was not taken. Its
+   autozero loop had a phase margin of 103 degrees at tt and 101 at ss_hot (loop broken at the
+   preamplifier drains, scratch AC run); that of the present preamplifier was not measured. Next: a larger detector step
+   and the source of the systematic offset.
+
+3.11 Scratch decks disagreed with the sign-off runs
+   Cause: signoff runs ngspice with ``ngbehavior=hsa``, and the same mismatch seed gave another
+   answer without it. Fix: scratch decks use the same start-up file.
 
 4. Benches
 ----------

@@ -115,3 +115,24 @@ def test_error_in_log_fails(tmp_path):
     deck_text = "broken\nr1 a 0 1k\nx1 a b nosuchcell\n.end\n"
     with pytest.raises(spice.SpiceError):
         spice.run(deck_text, tmp_path, "broken")
+
+
+def test_fixture_ports_for_trim_and_receive():
+    trim_text = deck.fixture(32.0, deck.code_levels(3, -2))
+    assert f"vant  ant   0     dc 0 ac {deck.LEAK_EMF:.6g} 32 " in trim_text
+    assert f"dc 0 ac {deck.TX_EMF:.6g} 0 sin(" in trim_text
+    assert "vmi0   mi0    0 {vdd}" in trim_text and "vmi1   mi1    0 {vdd}" in trim_text
+    assert "vmq1   mq1    0 {vdd}" in trim_text and "vnq    nq     0 {vdd}" in trim_text
+    assert "vni    ni     0 0" in trim_text and "vmq0   mq0    0 0" in trim_text
+    receive = deck.fixture(0.0, deck.code_levels(0, 0), rx_ac=1.0)
+    assert "vant  ant   0     dc 0 ac 1 0 " in receive
+    assert "vtx   tx    0     dc 0 ac 0 0 sin(" in receive
+
+
+def test_cancel_start_keeps_four_codes_from_the_optimum():
+    from becanto import bench_cancel
+    assert bench_cancel.start_code(47) == 51
+    assert bench_cancel.start_code(-46) == -42
+    assert bench_cancel.start_code(61) == 57
+    assert bench_cancel.start_code(63) == 59
+    assert bench_cancel.start_code(-63) == -59

@@ -27,11 +27,38 @@ Icarus Verilog.
 
 ## Results
 
-The table gives the figures of the first cut. Every figure comes from the schematic (no layout is
-drawn yet) and names the `signoff sim` bench and corner that made it. The full set of corners is
-run by `make check`, and the rows not yet met are listed in `signoff/pending`.
+The table gives the figures of the first cut. Every figure comes from the schematic, since no
+layout is drawn yet, and names the bench that made it.
 
-RESULTS_TABLE
+| Figure | Limit | tt | Worst corner | Bench | Status |
+|---|---|---|---|---|---|
+| Suppression of the -23 dBm leakage, whole circuit with the search logic | at least 18 dB | 36.7 dB | 21.0 dB, ss_hot | `cancel` | met |
+| Supply power at 1.8 V | at most 12 mW | 10.9 mW | | `cancel` | met |
+| Power gain at 2.14 GHz | at least 12 dB | 15.1 dB | 13.2 dB, ff_hot | `rx` | met |
+| Noise figure at 2.14 GHz (.noise estimate) | at most 5.5 dB | 4.4 dB | 5.48 dB, ff_hot | `rx` | met |
+| Noise-figure penalty of the primary | at most 0.3 dB | 1.65 dB | 2.2 dB, ff_hot | `rx` | unmet |
+| S11, 2.11 to 2.17 GHz (stretch) | at most -8 dB | -10.8 dB | -8.6 dB, ff_cold | `rx` | met |
+| Wrong decisions, -45 against -44 dBm, 20 seeds a corner | 0 | 0 | 4, ss_cold seed 14 (14 of 100 runs) | `rank` | unmet |
+| Wrong decisions, -17 against -17.15 dBm, high range | 0 | 0 | 4, ss_cold seed 14 (3 of 100 runs) | `rank` | unmet |
+| L3 current at code 63 over the nominal code | at least 2.6 | 1.04 | 1.00, ss_cold and ss_hot | `canceller` | unmet |
+| I/Q angle, distance from 90 degrees | at most 20 deg | 35 deg | 46 deg, ss_hot | `canceller` | unmet |
+| Resistance reflected into L2 at 2.14 GHz | at most 5 ohm | 18 ohm | 23 ohm, ff_hot | `canceller` | unmet |
+
+The figures come from `signoff run signoff/becanto.toml` on the schematic at the five corners
+(tt, ss_cold, ss_hot, ff_cold and ff_hot), except the ss_cold and ss_hot suppression, which come
+from `signoff sim signoff/becanto.toml cancel` after the start codes were kept 4 LSB from the
+optimum at the code limit. The last three rows are the project's own sizing targets of the
+canceller. With the primary open the gain at tt is 17.1 dB and S11 is -15.1 dB (`rx`).
+
+The `cancel` bench feeds the leakage to the antenna port 32 degrees ahead of the coupler sample
+(both phases are those of the source EMFs), which puts the typical optimum at I +47 and Q -46.
+The `rx` bench trims at four leakage phases, one on the bisector of each sign quadrant, and
+reports the worst of each figure.
+
+The model, the logic bench and flow, the stability and IIP3 benches, the layouts and the planted
+faults are not built yet; `signoff/pending` lists them with every unmet row. The canceller's
+range and its noise-figure penalty conflict as the plan foresaw, and `doc/design_notes.rst`
+records the sizing attempts and a table of penalty against range.
 
 ## Use
 
