@@ -123,9 +123,7 @@ def main():
     # AC trim at this corner
     trim_text = (deck.preamble("cancel trim", header, netlist, folder) +
                  deck.fixture(phase, deck.code_levels(0, 0)))
-    counter = iter(range(1000))
-    optimum, _ = trim.trim(lambda pairs: trim.residuals(
-        pairs, trim_text, folder, f"cancel_trim_{next(counter)}", vdd))
+    optimum, _ = trim.trim(trim.evaluator(trim_text, folder, "cancel_trim", vdd))
     start = [start_code(code) for code in optimum]
 
     # Whole circuit with the search logic

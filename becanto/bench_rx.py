@@ -75,10 +75,7 @@ def main():
     log = []
     for signs, (phase, _) in phases.items():
         tag = f"{'p' if signs[0] > 0 else 'n'}{'p' if signs[1] > 0 else 'n'}"
-        netlist_text = trim_netlist(phase)
-        counter = iter(range(1000))
-        code, residual = trim.trim(lambda pairs: trim.residuals(
-            pairs, netlist_text, folder, f"rx_trim_{tag}_{next(counter)}", vdd))
+        code, _ = trim.trim(trim.evaluator(trim_netlist(phase), folder, f"rx_trim_{tag}", vdd))
         gain, s11, nf = small_signal(rx_netlist(code), folder, f"rx_{tag}", temp)
         gains.append(gain)
         s11s.append(s11)

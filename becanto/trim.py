@@ -2,6 +2,8 @@
 # trim.py    AC trim of the I and Q canceller codes
 # ----------------------------------------------------------------------------
 
+import itertools
+
 import numpy as np
 
 from becanto import deck, spice
@@ -47,6 +49,12 @@ def residuals(pairs, netlist_text, folder, name, vdd):
             raise TrimError(f"{name}: no residual printed for code pair {pairs[index]}")
         found.append(complex(row[0], row[1]))
     return found
+
+
+def evaluator(netlist_text, folder, prefix, vdd):
+    """evaluate(pairs) for trim(), one numbered ngspice run a call."""
+    runs = itertools.count()
+    return lambda pairs: residuals(pairs, netlist_text, folder, f"{prefix}_{next(runs)}", vdd)
 
 
 # ----------------------------------------------------------------------------

@@ -44,10 +44,8 @@ layout is drawn yet, and names the bench that made it.
 | I/Q angle, distance from 90 degrees | at most 20 deg | 35 deg | 46 deg, ss_hot | `canceller` | unmet |
 | Resistance reflected into L2 at 2.14 GHz | at most 5 ohm | 18 ohm | 23 ohm, ff_hot | `canceller` | unmet |
 
-The figures come from `signoff run signoff/becanto.toml` on the schematic at the five corners
-(tt, ss_cold, ss_hot, ff_cold and ff_hot), except the ss_cold and ss_hot suppression, which come
-from `signoff sim signoff/becanto.toml cancel` after the start codes were kept 4 LSB from the
-optimum at the code limit. The last three rows are the project's own sizing targets of the
+The figures come from `signoff run signoff/becanto.toml`, as `make check` runs it, on the
+schematic at the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot). The last three rows are the project's own sizing targets of the
 canceller. With the primary open the gain at tt is 17.1 dB and S11 is -15.1 dB (`rx`).
 
 The `cancel` bench feeds the leakage to the antenna port 32 degrees ahead of the coupler sample
