@@ -37,8 +37,8 @@ def environment():
 def run(deck, folder, name):
     """Run one batch deck in folder; return its standard output, raising on any simulator error.
 
-    Standard error goes to a file of its own, because ngspice writes its notes
-    there unbuffered and they would otherwise break rows echoed on stdout.
+    Standard error goes to a file of its own, because ngspice writes some notes
+    there (gmin stepping) unbuffered, and they broke rows echoed on stdout.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -31,8 +31,8 @@ xmcb  ref   pneg  outa  vss  sky130_fd_pr__nfet_01v8 w=110 l=0.15 nf=10 ad=19.1 
 * L3, top and ref have no other DC path and would sit wherever the switch
 * junctions' leakage puts them. The bleeds hold the loop at vss.
 
-xrba  outa  vss   vss   sky130_fd_pr__res_high_po w=0.35 l=54  $ 50 kohm, 0.1 ohm in series terms at 1.95 GHz
-xrbb  outb  vss   vss   sky130_fd_pr__res_high_po w=0.35 l=54  $ 50 kohm, matches xrba
+xrba  outa  vss   vss   sky130_fd_pr__res_high_po w=0.35 l=54  $ about 55 kohm, under 0.1 ohm in series terms at 1.95 GHz
+xrbb  outb  vss   vss   sky130_fd_pr__res_high_po w=0.35 l=54  $ matches xrba
 
 * ----------------------------------------------------------------------------
 * Wiring estimates
