@@ -6,12 +6,9 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells test signoff pending check calibrate clean
+.PHONY: all test signoff pending check calibrate clean
 
 all: rtl
-
-cells:
-	$(PYTHON) -m becanto.cap_dac_netlist
 
 include rtl/rtl.mk
 

@@ -130,7 +130,7 @@ def test_fixture_ports_for_trim_and_receive():
 
 
 def test_cancel_start_keeps_four_codes_from_the_optimum():
-    from becanto import bench_cancel
+    from benches import cancel as bench_cancel
     assert bench_cancel.start_code(47) == 51
     assert bench_cancel.start_code(-46) == -42
     assert bench_cancel.start_code(61) == 57

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# bench_rx.py    Gain, noise figure and match at the trimmed code
+# rx.py    Gain, noise figure and match at the trimmed code
 # ----------------------------------------------------------------------------
 
 import pathlib

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# bench_cancel.py    Whole-circuit calibration with the search logic
+# cancel.py    Whole-circuit calibration with the search logic
 # ----------------------------------------------------------------------------
 
 import pathlib
