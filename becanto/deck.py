@@ -4,9 +4,14 @@
 
 import math
 import pathlib
+import re
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-FRONTEND = ROOT / "cells" / "frontend.spice"
+CELLS = ROOT / "cells"
+FRONTEND = CELLS / "frontend.spice"
+CELL_NAMES = ("lna_core", "lna_load", "lna_coils", "bias", "transformer",
+              "quad_split", "cap_dac", "reverser", "detector", "comparator")
+LOGIC = ROOT / "build" / "rtl" / "search_cosim.vvp"
 
 # ----------------------------------------------------------------------------
 # Bench levels
@@ -71,11 +76,23 @@ def frontend(primary_open=False):
                         "rcpo  cpo vss 1g\nrcno  cno vss 1g\n.ends frontend")
 
 
+def schematics_missing(netlist):
+    """Schematic files of the front end's cells that the netlist does not define.
+
+    A drawn cell's own configuration hands a bench that cell alone, so the
+    rest of the front end comes from the project's schematics.
+    """
+    text = pathlib.Path(netlist).read_text(errors="replace")
+    defined = {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+    return [CELLS / f"{cell}.spice" for cell in CELL_NAMES if cell not in defined]
+
+
 def preamble(title, header, netlist, folder, primary_open=False):
     """Title, kit header, cells and the top level written beside the deck."""
     top = pathlib.Path(folder) / ("frontend_open.spice" if primary_open else "frontend.spice")
     top.write_text(frontend(primary_open))
-    return "\n".join([title, f".include {header}", f".include {netlist}", f".include {top}", ""])
+    extra = [f".include {path}" for path in schematics_missing(netlist)]
+    return "\n".join([title, f".include {header}", f".include {netlist}", *extra, f".include {top}", ""])
 
 
 def fixture(leak_phase_deg, levels, rx_ac=0.0, control_source=True):
@@ -108,3 +125,32 @@ def fixture(leak_phase_deg, levels, rx_ac=0.0, control_source=True):
     lines.append("xfe rfin txin outp outn iref " + " ".join(CONTROLS) +
                  " az strobe rng den cmp vdd vss frontend")
     return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Search logic for d_cosim
+# ----------------------------------------------------------------------------
+
+def logic_image(folder, image=LOGIC, link="search_cosim.vvp"):
+    """Lower-case link to the compiled search logic in the run folder.
+
+    ngspice lowercases the strings of a .model line, so an absolute path
+    with a capital letter fails to open, and the run then hangs instead of
+    failing. The link is named relative to the run folder, in which ngspice
+    runs. Returns that name once the image is seen to open as vvp's.
+    """
+    if link != link.lower() or "/" in link:
+        raise ValueError(f"link name {link} must be lower case and bare")
+    image = pathlib.Path(image)
+    if not image.is_file():
+        raise FileNotFoundError(f"{image} is missing; run make rtl")
+    with open(image, "rb") as handle:
+        if b"vvp" not in handle.readline():
+            raise ValueError(f"{image} does not start as an Icarus vvp image")
+    target = pathlib.Path(folder) / link
+    if target.is_symlink() or target.exists():
+        target.unlink()
+    target.symlink_to(image.resolve())
+    with open(target, "rb"):
+        pass
+    return link

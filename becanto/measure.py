@@ -58,6 +58,13 @@ def suppression_db(power_off, clock_powers, last):
     return 10.0 * math.log10(power_off / float(np.mean(powers[-last:])))
 
 
+def db_ratio(power, reference):
+    """Power over a reference power, in dB."""
+    if not (power > 0 and reference > 0) or not math.isfinite(power) or not math.isfinite(reference):
+        raise MeasureError("powers must be positive and finite")
+    return 10.0 * math.log10(power / reference)
+
+
 # ----------------------------------------------------------------------------
 # Small-signal figures
 # ----------------------------------------------------------------------------
@@ -105,3 +112,13 @@ def worst(values, lowest):
     if not numbers or not all(math.isfinite(value) for value in numbers):
         raise MeasureError("no finite values to choose from")
     return min(numbers) if lowest else max(numbers)
+
+
+def worst_case(items, key, lowest):
+    """The item whose key is worst: the lowest where a minimum binds, else the highest."""
+    items = list(items)
+    values = [float(key(item)) for item in items]
+    if not items or not all(math.isfinite(value) for value in values):
+        raise MeasureError("no finite values to choose from")
+    pick = min if lowest else max
+    return items[values.index(pick(values))]

@@ -16,6 +16,11 @@ ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b|.*\berror:|.*singular matrix|.*t
 VALUE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eEinfa]+)\s*$")
 
 
+# Guards against a hung simulator, well beyond a normal run.
+AC_TIMEOUT = 600
+TRANSIENT_TIMEOUT = 3000
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -34,11 +39,13 @@ def environment():
     return found
 
 
-def run(deck, folder, name):
+def run(deck, folder, name, timeout=AC_TIMEOUT):
     """Run one batch deck in folder; return its standard output, raising on any simulator error.
 
     Standard error goes to a file of its own, because ngspice writes some notes
     there (gmin stepping) unbuffered, and they broke rows echoed on stdout.
+    A run that outlasts timeout seconds is killed and fails: a d_cosim run
+    whose logic image cannot be opened waits on a lock forever.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -47,8 +54,11 @@ def run(deck, folder, name):
     err = folder / f"{name}.err"
     path.write_text(deck)
     with open(log, "w") as out, open(err, "w") as messages:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
-                              stderr=messages, stdin=subprocess.DEVNULL)
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
+                                  stderr=messages, stdin=subprocess.DEVNULL, timeout=timeout)
+        except subprocess.TimeoutExpired as error:
+            raise SpiceError(f"{name}: ngspice ran past its {timeout:g} s time-out; see {log}") from error
     text = log.read_text(errors="replace")
     bad = ERRORS.search(text) or ERRORS.search(err.read_text(errors="replace"))
     if done.returncode != 0 or bad:

@@ -8,11 +8,18 @@ import numpy as np
 
 from becanto import deck, spice
 
-PROBE = 24
 WINDOW = 2
-ROUNDS = 8
+ROUNDS = 64
 QUADRANTS = ((1, 1), (1, -1), (-1, 1), (-1, -1))
-PROBES = ((0, 0), (PROBE, 0), (-PROBE, 0), (0, PROBE), (0, -PROBE))
+AXES = ((1, 0), (-1, 0), (0, 1), (0, -1))
+
+# Three probes inside each sign quadrant place that quadrant's linear null.
+PROBE_NEAR = 16
+PROBE_FAR = 48
+
+# A quadrant whose predicted residual is within this factor of the best
+# predicted one is refined too, because the transfer bends with code.
+REFINE_FACTOR = 4.0
 
 
 class TrimError(RuntimeError):
@@ -51,6 +58,50 @@ def residuals(pairs, netlist_text, folder, name, vdd):
     return found
 
 
+def parts_script(pairs, vdd, freq=deck.F_TX):
+    """A .control block that prints the transmit-only and leakage-only load phasors."""
+    lines = [".control", "set num_threads=1"]
+    for index, (code_i, code_q) in enumerate(pairs):
+        for name, level in zip(deck.CONTROLS, deck.code_levels(code_i, code_q)):
+            lines.append(f"alter v{name} dc = {level * vdd:g}")
+        for source, other, tag in (("vant", "vtx", "transmit"), ("vtx", "vant", "leakage")):
+            lines += [f"alter {source} acmag = 0",
+                      f"ac lin 1 {freq:g} {freq:g}",
+                      "let vo = v(outp) - v(outn)",
+                      "let re = real(vo)",
+                      "let im = imag(vo)",
+                      f"echo {tag} {index} $&re $&im",
+                      "destroy all",
+                      f"alter {source} acmag = {deck.LEAK_EMF if source == 'vant' else deck.TX_EMF:.6g}"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def parts(pairs, netlist_text, folder, name, vdd):
+    """Transmit-only and leakage-only load phasors at each code pair.
+
+    The residual at any leakage phase is their sum with the leakage part
+    turned, so one run serves every phase.
+    """
+    text = spice.run(netlist_text + parts_script(pairs, vdd), folder, name)
+    found = {}
+    for tag in ("transmit", "leakage"):
+        rows = spice.values(text, tag)
+        values = []
+        for index in range(len(pairs)):
+            row = rows.get(str(index))
+            if row is None or len(row) != 2:
+                raise TrimError(f"{name}: no {tag} phasor printed for code pair {pairs[index]}")
+            values.append(complex(row[0], row[1]))
+        found[tag] = values
+    return found["transmit"], found["leakage"]
+
+
+def superposed(transmit, leakage, turn_deg):
+    """Residuals with the leakage turned by turn_deg."""
+    rotation = np.exp(1j * np.radians(turn_deg))
+    return [tx + leak * rotation for tx, leak in zip(transmit, leakage)]
+
+
 def evaluator(netlist_text, folder, prefix, vdd):
     """evaluate(pairs) for trim(), one numbered ngspice run a call."""
     runs = itertools.count()
@@ -58,7 +109,31 @@ def evaluator(netlist_text, folder, prefix, vdd):
 
 
 # ----------------------------------------------------------------------------
-# Search
+# Sign quadrants
+# ----------------------------------------------------------------------------
+# Code 0 drives the straight reverser state, so it belongs to the positive
+# half of its axis.
+
+def bounds(sign):
+    return (0, deck.FULL_SCALE) if sign > 0 else (-deck.FULL_SCALE, -1)
+
+
+def clamp(code, sign=None):
+    low, high = bounds(sign) if sign else (-deck.FULL_SCALE, deck.FULL_SCALE)
+    return int(max(low, min(high, round(code))))
+
+
+def quadrant_probes(signs):
+    s_i, s_q = signs
+    return [(s_i * PROBE_NEAR, s_q * PROBE_NEAR), (s_i * PROBE_FAR, s_q * PROBE_NEAR),
+            (s_i * PROBE_NEAR, s_q * PROBE_FAR)]
+
+
+PROBES = tuple(pair for signs in QUADRANTS for pair in quadrant_probes(signs))
+
+
+# ----------------------------------------------------------------------------
+# Linear model of the residual
 # ----------------------------------------------------------------------------
 
 def linear_fit(pairs, values):
@@ -76,52 +151,114 @@ def linear_estimate(pairs, values):
     return np.linalg.solve(system, [-v0.real, -v0.imag])
 
 
-def bisector_phases(pairs, values, phase_deg):
-    """Leakage phases whose null lies on each sign quadrant's bisector.
+def null_phases(pairs, values, phase_deg, directions=QUADRANTS):
+    """Leakage phases whose null lies along each code direction.
 
-    The residual was fitted at leakage phase phase_deg. Turning the leakage
-    turns v0 alone, so the null at codes (s_i c, s_q c) needs the leakage
-    opposite a*s_i + b*s_q. Returns {(s_i, s_q): (phase_deg, c)}.
+    The residual was fitted at leakage phase phase_deg from the probes of
+    the quadrant each direction lies in (a zero sign counts as positive).
+    Turning the leakage turns v0 alone, so the null at codes (d_i c, d_q c)
+    needs the leakage opposite a*d_i + b*d_q. Returns
+    {(d_i, d_q): (phase_deg, c)}.
     """
-    v0, a, b = linear_fit(pairs, values)
+    residual = dict(zip(pairs, values))
     found = {}
-    for signs in QUADRANTS:
-        vector = a * signs[0] + b * signs[1]
+    for direction in directions:
+        signs = tuple(1 if sign >= 0 else -1 for sign in direction)
+        probes = quadrant_probes(signs)
+        if any(pair not in residual for pair in probes):
+            raise TrimError(f"no probes of quadrant {signs}")
+        v0, a, b = linear_fit(probes, [residual[pair] for pair in probes])
+        vector = a * direction[0] + b * direction[1]
         turn = np.angle(-vector) - np.angle(v0)
-        found[signs] = ((phase_deg + np.degrees(turn)) % 360.0, abs(v0) / abs(vector))
+        found[direction] = ((phase_deg + np.degrees(turn)) % 360.0, abs(v0) / abs(vector))
     return found
 
 
-def clamp(code):
-    return int(max(-deck.FULL_SCALE, min(deck.FULL_SCALE, round(code))))
+def bisector_phases(pairs, values, phase_deg):
+    """Leakage phases whose null lies on each sign quadrant's bisector."""
+    return null_phases(pairs, values, phase_deg, QUADRANTS)
 
 
-def trim(evaluate):
-    """Best code pair, given evaluate(list of pairs) -> list of complex residuals.
+def circle_phases(special):
+    """The given phases and the midpoints between neighbours, sorted, in degrees."""
+    ordered = sorted(value % 360.0 for value in special)
+    if not ordered:
+        raise TrimError("no phases to place")
+    found = []
+    for index, value in enumerate(ordered):
+        following = ordered[(index + 1) % len(ordered)]
+        gap = (following - value) % 360.0 or 360.0
+        found += [value, (value + gap / 2.0) % 360.0]
+    return sorted(found)
 
-    A linear fit from five probes places the null. Each round then evaluates a
-    window of codes around the estimate, refits the line on that window alone
-    and moves to its null, until the best code lies inside the window.
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+def refine(evaluate, residual, centre, signs):
+    """Descent inside one sign quadrant; returns its best code pair.
+
+    Each round evaluates a window of codes around the centre and moves to
+    its best code, or jumps to the null of a line fitted on the window
+    where that lies outside it and is better still. The centre's residual
+    falls every round, so the search ends where the centre is the best of
+    its own window.
     """
-    pairs = list(PROBES)
-    residual = dict(zip(pairs, evaluate(pairs)))
-    estimate = linear_estimate(pairs, [residual[pair] for pair in pairs])
-    centre = (clamp(estimate[0]), clamp(estimate[1]))
-
     for _ in range(ROUNDS):
-        window = sorted({(clamp(centre[0] + step_i), clamp(centre[1] + step_q))
+        window = sorted({(clamp(centre[0] + step_i, signs[0]), clamp(centre[1] + step_q, signs[1]))
                          for step_i in range(-WINDOW, WINDOW + 1)
                          for step_q in range(-WINDOW, WINDOW + 1)})
         fresh = [pair for pair in window if pair not in residual]
         if fresh:
             residual.update(zip(fresh, evaluate(fresh)))
-        best = min(window, key=lambda pair: abs(residual[pair]))
-        inside = all(abs(best[axis] - centre[axis]) < WINDOW or abs(best[axis]) == deck.FULL_SCALE
-                     for axis in (0, 1))
-        if inside:
-            return min(residual, key=lambda pair: abs(residual[pair])), residual
-        local = linear_estimate(window, [residual[pair] for pair in window])
-        centre = (clamp(local[0]), clamp(local[1]))
-        if centre in window and centre != best:
-            centre = best
-    raise TrimError(f"trim did not settle in {ROUNDS} rounds; last centre {centre}")
+        best = min(window, key=lambda pair: (abs(residual[pair]), pair != centre))
+        if best == centre:
+            return best
+        try:
+            estimate = linear_estimate(window, [residual[pair] for pair in window])
+            jump = (clamp(estimate[0], signs[0]), clamp(estimate[1], signs[1]))
+        except TrimError:
+            jump = best
+        if jump not in window:
+            if jump not in residual:
+                residual[jump] = evaluate([jump])[0]
+            if abs(residual[jump]) < abs(residual[best]):
+                best = jump
+        centre = best
+    raise TrimError(f"trim did not settle in {ROUNDS} rounds in quadrant {signs}; last centre {centre}")
+
+
+def trim(evaluate, known=None):
+    """Best code pair, given evaluate(list of pairs) -> list of complex residuals.
+
+    Each sign state of the reversers has its own transfer, so the residual
+    is a different near-linear surface in each quadrant and can have a
+    basin in each. Three probes a quadrant place each quadrant's null, and
+    every quadrant whose prediction is near the best is refined on its own.
+    Residuals already known (for example the probes, from parts()) are
+    taken from known.
+    """
+    residual = dict(known or {})
+    missing = [pair for pair in PROBES if pair not in residual]
+    if missing:
+        residual.update(zip(missing, evaluate(missing)))
+
+    predicted = {}
+    for signs in QUADRANTS:
+        probes = quadrant_probes(signs)
+        model = linear_fit(probes, [residual[pair] for pair in probes])
+        try:
+            estimate = linear_estimate(probes, [residual[pair] for pair in probes])
+        except TrimError:
+            continue
+        centre = (clamp(estimate[0], signs[0]), clamp(estimate[1], signs[1]))
+        predicted[signs] = (abs(model[0] + model[1] * centre[0] + model[2] * centre[1]), centre)
+    if not predicted:
+        raise TrimError("the I and Q vectors are parallel in every quadrant; no null can be fitted")
+
+    floor = min(value for value, _ in predicted.values())
+    chosen = [signs for signs, (value, _) in predicted.items() if value <= REFINE_FACTOR * floor]
+    for signs in chosen:
+        refine(evaluate, residual, predicted[signs][1], signs)
+    return min(residual, key=lambda pair: abs(residual[pair])), residual

@@ -17,7 +17,6 @@ HELD = 2
 AVERAGED = 8
 STEPS = 16
 START_OFFSET = 4
-VVP = deck.ROOT / "build" / "rtl" / "search_cosim.vvp"
 
 # Windows: the canceller-off clock before en rises, the 32 clocks from the
 # falling edge that loads the start codes, and two clocks after done.
@@ -36,7 +35,7 @@ def bits(value, width):
     return ["one" if (value >> bit) & 1 else "zero" for bit in reversed(range(width))]
 
 
-def logic(init_i, init_q, steps):
+def logic(init_i, init_q, steps, image):
     """Bench clock buffer, bridges and the search logic under d_cosim."""
     inputs = (["clk", "rst_n", "en_d", "one"] + bits(init_i, 7) + bits(init_q, 7) +
               bits(steps, 8) + ["cmp_d"])
@@ -58,7 +57,7 @@ def logic(init_i, init_q, steps):
         "",
         ".model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p",
         ".model to_analog  dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p",
-        f'.model search_logic d_cosim simulation="ivlng" lib_args=["libvvp"] delay=100p sim_args=["{VVP}"]',
+        f'.model search_logic d_cosim simulation="ivlng" lib_args=["libvvp"] delay=100p sim_args=["{image}"]',
         "abridge_in [clka rstn ena cmp hi lo] [clk rst_n en_d cmp_d one zero] to_digital",
         f"asearch [{' '.join(inputs)}]",
         f"+ [{' '.join('d_' + name for name in outputs)}] search_logic",
@@ -111,26 +110,47 @@ def clock_code(time, code, start):
     return int(round(float(np.interp(start + CLOCK / 2, time, code))))
 
 
+def worst_phase(header, netlist, folder, vdd):
+    """AC trim at 16 leakage phases; the phase whose optimum suppresses least.
+
+    The phases are those that put the null on each axis and each bisector,
+    and the midpoints between them. Returns (phase, optimum, suppression_db)
+    of the worst phase and writes every phase's result beside the runs.
+    """
+    base = deck.preamble("cancel probes", header, netlist, folder) + deck.fixture(0.0, deck.code_levels(0, 0))
+    probes = [(0, 0)] + list(trim.PROBES)
+    transmit, leakage = trim.parts(probes, base, folder, "cancel_probes", vdd)
+    special = trim.null_phases(probes, trim.superposed(transmit, leakage, 0.0), 0.0, trim.AXES + trim.QUADRANTS)
+
+    results = []
+    for index, phase in enumerate(trim.circle_phases(value for value, _ in special.values())):
+        known = dict(zip(probes, trim.superposed(transmit, leakage, phase)))
+        text = deck.preamble("cancel trim", header, netlist, folder) + deck.fixture(phase, deck.code_levels(0, 0))
+        optimum, residual = trim.trim(trim.evaluator(text, folder, f"cancel_trim{index:02d}", vdd), known)
+        results.append((phase, optimum, measure.db_ratio(abs(known[(0, 0)]) ** 2, abs(residual[optimum]) ** 2)))
+
+    rows = [f"phase {phase:7.2f} optimum {code[0]:4d} {code[1]:4d} suppression {value:7.2f} dB"
+            for phase, code, value in results]
+    (pathlib.Path(folder) / "cancel_phases.txt").write_text("\n".join(rows) + "\n")
+    return measure.worst_case(results, key=lambda result: result[2], lowest=True)
+
+
 def main():
     env = spice.environment()
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-    if not VVP.is_file():
-        raise spice.SpiceError(f"{VVP} is missing; run make rtl")
-    phase = deck.CANCEL_PHASE_DEG
+    image = deck.logic_image(folder)
 
-    # AC trim at this corner
-    trim_text = (deck.preamble("cancel trim", header, netlist, folder) +
-                 deck.fixture(phase, deck.code_levels(0, 0)))
-    optimum, _ = trim.trim(trim.evaluator(trim_text, folder, "cancel_trim", vdd))
+    # AC trim at every phase, transient at the worst
+    phase, optimum, ac_suppression = worst_phase(header, netlist, folder, vdd)
     start = [start_code(code) for code in optimum]
 
     # Whole circuit with the search logic
     text = (deck.preamble("cancel transient", header, netlist, folder) +
             deck.fixture(phase, None, control_source=False) +
-            logic(start[0], start[1], STEPS) + transient_script(vdd))
-    spice.run(text, folder, "cancel_transient")
+            logic(start[0], start[1], STEPS, image) + transient_script(vdd))
+    spice.run(text, folder, "cancel_transient", timeout=spice.TRANSIENT_TIMEOUT)
     time, vo, supply, code_i, code_q = spice.columns(folder / "transient.txt", 4)
 
     # Tone at the load, clock by clock
@@ -153,6 +173,8 @@ def main():
     (folder / "cancel_clocks.txt").write_text("\n".join(rows) + "\n")
 
     print(f"suppression_db = {suppression:.3f}")
+    print(f"phase_deg = {phase:.2f}")
+    print(f"ac_suppression_db = {ac_suppression:.3f}")
     print(f"power_mw = {mean_power * 1e3:.3f}")
     print(f"code_i = {final[0]}")
     print(f"code_q = {final[1]}")

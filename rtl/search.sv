@@ -181,9 +181,10 @@ module search (
     // ------------------------------------------------------------------------
 
     // Both windows change only while their clock phase holds the gate shut,
-    // so the gated phases carry no glitch.
+    // so the gated phases carry no glitch. Reset holds az, so the
+    // comparator's operating point is found with its autozero loop closed.
     assign strobe = clk & strobe_window;
-    assign az     = ~clk & az_window;
+    assign az     = ~rst_n | (~clk & az_window);
 
     assign neg_i = code_i[7];
     assign neg_q = code_q[7];

@@ -144,3 +144,26 @@ def test_worst_of_nothing_fails():
         measure.worst([], lowest=True)
     with pytest.raises(measure.MeasureError):
         measure.worst([1.0, float("nan")], lowest=False)
+
+
+def test_db_ratio_known_and_bad():
+    assert measure.db_ratio(1e-3, 1e-5) == pytest.approx(20.0)
+    assert measure.db_ratio(1e-5, 1e-3) == pytest.approx(-20.0)
+    for bad in ((0.0, 1.0), (1.0, 0.0), (float("nan"), 1.0), (-1.0, 1.0)):
+        with pytest.raises(measure.MeasureError):
+            measure.db_ratio(*bad)
+
+
+def test_worst_case_in_both_orders():
+    cases = [("a", 21.0), ("b", 18.5)]
+    assert measure.worst_case(cases, lambda case: case[1], lowest=True) == ("b", 18.5)
+    assert measure.worst_case(cases[::-1], lambda case: case[1], lowest=True) == ("b", 18.5)
+    assert measure.worst_case(cases, lambda case: case[1], lowest=False) == ("a", 21.0)
+    assert measure.worst_case(cases[::-1], lambda case: case[1], lowest=False) == ("a", 21.0)
+
+
+def test_worst_case_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_case([], lambda case: case, lowest=True)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_case([1.0, float("nan")], lambda case: case, lowest=True)

@@ -37,6 +37,47 @@ def test_trim_follows_a_bent_transfer():
     assert code == min(grid, key=grid.get)
 
 
+def crossed_canceller(v0, a, a_crossed, offset, b, bend=0.0):
+    """A residual whose crossed I state has its own transfer and offset."""
+    def evaluate(pairs):
+        values = []
+        for i, q in pairs:
+            drive_i, drive_q = i * (1 - bend * abs(i)), q * (1 - bend * abs(q))
+            axis_i = a_crossed * drive_i + offset if i < 0 else a * drive_i
+            values.append(v0 + axis_i + b * drive_q)
+        return values
+    return evaluate
+
+
+def test_trim_finds_the_deeper_basin_across_code_zero():
+    # A descent that starts near code 0 on the straight side settles at
+    # (1, 46), 38.9 dB. The deeper basin lies across code 0 at (-4, 48),
+    # 50.7 dB.
+    evaluate = crossed_canceller(v0=-0.0347 - 0.3778j, a=0.010685 - 0.002613j,
+                                 a_crossed=0.0078 - 0.000983j, offset=0.04274 - 0.017637j,
+                                 b=0.00053 + 0.009485j, bend=0.00294)
+    grid = [(i, q) for i in range(-63, 64) for q in range(-63, 64)]
+    values = evaluate(grid)
+    deepest = grid[min(range(len(grid)), key=lambda index: abs(values[index]))]
+    code, residual = trim.trim(evaluate)
+    assert deepest == (-4, 48)
+    assert code == deepest
+    assert abs(residual[code]) == pytest.approx(abs(evaluate([deepest])[0]))
+
+
+@pytest.mark.parametrize("deep_first", [True, False])
+def test_trim_keeps_the_deeper_of_two_unequal_basins(deep_first):
+    # Each I state nulls in its own quadrant; one null is on the code grid,
+    # the other half a code off it and so about 50 dB shallower.
+    a, b = 0.011, 0.0095j
+    exact, offgrid = ((20, 30), (-20.5, 30.5)) if deep_first else ((-20, 30), (20.5, 30.5))
+    straight, crossed = (exact, offgrid) if exact[0] > 0 else (offgrid, exact)
+    v0 = -(a * straight[0] + b * straight[1])
+    offset = -(a * crossed[0] + b * crossed[1]) - v0
+    code, _ = trim.trim(crossed_canceller(v0, a, a, offset, b))
+    assert code == exact
+
+
 def test_trim_of_parallel_vectors_fails():
     with pytest.raises(trim.TrimError):
         trim.trim(canceller(10, 10, a=0.01, b=0.01))
@@ -136,3 +177,117 @@ def test_cancel_start_keeps_four_codes_from_the_optimum():
     assert bench_cancel.start_code(61) == 57
     assert bench_cancel.start_code(63) == 59
     assert bench_cancel.start_code(-63) == -59
+
+
+# ----------------------------------------------------------------------------
+# Phases and superposition
+# ----------------------------------------------------------------------------
+
+def test_null_phases_put_the_null_on_each_axis():
+    a, b = 0.011 * cmath.exp(0.2j), 0.0095j
+    v0 = 0.3 * cmath.exp(1.0j)
+    pairs = list(trim.PROBES)
+    values = [v0 + a * i + b * q for i, q in pairs]
+    phases = trim.null_phases(pairs, values, 10.0, trim.AXES)
+    for (dir_i, dir_q), (phase, magnitude) in phases.items():
+        turned = v0 * cmath.exp(1j * math.radians(phase - 10.0))
+        null = trim.linear_estimate(pairs, [turned + a * i + b * q for i, q in pairs])
+        assert null[0] == pytest.approx(dir_i * magnitude, abs=1e-6)
+        assert null[1] == pytest.approx(dir_q * magnitude, abs=1e-6)
+
+
+def test_null_phases_need_the_quadrant_probes():
+    with pytest.raises(trim.TrimError):
+        trim.null_phases([(0, 0), (16, 16)], [1.0, 0.5], 0.0, trim.AXES)
+
+
+def test_circle_phases_add_midpoints():
+    assert trim.circle_phases([0, 90, 180, 270]) == [0, 45, 90, 135, 180, 225, 270, 315]
+    assert trim.circle_phases([10, 350]) == [0, 10, 180, 350]
+    assert trim.circle_phases([370, 100]) == [10, 55, 100, 235]
+    with pytest.raises(trim.TrimError):
+        trim.circle_phases([])
+
+
+def test_superposition_turns_the_leakage_alone():
+    found = trim.superposed([1.0, 2.0j], [0.5, -0.5], 90.0)
+    assert found[0] == pytest.approx(1.0 + 0.5j)
+    assert found[1] == pytest.approx(1.5j)
+
+
+def test_parts_rows_and_missing_part(monkeypatch, tmp_path):
+    text = "transmit 0 1.0 2.0\nleakage 0 -1.0 0.5\ntransmit 1 3.0 0\nleakage 1 0 -4.0\n"
+    monkeypatch.setattr(spice, "run", lambda *args: text)
+    transmit, leakage = trim.parts([(0, 0), (5, -5)], "", tmp_path, "parts", 1.8)
+    assert transmit == [1 + 2j, 3]
+    assert leakage == [-1 + 0.5j, -4j]
+    monkeypatch.setattr(spice, "run", lambda *args: text.replace("leakage 1 0 -4.0\n", ""))
+    with pytest.raises(trim.TrimError):
+        trim.parts([(0, 0), (5, -5)], "", tmp_path, "parts", 1.8)
+
+
+def test_parts_script_restores_both_sources():
+    script = trim.parts_script([(3, -2)], 1.8)
+    assert script.index("alter vant acmag = 0") < script.index("echo transmit 0")
+    assert script.index("alter vtx acmag = 0") < script.index("echo leakage 0")
+    assert f"alter vant acmag = {deck.LEAK_EMF:.6g}" in script
+    assert f"alter vtx acmag = {deck.TX_EMF:.6g}" in script
+
+
+def test_trim_uses_known_probes():
+    evaluate = canceller(17, -13)
+    known = dict(zip(trim.PROBES, evaluate(list(trim.PROBES))))
+    asked = []
+
+    def counting(pairs):
+        asked.extend(pairs)
+        return evaluate(pairs)
+    code, _ = trim.trim(counting, known)
+    assert code == (17, -13)
+    assert not set(asked) & set(trim.PROBES)
+
+
+# ----------------------------------------------------------------------------
+# Search logic image
+# ----------------------------------------------------------------------------
+
+def test_logic_image_link_is_lower_case(tmp_path):
+    image = tmp_path / "Build" / "Search.vvp"
+    image.parent.mkdir()
+    image.write_text("#! /opt/sim/bin/vvp\n:ivl_version\n")
+    folder = tmp_path / "Run Folder"
+    folder.mkdir()
+    name = deck.logic_image(folder, image)
+    assert name == name.lower() and "/" not in name
+    assert (folder / name).read_text() == image.read_text()
+    assert deck.logic_image(folder, image) == name
+
+
+def test_logic_image_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        deck.logic_image(tmp_path, tmp_path / "none.vvp")
+    garbled = tmp_path / "garbled.vvp"
+    garbled.write_text("not an image\n")
+    with pytest.raises(ValueError):
+        deck.logic_image(tmp_path, garbled)
+    with pytest.raises(ValueError):
+        deck.logic_image(tmp_path, garbled, link="Search.vvp")
+
+
+def test_run_past_its_time_out_fails(tmp_path):
+    deck_text = "long\nv1 a 0 sin(0 1 1g)\nr1 a 0 1k\n.control\ntran 1p 10u\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError, match="time-out"):
+        spice.run(deck_text, tmp_path, "long", timeout=1)
+
+
+def test_schematics_fill_in_the_cells_a_netlist_lacks(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* drawn\n.SUBCKT CAP_DAC in top ref b0 b1 b2 b3 b4 b5 vdd vss\n.ends\n"
+                       ".subckt lna_core gp gn sp sn dp dn vg vcas ibias vdd vss\n.ends\n")
+    missing = [path.name for path in deck.schematics_missing(netlist)]
+    assert "cap_dac.spice" not in missing and "lna_core.spice" not in missing
+    assert len(missing) == len(deck.CELL_NAMES) - 2
+    assert all((deck.CELLS / name).is_file() for name in missing)
+    text = deck.preamble("t", tmp_path / "header.spice", netlist, tmp_path)
+    assert f".include {deck.CELLS / 'reverser.spice'}" in text
+    assert f".include {deck.CELLS / 'cap_dac.spice'}" not in text
