@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test signoff pending check calibrate clean
+.PHONY: all test signoff pending check calibrate convergence clock-kicks clean
 
 all: rtl
 
@@ -36,6 +36,16 @@ check: test signoff pending
 
 calibrate: all
 	$(SIGNOFF) sim signoff/becanto.toml cancel --corner tt
+
+# ----------------------------------------------------------------------------
+# Design runs outside CI
+# ----------------------------------------------------------------------------
+
+convergence: all
+	$(SIGNOFF) sim signoff/becanto.toml convergence --corner tt
+
+clock-kicks: all
+	$(SIGNOFF) sim signoff/becanto.toml kicks --corner tt
 
 clean:
 	rm -rf build

@@ -106,6 +106,34 @@ def noise_figure_db(input_noise_v2, source_ohm, temp_c):
     return 10.0 * math.log10(1.0 + added / source_t0)
 
 
+def s_parameters(v1_in, v2_in, v1_out, v2_out, z1, z2):
+    """S11, S12, S21, S22 from two runs, each driving one port with a unit EMF.
+
+    v1_in and v2_in are the port voltages with port 1 driven through z1 and
+    port 2 terminated in z2; v1_out and v2_out the same with port 2 driven.
+    """
+    if z1 <= 0 or z2 <= 0:
+        raise MeasureError("reference impedances must be positive")
+    arrays = [np.asarray(value, dtype=complex) for value in (v1_in, v2_in, v1_out, v2_out)]
+    if len({array.shape for array in arrays}) != 1 or not all(np.all(np.isfinite(array)) for array in arrays):
+        raise MeasureError("port voltages must be finite and of one shape")
+    v1_in, v2_in, v1_out, v2_out = arrays
+    ratio = math.sqrt(z1 / z2)
+    return 2 * v1_in - 1, 2 * v1_out / ratio, 2 * v2_in * ratio, 2 * v2_out - 1
+
+
+def edwards_sinsky_mu(s11, s12, s21, s22):
+    """Edwards-Sinsky mu; above 1 means unconditionally stable."""
+    s11, s12, s21, s22 = (np.asarray(value, dtype=complex) for value in (s11, s12, s21, s22))
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def input_intercept_dbm(tone_dbm, fundamental_w, product_w):
+    """Input third-order intercept from one tone's output and its neighbouring product."""
+    return tone_dbm + db_ratio(fundamental_w, product_w) / 2.0
+
+
 def worst(values, lowest):
     """Worst figure of a set: the lowest where a minimum binds, else the highest."""
     numbers = [float(value) for value in values]

@@ -167,3 +167,79 @@ def test_worst_case_of_nothing_fails():
         measure.worst_case([], lambda case: case, lowest=True)
     with pytest.raises(measure.MeasureError):
         measure.worst_case([1.0, float("nan")], lambda case: case, lowest=True)
+
+
+# ----------------------------------------------------------------------------
+# Two-port stability
+# ----------------------------------------------------------------------------
+
+def thru(z1, z2):
+    """Port voltages of a direct connection between two references, unit EMFs."""
+    return z2 / (z1 + z2), z2 / (z1 + z2), z1 / (z1 + z2), z1 / (z1 + z2)
+
+
+def test_s_parameters_of_a_thru_between_unequal_references():
+    s11, s12, s21, s22 = measure.s_parameters(*thru(50.0, 100.0), 50.0, 100.0)
+    assert s11 == pytest.approx(1 / 3)
+    assert s22 == pytest.approx(-1 / 3)
+    assert s21 == pytest.approx(2 * math.sqrt(5000) / 150)
+    assert s12 == pytest.approx(s21)
+    assert abs(s11) ** 2 + abs(s21) ** 2 == pytest.approx(1.0)
+
+
+def test_s_parameters_of_a_matched_attenuator():
+    # 6 dB pad between 50 ohm ports: each driven port sees 50 ohm
+    s11, s12, s21, s22 = measure.s_parameters(0.5, 0.25, 0.25, 0.5, 50.0, 50.0)
+    assert (s11, s22) == pytest.approx((0.0, 0.0))
+    assert (s21, s12) == pytest.approx((0.5, 0.5))
+
+
+def test_s_parameters_garbled_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.s_parameters(0.5, 0.25, 0.25, 0.5, 0.0, 50.0)
+    with pytest.raises(measure.MeasureError):
+        measure.s_parameters([0.5, 0.5], [0.25], 0.25, 0.5, 50.0, 50.0)
+    with pytest.raises(measure.MeasureError):
+        measure.s_parameters(float("nan"), 0.25, 0.25, 0.5, 50.0, 50.0)
+
+
+def test_mu_known_answers():
+    assert measure.edwards_sinsky_mu(0, 0.5, 0.5, 0) == pytest.approx(4.0)
+    assert measure.edwards_sinsky_mu(0, 1, 1, 0) == pytest.approx(1.0)
+    assert measure.edwards_sinsky_mu(0.3, 0, 3.0, 0.5) == pytest.approx(2.0)
+    assert measure.edwards_sinsky_mu(0.3, 0, 3.0, 1.25) == pytest.approx(0.8)
+
+
+def test_mu_is_not_symmetric_in_the_ports():
+    # mu judges the input side; swapping S11 and S22 gives mu prime
+    assert measure.edwards_sinsky_mu(0.3, 0, 3.0, 0.5) != pytest.approx(
+        measure.edwards_sinsky_mu(0.5, 0, 3.0, 0.3))
+
+
+# ----------------------------------------------------------------------------
+# Intercept
+# ----------------------------------------------------------------------------
+
+def test_intercept_known_answer():
+    # products 40 dB under the tones at -30 dBm: intercept 20 dB above
+    assert measure.input_intercept_dbm(-30.0, 1e-5, 1e-9) == pytest.approx(-10.0)
+    assert measure.input_intercept_dbm(-30.0, 1e-5, 1e-11) == pytest.approx(0.0)
+
+
+def test_intercept_of_a_cubic_two_tone():
+    # y = x + c x^3 with two tones of amplitude a: products 3/4 c a^3,
+    # fundamentals a + 9/4 c a^3
+    rate, count = 64e9, 6401
+    time = np.arange(count) / rate
+    low, high, amplitude, cubic = 2.13e9, 2.14e9, 0.01, -200.0
+    x = amplitude * (np.cos(2 * math.pi * low * time) + np.cos(2 * math.pi * high * time))
+    y = x + cubic * x ** 3
+    fundamental = measure.tone_power(time, y, low, 0.0, 100e-9, 50.0)
+    product = measure.tone_power(time, y, 2 * low - high, 0.0, 100e-9, 50.0)
+    expected_ratio = (0.75 * cubic * amplitude ** 3 / (amplitude + 2.25 * cubic * amplitude ** 3)) ** 2
+    assert product / fundamental == pytest.approx(expected_ratio, rel=0.02)
+
+
+def test_intercept_of_a_missing_product_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.input_intercept_dbm(-30.0, 1e-5, 0.0)
