@@ -27,23 +27,17 @@ class RankError(ValueError):
 # Entry k holds from k * STEP + CHANGE until the next change, and entry -1
 # from time zero. Comparison k holds the level of entry k - 1 when az opens
 # at k * STEP + HOLD and is strobed at (k + 1) * STEP against entry k.
-# Each one-decibel comparison in the low range follows a 20 dB drop, in
-# both orders, as a warm start sees it when its codes load.
+# The first one-decibel comparison follows a 20 dB drop, as a warm start
+# sees it when its codes load, in the order that the detector's recovery
+# from the drop works against.
 
 SCHEDULE = (
-    (-24.0, False, None),
-    (-24.0, False, None),
-    (-44.0, False, LARGE),
-    (-45.0, False, LOW),
-    (-44.0, False, LOW),
-    (-25.0, False, LARGE),
+    (-25.0, False, None),
     (-25.0, False, None),
     (-45.0, False, LARGE),
     (-44.0, False, LOW),
     (-45.0, False, LOW),
     (-17.0, True, None),
-    (-17.15, True, HIGH),
-    (-17.0, True, HIGH),
     (-17.15, True, HIGH),
     (-17.0, True, HIGH),
 )
@@ -158,14 +152,16 @@ def _sample(time, value, instant):
     return float(np.interp(instant, time, value))
 
 
-def read(time, cmp, spread, det, vdd, judged):
+def read(time, cmp, spread, det, vdd, judged, det_sign=1):
     """Errors by kind, margins and det steps of the judged comparisons.
 
     cmp is the comparator output (high when the later sample is larger),
-    spread the preamplifier output difference outp - outn. A decision is
-    read DECIDE after its strobe, and one that lies between 20% and 80% of
-    vdd counts as wrong. The margin is the spread just before the strobe
-    in the right direction.
+    spread the preamplifier output difference outp - outn, and det_sign
+    +1 where det rises with the residual and -1 where it falls. A decision
+    is read DECIDE after its strobe, and one that lies between 20% and 80%
+    of vdd counts as wrong. The margin is the spread just before the strobe
+    in the right direction, and the step is det's move from hold to strobe,
+    also in the right direction.
     """
     time = np.asarray(time, dtype=float)
     waves = [np.asarray(wave, dtype=float) for wave in (cmp, spread, det)]
@@ -175,6 +171,8 @@ def read(time, cmp, spread, det, vdd, judged):
         raise RankError("waveform is not finite or time is not monotonic")
     if not judged:
         raise RankError("no comparisons to judge")
+    if det_sign not in (1, -1):
+        raise RankError("det_sign must be +1 or -1")
     cmp, spread, det = waves
 
     rows = []
@@ -187,8 +185,8 @@ def read(time, cmp, spread, det, vdd, judged):
         else:
             decision = 0
         margin = item.direction * _sample(time, spread, item.strobe - BEFORE)
-        step = item.direction * (_sample(time, det, item.strobe - BEFORE) -
-                                 _sample(time, det, item.hold - BEFORE))
+        step = det_sign * item.direction * (_sample(time, det, item.strobe - BEFORE) -
+                                            _sample(time, det, item.hold - BEFORE))
         rows.append({"comparison": item, "wrong": decision != item.direction,
                      "margin": margin, "step": step})
 
@@ -208,8 +206,20 @@ def least_step(rows, kind):
     return min(steps)
 
 
-def margin_sigma(margin, gain, sigma):
-    """Least margin referred to det, in units of the decision noise."""
-    if not (gain > 0 and sigma > 0) or not all(math.isfinite(value) for value in (margin, gain, sigma)):
-        raise RankError("gain and noise must be positive and finite")
-    return margin / gain / sigma
+def margin_sigma(rows, gain, sigma):
+    """Least margin referred to det, in units of each range's decision noise.
+
+    sigma maps LOW and HIGH to the decision noise of that range.
+    """
+    ranked = [row for row in rows if row["comparison"].kind in (LOW, HIGH)]
+    if not ranked:
+        raise RankError("no low or high range comparisons")
+    if not (gain > 0 and math.isfinite(gain)):
+        raise RankError("gain must be positive and finite")
+    found = []
+    for row in ranked:
+        noise = sigma.get(row["comparison"].kind)
+        if noise is None or not (noise > 0 and math.isfinite(noise)) or not math.isfinite(row["margin"]):
+            raise RankError(f"no positive decision noise for the {row['comparison'].kind} range")
+        found.append(row["margin"] / gain / noise)
+    return min(found)

@@ -16,6 +16,9 @@ NOISE_POINTS = 20
 PROBE_HERTZ = 1e6
 LOAD_CMP = "5f"
 
+# det falls as the residual grows
+DET_SIGN = -1
+
 
 # ----------------------------------------------------------------------------
 # Fixture
@@ -169,7 +172,6 @@ def main(largest=20e-12):
     # Decision noise at that code
     text = deck.preamble("rank noise", header, netlist, folder) + fixture(code, vdd) + noise_script(vdd)
     figures = noise_figures(spice.run(text, folder, "rank_noise"), folder)
-    sigma = max(figures["sigma_low"], figures["sigma_high"])
     amps = max(ranking.source_sigma(figures[f"sigma_{tag}"], figures[f"ohm_{tag}"])
                for tag in ("low", "high"))
 
@@ -179,7 +181,7 @@ def main(largest=20e-12):
     spice.run(text, folder, "rank_transient", timeout=spice.TRANSIENT_TIMEOUT)
     time, cmp, spread, det = spice.columns(folder / "ranking.txt", 3)
     judged = ranking.comparisons()
-    errors, margin, rows = ranking.read(time, cmp, spread, det, vdd, judged)
+    errors, margin, rows = ranking.read(time, cmp, spread, det, vdd, judged, DET_SIGN)
 
     log = [f"code {code[0]} {code[1]}",
            f"noise uV: low {figures['sigma_low'] * 1e6:.1f} (detector {figures['detector_low'] * 1e6:.1f}, "
@@ -196,8 +198,10 @@ def main(largest=20e-12):
     print(f"errors_high = {errors[ranking.HIGH]}")
     print(f"errors_drop = {errors[ranking.LARGE]}")
     print(f"margin_mv = {margin * 1e3:.4f}")
-    print(f"margin_sigma = {ranking.margin_sigma(margin, figures['gain'], sigma):.3f}")
-    print(f"sigma_uv = {sigma * 1e6:.2f}")
+    ranges = {ranking.LOW: figures["sigma_low"], ranking.HIGH: figures["sigma_high"]}
+    print(f"margin_sigma = {ranking.margin_sigma(rows, figures['gain'], ranges):.3f}")
+    print(f"sigma_uv = {figures['sigma_low'] * 1e6:.2f}")
+    print(f"sigma_high_uv = {figures['sigma_high'] * 1e6:.2f}")
     print(f"step_low_mv = {ranking.least_step(rows, ranking.LOW) * 1e3:.4f}")
     print(f"step_high_mv = {ranking.least_step(rows, ranking.HIGH) * 1e3:.4f}")
     print(f"preamp_gain = {figures['gain']:.3f}")

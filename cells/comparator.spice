@@ -11,12 +11,6 @@ xia1  azb     az      vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
 * minimum inverter, PMOS twice the NMOS
 xia2  azb     az      vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15
 +     ad=0.29   as=0.29   pd=2.58  ps=2.58
-* minimum inverter, azt (NMOS switch gates)
-xia3  azt     azb     vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
-+     ad=0.145  as=0.145  pd=1.58  ps=1.58
-* minimum inverter
-xia4  azt     azb     vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15
-+     ad=0.29   as=0.29   pd=2.58  ps=2.58
 * 1 um, strobe to strobeb
 xis1  strobeb strobe  vss  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15
 +     ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -39,49 +33,68 @@ xmb   ibias   ibias   vss  vss  sky130_fd_pr__nfet_01v8  w=4   l=1  nf=1
 xmt   tail    ibias   vss  vss  sky130_fd_pr__nfet_01v8  w=12  l=1  nf=3
 +     ad=1.74   as=1.74   pd=13.74  ps=13.74
 * ----------------------------------------------------------------------------
+* Input followers
+* ----------------------------------------------------------------------------
+* The followers keep the autozero and latch kicks off det. After a 20 dB step
+* the storage capacitor takes about 0.4 V of charge back when az closes, and
+* det alone would still carry millivolts of it at the hold.
+* 40 um, 100 uA, about 1.4 mS
+xfa   vdd     det     fin   vss  sky130_fd_pr__nfet_01v8  w=40  l=0.15  nf=8
++     ad=5.8    as=5.8    pd=43.16  ps=43.16
+* 40 um, separate instance, matches xfa
+xfr   vdd     fref    frr   vss  sky130_fd_pr__nfet_01v8  w=40  l=0.15  nf=8
++     ad=5.8    as=5.8    pd=43.16  ps=43.16
+* 8 um at L 1, twice xmb, 100 uA follower sink
+xsa   fin     ibias   vss   vss  sky130_fd_pr__nfet_01v8  w=8   l=1  nf=2  m=1
++     ad=1.16   as=1.16   pd=9.16   ps=9.16
+* matches xsa
+xsr   frr     ibias   vss   vss  sky130_fd_pr__nfet_01v8  w=8   l=1  nf=2  m=1
++     ad=1.16   as=1.16   pd=9.16   ps=9.16
+* 66 kohm, reference follower gate near det's level
+xrf1  vdd     fref    vss  sky130_fd_pr__res_high_po   w=0.35  l=70
+* 131 kohm, lower leg
+xrf2  fref    vss     vss  sky130_fd_pr__res_high_po   w=0.35  l=140
+* 2 pF, holds fref quiet over a comparison
+xcf   fref    vss     sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+* 0.5 pF, limits the follower noise bandwidth
+xcfa  fin     vss     sky130_fd_pr__cap_mim_m3_1  w=15.8  l=15.8
+* 0.5 pF, matches xcfa
+xcfr  frr     vss     sky130_fd_pr__cap_mim_m3_1  w=15.8  l=15.8
+* ----------------------------------------------------------------------------
 * Input storage
 * ----------------------------------------------------------------------------
-* The reference side copies the impedance that det presents, so the charge
-* that the autozero switches leave on sample and reference settles alike.
-* 1 pF, kT/C near 64 uV
-xcin  det     sample  sky130_fd_pr__cap_mim_m3_1  w=22.36  l=22.36
-* 1 pF, matches xcin
-xcr   ref     refdet  sky130_fd_pr__cap_mim_m3_1  w=22.36  l=22.36
-* 1.9 kohm, copy of the detector's output resistor
-xrr   refdet  vss     vss  sky130_fd_pr__res_high_po   w=0.69  l=3
-* 1 pF, copy of the detector's filter and the wiring
-xcrr  refdet  vss     sky130_fd_pr__cap_mim_m3_1  w=22.36  l=22.36
+* 2 pF, kT/C near 50 uV at 85 C
+xcin  fin     sample  sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+* 2 pF, matches xcin
+xcr   frr     ref     sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
 * ----------------------------------------------------------------------------
 * Preamplifier
 * ----------------------------------------------------------------------------
+* det falls as the residual grows, so the sample side drives outp, which
+* rises when the later sample is larger.
 * 80 um, 75 uA each near weak inversion, gain near 12 into 9 kohm, and
 * under 1.5 mV of offset, which reaches the latch at unity gain
-xpa   outn    sample  tail vss  sky130_fd_pr__nfet_01v8  w=80  l=0.15  nf=8
+xpa   outp    sample  tail vss  sky130_fd_pr__nfet_01v8  w=80  l=0.15  nf=8
 +     ad=11.6   as=11.6   pd=84.64  ps=84.64
 * 80 um, separate instance, matches xpa
-xpr   outp    ref     tail vss  sky130_fd_pr__nfet_01v8  w=80  l=0.15  nf=8
+xpr   outn    ref     tail vss  sky130_fd_pr__nfet_01v8  w=80  l=0.15  nf=8
 +     ad=11.6   as=11.6   pd=84.64  ps=84.64
-* 9 kohm, wide for matching, outputs near 1.1 V
-xrl1  vdd     outn    vss  sky130_fd_pr__res_high_po   w=1.41  l=37.8
-* 9 kohm, matches xrl1
-xrl2  vdd     outp    vss  sky130_fd_pr__res_high_po   w=1.41  l=37.8
+* 4 kohm, outputs 0.3 V below vdd, where the PMOS autozero switch conducts
+* at every corner
+xrl1  vdd     outn    vss  sky130_fd_pr__res_high_po   w=1.41  l=16.8
+* 4 kohm, matches xrl1
+xrl2  vdd     outp    vss  sky130_fd_pr__res_high_po   w=1.41  l=16.8
 * ----------------------------------------------------------------------------
 * Autozero switches
 * ----------------------------------------------------------------------------
 * Closing both sides makes each input device a diode, so each input stores
 * its own gate voltage and the preamplifier offset reaches the latch at unity
 * gain.
-* 2 um, NMOS half of the sample switch
-xsan  sample  azt     outn vss  sky130_fd_pr__nfet_01v8  w=2   l=0.15
-+     ad=0.58   as=0.58   pd=4.58   ps=4.58
-* 6 um, PMOS half carries most of the conductance at 1.2 V
-xsap  sample  azb     outn vdd  sky130_fd_pr__pfet_01v8  w=6   l=0.15
+* 6 um PMOS, the outputs sit 0.3 V below vdd
+xsap  sample  azb     outp vdd  sky130_fd_pr__pfet_01v8  w=6   l=0.15
 +     ad=1.74   as=1.74   pd=12.58  ps=12.58
-* 2 um, matches xsan
-xsrn  ref     azt     outp vss  sky130_fd_pr__nfet_01v8  w=2   l=0.15
-+     ad=0.58   as=0.58   pd=4.58   ps=4.58
 * 6 um, matches xsap
-xsrp  ref     azb     outp vdd  sky130_fd_pr__pfet_01v8  w=6   l=0.15
+xsrp  ref     azb     outn vdd  sky130_fd_pr__pfet_01v8  w=6   l=0.15
 +     ad=1.74   as=1.74   pd=12.58  ps=12.58
 * ----------------------------------------------------------------------------
 * StrongARM latch
@@ -183,5 +196,6 @@ cw8   nodep   vss  2f
 cw9   noden   vss  2f
 cw10  hold    vss  3f
 cw11  holdb   vss  3f
-cw12  refdet  vss  5f
+cw12  fin     vss  5f
+cw13  frr     vss  5f
 .ends comparator

@@ -32,10 +32,13 @@ xie4  ent     enb     vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15
 * ----------------------------------------------------------------------------
 * Gate bias
 * ----------------------------------------------------------------------------
-* The pair gates sit on 0.93 Mohm, so their own noise has a 300 ns time
-* constant and cancels between two samples 20 ns apart. Hold en high for
-* about 2 us before the first comparison: turning the pairs on moves their
-* gate charge, which settles on that same time constant.
+* The pair gates sit on 4.6 Mohm, so their own noise has a time constant
+* near 3 us and cancels between two samples 20 ns apart. A strong tone
+* shifts the gates through their nonlinear capacitance, and what the bias
+* resistors restore during it is left as a drift after the tone drops,
+* which goes as the exposure over the square of that time constant. Hold en
+* high for several microseconds before the first comparison: turning the
+* pairs on moves their gate charge, which settles on the same time constant.
 * 48 um in 6 um fingers like the pairs, 50 uA sets the pair currents
 xmb   ibias   ibias   vss  vss  sky130_fd_pr__nfet_01v8  w=48   l=0.15  nf=8
 +     ad=6.96   as=6.96   pd=52.64  ps=52.64
@@ -43,21 +46,22 @@ xmb   ibias   ibias   vss  vss  sky130_fd_pr__nfet_01v8  w=48   l=0.15  nf=8
 xrf   ibias   bias    vss  sky130_fd_pr__res_high_po   w=0.35  l=100
 * 9.8 pF, pole near 170 kHz
 xcf   bias    vss     sky130_fd_pr__cap_mim_m3_1  w=70  l=70
-* 0.93 Mohm, low-range gate bias
-xrb1  bias    gl1     vss  sky130_fd_pr__res_high_po   w=0.35  l=1000
-* 0.93 Mohm, low-range gate bias
-xrb2  bias    gl2     vss  sky130_fd_pr__res_high_po   w=0.35  l=1000
-* 0.93 Mohm, high-range gate bias
-xrb3  bias    gh1     vss  sky130_fd_pr__res_high_po   w=0.35  l=1000
-* 0.93 Mohm, high-range gate bias
-xrb4  bias    gh2     vss  sky130_fd_pr__res_high_po   w=0.35  l=1000
+* 4.6 Mohm, low-range gate bias
+xrb1  bias    gl1     vss  sky130_fd_pr__res_high_po   w=0.35  l=5000
+* 4.6 Mohm, low-range gate bias
+xrb2  bias    gl2     vss  sky130_fd_pr__res_high_po   w=0.35  l=5000
+* 4.6 Mohm, high-range gate bias
+xrb3  bias    gh1     vss  sky130_fd_pr__res_high_po   w=0.35  l=5000
+* 4.6 Mohm, high-range gate bias
+xrb4  bias    gh2     vss  sky130_fd_pr__res_high_po   w=0.35  l=5000
 * ----------------------------------------------------------------------------
 * Low-range pair
 * ----------------------------------------------------------------------------
-* 250 fF, couples 0.67 of the drain swing with the pair's 0.1 pF of gate
-xcl1  dp      gl1     sky130_fd_pr__cap_mim_m3_1  w=11.18  l=11.18
-* 250 fF, matches xcl1
-xcl2  dn      gl2     sky130_fd_pr__cap_mim_m3_1  w=11.18  l=11.18
+* 0.5 pF, couples 0.84 of the drain swing with the pair's 0.1 pF of gate,
+* and loads each drain with about 80 fF
+xcl1  dp      gl1     sky130_fd_pr__cap_mim_m3_1  w=15.8  l=15.8
+* 0.5 pF, matches xcl1
+xcl2  dn      gl2     sky130_fd_pr__cap_mim_m3_1  w=15.8  l=15.8
 * 96 um, 75 uA near weak inversion, gm/Id about 21
 xm1   dl      gl1     sl   vss  sky130_fd_pr__nfet_01v8  w=96  l=0.15  nf=16
 +     ad=13.92  as=13.92  pd=105.28  ps=105.28
@@ -103,33 +107,30 @@ xkh   ch      casc    dh   vss  sky130_fd_pr__nfet_01v8  w=10  l=0.15  nf=2
 xrc1  vdd     casc    vss  sky130_fd_pr__res_high_po   w=0.35  l=70
 * 131 kohm, lower leg
 xrc2  casc    vss     vss  sky130_fd_pr__res_high_po   w=0.35  l=140
-* 0.8 pF, holds the cascode gate
-xcc   casc    vss     sky130_fd_pr__cap_mim_m3_1  w=20  l=20
+* 4 pF, holds the cascode gate when det collapses under a strong tone, so
+* the drains do not drift back through the pair's gate-drain capacitance
+xcc   casc    vss     sky130_fd_pr__cap_mim_m3_1  w=44.7  l=44.7
 * 20 um, low-range current to the mirror
-xsl1  pd      rangeb  cl   vss  sky130_fd_pr__nfet_01v8  w=20  l=0.15  nf=4
+xsl1  det     rangeb  cl   vss  sky130_fd_pr__nfet_01v8  w=20  l=0.15  nf=4
 +     ad=2.9    as=2.9    pd=22.32  ps=22.32
 * 20 um, low-range current to vdd in the high range
 xsl2  vdd     ranget  cl   vss  sky130_fd_pr__nfet_01v8  w=20  l=0.15  nf=4
 +     ad=2.9    as=2.9    pd=22.32  ps=22.32
 * 10 um, high-range current to the mirror
-xsh1  pd      ranget  ch   vss  sky130_fd_pr__nfet_01v8  w=10  l=0.15  nf=2
+xsh1  det     ranget  ch   vss  sky130_fd_pr__nfet_01v8  w=10  l=0.15  nf=2
 +     ad=1.45   as=1.45   pd=11.16  ps=11.16
 * 10 um, high-range current to vdd in the low range
 xsh2  vdd     rangeb  ch   vss  sky130_fd_pr__nfet_01v8  w=10  l=0.15  nf=2
 +     ad=1.45   as=1.45   pd=11.16  ps=11.16
 * ----------------------------------------------------------------------------
-* Mirror and output filter
+* Load and output filter
 * ----------------------------------------------------------------------------
-* 24 um at L 0.5, 150 uA with pd above 0.65 V at 1.62 V
-xmpd  pd      pd      vdd  vdd  sky130_fd_pr__pfet_01v8  w=24  l=0.5  nf=4
-+     ad=3.48   as=3.48   pd=26.32  ps=26.32
-* 24 um, 1:1 copy into det
-xmpo  det     pd      vdd  vdd  sky130_fd_pr__pfet_01v8  w=24  l=0.5  nf=4
-+     ad=3.48   as=3.48   pd=26.32  ps=26.32
-* 1.9 kohm, det near 0.27 V in the low range
-xrd   det     vss     vss  sky130_fd_pr__res_high_po   w=0.69  l=3
-* 0.7 pF, with xrd and the wiring tau is about 1.5 ns
-xcd   det     vss     sky130_fd_pr__cap_mim_m3_1  w=18.7  l=18.7
+* The steered current goes straight into a resistor. A PMOS mirror here
+* doubled the output noise for no gain in the step.
+* 4 kohm, det near 1.0 V with 200 uA in the low range
+xrd   vdd     det     vss  sky130_fd_pr__res_high_po   w=1     l=12
+* 0.4 pF, with xrd and the wiring tau is about 2 ns
+xcd   det     vss     sky130_fd_pr__cap_mim_m3_1  w=14.1  l=14.1
 * ----------------------------------------------------------------------------
 * Wire estimates
 * ----------------------------------------------------------------------------
@@ -143,7 +144,6 @@ cw7   cl      vss  5f
 cw8   ch      vss  5f
 cw9   sl      vss  5f
 cw10  sh      vss  5f
-cw11  pd      vss  15f
 cw12  det     vss  10f
 cw13  bias    vss  10f
 cw14  casc    vss  5f

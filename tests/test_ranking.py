@@ -42,8 +42,13 @@ def test_schedule_judges_both_orders_in_both_ranges():
     judged = ranking.comparisons()
     for kind in (ranking.LOW, ranking.HIGH):
         assert {item.direction for item in judged if item.kind == kind} == {-1, 1}
-    first = [item for item in judged if item.kind == ranking.LOW][0]
-    assert ranking.SCHEDULE[first.index][0] - ranking.SCHEDULE[first.index - 1][0] == pytest.approx(-20.0)
+
+
+def test_first_fine_comparison_follows_a_20_db_drop():
+    first = [item for item in ranking.comparisons() if item.kind == ranking.LOW][0]
+    drop = ranking.SCHEDULE[first.index][0] - ranking.SCHEDULE[first.index - 1][0]
+    assert drop == pytest.approx(-20.0)
+    assert ranking.SCHEDULE[first.index + 1][0] - ranking.SCHEDULE[first.index][0] == pytest.approx(1.0)
 
 
 def test_comparison_timing():
@@ -168,8 +173,31 @@ def test_garbled_waveform_fails():
         ranking.read(time, cmp[:-1], spread[:-1], det, VDD, judged)
 
 
-def test_margin_in_sigma():
-    assert ranking.margin_sigma(10e-3, 5.0, 400e-6) == pytest.approx(5.0)
-    assert ranking.margin_sigma(-10e-3, 5.0, 400e-6) == pytest.approx(-5.0)
+def test_det_that_falls_with_the_residual():
+    judged = two()
+    _, _, rising = ranking.read(*waves(judged, (-1, 1), (-4e-3, 4e-3), (-1e-3, 2e-3)), VDD, judged)
+    _, _, falling = ranking.read(*waves(judged, (-1, 1), (-4e-3, 4e-3), (1e-3, -2e-3)), VDD, judged, -1)
+    assert ranking.least_step(rising, ranking.LOW) == pytest.approx(1e-3)
+    assert ranking.least_step(falling, ranking.LOW) == pytest.approx(1e-3)
     with pytest.raises(ranking.RankError):
-        ranking.margin_sigma(10e-3, 0.0, 400e-6)
+        ranking.read(*waves(judged, (-1, 1), (-4e-3, 4e-3), (1e-3, -2e-3)), VDD, judged, 0)
+
+
+def margin_rows(low, high):
+    judged = two((ranking.LOW, ranking.HIGH), (-1, 1))
+    _, _, rows = ranking.read(*waves(judged, (-1, 1), (-low, high), (-1e-3, 1e-3)), VDD, judged)
+    return rows
+
+
+def test_margin_in_sigma_of_each_range():
+    sigma = {ranking.LOW: 400e-6, ranking.HIGH: 200e-6}
+    assert ranking.margin_sigma(margin_rows(10e-3, 10e-3), 5.0, sigma) == pytest.approx(5.0)
+    assert ranking.margin_sigma(margin_rows(20e-3, 2e-3), 5.0, sigma) == pytest.approx(2.0)
+    assert ranking.margin_sigma(margin_rows(2e-3, 20e-3), 5.0, sigma) == pytest.approx(1.0)
+
+
+def test_margin_in_sigma_without_noise_fails():
+    with pytest.raises(ranking.RankError):
+        ranking.margin_sigma(margin_rows(10e-3, 10e-3), 5.0, {ranking.LOW: 400e-6})
+    with pytest.raises(ranking.RankError):
+        ranking.margin_sigma(margin_rows(10e-3, 10e-3), 0.0, {ranking.LOW: 4e-4, ranking.HIGH: 4e-4})
