@@ -29,9 +29,9 @@ xis4  clk     strobeb vdd  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15
 * 4 um at L 1, takes the 50 uA
 xmb   ibias   ibias   vss  vss  sky130_fd_pr__nfet_01v8  w=4   l=1  nf=1
 +     ad=1.16   as=1.16   pd=8.58   ps=8.58
-* three 4 um fingers at L 1, 150 uA preamplifier tail
-xmt   tail    ibias   vss  vss  sky130_fd_pr__nfet_01v8  w=12  l=1  nf=3
-+     ad=1.74   as=1.74   pd=13.74  ps=13.74
+* two 4 um fingers at L 1, 100 uA preamplifier tail
+xmt   tail    ibias   vss  vss  sky130_fd_pr__nfet_01v8  w=8   l=1  nf=2
++     ad=1.16   as=1.16   pd=9.16   ps=9.16
 * ----------------------------------------------------------------------------
 * Input followers
 * ----------------------------------------------------------------------------
@@ -72,18 +72,18 @@ xcr   frr     ref     sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
 * ----------------------------------------------------------------------------
 * det falls as the residual grows, so the sample side drives outp, which
 * rises when the later sample is larger.
-* 80 um, 75 uA each near weak inversion, gain near 12 into 9 kohm, and
-* under 1.5 mV of offset, which reaches the latch at unity gain
-xpa   outp    sample  tail vss  sky130_fd_pr__nfet_01v8  w=80  l=0.15  nf=8
-+     ad=11.6   as=11.6   pd=84.64  ps=84.64
-* 80 um, separate instance, matches xpa
-xpr   outn    ref     tail vss  sky130_fd_pr__nfet_01v8  w=80  l=0.15  nf=8
-+     ad=11.6   as=11.6   pd=84.64  ps=84.64
-* 4 kohm, outputs 0.3 V below vdd, where the PMOS autozero switch conducts
+* 160 um, 50 uA each in weak inversion, so the gain approaches the 0.3 V
+* drop over n kT/q; the stored offset reaches the latch at unity gain
+xpa   outp    sample  tail vss  sky130_fd_pr__nfet_01v8  w=160  l=0.15  nf=16
++     ad=23.2   as=23.2   pd=169.28  ps=169.28
+* 160 um, separate instance, matches xpa
+xpr   outn    ref     tail vss  sky130_fd_pr__nfet_01v8  w=160  l=0.15  nf=16
++     ad=23.2   as=23.2   pd=169.28  ps=169.28
+* 6 kohm, outputs 0.3 V below vdd, where the PMOS autozero switch conducts
 * at every corner
-xrl1  vdd     outn    vss  sky130_fd_pr__res_high_po   w=1.41  l=16.8
-* 4 kohm, matches xrl1
-xrl2  vdd     outp    vss  sky130_fd_pr__res_high_po   w=1.41  l=16.8
+xrl1  vdd     outn    vss  sky130_fd_pr__res_high_po   w=1.41  l=25.2
+* 6 kohm, matches xrl1
+xrl2  vdd     outp    vss  sky130_fd_pr__res_high_po   w=1.41  l=25.2
 * ----------------------------------------------------------------------------
 * Autozero switches
 * ----------------------------------------------------------------------------

@@ -57,31 +57,32 @@ xrb4  bias    gh2     vss  sky130_fd_pr__res_high_po   w=0.35  l=5000
 * ----------------------------------------------------------------------------
 * Low-range pair
 * ----------------------------------------------------------------------------
-* 0.5 pF, couples 0.84 of the drain swing with the pair's 0.1 pF of gate,
-* and loads each drain with about 80 fF
-xcl1  dp      gl1     sky130_fd_pr__cap_mim_m3_1  w=15.8  l=15.8
-* 0.5 pF, matches xcl1
-xcl2  dn      gl2     sky130_fd_pr__cap_mim_m3_1  w=15.8  l=15.8
+* 1 pF, couples 0.91 of the drain swing with the pair's 0.1 pF of gate,
+* and loads each drain with about 90 fF
+xcl1  dp      gl1     sky130_fd_pr__cap_mim_m3_1  w=22.36  l=22.36
+* 1 pF, matches xcl1
+xcl2  dn      gl2     sky130_fd_pr__cap_mim_m3_1  w=22.36  l=22.36
 * 96 um, 75 uA near weak inversion, gm/Id about 21
 xm1   dl      gl1     sl   vss  sky130_fd_pr__nfet_01v8  w=96  l=0.15  nf=16
 +     ad=13.92  as=13.92  pd=105.28  ps=105.28
 * 96 um, separate instance, matches xm1
 xm2   dl      gl2     sl   vss  sky130_fd_pr__nfet_01v8  w=96  l=0.15  nf=16
 +     ad=13.92  as=13.92  pd=105.28  ps=105.28
-* 60 um, under 10 ohm so the switch adds no degeneration
-xtl   sl      ent     vss  vss  sky130_fd_pr__nfet_01v8  w=60  l=0.15  nf=12
-+     ad=8.7    as=8.7    pd=66.96  ps=66.96
+* 120 um, under 5 ohm, so its channel noise at the common source stays
+* well below the pair's
+xtl   sl      ent     vss  vss  sky130_fd_pr__nfet_01v8  w=120  l=0.15  nf=24
++     ad=17.4   as=17.4   pd=133.92  ps=133.92
 * ----------------------------------------------------------------------------
 * High-range pair
 * ----------------------------------------------------------------------------
-* 18 fF into 60 fF and the gate, 14 dB below the low range
+* 18 fF into 25 fF and the gate, 12 dB below the low range
 xch1  dp      gh1     sky130_fd_pr__cap_mim_m3_1  w=3     l=3
 * 18 fF, matches xch1
 xch2  dn      gh2     sky130_fd_pr__cap_mim_m3_1  w=3     l=3
-* 60 fF, lower leg of the attenuator
-xcs1  gh1     vss     sky130_fd_pr__cap_mim_m3_1  w=5.48  l=5.48
-* 60 fF, matches xcs1
-xcs2  gh2     vss     sky130_fd_pr__cap_mim_m3_1  w=5.48  l=5.48
+* 25 fF, lower leg of the attenuator
+xcs1  gh1     vss     sky130_fd_pr__cap_mim_m3_1  w=3.54  l=3.54
+* 25 fF, matches xcs1
+xcs2  gh2     vss     sky130_fd_pr__cap_mim_m3_1  w=3.54  l=3.54
 * 36 um, same current density as the low-range pair
 xm3   dh      gh1     sh   vss  sky130_fd_pr__nfet_01v8  w=36  l=0.15  nf=6
 +     ad=5.22   as=5.22   pd=39.48  ps=39.48
