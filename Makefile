@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test signoff pending check calibrate convergence clock-kicks clean
+.PHONY: all test signoff pending check calibrate convergence clock-kicks trim-basin crossings clean
 
 all: rtl
 
@@ -45,7 +45,20 @@ convergence: all
 	$(SIGNOFF) sim signoff/becanto.toml convergence --corner tt
 
 clock-kicks: all
-	$(SIGNOFF) sim signoff/becanto.toml kicks --corner tt
+	$(SIGNOFF) sim signoff/becanto.toml kicks --corner tt --samples 3
+
+trim-basin: all
+	$(SIGNOFF) sim signoff/becanto.toml basin --corner ss_hot
+
+# Each block's shortest bench at the crossings; ss_cold is slow, cold and at
+# the low supply already.
+CROSSING_CORNERS := ss_cold,ff_hot_low,ff_passive_high,ss_passive_low
+CROSSING_BENCHES := canceller trim rx stability rank
+
+crossings: all
+	mkdir -p build/crossings
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+	    | tee build/crossings/crossings.log
 
 clean:
 	rm -rf build

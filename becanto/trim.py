@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import itertools
+import pathlib
 
 import numpy as np
 
-from becanto import deck, spice
+from becanto import deck, measure, spice
 
 WINDOW = 2
 ROUNDS = 64
@@ -262,3 +263,45 @@ def trim(evaluate, known=None):
     for signs in chosen:
         refine(evaluate, residual, predicted[signs][1], signs)
     return min(residual, key=lambda pair: abs(residual[pair])), residual
+
+
+def trimmed(evaluate, known=None):
+    """Best code pair and its suppression in dB against the canceller at code (0, 0)."""
+    known = dict(known or {})
+    if (0, 0) not in known:
+        known[(0, 0)] = evaluate([(0, 0)])[0]
+    code, residual = trim(evaluate, known)
+    return code, measure.db_ratio(abs(residual[(0, 0)]) ** 2, abs(residual[code]) ** 2)
+
+
+def phase_netlist(header, netlist, folder, phase):
+    """The front end with the leakage at phase, codes from sources at (0, 0)."""
+    return (deck.preamble(f"trim at {phase:.2f} deg", header, netlist, folder) +
+            deck.fixture(phase, deck.code_levels(0, 0)))
+
+
+def trims_at_phases(header, netlist, folder, vdd, directions, prefix, midpoints=False):
+    """Trim at the leakage phases that put the null along each direction.
+
+    With midpoints, the phases halfway between those are trimmed too. The
+    probes are run once, as transmit and leakage parts, and turned for each
+    phase. Returns [(phase, code, suppression_db)] and writes them beside
+    the runs.
+    """
+    probes = [(0, 0)] + list(PROBES)
+    transmit, leakage = parts(probes, phase_netlist(header, netlist, folder, 0.0), folder, f"{prefix}_probes", vdd)
+    special = null_phases(probes, superposed(transmit, leakage, 0.0), 0.0, directions)
+    phases = [value for value, _ in special.values()]
+    if midpoints:
+        phases = circle_phases(phases)
+
+    results = []
+    for index, phase in enumerate(phases):
+        known = dict(zip(probes, superposed(transmit, leakage, phase)))
+        evaluate = evaluator(phase_netlist(header, netlist, folder, phase), folder, f"{prefix}{index:02d}", vdd)
+        results.append((phase, *trimmed(evaluate, known)))
+
+    rows = [f"phase {phase:7.2f} code {code[0]:4d} {code[1]:4d} suppression {value:7.2f} dB"
+            for phase, code, value in results]
+    (pathlib.Path(folder) / f"{prefix}_phases.txt").write_text("\n".join(rows) + "\n")
+    return results

@@ -17,6 +17,7 @@ HELD = 2
 AVERAGED = 8
 STEPS = 16
 START_OFFSET = 4
+MAX_STEP = 5e-12
 
 # Windows: the canceller-off clock before en rises, the 32 clocks from the
 # falling edge that loads the start codes, and two clocks after done.
@@ -75,8 +76,9 @@ def logic(init_i, init_q, steps, image):
 def transient_script(vdd):
     """Transient to one nanosecond past the last window.
 
-    Gear integration is used because the trapezoidal rule stopped this
-    transient on a time step too small.
+    The trapezoidal rule at a 5 ps largest step is within 0.2 dB of a
+    1 ps run at a fixed code near the null (make convergence); Gear at
+    20 ps read 3 dB low there.
     """
     codes = []
     for axis in ("i", "q"):
@@ -85,8 +87,8 @@ def transient_script(vdd):
     return "\n".join([
         ".control",
         "set num_threads=1",
-        "option method=gear",
-        f"tran 5p {STOP + 1e-9:g} 0 20p",
+        "option method=trap",
+        f"tran {MAX_STEP:g} {STOP + 1e-9:g} 0 {MAX_STEP:g}",
         "let vo = v(outp) - v(outn)",
         "let supply = -i(vdd)",
         *codes,
@@ -114,24 +116,10 @@ def worst_phase(header, netlist, folder, vdd):
     """AC trim at 16 leakage phases; the phase whose optimum suppresses least.
 
     The phases are those that put the null on each axis and each bisector,
-    and the midpoints between them. Returns (phase, optimum, suppression_db)
-    of the worst phase and writes every phase's result beside the runs.
+    and the midpoints between them. Returns (phase, optimum, suppression_db).
     """
-    base = deck.preamble("cancel probes", header, netlist, folder) + deck.fixture(0.0, deck.code_levels(0, 0))
-    probes = [(0, 0)] + list(trim.PROBES)
-    transmit, leakage = trim.parts(probes, base, folder, "cancel_probes", vdd)
-    special = trim.null_phases(probes, trim.superposed(transmit, leakage, 0.0), 0.0, trim.AXES + trim.QUADRANTS)
-
-    results = []
-    for index, phase in enumerate(trim.circle_phases(value for value, _ in special.values())):
-        known = dict(zip(probes, trim.superposed(transmit, leakage, phase)))
-        text = deck.preamble("cancel trim", header, netlist, folder) + deck.fixture(phase, deck.code_levels(0, 0))
-        optimum, residual = trim.trim(trim.evaluator(text, folder, f"cancel_trim{index:02d}", vdd), known)
-        results.append((phase, optimum, measure.db_ratio(abs(known[(0, 0)]) ** 2, abs(residual[optimum]) ** 2)))
-
-    rows = [f"phase {phase:7.2f} optimum {code[0]:4d} {code[1]:4d} suppression {value:7.2f} dB"
-            for phase, code, value in results]
-    (pathlib.Path(folder) / "cancel_phases.txt").write_text("\n".join(rows) + "\n")
+    results = trim.trims_at_phases(header, netlist, folder, vdd, trim.AXES + trim.QUADRANTS,
+                                   "cancel_trim", midpoints=True)
     return measure.worst_case(results, key=lambda result: result[2], lowest=True)
 
 
