@@ -197,3 +197,54 @@ made them. All are schematic simulations unless stated.
    Cause: a window search that moved two codes a round from a global linear fit could not reach
    an optimum 12 codes away. Fix: each round refits the line on the window around the estimate
    and moves to its null.
+
+4.3 Trim settled in a wrong basin
+   Cause: each sign state of the reversers has its own transfer, so the residual is a different
+   near-linear surface in each quadrant of the code plane. The trim fitted one line through five
+   probes around code 0 and walked from its null, so a basin across code 0 was never visited.
+   At ss_hot with the nominal leakage at 150 degrees it stopped at I -1, Q +63 with 18.7 dB,
+   while I +15, Q +62 gives 45.3 dB (first-cut canceller, scratch run with both trims on the
+   ``trim`` bench's ss_hot netlist). Fix: three probes in each quadrant place that quadrant's
+   own null, and every quadrant whose predicted residual is within a factor of 4 of the best is
+   refined by a descent held inside its bounds. The same case then ends at I +15, Q +62 with
+   45.3 dB (``make trim-basin``). It costs 53 AC points against 20 for that case. The
+   ``cancel`` bench trims at 16 phases and took 621 AC points at tt, about 3.5 minutes, with the
+   12 probes run once as transmit and leakage parts and turned for each phase.
+
+4.4 Integration moved the null
+   Cause: Gear integration damps each resonator a little every period, and near a null the
+   residual is the small difference of two large signals. Fix: the method and step were chosen
+   by ``make convergence``, which holds the codes 2 and 1 LSB off the AC optimum (49, -45 at tt,
+   leakage at 32 degrees) and compares the residual over one clock with a 1 ps trapezoidal run.
+   The table below gives the error of each setting (schematic, tt).
+
+   ========== ======= ======= ======= ========
+   Method     2 ps    5 ps    10 ps   20 ps
+   ========== ======= ======= ======= ========
+   trapezoid  -0.02   -0.19   -0.82
+   Gear       -0.12   -0.81   -3.65   -2.97
+   ========== ======= ======= ======= ========
+
+   AC read 0.23 dB below the 1 ps run. The ``cancel`` transient now uses the trapezoidal rule at
+   a 5 ps largest step, which costs about four times the Gear run at 20 ps.
+
+4.5 Logic image not found under a path with capitals
+   Cause: ngspice lowercases the strings of a ``.model`` line, and d_cosim then waited on a lock
+   for the image it could not open. Fix: the bench links the image into its run folder under a
+   lower-case name, checks that it opens as a vvp image, and passes the bare name. Every ngspice
+   run that a bench starts has a time-out (10 minutes for AC, 50 for a transient) that fails.
+
+4.6 Comparator found its operating point with the autozero loop open
+   Cause: the logic holds ``az`` low in reset, so the whole-circuit operating point left the
+   preamplifier inputs wherever the solver put them. Fix: ``az`` is asserted while ``rst_n`` is
+   low.
+
+4.7 Clock-synchronous kicks
+   1.95 GHz is the 39th harmonic of the 50 MHz clock, so kicks synchronous with the clock fall
+   inside the one-period DFT. ``make clock-kicks`` silences both ports, forces the trimmed code
+   and clocks the comparator with the search's ``az`` and ``strobe`` phases. On the schematic at
+   tt the tone at the load stayed at 3e-32 W with no mismatch and at most 6e-25 W over three
+   mismatch samples, more than 160 dB below the residual at the null. The comparator's kicks
+   reach the load only through the detector's mirror and the LNA drains, and arrive there in
+   common mode. Code steps during the search are not part of this bound; they belong to the
+   measured residual.

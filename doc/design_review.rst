@@ -101,3 +101,143 @@ serious where a limit of the specification fails, moderate where a figure is mis
        and reports the worst gain, noise figure, penalty and S11. The ``cancel`` phase is stated
        in the datasheet.
      - ``rx`` rows ``gain``, ``nf``, ``nf_penalty`` at every corner.
+
+2. Findings on the first cut
+----------------------------
+
+The first cut was read as at a design review, with AC and transient runs of its cells at tt and
+ss_hot and CI from a clean clone. The table below gives each finding in the same form as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The ``cancel`` bench placed the leakage 32 degrees ahead of the coupler sample, where both
+       axes share the work. At ss_hot a leakage on the I axis was cancelled by 14.3 dB at best.
+     - serious
+     - ``cancel`` trims at 16 leakage phases (both axes, the four bisectors and the midpoints
+       between them) and runs the transient at the phase whose AC optimum suppresses least, and
+       prints ``phase_deg``.
+     - ``cancel`` at every corner.
+   * - F2
+     - The ``rank`` bench left L3 open, which drives the detector 3 dB harder than the search does
+       (24.5 dB from the antenna port to the drains against 21.5 dB with L3 closed).
+     - serious
+     - L3 is closed through the canceller at the trimmed code with the coupler port terminated.
+     - ``rank``, ``rank_high``.
+   * - F3
+     - The canceller delivered 2.8% of the available power to L3. Code 63 gave 1.04 mA against
+       0.93 mA for the nominal leakage.
+     - serious
+     - The canceller levers worked in order, each attempt recorded with I3^2/R_r, range, angle
+       and noise figure in the design notes.
+     - ``canceller_range``, ``cancel`` at the worst phase, ``search``.
+   * - F4
+     - The divider's input moved from 2.04 pF to 1.47 pF plus 17 ohm with code and turned the RC
+       arm, so the I and Q vectors closed to 54 degrees apart at codes 63/63.
+     - serious
+     - An input that does not move with code (see the design notes for the form chosen).
+     - ``canceller_angle`` at every corner.
+   * - F5
+     - The closed loop reflected 18 - j31 ohm into L2. Its resistance made the 1.65 dB penalty, and
+       cancelling its reactance recovered only 0.23 dB.
+     - serious
+     - The match is centred for the closed loop, the loop is judged by I3^2/R_r, and ``rx`` prints
+       the noise figure with the primary open beside the penalty.
+     - ``rx`` rows at every corner, ``canceller_r_reflected``.
+   * - F6
+     - A clone under a folder with capitals hung ``cancel`` for 30 minutes, because ngspice
+       lowercased the path of the logic image.
+     - serious
+     - The bench links the image under a lower-case name in its run folder, checks that it opens,
+       and every ngspice run that a bench starts has a time-out that fails plainly.
+     - CI from a clone whose path holds capitals; ``tests/test_trim.py`` (link and time-out).
+   * - F7
+     - The detector's 300 ns memory spans the search, and the rank bench gave it 5 and 13 steps
+       to settle.
+     - moderate
+     - The first judged comparison comes right after a 20 dB drop.
+     - ``rank``.
+   * - F8
+     - Decision noise entered through a source and a resistor in series between the detector and
+       the comparator.
+     - moderate
+     - A seeded noise current into ``det``, and a row of the project's own on ``margin_sigma``.
+     - ``rank``.
+   * - F9
+     - Smaller points: the reflected resistance taken in one sign state; the cancel operating
+       point found with ``az`` low; clock-synchronous kicks inside the one-period DFT; the
+       detector cascode near 0.14 V at ss_cold; L3's geometry.
+     - moderate
+     - ``canceller`` takes R_r at the calibrated pair in all four sign states. The logic holds
+       ``az`` high in reset, so the operating point has the autozero loop closed. ``make
+       clock-kicks`` bounds the kicks. The cascode's operating point and L3's geometry are
+       recorded in the design notes.
+     - ``canceller``; ``make clock-kicks``; design notes.
+   * - F10
+     - At ss_hot with the nominal leakage at 150 degrees the trim stopped at I -1, Q +63 with
+       18.7 dB, while I +15, Q +62 gives 45.3 dB.
+     - serious
+     - Three probes in each sign quadrant place that quadrant's null, and every quadrant whose
+       prediction is within 12 dB of the best is refined inside its own bounds.
+     - Two-basin tests in ``tests/test_trim.py``; ``make trim-basin``.
+   * - F11
+     - Gear integration at a 20 ps step read the residual 5 to 11 dB low near the null, and the
+       search was steered by it.
+     - serious
+     - The trapezoidal rule at a 5 ps largest step, chosen by a run at a fixed code against a
+       1 ps run.
+     - ``make convergence``; ``cancel``; ``model_error`` (model not built yet).
+
+3. Findings on the plan for the corners, the layout and the model
+-----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At a 36.7 dB null, 2 dB of model agreement allows about 0.3% of the leakage of model
+       error, below what a 1% fit and Gear's damping give.
+     - serious
+     - The fit is held to a fifth of the transistors' residual at the held code pair, and the
+       held clocks are rerun at a 2 to 5 ps step.
+     - ``model_error`` (model not built yet).
+   * - R12
+     - The ``search`` row fails with or without a fault, so a fault aimed at it cannot count.
+     - serious
+     - A row of the project's own on the model at the nominal amplitude over every phase at tt,
+       19 dB, with the fault aimed at it.
+     - That row and its fault (model not built yet).
+   * - R13
+     - With L3 closed the detector step at ff_hot falls to about 0.7 mV against 0.44 mV of
+       decision noise, and current alone cannot buy it back under the power limit.
+     - serious
+     - The detector has 1 mW at most, and the step comes from conversion gain per microampere
+       and storage capacitors sized against kT/C.
+     - ``rank``, ``rank_high``, ``margin_sigma``, ``power``.
+   * - R14
+     - A canceller chosen at the noise-figure limit on the schematic fails once drawn, at about
+       0.01 dB an ohm.
+     - serious
+     - ``lna_core`` is drawn first and the canceller is chosen with an allowance (noise figure at
+       most 5.35 dB, range 1 dB above need at the worst corner).
+     - ``nf`` and ``cancel`` on the extracted core.
+   * - R15
+     - Smaller points: the search grid, a negative penalty under a lone maximum, short tests for
+       every new measurement, and the cost of the rank bench.
+     - moderate
+     - The ``rx`` bench lists ``nf_penalty_db`` in ``as_printed``. Each new measurement has its
+       tests in ``tests/``.
+     - ``rx``; ``tests/``.
