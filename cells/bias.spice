@@ -36,8 +36,8 @@ xp0  pd      pd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=10  l=1  nf=2  m=4
 * 16 units, 100 uA to the LNA mirror
 xp1  ib_lna  pd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=10  l=1  nf=2  m=16
 +    ad=2.9  as=2.9  pd=21.16  ps=21.16
-* 8 units, 50 uA to the detector
-xp2  ib_det  pd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=10  l=1  nf=2  m=8
+* 12 units, 75 uA to the detector
+xp2  ib_det  pd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=10  l=1  nf=2  m=12
 +    ad=2.9  as=2.9  pd=21.16  ps=21.16
 * 8 units, 50 uA to the comparator
 xp3  ib_cmp  pd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=10  l=1  nf=2  m=8

@@ -97,17 +97,35 @@ xsap  sample  azb     outp vdd  sky130_fd_pr__pfet_01v8  w=6   l=0.15
 xsrp  ref     azb     outn vdd  sky130_fd_pr__pfet_01v8  w=6   l=0.15
 +     ad=1.74   as=1.74   pd=12.58  ps=12.58
 * ----------------------------------------------------------------------------
+* Second stage
+* ----------------------------------------------------------------------------
+* The latch inputs would otherwise sit 0.3 V below vdd, where the StrongARM
+* showed over 10 mV of offset. This stage divides that by about 10 and sets
+* the latch inputs 0.5 V below vdd; its own offset is not stored.
+* 80 um at L 1, under 1 mV of offset, gain near 10 into 20 kohm
+xg1   ln      outp    tail2 vss  sky130_fd_pr__nfet_01v8  w=80  l=1  nf=8
++     ad=11.6   as=11.6   pd=84.64  ps=84.64
+* 80 um at L 1, separate instance, matches xg1
+xg2   lp      outn    tail2 vss  sky130_fd_pr__nfet_01v8  w=80  l=1  nf=8
++     ad=11.6   as=11.6   pd=84.64  ps=84.64
+* 4 um at L 1, one copy of xmb, 50 uA tail
+xmt2  tail2   ibias   vss   vss  sky130_fd_pr__nfet_01v8  w=4   l=1  nf=1
++     ad=1.16   as=1.16   pd=8.58   ps=8.58
+* 20 kohm, 0.5 V drop at 25 uA
+xrg1  vdd     ln      vss  sky130_fd_pr__res_high_po   w=1.41  l=84
+* 20 kohm, matches xrg1
+xrg2  vdd     lp      vss  sky130_fd_pr__res_high_po   w=1.41  l=84
+* ----------------------------------------------------------------------------
 * StrongARM latch
 * ----------------------------------------------------------------------------
 * 16 um, latch tail
 xl0   latchs  clk     vss    vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  nf=4
 +     ad=2.32   as=2.32   pd=18.32  ps=18.32
-* 32 um at L 0.5, about 1 mV of offset, and its gate sets the
-* preamplifier pole near 100 MHz
-xl1   nodep   outp    latchs vss  sky130_fd_pr__nfet_01v8  w=32  l=0.5  nf=4
+* 32 um at L 0.5, and its gate sets the second stage's pole
+xl1   nodep   lp      latchs vss  sky130_fd_pr__nfet_01v8  w=32  l=0.5  nf=4
 +     ad=4.64   as=4.64   pd=34.32  ps=34.32
 * 32 um at L 0.5, separate instance, matches xl1
-xl2   noden   outn    latchs vss  sky130_fd_pr__nfet_01v8  w=32  l=0.5  nf=4
+xl2   noden   ln      latchs vss  sky130_fd_pr__nfet_01v8  w=32  l=0.5  nf=4
 +     ad=4.64   as=4.64   pd=34.32  ps=34.32
 * 8 um at L 0.5, cross-coupled NMOS. The inputs sit near 1.3 V, where the
 * input pair has little gm/Id, so this pair's mismatch is not divided down
@@ -197,5 +215,8 @@ cw9   noden   vss  2f
 cw10  hold    vss  3f
 cw11  holdb   vss  3f
 cw12  fin     vss  5f
+cw14  lp      vss  5f
+cw15  ln      vss  5f
+cw16  tail2   vss  3f
 cw13  frr     vss  5f
 .ends comparator

@@ -75,10 +75,10 @@ xtl   sl      ent     vss  vss  sky130_fd_pr__nfet_01v8  w=120  l=0.15  nf=24
 * ----------------------------------------------------------------------------
 * High-range pair
 * ----------------------------------------------------------------------------
-* 18 fF into 25 fF and the gate, 12 dB below the low range
-xch1  dp      gh1     sky130_fd_pr__cap_mim_m3_1  w=3     l=3
-* 18 fF, matches xch1
-xch2  dn      gh2     sky130_fd_pr__cap_mim_m3_1  w=3     l=3
+* 27 fF into 25 fF and the gate, 9 dB below the low range
+xch1  dp      gh1     sky130_fd_pr__cap_mim_m3_1  w=3.67  l=3.67
+* 27 fF, matches xch1
+xch2  dn      gh2     sky130_fd_pr__cap_mim_m3_1  w=3.67  l=3.67
 * 25 fF, lower leg of the attenuator
 xcs1  gh1     vss     sky130_fd_pr__cap_mim_m3_1  w=3.54  l=3.54
 * 25 fF, matches xcs1
@@ -128,10 +128,10 @@ xsh2  vdd     rangeb  ch   vss  sky130_fd_pr__nfet_01v8  w=10  l=0.15  nf=2
 * ----------------------------------------------------------------------------
 * The steered current goes straight into a resistor. A PMOS mirror here
 * doubled the output noise for no gain in the step.
-* 4 kohm, det near 1.0 V with 200 uA in the low range
-xrd   vdd     det     vss  sky130_fd_pr__res_high_po   w=1     l=12
-* 0.4 pF, with xrd and the wiring tau is about 2 ns
-xcd   det     vss     sky130_fd_pr__cap_mim_m3_1  w=14.1  l=14.1
+* 2.7 kohm, det near 1.2 V with 225 uA in the low range
+xrd   vdd     det     vss  sky130_fd_pr__res_high_po   w=1     l=8.1
+* 0.6 pF, with xrd and the wiring tau is about 2 ns
+xcd   det     vss     sky130_fd_pr__cap_mim_m3_1  w=17.3  l=17.3
 * ----------------------------------------------------------------------------
 * Wire estimates
 * ----------------------------------------------------------------------------
