@@ -24,8 +24,8 @@ DET_SIGN = -1
 # Fixture
 # ----------------------------------------------------------------------------
 
-def pwl(points, scale=""):
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}{scale}" for time, value in points) + ")"
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
 def fixture(code, vdd, sigma_amps=None):
@@ -95,9 +95,7 @@ def noise_script(vdd):
     lines = [".control", "set num_threads=1",
              "op",
              "let offset = v(xfe.xcmp.sample) - v(xfe.xcmp.ref)",
-             "let supply = -i(vdd)",
-             "echo row offset $&offset",
-             "echo row supply $&supply"]
+             "echo row offset $&offset"]
     plot = 1
     for tag, level in (("low", 0), ("high", vdd)):
         lines.append(f"alter vrng dc = {level:g}")
@@ -120,21 +118,16 @@ def noise_script(vdd):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def spectrum(path):
-    freq, density = spice.columns(path, 1)
-    return freq, density
-
-
 def noise_figures(text, folder):
     rows = spice.values(text, "row")
     found = {}
-    for key in ("offset", "supply", "ohm_low", "ohm_high", "gain"):
+    for key in ("offset", "ohm_low", "ohm_high", "gain"):
         if len(rows.get(key, [])) != 1:
             raise spice.SpiceError(f"rank noise: row {key} missing")
         found[key] = rows[key][0]
     for tag in ("low", "high"):
-        freq, det = spectrum(folder / f"noise_det_{tag}.txt")
-        freq_stored, stored = spectrum(folder / f"noise_stored_{tag}.txt")
+        freq, det = spice.columns(folder / f"noise_det_{tag}.txt", 1)
+        freq_stored, stored = spice.columns(folder / f"noise_stored_{tag}.txt", 1)
         if not np.array_equal(freq, freq_stored):
             raise spice.SpiceError("rank noise: spectra on different grids")
         found[f"sigma_{tag}"] = ranking.decision_sigma(freq, det, stored)

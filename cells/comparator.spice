@@ -26,7 +26,7 @@ xis4  clk     strobeb vdd  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-* 4 um at L 1, takes the 50 uA
+* 4 um at L 1, takes the 50 uA from bias
 xmb   ibias   ibias   vss  vss  sky130_fd_pr__nfet_01v8  w=4   l=1  nf=1
 +     ad=1.16   as=1.16   pd=8.58   ps=8.58
 * two 4 um fingers at L 1, 100 uA preamplifier tail
@@ -36,8 +36,8 @@ xmt   tail    ibias   vss  vss  sky130_fd_pr__nfet_01v8  w=8   l=1  nf=2
 * Input followers
 * ----------------------------------------------------------------------------
 * The followers keep the autozero and latch kicks off det. After a 20 dB step
-* the storage capacitor takes about 0.4 V of charge back when az closes, and
-* det alone would still carry millivolts of it at the hold.
+* az pulls the sample node back by about 0.4 V through the storage capacitor,
+* and det alone would still carry millivolts of that charge at the hold.
 * 40 um, 100 uA, about 1.4 mS
 xfa   vdd     det     fin   vss  sky130_fd_pr__nfet_01v8  w=40  l=0.15  nf=8
 +     ad=5.8    as=5.8    pd=43.16  ps=43.16
@@ -45,10 +45,10 @@ xfa   vdd     det     fin   vss  sky130_fd_pr__nfet_01v8  w=40  l=0.15  nf=8
 xfr   vdd     fref    frr   vss  sky130_fd_pr__nfet_01v8  w=40  l=0.15  nf=8
 +     ad=5.8    as=5.8    pd=43.16  ps=43.16
 * 8 um at L 1, twice xmb, 100 uA follower sink
-xsa   fin     ibias   vss   vss  sky130_fd_pr__nfet_01v8  w=8   l=1  nf=2  m=1
+xsa   fin     ibias   vss   vss  sky130_fd_pr__nfet_01v8  w=8   l=1  nf=2
 +     ad=1.16   as=1.16   pd=9.16   ps=9.16
 * matches xsa
-xsr   frr     ibias   vss   vss  sky130_fd_pr__nfet_01v8  w=8   l=1  nf=2  m=1
+xsr   frr     ibias   vss   vss  sky130_fd_pr__nfet_01v8  w=8   l=1  nf=2
 +     ad=1.16   as=1.16   pd=9.16   ps=9.16
 * 66 kohm, reference follower gate near det's level
 xrf1  vdd     fref    vss  sky130_fd_pr__res_high_po   w=0.35  l=70
@@ -72,8 +72,8 @@ xcr   frr     ref     sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
 * ----------------------------------------------------------------------------
 * det falls as the residual grows, so the sample side drives outp, which
 * rises when the later sample is larger.
-* 160 um, 50 uA each in weak inversion, so the gain approaches the 0.3 V
-* drop over n kT/q; the stored offset reaches the latch at unity gain
+* 160 um, 50 uA each, gain near 4.6 into 6 kohm with the pair in moderate
+* inversion; the stored offset reaches the next stage at unity gain
 xpa   outp    sample  tail vss  sky130_fd_pr__nfet_01v8  w=160  l=0.15  nf=16
 +     ad=23.2   as=23.2   pd=169.28  ps=169.28
 * 160 um, separate instance, matches xpa

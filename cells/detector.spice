@@ -39,7 +39,7 @@ xie4  ent     enb     vdd  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15
 * which goes as the exposure over the square of that time constant. Hold en
 * high for several microseconds before the first comparison: turning the
 * pairs on moves their gate charge, which settles on the same time constant.
-* 48 um in 6 um fingers like the pairs, 50 uA sets the pair currents
+* 48 um in 6 um fingers like the pairs, 75 uA sets the pair currents
 xmb   ibias   ibias   vss  vss  sky130_fd_pr__nfet_01v8  w=48   l=0.15  nf=8
 +     ad=6.96   as=6.96   pd=52.64  ps=52.64
 * 93 kohm, filters the diode noise with xcf
@@ -62,7 +62,7 @@ xrb4  bias    gh2     vss  sky130_fd_pr__res_high_po   w=0.35  l=5000
 xcl1  dp      gl1     sky130_fd_pr__cap_mim_m3_1  w=22.36  l=22.36
 * 1 pF, matches xcl1
 xcl2  dn      gl2     sky130_fd_pr__cap_mim_m3_1  w=22.36  l=22.36
-* 96 um, 75 uA near weak inversion, gm/Id about 21
+* 96 um, about 110 uA near weak inversion
 xm1   dl      gl1     sl   vss  sky130_fd_pr__nfet_01v8  w=96  l=0.15  nf=16
 +     ad=13.92  as=13.92  pd=105.28  ps=105.28
 * 96 um, separate instance, matches xm1
@@ -111,13 +111,13 @@ xrc2  casc    vss     vss  sky130_fd_pr__res_high_po   w=0.35  l=140
 * 4 pF, holds the cascode gate when det collapses under a strong tone, so
 * the drains do not drift back through the pair's gate-drain capacitance
 xcc   casc    vss     sky130_fd_pr__cap_mim_m3_1  w=44.7  l=44.7
-* 20 um, low-range current to the mirror
+* 20 um, low-range current to the load
 xsl1  det     rangeb  cl   vss  sky130_fd_pr__nfet_01v8  w=20  l=0.15  nf=4
 +     ad=2.9    as=2.9    pd=22.32  ps=22.32
 * 20 um, low-range current to vdd in the high range
 xsl2  vdd     ranget  cl   vss  sky130_fd_pr__nfet_01v8  w=20  l=0.15  nf=4
 +     ad=2.9    as=2.9    pd=22.32  ps=22.32
-* 10 um, high-range current to the mirror
+* 10 um, high-range current to the load
 xsh1  det     ranget  ch   vss  sky130_fd_pr__nfet_01v8  w=10  l=0.15  nf=2
 +     ad=1.45   as=1.45   pd=11.16  ps=11.16
 * 10 um, high-range current to vdd in the low range
