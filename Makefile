@@ -6,11 +6,33 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test signoff pending check calibrate clean
+.PHONY: all test signoff pending check calibrate clean layout
 
-all: rtl
+all: rtl layout
 
 include rtl/rtl.mk
+
+# ----------------------------------------------------------------------------
+# Layouts
+# ----------------------------------------------------------------------------
+# Magic writes each cell and its generated devices into build/layout. A run
+# that stops on a Tcl error leaves no .mag, so the log is checked as well.
+
+MAGIC      ?= magic
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR := build/layout
+LAYOUTS    := lna_core
+
+layout: $(LAYOUTS:%=$(LAYOUT_DIR)/%.mag)
+
+$(LAYOUT_DIR)/%.mag: layout/%.tcl
+	mkdir -p $(LAYOUT_DIR)
+	rm -f $@
+	cd $(LAYOUT_DIR) && timeout 600 $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/$*.tcl < /dev/null > $*.log 2>&1
+	@if grep -q -i "^error\|invalid command\|can't read\|wrong # args" $(LAYOUT_DIR)/$*.log; then \
+	    echo "$*: Magic reported an error, see $(LAYOUT_DIR)/$*.log"; rm -f $@; exit 1; fi
+	test -s $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

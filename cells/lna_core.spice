@@ -61,19 +61,4 @@ xr1  ibias  vg     vss  sky130_fd_pr__res_high_po  w=1  l=61
 * 1 pF, holds the cascode gates at signal ground
 xc3  vcas   vss    sky130_fd_pr__cap_mim_m3_1  w=21.8  l=21.8
 
-* ----------------------------------------------------------------------------
-* Wire estimates
-* ----------------------------------------------------------------------------
-
-cw1  gp   vss  15f
-cw2  gn   vss  15f
-cw3  sp   vss  10f
-cw4  sn   vss  10f
-cw5  ap   vss  10f
-cw6  an   vss  10f
-cw7  dp   vss  15f
-cw8  dn   vss  15f
-cw9  mid  vss  3f
-cw10 vcas vss  10f
-
 .ends lna_core
