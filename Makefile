@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test signoff pending check calibrate clean layout
+.PHONY: all test signoff pending check calibrate clean layout plots
 
 all: rtl layout
 
@@ -33,6 +33,9 @@ $(LAYOUT_DIR)/%.mag: layout/%.tcl
 	@if grep -q -i "^error\|invalid command\|can't read\|wrong # args" $(LAYOUT_DIR)/$*.log; then \
 	    echo "$*: Magic reported an error, see $(LAYOUT_DIR)/$*.log"; rm -f $@; exit 1; fi
 	test -s $@
+
+plots: layout
+	klayout -zz -r doc/plot_layout.py -rd cells="$(LAYOUTS)"
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
