@@ -34,15 +34,4 @@ xmcb  ref   pneg  outa  vss  sky130_fd_pr__nfet_01v8 w=110 l=0.15 nf=10 ad=19.1 
 xrba  outa  vss   vss   sky130_fd_pr__res_high_po w=0.35 l=54  $ about 55 kohm, under 0.1 ohm in series terms at 1.95 GHz
 xrbb  outb  vss   vss   sky130_fd_pr__res_high_po w=0.35 l=54  $ matches xrba
 
-* ----------------------------------------------------------------------------
-* Wiring estimates
-* ----------------------------------------------------------------------------
-
-cwtop   top   vss  15f
-cwref   ref   vss  15f
-cwouta  outa  vss  20f
-cwoutb  outb  vss  20f
-cwnneg  nneg  vss  10f
-cwpneg  pneg  vss  10f
-
 .ends reverser
