@@ -21,7 +21,7 @@ include rtl/rtl.mk
 MAGIC      ?= magic
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := build/layout
-LAYOUTS    := lna_core reverser
+LAYOUTS    := lna_core reverser cap_dac
 
 layout: $(LAYOUTS:%=$(LAYOUT_DIR)/%.mag)
 

@@ -1,0 +1,525 @@
+# ----------------------------------------------------------------------------
+# cap_dac.tcl    Magic layout of the six-bit floating MIM divider
+# ----------------------------------------------------------------------------
+
+# ----------------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------------
+
+set bits        6
+set unit_side   3.1                      ;# signal, reference and dummy units
+set bleed_w     0.35                     ;# xrd0 to xrd5
+set bleed_l     54
+set switch_w    {2.5 5 10 10 10 10}      ;# finger width of each bit's switches
+set switch_nf   {1 1 1 2 4 8}
+set driver_nw   {1 1 1 4 4 4}
+set driver_pw   {2 2 2 8 8 8}
+set gate_l      0.15
+
+# ----------------------------------------------------------------------------
+# Floorplan (um)
+# ----------------------------------------------------------------------------
+# Units sit on an 18 x 18 grid: a ring of shorted dummies around 16 x 16
+# inner places. The pitch keeps unrelated metal3 1.34 um from every MIM
+# (capm.11).
+
+set grid        18
+set pitch_x     6.4
+set track_top0  3.2                      ;# first metal3 top-plate track above a row
+set track_top_step 0.9
+set track_bot0  2.25                     ;# first metal2 bottom-plate track below a row
+set track_step  0.6
+set spine_step  0.8
+
+# Unit geometry from the generator, relative to the unit origin
+set top_stub_x  -0.73
+set plate_half   1.75
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+proc um {value} {
+    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc place {name device x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    set master [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $master child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+}
+
+# Move a placed instance so that its bounding box is centred on x, y
+proc centre_on {name x y} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {round($x * 200.0 - ($x1 + $x2) / 2.0)}]
+    set dy [expr {round($y * 200.0 - ($y1 + $y2) / 2.0)}]
+    if {$dx >= 0} { move e ${dx}i } else { move w [expr {-$dx}]i }
+    if {$dy >= 0} { move n ${dy}i } else { move s [expr {-$dy}]i }
+    select clear
+}
+
+proc via1 {x y} {
+    box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    box [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
+    sky130::via2_draw
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+    box [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
+    sky130::via3_draw
+}
+
+# m2 to m4 at one point
+proc stack24 {x y} {
+    via2 $x $y
+    via3 $x $y
+}
+
+proc hwire {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc pin {name layer x y index} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make $index
+}
+
+proc tap_strip {y x1 x2} {
+    box [um $x1] [um [expr {$y - 0.085}]] [um $x2] [um [expr {$y + 0.085}]]
+    sky130::subconn_draw
+    sky130::mcon_draw
+}
+
+proc column {x ys width} {
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    vwire m3 $x [expr {$low - 0.25}] [expr {$high + 0.25}] $width
+    foreach y $ys {
+        via2 $x $y
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Common-centroid assignment
+# ----------------------------------------------------------------------------
+# Inner places are taken in point-symmetric pairs, nearest the centre first.
+# Each group draws its next pair when it is furthest behind its share, so
+# every group spreads from the centre to the edge. Odd groups pair up: bit 0
+# with the input half of its load dummy, and the last reference unit with the
+# other half.
+
+proc assign {} {
+    global grid bits
+    set inner [expr {$grid - 2}]
+    set centre [expr {($grid - 1) / 2.0}]
+    set pairs {}
+    for {set row 1} {$row <= $inner} {incr row} {
+        for {set col 1} {$col <= $inner} {incr col} {
+            set mate_row [expr {$grid - 1 - $row}]
+            set mate_col [expr {$grid - 1 - $col}]
+            if {$row * $grid + $col < $mate_row * $grid + $mate_col} {
+                set distance [expr {hypot($row - $centre, $col - $centre)}]
+                set angle [expr {atan2($row - $centre, $col - $centre)}]
+                lappend pairs [list $distance $angle $row $col $mate_row $mate_col]
+            }
+        }
+    }
+    set pairs [lsort -real -index 1 $pairs]
+    set pairs [lsort -real -index 0 $pairs]
+
+    # Groups and their number of pairs
+    set groups {}
+    for {set bit 1} {$bit < $bits} {incr bit} {
+        set count [expr {1 << ($bit - 1)}]
+        lappend groups [list sig$bit sig$bit $count] [list dia$bit dia$bit $count] \
+                       [list dib$bit dib$bit $count]
+    }
+    set reference [expr {((1 << $bits) - 1) / 2}]
+    lappend groups [list ref ref $reference]
+    lappend groups [list sig0 dia0 1] [list ref dib0 1]
+    set total [llength $pairs]
+    set used 0
+    foreach group $groups { incr used [lindex $group 2] }
+    lappend groups [list spare spare [expr {$total - $used}]]
+
+    foreach group $groups { set taken([lindex $group 0],[lindex $group 1]) 0 }
+    set index 0
+    foreach pair $pairs {
+        incr index
+        set best ""
+        set lag -1e9
+        foreach group $groups {
+            lassign $group first second count
+            set key $first,$second
+            if {$taken($key) >= $count} { continue }
+            set behind [expr {$index * double($count) / $total - $taken($key)}]
+            if {$behind > $lag} {
+                set lag $behind
+                set best $group
+            }
+        }
+        lassign $best first second
+        incr taken($first,$second)
+        lassign $pair distance angle row col mate_row mate_col
+        set kind($row,$col) $first
+        set kind($mate_row,$mate_col) $second
+    }
+    for {set i 0} {$i < $grid} {incr i} {
+        foreach place [list "0,$i" "[expr {$grid - 1}],$i" "$i,0" "$i,[expr {$grid - 1}]"] {
+            set kind($place) spare
+        }
+    }
+    return [array get kind]
+}
+
+# Plate nets of each unit kind: top plate, bottom plate. A load dummy is two
+# units in series through dmid: dia on the switch side, dib to vss.
+proc plates {kind} {
+    set bit [string range $kind 3 end]
+    switch -glob $kind {
+        sig*  { return [list top bot$bit] }
+        dia*  { return [list dmid$bit dum$bit] }
+        dib*  { return [list dmid$bit vss] }
+        ref   { return [list ref vss] }
+        spare { return [list vss vss] }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+
+snap internal
+file delete -force cap_dac.mag
+load cap_dac
+select top cell
+
+array set kind [assign]
+
+# Nets of the bottom-plate channel below each row
+set bottom_order [list vss]
+for {set bit 0} {$bit < $bits} {incr bit} { lappend bottom_order bot$bit }
+for {set bit 0} {$bit < $bits} {incr bit} { lappend bottom_order dum$bit }
+set top_order {vss top ref}
+for {set bit 0} {$bit < $bits} {incr bit} { lappend top_order dmid$bit }
+
+# vss runs between top and ref in each channel to keep them apart
+set track_order [concat top vss [lrange $top_order 2 end]]
+set most 0
+for {set row 0} {$row < $grid} {incr row} {
+    set nets {}
+    for {set col 0} {$col < $grid} {incr col} {
+        lappend nets [lindex [plates $kind($row,$col)] 1]
+    }
+    set row_bottom($row) [lmap net $bottom_order {expr {$net in $nets ? $net : [continue]}}]
+    set most [expr {max($most, [llength $row_bottom($row)])}]
+    set nets {}
+    for {set col 0} {$col < $grid} {incr col} {
+        lappend nets [lindex [plates $kind($row,$col)] 0]
+    }
+    set row_top($row) [lmap net $track_order {expr {$net in $nets ? $net : [continue]}}]
+}
+set most_top 0
+for {set row 0} {$row < $grid} {incr row} { set most_top [expr {max($most_top, [llength $row_top($row)])}] }
+set track_top {}
+for {set j 0} {$j < $most_top} {incr j} { lappend track_top [expr {$track_top0 + $j * $track_top_step}] }
+set pitch_y [expr {[lindex $track_top end] + 0.8 + $track_step * ($most - 1) + $track_bot0}]
+
+# ----------------------------------------------------------------------------
+# Units and their stubs
+# ----------------------------------------------------------------------------
+
+set x_right [expr {($grid - 1) * $pitch_x + 3.5}]
+set spine_left  -4.5
+set spine_right [expr {$x_right + 1.0}]
+
+for {set row 0} {$row < $grid} {incr row} {
+    set y [expr {$row * $pitch_y}]
+    for {set col 0} {$col < $grid} {incr col} {
+        set x [expr {$col * $pitch_x}]
+        place u${row}_$col sky130_fd_pr__cap_mim_m3_1 $x $y w $unit_side l $unit_side
+        lassign [plates $kind($row,$col)] top_net bottom_net
+
+        # top plate up to its metal3 track
+        set yt [expr {$y + [lindex $track_top [lsearch $row_top($row) $top_net]]}]
+        set xt [expr {$x + $top_stub_x}]
+        vwire m4 $xt $y [expr {$yt + 0.2}] 0.6
+        set key $row,$top_net
+        if {![info exists reach_top($key)] || $xt < $reach_top($key)} { set reach_top($key) $xt }
+        box [um [expr {$xt - 0.16}]] [um [expr {$yt - 0.16}]] [um [expr {$xt + 0.16}]] [um [expr {$yt + 0.16}]]
+        sky130::via3_draw
+
+        # bottom plate down to its metal2 track
+        set yb [expr {$y - $track_bot0 - $track_step * [lsearch $row_bottom($row) $bottom_net]}]
+        vwire m3 $x [expr {$yb - 0.2}] [expr {$y - $plate_half + 0.1}] 0.4
+        set key $row,$bottom_net
+        if {![info exists reach_bottom($key)] || $x > $reach_bottom($key)} { set reach_bottom($key) $x }
+        via2 $x $yb
+    }
+
+    # tracks out to the spines
+    foreach net $row_top($row) {
+        set j [lsearch $top_order $net]
+        set yt [expr {$y + [lindex $track_top [lsearch $row_top($row) $net]]}]
+        set end [expr {$spine_right + $j * 1.5}]
+        hwire m3 [expr {$reach_top($row,$net) - 0.3}] [expr {$end + 0.3}] $yt 0.5
+        box [um [expr {$end - 0.16}]] [um [expr {$yt - 0.16}]] [um [expr {$end + 0.16}]] [um [expr {$yt + 0.16}]]
+        sky130::via3_draw
+        lappend top_rungs($net) $yt
+    }
+    foreach net $row_bottom($row) {
+        set j [lsearch $bottom_order $net]
+        set yb [expr {$y - $track_bot0 - $track_step * [lsearch $row_bottom($row) $net]}]
+        set end [expr {$spine_left - $j * $spine_step}]
+        hwire m2 [expr {$end - 0.2}] [expr {$reach_bottom($row,$net) + 0.3}] $yb 0.36
+        via2 $end $yb
+        lappend bottom_rungs($net) $yb
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Spines
+# ----------------------------------------------------------------------------
+
+set y_low  [expr {-$track_bot0 - $track_step * $most - 2.0}]
+set y_high [expr {($grid - 1) * $pitch_y + [lindex $track_top end] + 1.0}]
+foreach net $top_order {
+    set x [expr {$spine_right + [lsearch $top_order $net] * 1.5}]
+    vwire m4 $x $y_low $y_high 0.8
+}
+foreach net $bottom_order {
+    set x [expr {$spine_left - [lsearch $bottom_order $net] * $spine_step}]
+    vwire m3 $x $y_low $y_high 0.4
+}
+set x_spines_end [expr {$spine_left - [llength $bottom_order] * $spine_step}]
+
+# Both vss spines meet on a metal2 strap under the array
+set x_vss_top $spine_right
+hwire m2 [expr {$spine_left - 0.2}] [expr {$x_vss_top + 0.2}] $y_low 0.6
+via2 $spine_left $y_low
+stack24 $x_vss_top $y_low
+
+# ----------------------------------------------------------------------------
+# Bleed resistors of the dummy middle nodes
+# ----------------------------------------------------------------------------
+# Each hangs under its own dmid spine. The top end lands just below a unit
+# row, clear of the metal3 tracks; the bottom ends meet under the array.
+
+set reach [expr {$bleed_l / 2.0 + 1.0}]
+set row_end [expr {int(ceil(($y_low + 2 * $reach) / $pitch_y))}]
+set y_top_end [expr {$row_end * $pitch_y - 1.0}]
+set y_bot_end [expr {$y_top_end - 2 * $reach}]
+for {set bit 0} {$bit < $bits} {incr bit} {
+    set x [expr {$spine_right + [lsearch $top_order dmid$bit] * 1.5}]
+    place xrd$bit sky130_fd_pr__res_high_po_0p35 $x [expr {$y_top_end - $reach}] w $bleed_w l $bleed_l guard 0
+    via1 $x $y_top_end
+    stack24 $x $y_top_end
+}
+hwire m1 [expr {$x_vss_top - 0.2}] [expr {$x + 0.2}] $y_bot_end 0.4
+via1 $x_vss_top $y_bot_end
+stack24 $x_vss_top $y_bot_end
+vwire m4 $x_vss_top [expr {$y_bot_end - 0.3}] $y_low 0.8
+
+# ----------------------------------------------------------------------------
+# Bit slices
+# ----------------------------------------------------------------------------
+# Each bit is one band left of the spines: its two inverters, then the
+# switches xmsi, xmsg, xmdi and xmdg over four metal2 tracks. The outputs
+# cross the spines on metal4.
+
+array set track {bot 0.9 in 0.3 vss -0.3 dum -0.9}
+
+# Gate contacts alternate top and bottom below 0.26 um, so both pad rows are
+# strapped and joined by a jumper on the right.
+proc pass_switch {name x y w nf source drain gate_y} {
+    global gate_l track
+    place $name sky130_fd_pr__nfet_01v8 $x $y w $w l $gate_l nf $nf guard 0
+    set lo [expr {$w / 2.0 + 0.16}]
+    set hi [expr {$w / 2.0 + 0.39}]
+    set last [expr {$nf == 1 ? 0.22 : $nf * 0.24}]
+    set jumper [expr {$last + 0.6}]
+    set edge [expr {$nf == 1 ? 0.195 : $nf * 0.24 - 0.045}]
+    rect m1 [expr {$x - $edge}] [expr {$y + $lo}] [expr {$x + $jumper}] [expr {$y + $hi}]
+    rect m1 [expr {$x - $edge}] [expr {$y - $hi}] [expr {$x + $jumper}] [expr {$y - $lo}]
+    rect m1 [expr {$x + $jumper - 0.25}] [expr {$y - $hi}] [expr {$x + $jumper}] [expr {$y + $hi}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$nf == 1 ? $x + ($i - 0.5) * 0.44 : $x + ($i - $nf / 2.0) * 0.48}]
+        set net [expr {$i % 2 == 0 ? $source : $drain}]
+        via1 $xs [expr {$y + $track($net)}]
+    }
+    set xg [expr {$x + $jumper - 0.4}]
+    vwire m1 $xg [expr {$y + $lo}] [expr {$gate_y + 0.18}] 0.3
+    via1 $xg $gate_y
+    return [expr {$x + $jumper}]
+}
+
+set x_stack  [expr {$spine_left - [llength $bottom_order] * $spine_step - 1.5}]
+set x_sw_end [expr {$x_stack - 1.5}]
+set widest [tcl::mathfunc::max {*}$switch_nf]
+set left_all [expr {$x_sw_end - 2 * $widest * 0.24 - 1.6 - 3 * ($widest * 0.48 + 2.4)}]
+set x_in  [expr {$left_all - 1.0}]
+set x_gnd [expr {$left_all - 2.0}]
+set x_b   [expr {$x_gnd - 3.0}]
+set x_a   [expr {$x_b - 3.0}]
+set x_vdd [expr {$x_a - 2.5}]
+
+set y_slice  0.0
+for {set bit 0} {$bit < $bits} {incr bit} {
+    set w  [lindex $switch_w $bit]
+    set nf [lindex $switch_nf $bit]
+    set wn [lindex $driver_nw $bit]
+    set wp [lindex $driver_pw $bit]
+
+    # vertical plan of the band
+    set half [expr {$w / 2.0 + 0.39}]
+    set y_tap [expr {-max($half, $wn / 2.0 + 0.155) - 0.6}]
+    set y_n 0.0
+    set y_p [expr {$y_n + $wn / 2.0 + $wp / 2.0 + 1.4}]
+    set y_vdd [expr {$y_p + 0.18 + $wp / 2.0 + 1.1}]
+    set bus_pb [expr {max($half + 0.6, $y_p + 0.88)}]
+    set bus_nb [expr {$bus_pb + 0.6}]
+    set y [expr {$y_slice - $y_tap + 0.5}]
+    foreach name {y_tap y_n y_p y_vdd bus_pb bus_nb} { set $name [expr {[set $name] + $y}] }
+
+    # switches, right to left
+    set pitch [expr {$nf * 0.48 + 2.4}]
+    set x [expr {$x_sw_end - $nf * 0.24 - 1.0}]
+    set right $x_sw_end
+    pass_switch xmdg$bit $x $y $w $nf vss dum $bus_pb
+    set x [expr {$x - $pitch}]
+    pass_switch xmdi$bit $x $y $w $nf in dum $bus_nb
+    set x [expr {$x - $pitch}]
+    pass_switch xmsg$bit $x $y $w $nf vss bot $bus_nb
+    set x [expr {$x - $pitch}]
+    pass_switch xmsi$bit $x $y $w $nf in bot $bus_pb
+    set left [expr {$x - $nf * 0.24 - 0.6}]
+
+    # inputs and ground of the switches
+    hwire m2 [expr {$x_in - 0.2}] $right [expr {$y + $track(in)}] 0.36
+    via2 $x_in [expr {$y + $track(in)}]
+    hwire m2 [expr {$x_gnd - 0.2}] $right [expr {$y + $track(vss)}] 0.36
+    via2 $x_gnd [expr {$y + $track(vss)}]
+    lappend in_rungs [expr {$y + $track(in)}]
+    lappend gnd_rungs [expr {$y + $track(vss)}]
+
+    # outputs over the spines on metal4
+    foreach {net dx} {bot 0.0 dum 1.0} {
+        set yo [expr {$y + $track($net)}]
+        set xo [expr {$x_stack + $dx}]
+        hwire m2 $left [expr {$xo + 0.2}] $yo 0.36
+        stack24 $xo $yo
+        set spine [expr {$spine_left - [lsearch $bottom_order $net$bit] * $spine_step}]
+        hwire m4 [expr {$xo - 0.2}] [expr {$spine + 0.2}] $yo 0.4
+        box [um [expr {$spine - 0.16}]] [um [expr {$yo - 0.16}]] [um [expr {$spine + 0.16}]] [um [expr {$yo + 0.16}]]
+        sky130::via3_draw
+    }
+
+    # inverters: b -> nb (a), nb -> pb (b)
+    foreach {tag x} [list a $x_a b $x_b] {
+        place xmbn$bit$tag sky130_fd_pr__nfet_01v8 $x $y_n w $wn l $gate_l nf 1 guard 0 topc 1 botc 0
+        place xmbp$bit$tag sky130_fd_pr__pfet_01v8 $x $y_p w $wp l $gate_l nf 1 guard 1 topc 0 botc 1
+        vwire m1 $x [expr {$y_n - 0.155 + $wn / 2.0 + 0.16}] [expr {$y_p + 0.18 - $wp / 2.0 - 0.205}] 0.29
+        vwire m1 [expr {$x - 0.22}] $y_tap [expr {$y_n - 0.155 - $wn / 2.0}] 0.23
+        vwire m1 [expr {$x - 0.22}] [expr {$y_p + 0.18 + $wp / 2.0}] $y_vdd 0.23
+        set y_ring [expr {$y_p + 0.18 + $wp / 2.0 + 0.39}]
+        box [um [expr {$x - 0.3}]] [um $y_ring] [um [expr {$x + 0.3}]] [um [expr {$y_ring + 0.17}]]
+        sky130::mcon_draw
+    }
+    rect nwell [expr {$x_a - 1.055}] [expr {$y_p - $wp / 2.0 - 0.92}] [expr {$x_b + 1.055}] [expr {$y_p + $wp / 2.0 + 0.92}]
+    set y_tie [expr {($y_n - 0.155 + $wn / 2.0 + 0.39 + $y_p + 0.18 - $wp / 2.0 - 0.435) / 2.0}]
+
+    # nb: first drains to the second gates and the nb bus
+    set xd [expr {$x_a + 0.22}]
+    via1 $xd [expr {$y_n - 0.155}]
+    via1 $xd [expr {$y_p + 0.18}]
+    vwire m2 $xd [expr {$y_n - 0.155 - 0.18}] [expr {$bus_nb + 0.18}] 0.36
+    hwire m2 $xd [expr {$x_b + 0.13}] $y_tie 0.36
+    via1 $x_b $y_tie
+    hwire m2 [expr {$xd - 0.18}] [expr {$x_sw_end}] $bus_nb 0.36
+
+    # pb: second drains on metal3 to the pb bus
+    set xd [expr {$x_b + 0.22}]
+    foreach yd [list [expr {$y_n - 0.155}] [expr {$y_p + 0.18}]] {
+        via1 $xd $yd
+        via2 $xd $yd
+    }
+    vwire m3 $xd [expr {$y_n - 0.155 - 0.25}] [expr {$bus_pb + 0.25}] 0.5
+    via2 $xd $bus_pb
+    hwire m2 [expr {$xd - 0.19}] $x_sw_end $bus_pb 0.36
+
+    # ground tap and supply rail out to the left spines
+    tap_strip $y_tap [expr {$x_vdd - 0.2}] $x_sw_end
+    hwire m1 [expr {$x_vdd - 0.2}] [expr {$x_b + 0.5}] $y_vdd 0.5
+    via1 $x_vdd $y_vdd
+    via2 $x_vdd $y_vdd
+    via1 [expr {$x_gnd}] $y_tap
+    via2 [expr {$x_gnd}] $y_tap
+    lappend vdd_rungs $y_vdd
+    lappend gnd_rungs $y_tap
+    lappend b_pins [list b$bit $x_a $y_tie]
+
+    set y_slice [expr {max($y_vdd, $bus_nb) + 0.6}]
+}
+
+# ----------------------------------------------------------------------------
+# Spines of the slices
+# ----------------------------------------------------------------------------
+
+proc spine {x ys} {
+    vwire m3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}] 0.5
+}
+spine $x_in $in_rungs
+spine $x_vdd $vdd_rungs
+spine $x_gnd [concat $gnd_rungs $y_low]
+hwire m2 [expr {$x_gnd - 0.2}] [expr {$spine_left + 0.2}] $y_low 0.6
+via2 $x_gnd $y_low
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+set y_mid [expr {($grid / 2) * $pitch_y}]
+set n 1
+set pins [list [list in m3 $x_in [lindex $in_rungs 0]] \
+               [list top m4 [expr {$spine_right + [lsearch $top_order top] * 1.5}] $y_mid] \
+               [list ref m4 [expr {$spine_right + [lsearch $top_order ref] * 1.5}] $y_mid]]
+foreach pin $b_pins { lappend pins [concat [lindex $pin 0] m1 [lrange $pin 1 2]] }
+lappend pins [list vdd m3 $x_vdd [lindex $vdd_rungs 0]] [list vss m3 $x_gnd [lindex $gnd_rungs 0]]
+foreach item $pins {
+    lassign $item name layer x y
+    pin $name $layer $x $y $n
+    incr n
+}
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+select top cell
+writeall force
+gds write cap_dac.gds
+quit -noprompt
