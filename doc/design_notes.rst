@@ -248,3 +248,29 @@ made them. All are schematic simulations unless stated.
    reach the load only through the detector's mirror and the LNA drains, and arrive there in
    common mode. Code steps during the search are not part of this bound; they belong to the
    measured residual.
+
+5. Layout
+---------
+
+5.1 Gate jumpers 0.09 um from the via landings
+   Cause: in ``lna_core`` the metal1 jumper that joins the top and bottom gate pads of a unit sat
+   0.14 um from the bare drain and source stripes, but a via1 landing widens a stripe to 0.36 um,
+   which left 0.09 um. Magic reported 408 met1.2 errors. Fix: the jumper moved out to 1.3 um from
+   the centre of a pair unit and 0.85 um from that of a cascode unit, and the cascode pitch grew
+   from 1.9 to 2.0 um.
+
+5.2 First pair row drawn with 49 units
+   Cause: the loop that writes the A B pattern of the upper pair row counted units where it meant
+   pairs, so the row held 24 units a side. The track lengths in Magic's log gave it away before
+   extraction. Fix: the pattern counts pairs, (units - 1) / 4 a side.
+
+5.3 cap_dac ports top and vss shorted
+   Cause: the top-plate spines were reordered to put vss nearest the array, but the port labels
+   still took the first two spine positions, so ``top`` was written on the vss spine. Fix: each
+   label is placed on the spine of its own net.
+
+5.4 Coupling of 207 fF between top and ref in cap_dac
+   Cause: the top and ref tracks ran side by side on metal3 across the full width of every
+   channel. Fix: vss runs between them and every track stops at the last unit of its net, which
+   gave 31 fF between top and ref and 232 fF from top to vss (``signoff run
+   signoff/cap_dac.toml --only drc,lvs,pex``, extracted).

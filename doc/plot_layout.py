@@ -8,12 +8,19 @@ import sys
 
 import pya
 
-LAYERS = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-WIDTH = 900
+SIZE = 900
 
-# Drawing layers shown; implants, markers and pins are hidden
-SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20),
-         (89, 44), (66, 44), (67, 44), (68, 44), (69, 44), (70, 44), (64, 16), (65, 44)}
+# Layers drawn and their colours; implants, markers, vias and pins are left out
+COLOURS = {
+    (64, 20): 0xe8e0a0,   # nwell
+    (65, 20): 0x40a040,   # diffusion
+    (66, 20): 0xd03030,   # poly
+    (68, 20): 0x3050d0,   # metal1
+    (69, 20): 0xc040c0,   # metal2
+    (70, 20): 0x20a0a0,   # metal3
+    (71, 20): 0xe08020,   # metal4
+    (89, 44): 0x805020,   # capm
+}
 
 
 def plot(cell):
@@ -23,18 +30,23 @@ def plot(cell):
         sys.exit(f"{gds} is missing; run make layout first")
     view = pya.LayoutView()
     view.load_layout(gds, 0)
-    view.load_layer_props(LAYERS)
-    for layer in view.each_layer():
-        source = layer.source_layer, layer.source_datatype
-        layer.visible = source in SHOWN
+    view.clear_layers()
+    for (number, datatype), colour in COLOURS.items():
+        layer = pya.LayerPropertiesNode()
+        layer.source = f"{number}/{datatype}@1"
+        layer.fill_color = colour
+        layer.frame_color = colour
+        layer.dither_pattern = 5
+        view.insert_layer(view.end_layers(), layer)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
     box = view.box()
-    height = int(WIDTH * box.height() / box.width())
-    view.save_image_with_options(png, WIDTH, height, 0, 0, 0, pya.DBox(), True)
+    scale = SIZE / max(box.width(), box.height())
+    width, height = int(box.width() * scale), int(box.height() * scale)
+    view.save_image_with_options(png, width, height, 0, 0, 0, pya.DBox(), False)
     print(f"wrote {png}")
 
 
