@@ -126,65 +126,45 @@ proc column {x ys width} {
 # ----------------------------------------------------------------------------
 # Common-centroid assignment
 # ----------------------------------------------------------------------------
-# Inner places are taken in point-symmetric pairs, nearest the centre first.
-# Each group draws its next pair when it is furthest behind its share, so
-# every group spreads from the centre to the edge. Odd groups pair up: bit 0
+# Inner places are taken in pairs that mirror through the centre, row by row
+# from the middle outwards, so every group has its centroid at the centre.
+# Whole rows go to one group where they can, which keeps each bottom-plate
+# net to one or two channels and its metal2 short. Odd groups pair up: bit 0
 # with the input half of its load dummy, and the last reference unit with the
 # other half.
 
 proc assign {} {
     global grid bits
     set inner [expr {$grid - 2}]
-    set centre [expr {($grid - 1) / 2.0}]
     set pairs {}
-    for {set row 1} {$row <= $inner} {incr row} {
+    for {set row [expr {$inner / 2}]} {$row >= 1} {incr row -1} {
         for {set col 1} {$col <= $inner} {incr col} {
-            set mate_row [expr {$grid - 1 - $row}]
-            set mate_col [expr {$grid - 1 - $col}]
-            if {$row * $grid + $col < $mate_row * $grid + $mate_col} {
-                set distance [expr {hypot($row - $centre, $col - $centre)}]
-                set angle [expr {atan2($row - $centre, $col - $centre)}]
-                lappend pairs [list $distance $angle $row $col $mate_row $mate_col]
-            }
+            lappend pairs [list $row $col [expr {$grid - 1 - $row}] [expr {$grid - 1 - $col}]]
         }
     }
-    set pairs [lsort -real -index 1 $pairs]
-    set pairs [lsort -real -index 0 $pairs]
 
-    # Groups and their number of pairs
-    set groups {}
-    for {set bit 1} {$bit < $bits} {incr bit} {
-        set count [expr {1 << ($bit - 1)}]
-        lappend groups [list sig$bit sig$bit $count] [list dia$bit dia$bit $count] \
-                       [list dib$bit dib$bit $count]
-    }
+    # Groups in order from the centre, with their number of pairs
+    set top_bit [expr {$bits - 1}]
+    set groups [list [list sig$top_bit sig$top_bit [expr {1 << ($top_bit - 1)}]]]
     set reference [expr {((1 << $bits) - 1) / 2}]
-    lappend groups [list ref ref $reference]
-    lappend groups [list sig0 dia0 1] [list ref dib0 1]
-    set total [llength $pairs]
-    set used 0
-    foreach group $groups { incr used [lindex $group 2] }
-    lappend groups [list spare spare [expr {$total - $used}]]
+    lappend groups [list ref ref $reference] [list ref dib0 1]
+    for {set bit $top_bit} {$bit >= 1} {incr bit -1} {
+        set count [expr {1 << ($bit - 1)}]
+        if {$bit != $top_bit} { lappend groups [list sig$bit sig$bit $count] }
+        lappend groups [list dia$bit dia$bit $count] [list dib$bit dib$bit $count]
+    }
+    lappend groups [list sig0 dia0 1]
 
-    foreach group $groups { set taken([lindex $group 0],[lindex $group 1]) 0 }
-    set index 0
-    foreach pair $pairs {
-        incr index
-        set best ""
-        set lag -1e9
-        foreach group $groups {
-            lassign $group first second count
-            set key $first,$second
-            if {$taken($key) >= $count} { continue }
-            set behind [expr {$index * double($count) / $total - $taken($key)}]
-            if {$behind > $lag} {
-                set lag $behind
-                set best $group
-            }
-        }
-        lassign $best first second
-        incr taken($first,$second)
-        lassign $pair distance angle row col mate_row mate_col
+    set sequence {}
+    foreach group $groups {
+        lassign $group first second count
+        for {set i 0} {$i < $count} {incr i} { lappend sequence [list $first $second] }
+    }
+    while {[llength $sequence] < [llength $pairs]} { lappend sequence {spare spare} }
+
+    foreach pair $pairs item $sequence {
+        lassign $pair row col mate_row mate_col
+        lassign $item first second
         set kind($row,$col) $first
         set kind($mate_row,$mate_col) $second
     }
@@ -229,75 +209,108 @@ for {set bit 0} {$bit < $bits} {incr bit} { lappend top_order dmid$bit }
 
 # vss runs between top and ref in each channel to keep them apart
 set track_order [concat top vss [lrange $top_order 2 end]]
-set most 0
 for {set row 0} {$row < $grid} {incr row} {
-    set nets {}
+    set bottoms {}
+    set tops {}
     for {set col 0} {$col < $grid} {incr col} {
-        lappend nets [lindex [plates $kind($row,$col)] 1]
+        lassign [plates $kind($row,$col)] top_net bottom_net
+        lappend tops $top_net
+        lappend bottoms $bottom_net
     }
-    set row_bottom($row) [lmap net $bottom_order {expr {$net in $nets ? $net : [continue]}}]
-    set most [expr {max($most, [llength $row_bottom($row)])}]
-    set nets {}
-    for {set col 0} {$col < $grid} {incr col} {
-        lappend nets [lindex [plates $kind($row,$col)] 0]
-    }
-    set row_top($row) [lmap net $track_order {expr {$net in $nets ? $net : [continue]}}]
+    set row_bottom($row) [lmap net $bottom_order {expr {$net in $bottoms ? $net : [continue]}}]
+    set row_top($row) [lmap net $track_order {expr {$net in $tops ? $net : [continue]}}]
 }
-set most_top 0
-for {set row 0} {$row < $grid} {incr row} { set most_top [expr {max($most_top, [llength $row_top($row)])}] }
-set track_top {}
-for {set j 0} {$j < $most_top} {incr j} { lappend track_top [expr {$track_top0 + $j * $track_top_step}] }
-set pitch_y [expr {[lindex $track_top end] + 0.8 + $track_step * ($most - 1) + $track_bot0}]
+
+# Rows are spaced by what their channels hold
+proc top_edge {row} {
+    global row_top track_top0 track_top_step
+    return [expr {$track_top0 + $track_top_step * ([llength $row_top($row)] - 1) + 0.25}]
+}
+set row_y(0) 0.0
+for {set row 1} {$row < $grid} {incr row} {
+    set below [expr {$row - 1}]
+    set row_y($row) [expr {$row_y($below) + [top_edge $below] + 0.8 + \
+                           $track_step * ([llength $row_bottom($row)] - 1) + $track_bot0}]
+}
 
 # ----------------------------------------------------------------------------
 # Units and their stubs
 # ----------------------------------------------------------------------------
+# Top-plate nets leave to the right and bottom-plate nets to the left, except
+# vss, which leaves on the near side: its spines are the innermost of both.
 
 set x_right [expr {($grid - 1) * $pitch_x + 3.5}]
 set spine_left  -4.5
 set spine_right [expr {$x_right + 1.0}]
 
+proc side {net col} {
+    global grid
+    if {$net ne "vss"} { return only }
+    return [expr {$col < $grid / 2 ? "left" : "right"}]
+}
+
+proc reach {name key x} {
+    upvar #0 $name reach
+    if {![info exists reach($key)]} {
+        set reach($key) [list $x $x]
+    } else {
+        lassign $reach($key) low high
+        set reach($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    }
+}
+
 for {set row 0} {$row < $grid} {incr row} {
-    set y [expr {$row * $pitch_y}]
+    set y $row_y($row)
     for {set col 0} {$col < $grid} {incr col} {
         set x [expr {$col * $pitch_x}]
         place u${row}_$col sky130_fd_pr__cap_mim_m3_1 $x $y w $unit_side l $unit_side
         lassign [plates $kind($row,$col)] top_net bottom_net
 
         # top plate up to its metal3 track
-        set yt [expr {$y + [lindex $track_top [lsearch $row_top($row) $top_net]]}]
+        set yt [expr {$y + $track_top0 + $track_top_step * [lsearch $row_top($row) $top_net]}]
         set xt [expr {$x + $top_stub_x}]
         vwire m4 $xt $y [expr {$yt + 0.2}] 0.6
-        set key $row,$top_net
-        if {![info exists reach_top($key)] || $xt < $reach_top($key)} { set reach_top($key) $xt }
         box [um [expr {$xt - 0.16}]] [um [expr {$yt - 0.16}]] [um [expr {$xt + 0.16}]] [um [expr {$yt + 0.16}]]
         sky130::via3_draw
+        reach reach_top $row,$top_net,[side $top_net $col] $xt
 
         # bottom plate down to its metal2 track
         set yb [expr {$y - $track_bot0 - $track_step * [lsearch $row_bottom($row) $bottom_net]}]
         vwire m3 $x [expr {$yb - 0.2}] [expr {$y - $plate_half + 0.1}] 0.4
-        set key $row,$bottom_net
-        if {![info exists reach_bottom($key)] || $x > $reach_bottom($key)} { set reach_bottom($key) $x }
         via2 $x $yb
+        reach reach_bottom $row,$bottom_net,[side $bottom_net $col] $x
     }
 
     # tracks out to the spines
     foreach net $row_top($row) {
-        set j [lsearch $top_order $net]
-        set yt [expr {$y + [lindex $track_top [lsearch $row_top($row) $net]]}]
-        set end [expr {$spine_right + $j * 1.5}]
-        hwire m3 [expr {$reach_top($row,$net) - 0.3}] [expr {$end + 0.3}] $yt 0.5
-        box [um [expr {$end - 0.16}]] [um [expr {$yt - 0.16}]] [um [expr {$end + 0.16}]] [um [expr {$yt + 0.16}]]
-        sky130::via3_draw
-        lappend top_rungs($net) $yt
+        set yt [expr {$y + $track_top0 + $track_top_step * [lsearch $row_top($row) $net]}]
+        foreach part {only left right} {
+            if {![info exists reach_top($row,$net,$part)]} { continue }
+            lassign $reach_top($row,$net,$part) low high
+            if {$part eq "left"} {
+                hwire m3 [expr {$spine_left - 0.2}] [expr {$high + 0.3}] $yt 0.5
+                continue
+            }
+            set end [expr {$spine_right + [lsearch $top_order $net] * 1.5}]
+            hwire m3 [expr {$low - 0.3}] [expr {$end + 0.3}] $yt 0.5
+            box [um [expr {$end - 0.16}]] [um [expr {$yt - 0.16}]] [um [expr {$end + 0.16}]] [um [expr {$yt + 0.16}]]
+            sky130::via3_draw
+        }
     }
     foreach net $row_bottom($row) {
-        set j [lsearch $bottom_order $net]
         set yb [expr {$y - $track_bot0 - $track_step * [lsearch $row_bottom($row) $net]}]
-        set end [expr {$spine_left - $j * $spine_step}]
-        hwire m2 [expr {$end - 0.2}] [expr {$reach_bottom($row,$net) + 0.3}] $yb 0.36
-        via2 $end $yb
-        lappend bottom_rungs($net) $yb
+        foreach part {only left right} {
+            if {![info exists reach_bottom($row,$net,$part)]} { continue }
+            lassign $reach_bottom($row,$net,$part) low high
+            if {$part eq "right"} {
+                hwire m2 [expr {$low - 0.3}] [expr {$spine_right + 0.2}] $yb 0.36
+                stack24 $spine_right $yb
+                continue
+            }
+            set end [expr {$spine_left - [lsearch $bottom_order $net] * $spine_step}]
+            hwire m2 [expr {$end - 0.2}] [expr {$high + 0.3}] $yb 0.36
+            via2 $end $yb
+        }
     }
 }
 
@@ -305,8 +318,9 @@ for {set row 0} {$row < $grid} {incr row} {
 # Spines
 # ----------------------------------------------------------------------------
 
-set y_low  [expr {-$track_bot0 - $track_step * $most - 2.0}]
-set y_high [expr {($grid - 1) * $pitch_y + [lindex $track_top end] + 1.0}]
+set last [expr {$grid - 1}]
+set y_low  [expr {-$track_bot0 - $track_step * [llength $row_bottom(0)] - 2.0}]
+set y_high [expr {$row_y($last) + [top_edge $last] + 1.0}]
 foreach net $top_order {
     set x [expr {$spine_right + [lsearch $top_order $net] * 1.5}]
     vwire m4 $x $y_low $y_high 0.8
@@ -315,7 +329,6 @@ foreach net $bottom_order {
     set x [expr {$spine_left - [lsearch $bottom_order $net] * $spine_step}]
     vwire m3 $x $y_low $y_high 0.4
 }
-set x_spines_end [expr {$spine_left - [llength $bottom_order] * $spine_step}]
 
 # Both vss spines meet on a metal2 strap under the array
 set x_vss_top $spine_right
@@ -330,8 +343,10 @@ stack24 $x_vss_top $y_low
 # row, clear of the metal3 tracks; the bottom ends meet under the array.
 
 set reach [expr {$bleed_l / 2.0 + 1.0}]
-set row_end [expr {int(ceil(($y_low + 2 * $reach) / $pitch_y))}]
-set y_top_end [expr {$row_end * $pitch_y - 1.0}]
+set row_end 0
+while {$row_y($row_end) - 1.0 - 2 * $reach < $y_low - 1.0} { incr row_end }
+incr row_end -1
+set y_top_end [expr {$row_y($row_end) - 1.0}]
 set y_bot_end [expr {$y_top_end - 2 * $reach}]
 for {set bit 0} {$bit < $bits} {incr bit} {
     set x [expr {$spine_right + [lsearch $top_order dmid$bit] * 1.5}]
@@ -502,7 +517,7 @@ via2 $x_gnd $y_low
 # Ports
 # ----------------------------------------------------------------------------
 
-set y_mid [expr {($grid / 2) * $pitch_y}]
+set y_mid $row_y([expr {$grid / 2}])
 set n 1
 set pins [list [list in m3 $x_in [lindex $in_rungs 0]] \
                [list top m4 [expr {$spine_right + [lsearch $top_order top] * 1.5}] $y_mid] \
