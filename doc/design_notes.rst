@@ -274,3 +274,13 @@ made them. All are schematic simulations unless stated.
    channel. Fix: vss runs between them and every track stops at the last unit of its net, which
    gave 31 fF between top and ref and 232 fF from top to vss (``signoff run
    signoff/cap_dac.toml --only drc,lvs,pex``, extracted).
+
+5.5 cap_dac out of range at the ss corners
+   Cause: the first placement spread every group over the whole 18 x 18 grid, so each row
+   carried a metal2 track for almost every bottom-plate net. ``bot5`` gathered 389 fF of wiring
+   and ``top`` 385 fF, the trimmed codes reached the end of the range, and the extracted
+   suppression fell to 13.7 dB at ss_hot and 16.7 dB at ss_cold (``signoff run
+   signoff/cap_dac.toml``). Fix: mirrored pairs fill whole rows from the centre outwards, one
+   group after another, and vss leaves each row on the near side. ``bot5`` fell to 157 fF,
+   ``top`` to 207 fF, the area from 52766 to 29692 um^2, and the worst suppression rose to
+   37.5 dB (tt), with the Q code at -63 at ss_hot.

@@ -27,8 +27,8 @@ Icarus Verilog.
 
 ## Results
 
-The table gives the figures of the first cut. Every figure comes from the schematic, since no
-layout is drawn yet, and names the bench that made it.
+The table gives the figures of the first cut. Every figure comes from the schematic, in the run
+made before any layout was drawn, and names the bench that made it.
 
 | Figure | Limit | tt | Worst corner | Bench | Status |
 |---|---|---|---|---|---|
@@ -53,10 +53,44 @@ The `cancel` bench feeds the leakage to the antenna port 32 degrees ahead of the
 The `rx` bench trims at four leakage phases, one on the bisector of each sign quadrant, and
 reports the worst of each figure.
 
-The model, the logic bench and flow, the stability and IIP3 benches, the layouts and the planted
+The model, the logic bench and flow, the stability and IIP3 benches and the circuit and logic
 faults are not built yet; `signoff/pending` lists them with every unmet row. The canceller's
 range and its noise-figure penalty conflict as the plan foresaw, and `doc/design_notes.rst`
 records the sizing attempts and a table of penalty against range.
+
+## Layout
+
+`lna_core`, `reverser` and `cap_dac` are drawn in Magic Tcl from the kit's device generators, one
+script each in `layout/`, and `make layout` builds them into `build/layout`. The coils stay
+lumped. Each cell has its own configuration of kind analog, which checks DRC (KLayout and Magic),
+LVS (Magic and netgen) and its bench on the extracted netlist, capacitance only, at the five
+corners. `signoff/becanto.toml` simulates the drawn cells on their extracted layouts.
+
+The input pair and the mirror diode of `lna_core` are 51 units of four 5 um fingers in two rows,
+interdigitated so that the p half mirrors onto the n half, with shorted dummies at the row ends.
+The cascodes follow in the same order. The four switches of `reverser` sit in a 2 x 2 block that
+maps onto itself under a half turn, so the straight and crossed states see the same wiring.
+`cap_dac` places its 63 signal, 63 reference and 126 load-dummy units common-centroid on an
+18 x 18 grid, inside a ring of shorted units.
+
+The table gives the figures of the drawn cells, each from `signoff run signoff/CELL.toml` on the
+extracted netlist.
+
+| Cell | DRC errors | LVS | Area | Figure | tt | Worst corner | Run time |
+|---|---|---|---|---|---|---|---|
+| `lna_core` | 0 | match | 6700 um^2 | gain, canceller at code 0 (`lna`) | 14.91 dB | 13.30 dB, ff_hot | 19 s |
+| `reverser` | 0 | match | 2084 um^2 | suppression at the trimmed code (`trim`) | 42.6 dB | 38.3 dB, ff_cold | 4 min 54 s |
+| `cap_dac` | 0 | match | 29692 um^2 | suppression at the trimmed code (`trim`) | 37.5 dB | 37.5 dB, tt | 6 min 43 s |
+
+The `trim` figure is the worse of the two opposite-sign quadrants. At ss_hot the trimmed Q code
+of the extracted `cap_dac` is -63, the end of its range, so the divider has no range left there.
+Run times are those of a whole `signoff run` with one core.
+
+![lna_core](doc/lna_core.png)
+![reverser](doc/reverser.png)
+![cap_dac](doc/cap_dac.png)
+
+`make plots` draws these images from the built GDS.
 
 ## Use
 
