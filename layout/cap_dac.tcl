@@ -59,17 +59,6 @@ proc place {name device x y args} {
     select clear
 }
 
-# Move a placed instance so that its bounding box is centred on x, y
-proc centre_on {name x y} {
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set dx [expr {round($x * 200.0 - ($x1 + $x2) / 2.0)}]
-    set dy [expr {round($y * 200.0 - ($y1 + $y2) / 2.0)}]
-    if {$dx >= 0} { move e ${dx}i } else { move w [expr {-$dx}]i }
-    if {$dy >= 0} { move n ${dy}i } else { move s [expr {-$dy}]i }
-    select clear
-}
-
 proc via1 {x y} {
     box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
     sky130::via1_draw
@@ -112,15 +101,6 @@ proc tap_strip {y x1 x2} {
     box [um $x1] [um [expr {$y - 0.085}]] [um $x2] [um [expr {$y + 0.085}]]
     sky130::subconn_draw
     sky130::mcon_draw
-}
-
-proc column {x ys width} {
-    set low [tcl::mathfunc::min {*}$ys]
-    set high [tcl::mathfunc::max {*}$ys]
-    vwire m3 $x [expr {$low - 0.25}] [expr {$high + 0.25}] $width
-    foreach y $ys {
-        via2 $x $y
-    }
 }
 
 # ----------------------------------------------------------------------------

@@ -137,7 +137,7 @@ proc tap_strip {y x1 x2} {
 # at this length, so both rows of pads are strapped in metal1 and joined by a
 # jumper on the right; the strap also brings each pad over the met1 area rule.
 
-# Geometry of a unit kind: stripe offsets, source stripes, pad height, extent
+# Unit kinds: finger width, fingers, gate pad span above the centre, jumper edge
 set kind(pair) [list $pair_w $pair_nf 2.66 2.89 1.55]
 set kind(casc) [list $casc_w $casc_nf 2.16 2.39 1.1]
 

@@ -64,17 +64,6 @@ proc place {name device x y args} {
     select clear
 }
 
-# Move a placed instance so that its bounding box is centred on x, y
-proc centre_on {name x y} {
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set dx [expr {round($x * 200.0 - ($x1 + $x2) / 2.0)}]
-    set dy [expr {round($y * 200.0 - ($y1 + $y2) / 2.0)}]
-    if {$dx >= 0} { move e ${dx}i } else { move w [expr {-$dx}]i }
-    if {$dy >= 0} { move n ${dy}i } else { move s [expr {-$dy}]i }
-    select clear
-}
-
 proc via1 {x y} {
     box [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
     sky130::via1_draw
@@ -89,12 +78,6 @@ proc via3 {x y} {
     rect m3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
     box [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
     sky130::via3_draw
-}
-
-# m2 to m4 at one point
-proc stack24 {x y} {
-    via2 $x $y
-    via3 $x $y
 }
 
 proc hwire {layer x1 x2 y width} {
