@@ -78,7 +78,7 @@ extracted netlist.
 
 | Cell | DRC errors | LVS | Area | Figure | tt | Worst corner | Run time |
 |---|---|---|---|---|---|---|---|
-| `lna_core` | 0 | match | 6700 um^2 | gain, canceller at code 0 (`lna`) | 14.91 dB | 13.30 dB, ff_hot | 19 s |
+| `lna_core` | 0 | match | 6700 um^2 | gain, canceller at code 0 (`lna`) | 14.82 dB | 13.15 dB, ff_hot | 57 s |
 | `reverser` | 0 | match | 2084 um^2 | suppression at the trimmed code (`trim`) | 42.6 dB | 38.3 dB, ff_cold | 4 min 54 s |
 | `cap_dac` | 0 | match | 29692 um^2 | suppression at the trimmed code (`trim`) | 37.5 dB | 37.5 dB, tt | 6 min 43 s |
 
