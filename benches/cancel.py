@@ -17,7 +17,10 @@ HELD = 2
 AVERAGED = 8
 STEPS = 16
 START_OFFSET = 4
-MAX_STEP = 5e-12
+# A step that divides the bridge and logic delays (50 and 100 ps) lands the
+# logic's events within rounding of a time point, and the solver then
+# stops on a step of 1e-23 s. 4.9 ps divides none of them.
+MAX_STEP = 4.9e-12
 
 # Windows: the canceller-off clock before en rises, the 32 clocks from the
 # falling edge that loads the start codes, and two clocks after done.
