@@ -281,6 +281,7 @@ made them. All are schematic simulations unless stated.
    and ``top`` 385 fF, the trimmed codes reached the end of the range, and the extracted
    suppression fell to 13.7 dB at ss_hot and 16.7 dB at ss_cold (``signoff run
    signoff/cap_dac.toml``). Fix: mirrored pairs fill whole rows from the centre outwards, one
-   group after another, and vss leaves each row on the near side. ``bot5`` fell to 157 fF,
-   ``top`` to 207 fF, the area from 52766 to 29692 um^2, and the worst suppression rose to
-   37.5 dB (tt), with the Q code at -63 at ss_hot.
+   group after another, vss leaves each row on the near side, and each spine spans only its own
+   rungs. ``bot5`` fell to 127 fF, ``top`` to 198 fF, the area from 52766 to 29522 um^2, and the
+   worst suppression rose to 38.7 dB (tt). The Q code at ss_hot is 62, against 53 on the
+   schematic, so the wiring still takes most of the divider's spare range.

@@ -269,12 +269,14 @@ for {set row 0} {$row < $grid} {incr row} {
             lassign $reach_top($row,$net,$part) low high
             if {$part eq "left"} {
                 hwire m3 [expr {$spine_left - 0.2}] [expr {$high + 0.3}] $yt 0.5
+                lappend left_rungs(vss) $yt
                 continue
             }
             set end [expr {$spine_right + [lsearch $top_order $net] * 1.5}]
             hwire m3 [expr {$low - 0.3}] [expr {$end + 0.3}] $yt 0.5
             box [um [expr {$end - 0.16}]] [um [expr {$yt - 0.16}]] [um [expr {$end + 0.16}]] [um [expr {$yt + 0.16}]]
             sky130::via3_draw
+            lappend right_rungs($net) $yt
         }
     }
     foreach net $row_bottom($row) {
@@ -285,32 +287,25 @@ for {set row 0} {$row < $grid} {incr row} {
             if {$part eq "right"} {
                 hwire m2 [expr {$low - 0.3}] [expr {$spine_right + 0.2}] $yb 0.36
                 stack24 $spine_right $yb
+                lappend right_rungs(vss) $yb
                 continue
             }
             set end [expr {$spine_left - [lsearch $bottom_order $net] * $spine_step}]
             hwire m2 [expr {$end - 0.2}] [expr {$high + 0.3}] $yb 0.36
             via2 $end $yb
+            lappend left_rungs($net) $yb
         }
     }
 }
 
 # ----------------------------------------------------------------------------
-# Spines
+# Ground strap
 # ----------------------------------------------------------------------------
+# Both vss spines meet on a metal2 strap under the array.
 
-set last [expr {$grid - 1}]
 set y_low  [expr {-$track_bot0 - $track_step * [llength $row_bottom(0)] - 2.0}]
-set y_high [expr {$row_y($last) + [top_edge $last] + 1.0}]
-foreach net $top_order {
-    set x [expr {$spine_right + [lsearch $top_order $net] * 1.5}]
-    vwire m4 $x $y_low $y_high 0.8
-}
-foreach net $bottom_order {
-    set x [expr {$spine_left - [lsearch $bottom_order $net] * $spine_step}]
-    vwire m3 $x $y_low $y_high 0.4
-}
-
-# Both vss spines meet on a metal2 strap under the array
+lappend left_rungs(vss) $y_low
+lappend right_rungs(vss) $y_low
 set x_vss_top $spine_right
 hwire m2 [expr {$spine_left - 0.2}] [expr {$x_vss_top + 0.2}] $y_low 0.6
 via2 $spine_left $y_low
@@ -333,11 +328,12 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     place xrd$bit sky130_fd_pr__res_high_po_0p35 $x [expr {$y_top_end - $reach}] w $bleed_w l $bleed_l guard 0
     via1 $x $y_top_end
     stack24 $x $y_top_end
+    lappend right_rungs(dmid$bit) $y_top_end
 }
 hwire m1 [expr {$x_vss_top - 0.2}] [expr {$x + 0.2}] $y_bot_end 0.4
 via1 $x_vss_top $y_bot_end
 stack24 $x_vss_top $y_bot_end
-vwire m4 $x_vss_top [expr {$y_bot_end - 0.3}] $y_low 0.8
+lappend right_rungs(vss) $y_bot_end
 
 # ----------------------------------------------------------------------------
 # Bit slices
@@ -428,6 +424,7 @@ for {set bit 0} {$bit < $bits} {incr bit} {
         hwire m2 $left [expr {$xo + 0.2}] $yo 0.36
         stack24 $xo $yo
         set spine [expr {$spine_left - [lsearch $bottom_order $net$bit] * $spine_step}]
+        lappend left_rungs($net$bit) $yo
         hwire m4 [expr {$xo - 0.2}] [expr {$spine + 0.2}] $yo 0.4
         box [um [expr {$spine - 0.16}]] [um [expr {$yo - 0.16}]] [um [expr {$spine + 0.16}]] [um [expr {$yo + 0.16}]]
         sky130::via3_draw
@@ -494,14 +491,30 @@ hwire m2 [expr {$x_gnd - 0.2}] [expr {$spine_left + 0.2}] $y_low 0.6
 via2 $x_gnd $y_low
 
 # ----------------------------------------------------------------------------
+# Array spines
+# ----------------------------------------------------------------------------
+# Each spine spans only its own rungs, which keeps the wiring on the
+# switched bottom plates, and so on the divider input, short.
+
+foreach net $bottom_order {
+    set x [expr {$spine_left - [lsearch $bottom_order $net] * $spine_step}]
+    set ys [lsort -real $left_rungs($net)]
+    vwire m3 $x [expr {[lindex $ys 0] - 0.25}] [expr {[lindex $ys end] + 0.25}] 0.4
+}
+foreach net $top_order {
+    set x [expr {$spine_right + [lsearch $top_order $net] * 1.5}]
+    set ys [lsort -real $right_rungs($net)]
+    vwire m4 $x [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}] 0.8
+}
+
+# ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
-set y_mid $row_y([expr {$grid / 2}])
 set n 1
 set pins [list [list in m3 $x_in [lindex $in_rungs 0]] \
-               [list top m4 [expr {$spine_right + [lsearch $top_order top] * 1.5}] $y_mid] \
-               [list ref m4 [expr {$spine_right + [lsearch $top_order ref] * 1.5}] $y_mid]]
+               [list top m4 [expr {$spine_right + [lsearch $top_order top] * 1.5}] [lindex $right_rungs(top) 0]] \
+               [list ref m4 [expr {$spine_right + [lsearch $top_order ref] * 1.5}] [lindex $right_rungs(ref) 0]]]
 foreach pin $b_pins { lappend pins [concat [lindex $pin 0] m1 [lrange $pin 1 2]] }
 lappend pins [list vdd m3 $x_vdd [lindex $vdd_rungs 0]] [list vss m3 $x_gnd [lindex $gnd_rungs 0]]
 foreach item $pins {
