@@ -76,6 +76,53 @@ def frontend(primary_open=False):
                         "rcpo  cpo vss 1g\nrcno  cno vss 1g\n.ends frontend")
 
 
+def subcircuit(text, name):
+    """The lines of one .subckt block of a netlist, .subckt and .ends included."""
+    match = re.search(rf"(?ims)^\s*\.subckt\s+{re.escape(name)}\s.*?^\s*\.ends\b[^\n]*", text)
+    if not match:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    return match.group(0)
+
+
+def loop_break(text, cell, breaks, forward_ac=0.0, injected_ac=0.0):
+    """A copy of cell, named CELL_loop, with its loop broken at given terminals.
+
+    breaks lists (instance, node, sign). The terminal of each instance on
+    its node moves to node NODE_return, and a zero-volt source (vloop_NODE,
+    positive on node) rejoins them, beside a current source (iloop_NODE)
+    into node: Middlebrook's two injections, each given its AC magnitude
+    times sign.
+    """
+    block = subcircuit(text, cell)
+    lines = block.splitlines()
+    added = []
+    for instance, node, sign in breaks:
+        found = [index for index, line in enumerate(lines)
+                 if line.split() and line.split()[0].lower() == instance.lower()]
+        if len(found) != 1:
+            raise ValueError(f"instance {instance} found {len(found)} times in {cell}")
+        words = lines[found[0]].split()
+        terminals = [index for index in range(1, 5) if words[index].lower() == node.lower()]
+        if len(terminals) != 1:
+            raise ValueError(f"instance {instance} has {len(terminals)} terminals on {node}")
+        words[terminals[0]] = f"{node}_return"
+        lines[found[0]] = " ".join(words)
+        added += [f"vloop_{node} {node} {node}_return dc 0 ac {sign * forward_ac + 0.0:g}",
+                  f"iloop_{node} 0 {node} dc 0 ac {sign * injected_ac + 0.0:g}"]
+    lines[0] = re.sub(rf"(?i)^(\s*\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{cell}_loop", lines[0])
+    lines[-1:-1] = added
+    return "\n".join(lines) + "\n"
+
+
+def frontend_using(cell, replacement, primary_open=False):
+    """The top level with the instance of cell taking another subcircuit."""
+    text = frontend(primary_open)
+    pattern = rf"(?m)^(x\S+\s[^\n]*\s){re.escape(cell)}\s*$"
+    if len(re.findall(pattern, text)) != 1:
+        raise ValueError(f"{FRONTEND}: no single instance of {cell}")
+    return re.sub(pattern, rf"\g<1>{replacement}", text)
+
+
 def schematics_missing(netlist):
     """Schematic files of the front end's cells that the netlist does not define.
 

@@ -134,6 +134,47 @@ def input_intercept_dbm(tone_dbm, fundamental_w, product_w):
     return tone_dbm + db_ratio(fundamental_w, product_w) / 2.0
 
 
+def middlebrook_loop_gain(v_x, v_y, current):
+    """Loop gain from Middlebrook's voltage and current injection at one break.
+
+    A zero-volt source sits in the loop with its positive end on the forward
+    side x and its negative end on the return side y. v_x and v_y come from
+    the run that drives that source with 1 V; current is its branch current
+    (x to y) in the run that injects 1 A into x instead.
+    """
+    v_x, v_y, current = (np.asarray(value, dtype=complex) for value in (v_x, v_y, current))
+    if v_x.shape != v_y.shape or v_x.shape != current.shape or np.any(v_x == 0):
+        raise MeasureError("injection runs must be of one shape with a nonzero forward voltage")
+    returned = -current
+    forward = 1.0 + returned
+    if np.any(forward == 0):
+        raise MeasureError("no current reaches the forward side")
+    by_voltage = -v_y / v_x
+    by_current = -returned / forward
+    return (by_voltage * by_current - 1.0) / (by_voltage + by_current + 2.0)
+
+
+def phase_margin_deg(hertz, loop_gain):
+    """Phase margin at the first fall of |T| through 1, with T positive at DC."""
+    hertz = np.asarray(hertz, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if hertz.shape != loop_gain.shape or hertz.size < 2 or np.any(np.diff(hertz) <= 0):
+        raise MeasureError("a rising frequency sweep of the loop gain is needed")
+    if not np.all(np.isfinite(loop_gain)):
+        raise MeasureError("loop gain is not finite")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1.0:
+        raise MeasureError("the loop gain is under 1 at the first frequency")
+    falls = np.nonzero((magnitude[:-1] > 1.0) & (magnitude[1:] <= 1.0))[0]
+    if falls.size == 0:
+        raise MeasureError("the loop gain never falls through 1 in the sweep")
+    index = falls[0]
+    phase = np.unwrap(np.angle(loop_gain))
+    share = (np.log(magnitude[index])) / (np.log(magnitude[index]) - np.log(magnitude[index + 1]))
+    crossing = phase[index] + share * (phase[index + 1] - phase[index])
+    return 180.0 + math.degrees(crossing)
+
+
 def worst(values, lowest):
     """Worst figure of a set: the lowest where a minimum binds, else the highest."""
     numbers = [float(value) for value in values]

@@ -243,3 +243,51 @@ def test_intercept_of_a_cubic_two_tone():
 def test_intercept_of_a_missing_product_fails():
     with pytest.raises(measure.MeasureError):
         measure.input_intercept_dbm(-30.0, 1e-5, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Loop gain and phase margin
+# ----------------------------------------------------------------------------
+
+def injection_runs(gain, z_in, z_out):
+    """Break-point quantities of an inverting stage of gain into z_in, from z_out."""
+    v_x = 1.0 / (1.0 + gain + z_out / z_in)
+    node = 1.0 / (1.0 / z_in + (gain + 1.0) / z_out)
+    returned = -(gain + 1.0) * node / z_out
+    return v_x, v_x - 1.0, -returned
+
+
+def test_middlebrook_recovers_the_loaded_loop_gain():
+    hertz = np.array([1e5, 1e7, 1e9])
+    z_in = 1.0 / (2j * math.pi * hertz * 1e-12) + 50.0
+    z_out = 6e3 + 0 * hertz
+    gain = 8.0 / (1 + 1j * hertz / 3e8)
+    found = measure.middlebrook_loop_gain(*injection_runs(gain, z_in, z_out))
+    assert found == pytest.approx(gain * z_in / (z_in + z_out))
+
+
+def test_middlebrook_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.middlebrook_loop_gain([0.1, 0.2], [0.1], [0.3, 0.3])
+    with pytest.raises(measure.MeasureError):
+        measure.middlebrook_loop_gain([0.0], [0.1], [0.3])
+
+
+def test_phase_margin_of_one_and_two_poles():
+    hertz = np.logspace(3, 11, 4001)
+    one = 10.0 / (1 + 1j * hertz / 1e6)
+    assert measure.phase_margin_deg(hertz, one) == pytest.approx(180 - math.degrees(math.atan(math.sqrt(99))), abs=0.05)
+    two = 100.0 / ((1 + 1j * hertz / 1e6) * (1 + 1j * hertz / 1e8))
+    crossing = np.argmin(abs(np.abs(two) - 1))
+    assert measure.phase_margin_deg(hertz, two) == pytest.approx(180 + math.degrees(np.angle(two[crossing])), abs=0.3)
+    assert measure.phase_margin_deg(hertz, two) < measure.phase_margin_deg(hertz, 100.0 / (1 + 1j * hertz / 1e6))
+
+
+def test_phase_margin_without_crossing_fails():
+    hertz = np.logspace(3, 6, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin_deg(hertz, 10.0 / (1 + 1j * hertz / 1e9))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin_deg(hertz, 0.5 + 0 * hertz)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin_deg(hertz[::-1], 10.0 / (1 + 1j * hertz / 1e4))

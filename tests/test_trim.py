@@ -291,3 +291,40 @@ def test_schematics_fill_in_the_cells_a_netlist_lacks(tmp_path):
     text = deck.preamble("t", tmp_path / "header.spice", netlist, tmp_path)
     assert f".include {deck.CELLS / 'reverser.spice'}" in text
     assert f".include {deck.CELLS / 'cap_dac.spice'}" not in text
+
+
+# ----------------------------------------------------------------------------
+# Loop breaks
+# ----------------------------------------------------------------------------
+
+LOOP_CELL = deck.ROOT / "tests" / "cases" / "loop_cell.spice"
+
+
+def test_loop_break_moves_one_terminal_a_side():
+    text = deck.loop_break(LOOP_CELL.read_text(), "pair", [("xsa", "inp", 1), ("xsb", "inn", -1)], 1.0, 0.0)
+    lines = text.splitlines()
+    assert lines[0].startswith(".subckt pair_loop ")
+    assert "xsa inp_return az outp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15" in lines
+    assert "xsb inn_return az outn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15" in lines
+    assert "vloop_inp inp inp_return dc 0 ac 1" in lines
+    assert "vloop_inn inn inn_return dc 0 ac -1" in lines
+    assert "iloop_inn 0 inn dc 0 ac 0" in lines
+    assert lines[-1].startswith(".ends")
+    assert any(line.startswith("xa   outp  inp") for line in lines)
+
+
+def test_loop_break_of_a_missing_instance_or_node_fails():
+    with pytest.raises(ValueError):
+        deck.loop_break(LOOP_CELL.read_text(), "pair", [("xsc", "inp", 1)])
+    with pytest.raises(ValueError):
+        deck.loop_break(LOOP_CELL.read_text(), "pair", [("xsa", "inn", 1)])
+    with pytest.raises(ValueError):
+        deck.loop_break(LOOP_CELL.read_text(), "nocell", [("xsa", "inp", 1)])
+
+
+def test_frontend_using_swaps_one_instance():
+    text = deck.frontend_using("comparator", "comparator_loop")
+    assert text.count("comparator_loop") == 1
+    assert "ib_cmp vdd vss           comparator_loop" in text
+    with pytest.raises(ValueError):
+        deck.frontend_using("nocell", "other")
