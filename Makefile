@@ -7,9 +7,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test signoff pending check calibrate convergence clock-kicks trim-basin crossings clean \
-        layout plots
+        layout extracted plots
 
-all: rtl layout
+all: rtl layout extracted
 
 include rtl/rtl.mk
 
@@ -34,6 +34,17 @@ $(LAYOUT_DIR)/%.mag: layout/%.tcl
 	@if grep -q -i "^error\|invalid command\|can't read\|wrong # args" $(LAYOUT_DIR)/$*.log; then \
 	    echo "$*: Magic reported an error, see $(LAYOUT_DIR)/$*.log"; rm -f $@; exit 1; fi
 	test -s $@
+
+# The models configuration simulates each drawn cell from Magic's extraction
+# with its parallel fingers and units merged (becanto/extraction.py).
+EXTRACTED_DIR := build/extracted
+
+extracted: $(LAYOUTS:%=$(EXTRACTED_DIR)/merged/%.spice)
+
+$(EXTRACTED_DIR)/merged/%.spice: $(LAYOUT_DIR)/%.mag becanto/extraction.py
+	mkdir -p $(EXTRACTED_DIR)/merged
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) -m becanto.extraction $(EXTRACTED_DIR)/$*.spice $@
 
 plots: layout
 	klayout -zz -r doc/plot_layout.py -rd cells="$(LAYOUTS)"
