@@ -10,7 +10,7 @@ set bits        6
 set unit_side   3.1                      ;# signal, reference and dummy units
 set bleed_w     0.35                     ;# xrd0 to xrd5
 set bleed_l     54
-set switch_w    {2.5 5 10 10 10 10}      ;# finger width of each bit's switches
+set switch_w    {1.5 3 6 6 6 6}          ;# finger width of each bit's switches
 set switch_nf   {1 1 1 2 4 8}
 set driver_nw   {1 1 1 4 4 4}
 set driver_pw   {2 2 2 8 8 8}
@@ -342,7 +342,39 @@ lappend right_rungs(vss) $y_bot_end
 # switches xmsi, xmsg, xmdi and xmdg over four metal2 tracks. The outputs
 # cross the spines on metal4.
 
-array set track {bot 0.9 in 0.3 vss -0.3 dum -0.9}
+# The drain and source stripes of a 1.5 um finger end 0.75 um from its
+# centre, so bit 0 packs its tracks 0.41 um apart at the minimum width.
+proc tracks {w} {
+    global track track_w
+    set step [expr {$w < 2.5 ? 0.41 : 0.6}]
+    set track_w [expr {$w < 2.5 ? 0.26 : 0.36}]
+    array set track [list bot [expr {1.5 * $step}] in [expr {0.5 * $step}] \
+                          vss [expr {-0.5 * $step}] dum [expr {-1.5 * $step}]]
+}
+
+# The kit's via procedures widen the metal2 pad across the track. On the
+# narrow tracks of bit 0 the pads widen along it instead.
+proc track_via {level x y} {
+    global track_w
+    if {$track_w > 0.3} {
+        via$level $x $y
+        return
+    }
+    set half [expr {$level == 1 ? 0.13 : 0.14}]
+    box [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    paint via$level
+    box grow e 0.05um
+    box grow w 0.05um
+    if {$level == 1} {
+        paint m1
+        paint m2
+    } else {
+        paint m2
+        box grow n 0.025um
+        box grow s 0.025um
+        paint m3
+    }
+}
 
 # Gate contacts alternate top and bottom below 0.26 um, so both pad rows are
 # strapped and joined by a jumper on the right.
@@ -360,7 +392,7 @@ proc pass_switch {name x y w nf source drain gate_y} {
     for {set i 0} {$i <= $nf} {incr i} {
         set xs [expr {$nf == 1 ? $x + ($i - 0.5) * 0.44 : $x + ($i - $nf / 2.0) * 0.48}]
         set net [expr {$i % 2 == 0 ? $source : $drain}]
-        via1 $xs [expr {$y + $track($net)}]
+        track_via 1 $xs [expr {$y + $track($net)}]
     }
     set xg [expr {$x + $jumper - 0.4}]
     vwire m1 $xg [expr {$y + $lo}] [expr {$gate_y + 0.18}] 0.3
@@ -384,6 +416,7 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     set nf [lindex $switch_nf $bit]
     set wn [lindex $driver_nw $bit]
     set wp [lindex $driver_pw $bit]
+    tracks $w
 
     # vertical plan of the band
     set half [expr {$w / 2.0 + 0.39}]
@@ -410,10 +443,10 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     set left [expr {$x - $nf * 0.24 - 0.6}]
 
     # inputs and ground of the switches
-    hwire m2 [expr {$x_in - 0.2}] $right [expr {$y + $track(in)}] 0.36
-    via2 $x_in [expr {$y + $track(in)}]
-    hwire m2 [expr {$x_gnd - 0.2}] $right [expr {$y + $track(vss)}] 0.36
-    via2 $x_gnd [expr {$y + $track(vss)}]
+    hwire m2 [expr {$x_in - 0.2}] $right [expr {$y + $track(in)}] $track_w
+    track_via 2 $x_in [expr {$y + $track(in)}]
+    hwire m2 [expr {$x_gnd - 0.2}] $right [expr {$y + $track(vss)}] $track_w
+    track_via 2 $x_gnd [expr {$y + $track(vss)}]
     lappend in_rungs [expr {$y + $track(in)}]
     lappend gnd_rungs [expr {$y + $track(vss)}]
 
@@ -421,7 +454,7 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     foreach {net dx} {bot 0.0 dum 1.0} {
         set yo [expr {$y + $track($net)}]
         set xo [expr {$x_stack + $dx}]
-        hwire m2 $left [expr {$xo + 0.2}] $yo 0.36
+        hwire m2 $left [expr {$xo + 0.2}] $yo $track_w
         stack24 $xo $yo
         set spine [expr {$spine_left - [lsearch $bottom_order $net$bit] * $spine_step}]
         lappend left_rungs($net$bit) $yo

@@ -6,7 +6,7 @@
 # Sizes
 # ----------------------------------------------------------------------------
 
-set switch_w    11        ;# finger width of xmsa, xmsb, xmca, xmcb
+set switch_w    12.5      ;# finger width of xmsa, xmsb, xmca, xmcb
 set switch_nf   10
 set gate_l      0.15
 set driver_nw   4         ;# xmn1, xmn2
@@ -31,12 +31,12 @@ set x_bleed     11.0
 set x_rail      8.5
 set x_pneg      9.5
 set y_pneg      18.0
-set tap_ys      {-15.5 0 16.5}
+set tap_ys      {-16.25 0 16.5}
 
 # Tracks of the upper row; the lower row takes their negatives
 set out_tracks  {4.5 1.5}
 set in_tracks   {-1.5 -4.5}
-set bus         6.6
+set bus         7.35
 set col_out     {3.0 6.0}
 set col_top     1.0
 
