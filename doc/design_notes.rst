@@ -285,3 +285,39 @@ made them. All are schematic simulations unless stated.
    rungs. ``bot5`` fell to 127 fF, ``top`` to 198 fF, the area from 52766 to 29522 um^2, and the
    worst suppression rose to 38.7 dB (tt). The Q code at ss_hot is 62, against 53 on the
    schematic, so the wiring still takes most of the divider's spare range.
+
+5.6 reverser net pneg shorted to vss
+   Cause: the 12.5 um switch fingers put the gate pads 0.75 um further from the row centres, so
+   the gate buses moved out by the same step, and the lower bus (pneg) came to run over the via
+   stack of the lower substrate tap at x = 8.5 um. LVS found pneg merged into vss (``signoff run
+   signoff/reverser.toml``). Fix: the lower tap strip moved from y = -15.5 to -16.25 um. Moving
+   the upper tap out by the same step put the vss rail 0.25 um from the pneg jog on metal3 (one
+   KLayout m3.2 and four Magic met3.2 errors), so the upper tap stays at 16.5 um.
+
+5.7 Metal2 spacing of 0.10 um in the bit-0 slice of cap_dac
+   Cause: the drain and source stripes of a 1.5 um finger end 0.75 um from its centre, so the
+   four switch tracks of bit 0 were packed 0.41 um apart at 0.26 um width. The kit's via1 and
+   via2 procedures widen the metal2 pad by 0.05 um on both sides across a horizontal track, which
+   left 0.10 um to the next track. KLayout reported 13 m2.2 errors and Magic 52 met2.2 errors
+   (``signoff run signoff/cap_dac.toml``). Fix: on the bit-0 tracks the via pads widen along the
+   track instead.
+
+5.8 Figures of the resized switches
+   The reverser switches are 125 um (ten 12.5 um fingers) and the cap_dac bottom-plate switches
+   1.5 um a unit. The table below gives the suppression at the trimmed code (``trim``, worse of
+   the two opposite-sign quadrants) from ``signoff run signoff/reverser.toml`` and ``signoff run
+   signoff/cap_dac.toml`` on the extracted layouts, each run on one core. Both cells passed with
+   zero DRC errors and an LVS match.
+
+   ========== =========== ======= ======= ======= ======= ======= ==========
+   Cell       Area        tt      ss_cold ss_hot  ff_cold ff_hot  Run time
+   ========== =========== ======= ======= ======= ======= ======= ==========
+   reverser   2084 um^2   45.1 dB 42.0 dB 46.8 dB 39.9 dB 38.6 dB 5 min 15 s
+   cap_dac    29522 um^2  47.9 dB 41.4 dB 53.0 dB 40.9 dB 38.1 dB 6 min 0 s
+   ========== =========== ======= ======= ======= ======= ======= ==========
+
+   Neither area changed, because the bleed resistors bound the reverser and the unit array and
+   the slice widths bound cap_dac. At ss_hot the extracted cap_dac trims to I code -59 and Q code
+   63, the end of the range, against -52 and 54 on the schematic (``signoff sim
+   signoff/cap_dac.toml trim --corner ss_hot --schematic``), so the wiring takes all of the
+   divider's spare range at that corner.

@@ -79,12 +79,12 @@ extracted netlist.
 | Cell | DRC errors | LVS | Area | Figure | tt | Worst corner | Run time |
 |---|---|---|---|---|---|---|---|
 | `lna_core` | 0 | match | 6700 um^2 | gain, canceller at code 0 (`lna`) | 14.82 dB | 13.15 dB, ff_hot | 57 s |
-| `reverser` | 0 | match | 2084 um^2 | suppression at the trimmed code (`trim`) | 42.6 dB | 38.3 dB, ff_cold | 4 min 54 s |
-| `cap_dac` | 0 | match | 29522 um^2 | suppression at the trimmed code (`trim`) | 38.7 dB | 38.7 dB, tt | 6 min 46 s |
+| `reverser` | 0 | match | 2084 um^2 | suppression at the trimmed code (`trim`) | 45.1 dB | 38.6 dB, ff_hot | 5 min 15 s |
+| `cap_dac` | 0 | match | 29522 um^2 | suppression at the trimmed code (`trim`) | 47.9 dB | 38.1 dB, ff_hot | 6 min 0 s |
 
 The `trim` figure is the worse of the two opposite-sign quadrants. At ss_hot the trimmed Q code
-of the extracted `cap_dac` is 62, one step from the end of its range, against 53 with the
-schematic (`signoff sim signoff/cap_dac.toml trim --corner ss_hot --schematic`).
+of the extracted `cap_dac` is 63, the end of its range, against 54 with the schematic
+(`signoff sim signoff/cap_dac.toml trim --corner ss_hot --schematic`).
 Run times are those of a whole `signoff run` with one core.
 
 ![lna_core](doc/lna_core.png)
