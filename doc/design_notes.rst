@@ -125,6 +125,30 @@ made them. All are schematic simulations unless stated.
 3. Detector and comparator
 --------------------------
 
+The detector is a pair of weak-inversion NMOS squarers on the LNA drains, one for each range, AC
+coupled with 4.6 Mohm gate bias. Both pairs always conduct, and ``range`` steers their
+cascoded currents either into a 2.7 kohm load at ``det`` or to vdd, so ``det`` falls as the
+residual grows. The comparator buffers ``det`` with a source follower, stores the preamplifier
+offset on 2 pF in unity feedback during ``az``, and decides with a second gain stage, a
+StrongARM latch and an SR latch. The table below gives the main sizes as they stand.
+
+=================================== =============================================
+Element                             Value
+=================================== =============================================
+detector bias                       75 uA from ``bias``
+low-range pair                      2 x 96 um, L 0.15, about 225 uA at tt
+coupling, low range                 1 pF, 0.91 of the drain swing at the gate
+high-range attenuator               27 fF into 25 fF and the gate, about 9 dB
+gate bias                           4.6 Mohm from a filtered bias node
+load and filter at ``det``          2.7 kohm and 0.6 pF, tau near 2 ns at tt
+cascode gate ``casc``               two thirds of vdd, held by 4 pF
+input followers                     2 x 40 um, 100 uA each
+storage capacitors                  2 pF each side
+preamplifier                        2 x 160 um, 100 uA tail, 6 kohm loads
+autozero switches                   6 um PMOS, outputs 0.3 V below vdd
+second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
+=================================== =============================================
+
 3.1 Detector step too small
    Cause: a single pair behind a series range switch, whose switch added about 55 fF at the gate,
    gave 0.44 to 0.87 mV for a 1 dB step. Fix: two pairs that always conduct, one for each range,
@@ -133,7 +157,8 @@ made them. All are schematic simulations unless stated.
 3.2 Detector noise too high, and the drains loaded
    Cause: 0.7 kohm gate-bias resistors gave 470 uV of decision noise and loaded each LNA drain
    with 1.4 kohm. Fix: 0.93 Mohm gate bias and a 93 kohm, 9.8 pF filter on the bias node, so the
-   resistor noise is nearly equal in two samples 20 ns apart and cancels.
+   resistor noise is nearly equal in two samples 20 ns apart and cancels. The bias resistors are
+   now 4.6 Mohm (3.14).
 
 3.3 High range dead
    Cause: the two pairs shared a tail, and the low pair's rectified current raised the shared
@@ -150,6 +175,7 @@ made them. All are schematic simulations unless stated.
 3.6 Offset left after autozero
    Cause: the storage capacitors saw ``det`` on one side and ground on the other, so switch charge
    settled differently. Fix: the reference side carries a copy of the detector's output impedance.
+   Both sides now see a source follower instead (3.13).
 
 3.7 Comparator always gave one answer
    Cause: the SR latch loaded the two StrongARM outputs unequally. Fix: a buffer on each output.
@@ -161,8 +187,7 @@ made them. All are schematic simulations unless stated.
 3.9 Thin comparator margin at the hot corners
    Cause: the preamplifier gain is about 7, the stored preamplifier offset reaches the latch at
    unity gain, and the latch inputs sit near 1.3 V where gm/Id is low. At ff_hot the latch input
-   difference was of the wrong sign while the decision was right. Not fixed yet; the ``rank``
-   bench prints ``margin_mv`` beside the error count.
+   difference was of the wrong sign while the decision was right. Reworked in 3.15 to 3.19.
 
 3.10 Wrong decisions under mismatch at ff_hot, ss_cold and ss_hot
    The whole sign-off run gave wrong decisions in 9 of 20 seeds at ff_hot, 4 at ss_cold and 1 at
@@ -175,12 +200,163 @@ made them. All are schematic simulations unless stated.
    stage and output offset storage into the latch at two thirds of vdd. It cleared seed 14 at
    ss_cold (a scratch deck) but still failed 10 of 20 seeds at ff_hot, so it was not taken. Its
    autozero loop had a phase margin of 103 degrees at tt and 101 at ss_hot (loop broken at the
-   preamplifier drains, scratch AC run); that of the present preamplifier was not measured. Next: a larger detector step
-   and the source of the systematic offset.
+   preamplifier drains, scratch AC run). Reworked in 3.12 to 3.19.
 
 3.11 Scratch decks disagreed with the sign-off runs
    Cause: signoff runs ngspice with ``ngbehavior=hsa``, and the same mismatch seed gave another
    answer without it. Fix: scratch decks use the same start-up file.
+
+3.12 Rank bench drove the detector 3 dB too hard and gave it time to settle
+   Cause: the first ``rank`` deck left L3 open, let the detector settle for 5 to 13 steps after
+   each level change, and added its noise through a source and a resistor in series with
+   ``det``. Fix: ``benches/rank.py`` trims the codes by AC at the nominal leakage, closes L3 at
+   that code with the coupler port terminated in 50 ohm, and makes the first one-decibel
+   comparison right after a 20 dB drop (-25 to -45 dBm, then -44 dBm, the order that the
+   detector's recovery works against). The decision noise is a ``trrandom`` current from ``det``
+   to ground, one draw a step, sized from ``.noise`` of the same circuit (3.20).
+
+3.13 Comparator kicked ``det`` after a large step
+   Cause: after a 20 dB step the input capacitor holds about 0.4 V of the old level. When ``az``
+   closes, the switch pulls the sample node back and the charge goes into ``det``, which could
+   not recover within the 10 ns of ``az`` (1.9 kohm with about 1.7 pF). On the repaired bench
+   at tt (seeds 1 and 2) ``det`` moved 4 to 6 mV the wrong way in the first comparison after a
+   drop, against a 1.4 mV step, and 3 of 22 decisions were wrong. Fix: a 100 uA source follower
+   on ``det`` inside the comparator, and a matched follower on the reference side whose gate
+   sits on a filtered divider.
+
+3.14 Detector memory after a strong tone
+   Cause: at -25 dBm the pair gates swing about 0.2 V, and their nonlinear capacitance shifts the
+   gate level by about 12 mV. What the bias resistors restore while the tone lasts is left as a
+   drift once it drops, and this drift goes as the exposure over the square of the gate time
+   constant. Under the same tone ``det`` collapses to about 0.1 V, which kicked the cascode gate
+   (44 kohm with 0.8 pF), and the pair drains then drifted back through the pair's gate-drain
+   capacitance. With the 4 kohm load of 3.16 the two drifts moved ``det`` about 2 mV between
+   hold and strobe after a drop, at tt (scratch transient). Fix: 4.6 Mohm gate bias and 1 pF
+   coupling, and 4 pF on the cascode gate. The four one-decibel comparisons of a run then agree
+   within 0.1 mV.
+
+3.15 Autozero switch off at ss_cold
+   Cause: as in 3.10, preamplifier outputs near 0.95 V leave both halves of a transmission gate
+   with little overdrive at ss_cold and 1.62 V. Fix: the loads drop only 0.3 V, so the outputs
+   sit near vdd and a PMOS switch alone conducts at every corner.
+
+3.16 Mirror noise at the detector output
+   Cause: the PMOS mirror that copied the pair current into ``det`` added about as much noise as
+   the pair itself. Fix: the steered current goes straight into a resistor load (4 kohm in R1
+   and R2, 2.7 kohm with 75 uA of bias in R3). ``det`` now falls
+   as the residual grows, so the preamplifier's sample side drives ``outp`` and ``cmp`` still
+   goes high when the later sample is larger.
+
+3.17 High range with little step
+   Cause: the 14 dB attenuator left the -17 against -17.15 dBm step at 1.0 to 1.3 mV at ff_hot
+   with the 4 kohm load, and the high range set the least margin. Fix: the attenuator's lower
+   leg is 25 fF instead of 60 fF (R2, about 12 dB), and its upper leg 27 fF instead of 18 fF
+   (R3, about 9 dB). At -17 dBm the high range is not compressed (``det`` near 1.5 V at tt in
+   R2, 1.56 V with no tone).
+
+3.18 Latch offset with its inputs near vdd
+   Cause: with the preamplifier outputs 0.3 V below vdd (3.15) the StrongARM inputs have little
+   gm/Id, and its cross-coupled pairs' mismatch is hardly divided down. In the R2 sweep at tt,
+   seed 7 decided the wrong way on a preamplifier difference of 10.5 mV in the right direction.
+   Fix: a second gain stage of about 10 (80 um pairs at L 1 into 20 kohm) between the
+   preamplifier and the latch, whose outputs sit 0.5 V below vdd. Its own offset is not stored,
+   and is under 1 mV at its input. The same seed then decided right with 12.3 mV of margin.
+
+3.19 Rework attempts
+   The table below gives each attempt on the ``rank`` bench (schematic, mismatch seed 1 unless
+   stated). Steps are the least ``det`` step from hold to strobe in the right direction, and the
+   noise is the decision noise of the low range.
+
+   ======== ============================================ ========= ========= ======== ========
+   Attempt  Change                                       Step tt   Step ff   Noise ff Margin
+                                                         low/high  hot       hot      sigma ff
+                                                                   low/high           hot
+   ======== ============================================ ========= ========= ======== ========
+   R0       first cut on the repaired bench              -5.8/-1.7 not run   not run  not run
+   R1       4 kohm load, followers, 2 pF storage, PMOS    4.4/2.0   2.0/1.0   684 uV   1.5
+            switches, 0.5 pF coupling, 4.6 Mohm bias
+   R2       R1 with 1 pF coupling, 12 dB attenuator,      6.5/2.9   3.7/1.6   733 uV   3.4
+            120 um tail switch, 100 uA preamplifier
+   R3       R2 with a second stage, 9 dB attenuator,      4.6/4.1   3.2/2.6   618 uV   4.1
+            75 uA bias into 2.7 kohm and 0.6 pF
+   ======== ============================================ ========= ========= ======== ========
+
+   R0 is the first cut at tt, seeds 1 and 2, whose steps went the wrong way after a drop (3.13);
+   its margin was -3.5 sigma at tt.
+   R1 at ff_hot is from seeds 1 and 2 of the first sweep, with the margin worked out by hand
+   from each range's own noise. The sweep of R2 was stopped after 14 seeds at tt, which gave one
+   wrong high-range decision (seed 7, 3.18) and a least margin of 4.99 sigma. R3 at tt is seed 7.
+   R3 is the design in the cells, and its sweep is in 3.21.
+
+3.20 Decision noise of the rank bench
+   ngspice devices are silent in transient, so the noise is an estimate from ``.noise`` with the
+   autozero loop closed and the controls static, in each range. The noise at ``det`` is weighted
+   by 4 sin^2(pi f 20 ns), the difference between the held and the strobed sample. The noise
+   stored across the preamplifier inputs is counted twice, once as sampled when ``az`` opens and
+   once for the open preamplifier at the strobe, whose input noise in its own bandwidth is no
+   more than what the closed loop stores. The current into ``det`` carries the total over
+   sqrt 2 divided by the resistance at ``det``, since each comparison sees two independent draws,
+   and takes the larger of the two ranges. ``.noise`` is linear about the operating point with no
+   tone, so the beat of the LNA's noise with the tone at the drains is not included. The
+   preamplifier gain that refers the margin to ``det`` is an AC run at 1 MHz with ``az`` open
+   (3.3 at tt, 2.8 at ff_hot); the transient steps agree with it within 10%.
+
+   A 20 ps largest step was checked once against 10 ps on R1 at tt, seed 1: the least low-range
+   step was 4.424 mV against 4.427 mV. A 40 ps step gave 3.17 mV and is not used.
+
+3.21 Sweep of the design
+   The table below gives the ``rank`` bench on R3 with 20 mismatch seeds at each corner
+   (``signoff sim signoff/becanto.toml rank --samples 20``, schematic). Runs with errors count
+   the seeds with any wrong decision. The margin is ``margin_sigma``, the least preamplifier
+   margin referred to ``det`` over that range's decision noise.
+
+   ======== ============ ============ ============= ============ ============ ============
+   Corner   Runs with    Least        Least margin  Low-range    High-range   Noise, low
+            errors       margin       at the        step         step         range
+                                      preamplifier
+   ======== ============ ============ ============= ============ ============ ============
+   tt       0 of 20      5.24 sigma   9.1 mV        4.2-5.8 mV   3.7-4.9 mV   534-571 uV
+   ss_cold  0 of 20      6.70 sigma   11.9 mV       4.5-6.5 mV   3.7-5.5 mV   454-497 uV
+   ss_hot   0 of 20      0.85 sigma   1.6 mV        2.5-3.5 mV   2.3-3.0 mV   563-593 uV
+   ff_cold  0 of 20      8.72 sigma   10.8 mV       5.3-7.0 mV   4.1-5.4 mV   513-558 uV
+   ff_hot   0 of 20      2.45 sigma   3.8 mV        2.6-3.2 mV   2.1-2.6 mV   598-621 uV
+   ======== ============ ============ ============= ============ ============ ============
+
+   One run took 67 to 128 s on one core (mean 99 s at tt, 101 s at ss_cold, 83 s at ss_hot,
+   106 s at ff_cold and 86 s at ff_hot), of which the transient took 61 to 74 s on average and
+   the AC trim about 20 s. The 100 runs took 158 minutes of one core. The sweep ran before the
+   resized reverser and cap_dac were merged.
+
+   Seed 11 has the least margin at tt, ss_cold, ss_hot and ff_cold, and seed 5 at ff_hot. At
+   ss_hot the least margin of a run is that of the first comparison after the drop in 18 of 20
+   seeds (3.22); at the other corners it is mostly that of the first high-range comparison. The stored offset (``offset_mv``) moved from -2.3 to +2.3 mV over the seeds, which
+   shows that each sample's mismatch reaches the bench.
+
+3.22 Autozero loop not settled after a 20 dB drop at the hot corners
+   Cause: not confirmed. At ss_hot the preamplifier output difference keeps moving after ``az``
+   opens in the first comparison after the drop, by about -3.8 mV in 10 ns on seed 2 (from
+   -0.9 to -4.7 mV before the level changes), while ``det`` holds still and the comparisons that
+   follow do not drift. At ss_cold and tt the same difference is settled at the hold. The drift
+   takes the margin of that comparison in one direction only, which is why the rising
+   comparison after the drop has the least margin at ss_hot. After the drop the input capacitor
+   must give back about 0.8 pC within the 10 ns of ``az``, through a preamplifier whose tail
+   carries 100 uA, and through the follower. Next: a larger preamplifier tail, or a smaller
+   storage capacitor, checked at ss_hot seed 11 and then swept.
+
+3.23 Operating point and loop checks
+   The detector cascode has a drain-source voltage of 0.48 V at ss_cold and 1.62 V in the low
+   range and 0.49 V in the high range (scratch operating point, seed 1, schematic). The autozero loop of the preamplifier is
+   broken at both feedback switches (``xsap`` between ``sample`` and ``outp``, ``xsrp`` between
+   ``ref`` and ``outn``) by a voltage source in series at the drain side of each switch, driven
+   in antiphase, with ``az`` closed. Its phase margin is 107 to 113 degrees over the five corners
+   (scratch AC, seed 1, schematic), with unity gain between 210 and 500 MHz. At tt the detector draws 376 uA including its bias branch
+   (0.68 mW) and the comparator 416 uA (0.75 mW), from the operating point. The whole front end
+   draws 0.19 mA more at its operating point than the first cut, about 0.34 mW.
+
+3.24 Detector enable
+   The pair gates settle with a time constant near 3 us. Turning the pairs on moves their gate
+   charge, so ``den`` must rise several time constants before the first comparison, or the
+   tails must stay on while ``den`` gates the comparator only. The benches hold ``den`` high.
 
 4. Benches
 ----------

@@ -38,15 +38,19 @@ made before any layout was drawn, and names the bench that made it.
 | Noise figure at 2.14 GHz (.noise estimate) | at most 5.5 dB | 4.4 dB | 5.48 dB, ff_hot | `rx` | met |
 | Noise-figure penalty of the primary | at most 0.3 dB | 1.65 dB | 2.2 dB, ff_hot | `rx` | unmet |
 | S11, 2.11 to 2.17 GHz (stretch) | at most -8 dB | -10.8 dB | -8.6 dB, ff_cold | `rx` | met |
-| Wrong decisions, -45 against -44 dBm, 20 seeds a corner | 0 | 0 | 4, ss_cold seed 14 (14 of 100 runs) | `rank` | unmet |
-| Wrong decisions, -17 against -17.15 dBm, high range | 0 | 0 | 4, ss_cold seed 14 (3 of 100 runs) | `rank` | unmet |
+| Wrong decisions, -45 against -44 dBm, 20 seeds a corner | 0 | 0 | 0 at every corner (0 of 100 runs) | `rank` | met |
+| Wrong decisions, -17 against -17.15 dBm, high range | 0 | 0 | 0 at every corner (0 of 100 runs) | `rank` | met |
+| Least ranking margin over the decision noise (.noise estimate) | at least 5 | 5.24 | 0.85, ss_hot seed 11 (40 of 100 runs under 5) | `rank` | unmet |
 | L3 current at code 63 over the nominal code | at least 2.6 | 1.04 | 1.00, ss_cold and ss_hot | `canceller` | unmet |
 | I/Q angle, distance from 90 degrees | at most 20 deg | 35 deg | 46 deg, ss_hot | `canceller` | unmet |
 | Resistance reflected into L2 at 2.14 GHz | at most 5 ohm | 18 ohm | 23 ohm, ff_hot | `canceller` | unmet |
 
 The figures come from `signoff run signoff/becanto.toml`, as `make check` runs it, on the
 schematic at the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot). The last three rows are the project's own sizing targets of the
-canceller. With the primary open the gain at tt is 17.1 dB and S11 is -15.1 dB (`rx`).
+canceller. With the primary open the gain at tt is 17.1 dB and S11 is -15.1 dB (`rx`). The three
+`rank` rows come from `signoff sim signoff/becanto.toml rank --samples 20` on the reworked detector
+and comparator, and the margin row is the project's own; `doc/design_notes.rst` (3.21) gives them
+by corner.
 
 The `cancel` bench feeds the leakage to the antenna port 32 degrees ahead of the coupler sample
 (both phases are those of the source EMFs), which puts the typical optimum at I +47 and Q -46.
