@@ -325,7 +325,8 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    One run took 67 to 128 s on one core (mean 99 s at tt, 101 s at ss_cold, 83 s at ss_hot,
    106 s at ff_cold and 86 s at ff_hot), of which the transient took 61 to 74 s on average and
    the AC trim about 20 s. The 100 runs took 158 minutes of one core. The sweep ran before the
-   resized reverser and cap_dac were merged.
+   resized reverser and cap_dac were merged. After them, tt seeds 1 and 2 gave no wrong decision
+   and a least margin of 6.26 sigma, at the trimmed code I 38, Q -46 (schematic).
 
    Seed 11 has the least margin at tt, ss_cold, ss_hot and ff_cold, and seed 5 at ff_hot. At
    ss_hot the least margin of a run is that of the first comparison after the drop in 18 of 20
