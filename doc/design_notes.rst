@@ -350,7 +350,9 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    broken at both feedback switches (``xsap`` between ``sample`` and ``outp``, ``xsrp`` between
    ``ref`` and ``outn``) by a voltage source in series at the drain side of each switch, driven
    in antiphase, with ``az`` closed. Its phase margin is 107 to 113 degrees over the five corners
-   (scratch AC, seed 1, schematic), with unity gain between 210 and 500 MHz. At tt the detector draws 376 uA including its bias branch
+   (scratch AC, seed 1, schematic), with unity gain between 210 and 500 MHz. The ``stability``
+   bench, which breaks the loop at the same switches, gave 110.25 degrees at tt in differential
+   mode and a common-mode loop gain under 0.04. At tt the detector draws 376 uA including its bias branch
    (0.68 mW) and the comparator 416 uA (0.75 mW), from the operating point. The whole front end
    draws 0.19 mA more at its operating point than the first cut, about 0.34 mW.
 
