@@ -423,10 +423,10 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    inside the one-period DFT. ``make clock-kicks`` silences both ports, forces the trimmed code
    and clocks the comparator with the search's ``az`` and ``strobe`` phases. On the schematic at
    tt the tone at the load stayed at 3e-32 W with no mismatch and at most 6e-25 W over three
-   mismatch samples, more than 160 dB below the residual at the null. The comparator's kicks
-   reach the load only through the detector's mirror and the LNA drains, and arrive there in
-   common mode. Code steps during the search are not part of this bound; they belong to the
-   measured residual.
+   mismatch samples, more than 160 dB below the residual at the null. That run used the
+   first-cut detector and comparator. The comparator's kicks reach the load only back through
+   the detector and the LNA drains, and arrive there in common mode. Code steps during the
+   search are not part of this bound; they belong to the measured residual.
 
 5. Layout
 ---------
