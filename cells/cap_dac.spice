@@ -105,13 +105,30 @@ xcr      ref    vss    sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=63  $ matches th
 * ----------------------------------------------------------------------------
 * Load dummies
 * ----------------------------------------------------------------------------
+* An on unit reaches vss only through top and its load, which at full scale
+* carries about half of in, so a bare unit to vss would load in twice as much.
+* Each dummy unit is therefore two units in series, which holds the input
+* within about 0.2 pF from code 0 to 63. The bleeds give the middle nodes a DC
+* path and add under 0.1 ohm in series terms.
 
-xcd0     vss    dum0   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=1   $ holds the input load of bit 0
-xcd1     vss    dum1   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=2   $ holds the input load of bit 1
-xcd2     vss    dum2   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=4   $ holds the input load of bit 2
-xcd3     vss    dum3   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=8   $ holds the input load of bit 3
-xcd4     vss    dum4   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=16  $ holds the input load of bit 4
-xcd5     vss    dum5   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=32  $ holds the input load of bit 5
+xcd0a    dmid0 dum0   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=1   $ bit 0 dummy, input side
+xcd0b    dmid0 vss    sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=1   $ bit 0 dummy, stands for top's load
+xrd0     dmid0 vss    vss  sky130_fd_pr__res_high_po w=0.35 l=54  $ bleed, about 55 kohm
+xcd1a    dmid1 dum1   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=2   $ bit 1 dummy, input side
+xcd1b    dmid1 vss    sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=2   $ bit 1 dummy, stands for top's load
+xrd1     dmid1 vss    vss  sky130_fd_pr__res_high_po w=0.35 l=54  $ bleed, about 55 kohm
+xcd2a    dmid2 dum2   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=4   $ bit 2 dummy, input side
+xcd2b    dmid2 vss    sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=4   $ bit 2 dummy, stands for top's load
+xrd2     dmid2 vss    vss  sky130_fd_pr__res_high_po w=0.35 l=54  $ bleed, about 55 kohm
+xcd3a    dmid3 dum3   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=8   $ bit 3 dummy, input side
+xcd3b    dmid3 vss    sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=8   $ bit 3 dummy, stands for top's load
+xrd3     dmid3 vss    vss  sky130_fd_pr__res_high_po w=0.35 l=54  $ bleed, about 55 kohm
+xcd4a    dmid4 dum4   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=16  $ bit 4 dummy, input side
+xcd4b    dmid4 vss    sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=16  $ bit 4 dummy, stands for top's load
+xrd4     dmid4 vss    vss  sky130_fd_pr__res_high_po w=0.35 l=54  $ bleed, about 55 kohm
+xcd5a    dmid5 dum5   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=32  $ bit 5 dummy, input side
+xcd5b    dmid5 vss    sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=32  $ bit 5 dummy, stands for top's load
+xrd5     dmid5 vss    vss  sky130_fd_pr__res_high_po w=0.35 l=54  $ bleed, about 55 kohm
 
 * ----------------------------------------------------------------------------
 * Wiring estimates
@@ -122,26 +139,32 @@ cwref   ref   vss  20f
 cwin    in    vss  15f
 cwbot0  bot0  vss  2f
 cwdum0  dum0  vss  2f
+cwmid0  dmid0 vss  2f
 cwnb0   nb0   vss  2f
 cwpb0   pb0   vss  2f
 cwbot1  bot1  vss  4f
 cwdum1  dum1  vss  4f
+cwmid1  dmid1 vss  4f
 cwnb1   nb1   vss  4f
 cwpb1   pb1   vss  4f
 cwbot2  bot2  vss  6f
 cwdum2  dum2  vss  6f
+cwmid2  dmid2 vss  6f
 cwnb2   nb2   vss  6f
 cwpb2   pb2   vss  6f
 cwbot3  bot3  vss  8f
 cwdum3  dum3  vss  8f
+cwmid3  dmid3 vss  8f
 cwnb3   nb3   vss  8f
 cwpb3   pb3   vss  8f
 cwbot4  bot4  vss  10f
 cwdum4  dum4  vss  10f
+cwmid4  dmid4 vss  10f
 cwnb4   nb4   vss  10f
 cwpb4   pb4   vss  10f
 cwbot5  bot5  vss  12f
 cwdum5  dum5  vss  12f
+cwmid5  dmid5 vss  12f
 cwnb5   nb5   vss  12f
 cwpb5   pb5   vss  12f
 
