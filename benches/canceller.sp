@@ -293,6 +293,48 @@ while state < 4
 end
 
 * ----------------------------------------------------------------------------
+* Calibrated code pairs
+* ----------------------------------------------------------------------------
+* In each sign state the nominal leakage is turned so that the vector that
+* cancels it lies on the bisector of the two full-scale vectors. The pair
+* that cancels it is searched over the whole code plane, with the two axis
+* sweeps added by superposition.
+
+let cal_i = vector(4)
+let cal_q = vector(4)
+let state = 0
+while state < 4
+  let base = 128 * state
+  let vi = txre[base, base + 63] + j(1) * tximg[base, base + 63]
+  let vq = txre[base + 64, base + 127] + j(1) * tximg[base + 64, base + 127]
+  let li = lkre[base, base + 63] + j(1) * lkimg[base, base + 63]
+  let lq = lkre[base + 64, base + 127] + j(1) * lkimg[base + 64, base + 127]
+  let v0 = vi[0]
+  let l0 = li[0]
+  let bisector = vi[63] + vq[63] - 2 * v0
+  let turn = -(bisector / abs(bisector)) / (l0 / abs(l0))
+  let best = 1e9
+  let code = 0
+  while code < 64
+    let residual = abs(vi[code] + vq - 2 * v0 + (li[code] + lq - 2 * l0 + l0) * turn)
+    let least = vecmin(residual)
+    if least < best
+      let best = least
+      let cal_i[state] = code
+      let other = 0
+      while other < 64
+        if residual[other] = least
+          let cal_q[state] = other
+        end
+        let other = other + 1
+      end
+    end
+    let code = code + 1
+  end
+  let state = state + 1
+end
+
+* ----------------------------------------------------------------------------
 * Reflected resistance
 * ----------------------------------------------------------------------------
 * The L2 port impedance is taken from the L2 current itself, so the receive
@@ -302,23 +344,26 @@ alter vtx acmag = 0
 alter vrf acmag = 0
 alter vpz acmag = 1
 alter vpo acmag = 1
-alter vni dc = 0
-alter vnq dc = 0
 let worst_rr = 0
-let axis = 0
-while axis < 2
-  let code = nominal[axis]
+let r_state = vector(4)
+let state = 0
+while state < 4
+  let negi = state % 2
+  let negq = floor(state / 2)
+  let vneg = negi * vhigh
+  alter vni dc = $&vneg
+  let vneg = negq * vhigh
+  alter vnq dc = $&vneg
+  let codei = cal_i[state]
+  let codeq = cal_q[state]
   let bit = 0
   while bit < 6
-    let level = (code % 2) * vhigh
-    let code = floor(code / 2)
-    if axis = 0
-      alter vmi$&bit dc = $&level
-      alter vmq$&bit dc = 0
-    else
-      alter vmq$&bit dc = $&level
-      alter vmi$&bit dc = 0
-    end
+    let level = (codei % 2) * vhigh
+    let codei = floor(codei / 2)
+    alter vmi$&bit dc = $&level
+    let level = (codeq % 2) * vhigh
+    let codeq = floor(codeq / 2)
+    alter vmq$&bit dc = $&level
     let bit = bit + 1
   end
   ac lin 1 2.14e9 2.14e9
@@ -328,13 +373,33 @@ while axis < 2
   setplot $store
   let rrnow = (real({$acplot}.zc) - real({$acplot}.zo)) * r2
   destroy $acplot
+  let r_state[state] = rrnow
   if rrnow > worst_rr
     let worst_rr = rrnow
   end
-  let axis = axis + 1
+  let state = state + 1
 end
 alter vpz acmag = 0
 alter vpo acmag = 0
+alter vni dc = 0
+alter vnq dc = 0
+
+* ----------------------------------------------------------------------------
+* Figure of merit
+* ----------------------------------------------------------------------------
+* Square of the weakest code-63 L3 current, in mA, over the worst reflected
+* resistance.
+
+let i3_weak = 1e9
+let k = 0
+while k < 8
+  let i63 = abs(i3re[64 * k + 63] + j(1) * i3img[64 * k + 63])
+  if i63 < i3_weak
+    let i3_weak = i63
+  end
+  let k = k + 1
+end
+let fom = (1e3 * i3_weak) ^ 2 / worst_rr
 
 * ----------------------------------------------------------------------------
 * Loop resonance
@@ -385,6 +450,7 @@ alter vpl acmag = 0
 
 echo "sign states 0..3 (neg_q neg_i: 00 01 10 11), I then Q"
 print nominal ratio range
+print cal_i cal_q r_state
 print resonance
 let nominal_i = nominal[0]
 let nominal_q = nominal[1]
@@ -401,6 +467,7 @@ end
 echo "i3_ratio = $&worst_ratio"
 echo "angle_deg = $&worst_angle"
 echo "r_reflected_ohm = $&worst_rr"
+echo "fom = $&fom"
 echo "nominal_code_i = $&nominal_i"
 echo "nominal_code_q = $&nominal_q"
 .endc

@@ -11,72 +11,73 @@
 * the input switch of its dummy, pb the reverse, so one of each pair always
 * holds the input load.
 
-xmbn0a    nb0    b0     vss    vss  sky130_fd_pr__nfet_01v8 w=1      l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 5 um of switch gate on each output
+xmbn0a    nb0    b0     vss    vss  sky130_fd_pr__nfet_01v8 w=1      l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 3 um of switch gate on each output
 xmbp0a    nb0    b0     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ twice the NMOS for even edges
-xmbn0b    pb0    nb0    vss    vss  sky130_fd_pr__nfet_01v8 w=1      l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 5 um of switch gate on each output
+xmbn0b    pb0    nb0    vss    vss  sky130_fd_pr__nfet_01v8 w=1      l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 3 um of switch gate on each output
 xmbp0b    pb0    nb0    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ twice the NMOS for even edges
 
-xmbn1a    nb1    b1     vss    vss  sky130_fd_pr__nfet_01v8 w=1      l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 10 um of switch gate on each output
+xmbn1a    nb1    b1     vss    vss  sky130_fd_pr__nfet_01v8 w=1      l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 6 um of switch gate on each output
 xmbp1a    nb1    b1     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ twice the NMOS for even edges
-xmbn1b    pb1    nb1    vss    vss  sky130_fd_pr__nfet_01v8 w=1      l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 10 um of switch gate on each output
+xmbn1b    pb1    nb1    vss    vss  sky130_fd_pr__nfet_01v8 w=1      l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 6 um of switch gate on each output
 xmbp1b    pb1    nb1    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ twice the NMOS for even edges
 
-xmbn2a    nb2    b2     vss    vss  sky130_fd_pr__nfet_01v8 w=1      l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 20 um of switch gate on each output
+xmbn2a    nb2    b2     vss    vss  sky130_fd_pr__nfet_01v8 w=1      l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 12 um of switch gate on each output
 xmbp2a    nb2    b2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ twice the NMOS for even edges
-xmbn2b    pb2    nb2    vss    vss  sky130_fd_pr__nfet_01v8 w=1      l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 20 um of switch gate on each output
+xmbn2b    pb2    nb2    vss    vss  sky130_fd_pr__nfet_01v8 w=1      l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 12 um of switch gate on each output
 xmbp2b    pb2    nb2    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2      l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ twice the NMOS for even edges
 
-xmbn3a    nb3    b3     vss    vss  sky130_fd_pr__nfet_01v8 w=4      l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 40 um of switch gate on each output
+xmbn3a    nb3    b3     vss    vss  sky130_fd_pr__nfet_01v8 w=4      l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 24 um of switch gate on each output
 xmbp3a    nb3    b3     vdd    vdd  sky130_fd_pr__pfet_01v8 w=8      l=0.15 nf=1  ad=2.32   as=2.32   pd=16.6   ps=16.6   $ twice the NMOS for even edges
-xmbn3b    pb3    nb3    vss    vss  sky130_fd_pr__nfet_01v8 w=4      l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 40 um of switch gate on each output
+xmbn3b    pb3    nb3    vss    vss  sky130_fd_pr__nfet_01v8 w=4      l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 24 um of switch gate on each output
 xmbp3b    pb3    nb3    vdd    vdd  sky130_fd_pr__pfet_01v8 w=8      l=0.15 nf=1  ad=2.32   as=2.32   pd=16.6   ps=16.6   $ twice the NMOS for even edges
 
-xmbn4a    nb4    b4     vss    vss  sky130_fd_pr__nfet_01v8 w=4      l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 80 um of switch gate on each output
+xmbn4a    nb4    b4     vss    vss  sky130_fd_pr__nfet_01v8 w=4      l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 48 um of switch gate on each output
 xmbp4a    nb4    b4     vdd    vdd  sky130_fd_pr__pfet_01v8 w=8      l=0.15 nf=1  ad=2.32   as=2.32   pd=16.6   ps=16.6   $ twice the NMOS for even edges
-xmbn4b    pb4    nb4    vss    vss  sky130_fd_pr__nfet_01v8 w=4      l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 80 um of switch gate on each output
+xmbn4b    pb4    nb4    vss    vss  sky130_fd_pr__nfet_01v8 w=4      l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 48 um of switch gate on each output
 xmbp4b    pb4    nb4    vdd    vdd  sky130_fd_pr__pfet_01v8 w=8      l=0.15 nf=1  ad=2.32   as=2.32   pd=16.6   ps=16.6   $ twice the NMOS for even edges
 
-xmbn5a    nb5    b5     vss    vss  sky130_fd_pr__nfet_01v8 w=4      l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 160 um of switch gate on each output
+xmbn5a    nb5    b5     vss    vss  sky130_fd_pr__nfet_01v8 w=4      l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 96 um of switch gate on each output
 xmbp5a    nb5    b5     vdd    vdd  sky130_fd_pr__pfet_01v8 w=8      l=0.15 nf=1  ad=2.32   as=2.32   pd=16.6   ps=16.6   $ twice the NMOS for even edges
-xmbn5b    pb5    nb5    vss    vss  sky130_fd_pr__nfet_01v8 w=4      l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 160 um of switch gate on each output
+xmbn5b    pb5    nb5    vss    vss  sky130_fd_pr__nfet_01v8 w=4      l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 96 um of switch gate on each output
 xmbp5b    pb5    nb5    vdd    vdd  sky130_fd_pr__pfet_01v8 w=8      l=0.15 nf=1  ad=2.32   as=2.32   pd=16.6   ps=16.6   $ twice the NMOS for even edges
 
 * ----------------------------------------------------------------------------
 * Bottom-plate switches
 * ----------------------------------------------------------------------------
 * Widths scale with the bit weight so every unit sees the same resistance.
-* The units are kept narrow because their junctions load the RC-CR outputs,
-* which costs more drive than the 4.8 ohm of the whole array in the loop.
+* The units are kept narrow because their junctions load the RC-CR outputs
+* and top. At 1.5 um a unit the whole array puts about 8 ohm in the loop, and
+* 2.5 um gave less current at full scale with the same noise figure.
 
-xmsi0     in     pb0    bot0   vss  sky130_fd_pr__nfet_01v8 w=2.5    l=0.15 nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58   $ 1 units at 2.5 um each, 300 ohm a unit at tt
-xmsg0     bot0   nb0    vss    vss  sky130_fd_pr__nfet_01v8 w=2.5    l=0.15 nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58   $ matches the input switch
-xmdi0     in     nb0    dum0   vss  sky130_fd_pr__nfet_01v8 w=2.5    l=0.15 nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58   $ dummy copy of the input switch
-xmdg0     dum0   pb0    vss    vss  sky130_fd_pr__nfet_01v8 w=2.5    l=0.15 nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58   $ dummy copy of the ground switch
+xmsi0     in     pb0    bot0   vss  sky130_fd_pr__nfet_01v8 w=1.5    l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ 1 units at 1.5 um each, 500 ohm a unit at tt
+xmsg0     bot0   nb0    vss    vss  sky130_fd_pr__nfet_01v8 w=1.5    l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ matches the input switch
+xmdi0     in     nb0    dum0   vss  sky130_fd_pr__nfet_01v8 w=1.5    l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ dummy copy of the input switch
+xmdg0     dum0   pb0    vss    vss  sky130_fd_pr__nfet_01v8 w=1.5    l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ dummy copy of the ground switch
 
-xmsi1     in     pb1    bot1   vss  sky130_fd_pr__nfet_01v8 w=5      l=0.15 nf=1  ad=1.45   as=1.45   pd=10.6   ps=10.6   $ 2 units at 2.5 um each, 300 ohm a unit at tt
-xmsg1     bot1   nb1    vss    vss  sky130_fd_pr__nfet_01v8 w=5      l=0.15 nf=1  ad=1.45   as=1.45   pd=10.6   ps=10.6   $ matches the input switch
-xmdi1     in     nb1    dum1   vss  sky130_fd_pr__nfet_01v8 w=5      l=0.15 nf=1  ad=1.45   as=1.45   pd=10.6   ps=10.6   $ dummy copy of the input switch
-xmdg1     dum1   pb1    vss    vss  sky130_fd_pr__nfet_01v8 w=5      l=0.15 nf=1  ad=1.45   as=1.45   pd=10.6   ps=10.6   $ dummy copy of the ground switch
+xmsi1     in     pb1    bot1   vss  sky130_fd_pr__nfet_01v8 w=3      l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ 2 units at 1.5 um each, 500 ohm a unit at tt
+xmsg1     bot1   nb1    vss    vss  sky130_fd_pr__nfet_01v8 w=3      l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ matches the input switch
+xmdi1     in     nb1    dum1   vss  sky130_fd_pr__nfet_01v8 w=3      l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ dummy copy of the input switch
+xmdg1     dum1   pb1    vss    vss  sky130_fd_pr__nfet_01v8 w=3      l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ dummy copy of the ground switch
 
-xmsi2     in     pb2    bot2   vss  sky130_fd_pr__nfet_01v8 w=10     l=0.15 nf=1  ad=2.9    as=2.9    pd=20.6   ps=20.6   $ 4 units at 2.5 um each, 300 ohm a unit at tt
-xmsg2     bot2   nb2    vss    vss  sky130_fd_pr__nfet_01v8 w=10     l=0.15 nf=1  ad=2.9    as=2.9    pd=20.6   ps=20.6   $ matches the input switch
-xmdi2     in     nb2    dum2   vss  sky130_fd_pr__nfet_01v8 w=10     l=0.15 nf=1  ad=2.9    as=2.9    pd=20.6   ps=20.6   $ dummy copy of the input switch
-xmdg2     dum2   pb2    vss    vss  sky130_fd_pr__nfet_01v8 w=10     l=0.15 nf=1  ad=2.9    as=2.9    pd=20.6   ps=20.6   $ dummy copy of the ground switch
+xmsi2     in     pb2    bot2   vss  sky130_fd_pr__nfet_01v8 w=6      l=0.15 nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ 4 units at 1.5 um each, 500 ohm a unit at tt
+xmsg2     bot2   nb2    vss    vss  sky130_fd_pr__nfet_01v8 w=6      l=0.15 nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ matches the input switch
+xmdi2     in     nb2    dum2   vss  sky130_fd_pr__nfet_01v8 w=6      l=0.15 nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ dummy copy of the input switch
+xmdg2     dum2   pb2    vss    vss  sky130_fd_pr__nfet_01v8 w=6      l=0.15 nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ dummy copy of the ground switch
 
-xmsi3     in     pb3    bot3   vss  sky130_fd_pr__nfet_01v8 w=20     l=0.15 nf=2  ad=5.8    as=5.8    pd=41.2   ps=41.2   $ 8 units at 2.5 um each, 300 ohm a unit at tt
-xmsg3     bot3   nb3    vss    vss  sky130_fd_pr__nfet_01v8 w=20     l=0.15 nf=2  ad=5.8    as=5.8    pd=41.2   ps=41.2   $ matches the input switch
-xmdi3     in     nb3    dum3   vss  sky130_fd_pr__nfet_01v8 w=20     l=0.15 nf=2  ad=5.8    as=5.8    pd=41.2   ps=41.2   $ dummy copy of the input switch
-xmdg3     dum3   pb3    vss    vss  sky130_fd_pr__nfet_01v8 w=20     l=0.15 nf=2  ad=5.8    as=5.8    pd=41.2   ps=41.2   $ dummy copy of the ground switch
+xmsi3     in     pb3    bot3   vss  sky130_fd_pr__nfet_01v8 w=12     l=0.15 nf=2  ad=3.48   as=3.48   pd=25.16  ps=25.16  $ 8 units at 1.5 um each, 500 ohm a unit at tt
+xmsg3     bot3   nb3    vss    vss  sky130_fd_pr__nfet_01v8 w=12     l=0.15 nf=2  ad=3.48   as=3.48   pd=25.16  ps=25.16  $ matches the input switch
+xmdi3     in     nb3    dum3   vss  sky130_fd_pr__nfet_01v8 w=12     l=0.15 nf=2  ad=3.48   as=3.48   pd=25.16  ps=25.16  $ dummy copy of the input switch
+xmdg3     dum3   pb3    vss    vss  sky130_fd_pr__nfet_01v8 w=12     l=0.15 nf=2  ad=3.48   as=3.48   pd=25.16  ps=25.16  $ dummy copy of the ground switch
 
-xmsi4     in     pb4    bot4   vss  sky130_fd_pr__nfet_01v8 w=40     l=0.15 nf=4  ad=8.7    as=8.7    pd=61.7   ps=61.7   $ 16 units at 2.5 um each, 300 ohm a unit at tt
-xmsg4     bot4   nb4    vss    vss  sky130_fd_pr__nfet_01v8 w=40     l=0.15 nf=4  ad=8.7    as=8.7    pd=61.7   ps=61.7   $ matches the input switch
-xmdi4     in     nb4    dum4   vss  sky130_fd_pr__nfet_01v8 w=40     l=0.15 nf=4  ad=8.7    as=8.7    pd=61.7   ps=61.7   $ dummy copy of the input switch
-xmdg4     dum4   pb4    vss    vss  sky130_fd_pr__nfet_01v8 w=40     l=0.15 nf=4  ad=8.7    as=8.7    pd=61.7   ps=61.7   $ dummy copy of the ground switch
+xmsi4     in     pb4    bot4   vss  sky130_fd_pr__nfet_01v8 w=24     l=0.15 nf=4  ad=5.22   as=5.22   pd=37.74  ps=37.74  $ 16 units at 1.5 um each, 500 ohm a unit at tt
+xmsg4     bot4   nb4    vss    vss  sky130_fd_pr__nfet_01v8 w=24     l=0.15 nf=4  ad=5.22   as=5.22   pd=37.74  ps=37.74  $ matches the input switch
+xmdi4     in     nb4    dum4   vss  sky130_fd_pr__nfet_01v8 w=24     l=0.15 nf=4  ad=5.22   as=5.22   pd=37.74  ps=37.74  $ dummy copy of the input switch
+xmdg4     dum4   pb4    vss    vss  sky130_fd_pr__nfet_01v8 w=24     l=0.15 nf=4  ad=5.22   as=5.22   pd=37.74  ps=37.74  $ dummy copy of the ground switch
 
-xmsi5     in     pb5    bot5   vss  sky130_fd_pr__nfet_01v8 w=80     l=0.15 nf=8  ad=14.5   as=14.5   pd=103    ps=103    $ 32 units at 2.5 um each, 300 ohm a unit at tt
-xmsg5     bot5   nb5    vss    vss  sky130_fd_pr__nfet_01v8 w=80     l=0.15 nf=8  ad=14.5   as=14.5   pd=103    ps=103    $ matches the input switch
-xmdi5     in     nb5    dum5   vss  sky130_fd_pr__nfet_01v8 w=80     l=0.15 nf=8  ad=14.5   as=14.5   pd=103    ps=103    $ dummy copy of the input switch
-xmdg5     dum5   pb5    vss    vss  sky130_fd_pr__nfet_01v8 w=80     l=0.15 nf=8  ad=14.5   as=14.5   pd=103    ps=103    $ dummy copy of the ground switch
+xmsi5     in     pb5    bot5   vss  sky130_fd_pr__nfet_01v8 w=48     l=0.15 nf=8  ad=8.7    as=8.7    pd=62.9   ps=62.9   $ 32 units at 1.5 um each, 500 ohm a unit at tt
+xmsg5     bot5   nb5    vss    vss  sky130_fd_pr__nfet_01v8 w=48     l=0.15 nf=8  ad=8.7    as=8.7    pd=62.9   ps=62.9   $ matches the input switch
+xmdi5     in     nb5    dum5   vss  sky130_fd_pr__nfet_01v8 w=48     l=0.15 nf=8  ad=8.7    as=8.7    pd=62.9   ps=62.9   $ dummy copy of the input switch
+xmdg5     dum5   pb5    vss    vss  sky130_fd_pr__nfet_01v8 w=48     l=0.15 nf=8  ad=8.7    as=8.7    pd=62.9   ps=62.9   $ dummy copy of the ground switch
 
 * ----------------------------------------------------------------------------
 * Signal array

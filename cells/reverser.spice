@@ -8,22 +8,23 @@
 * Drivers
 * ----------------------------------------------------------------------------
 
-xmn1  nneg  neg   vss   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58  $ 220 um of switch gate on each output
+xmn1  nneg  neg   vss   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58  $ 250 um of switch gate on each output
 xmp1  nneg  neg   vdd   vdd  sky130_fd_pr__pfet_01v8 w=8   l=0.15 nf=1  ad=2.32 as=2.32 pd=16.6  ps=16.6  $ twice the NMOS for even edges
-xmn2  pneg  nneg  vss   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58  $ 220 um of switch gate on each output
+xmn2  pneg  nneg  vss   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 nf=1  ad=1.16 as=1.16 pd=8.58  ps=8.58  $ 250 um of switch gate on each output
 xmp2  pneg  nneg  vdd   vdd  sky130_fd_pr__pfet_01v8 w=8   l=0.15 nf=1  ad=2.32 as=2.32 pd=16.6  ps=16.6  $ twice the NMOS for even edges
 
 * ----------------------------------------------------------------------------
 * Switches
 * ----------------------------------------------------------------------------
-* Each switch is 7 ohm at tt and 10 ohm at ss_hot. Wider switches lower the
-* loop resistance but their junctions shunt top and ref to ground, which
-* costs more divider output than the resistance saves.
+* Each switch is about 6 ohm at tt and 9 ohm at ss_hot. Wider switches lower
+* the loop resistance but their junctions shunt top and ref to ground, which
+* costs more divider output than the resistance saves. The width sets the
+* noise figure at ff_hot against the range at ss_hot.
 
-xmsa  top   nneg  outa  vss  sky130_fd_pr__nfet_01v8 w=110 l=0.15 nf=10 ad=19.1 as=19.1 pd=135   ps=135   $ straight, top to outa
-xmsb  ref   nneg  outb  vss  sky130_fd_pr__nfet_01v8 w=110 l=0.15 nf=10 ad=19.1 as=19.1 pd=135   ps=135   $ straight, ref to outb
-xmca  top   pneg  outb  vss  sky130_fd_pr__nfet_01v8 w=110 l=0.15 nf=10 ad=19.1 as=19.1 pd=135   ps=135   $ crossed, top to outb
-xmcb  ref   pneg  outa  vss  sky130_fd_pr__nfet_01v8 w=110 l=0.15 nf=10 ad=19.1 as=19.1 pd=135   ps=135   $ crossed, ref to outa
+xmsa  top   nneg  outa  vss  sky130_fd_pr__nfet_01v8 w=125 l=0.15 nf=10 ad=21.8 as=21.8 pd=154   ps=154   $ straight, top to outa
+xmsb  ref   nneg  outb  vss  sky130_fd_pr__nfet_01v8 w=125 l=0.15 nf=10 ad=21.8 as=21.8 pd=154   ps=154   $ straight, ref to outb
+xmca  top   pneg  outb  vss  sky130_fd_pr__nfet_01v8 w=125 l=0.15 nf=10 ad=21.8 as=21.8 pd=154   ps=154   $ crossed, top to outb
+xmcb  ref   pneg  outa  vss  sky130_fd_pr__nfet_01v8 w=125 l=0.15 nf=10 ad=21.8 as=21.8 pd=154   ps=154   $ crossed, ref to outa
 
 * ----------------------------------------------------------------------------
 * DC return
