@@ -9,14 +9,18 @@
 * ----------------------------------------------------------------------------
 * The divider input is the shunt capacitor of this arm, so no MIM is placed.
 
-xri   txin  iq_i  vss  sky130_fd_pr__res_high_po w=20 l=2.25  $ 50 ohm, below x = 1 so the I arm holds up at ss_hot
+xri   txin  iq_i  vss  sky130_fd_pr__res_high_po w=20 l=2.925 $ 65 ohm, x near 1.1 with the divider input
 
 * ----------------------------------------------------------------------------
 * Quadrature highpass
 * ----------------------------------------------------------------------------
+* The split is sized for the worst-phase suppression at ss_hot, where the RC
+* product is about 35% above typical. The two arms then reach about equal
+* current at code 63 there, and the axis vectors sit 8 to 26 degrees from
+* quadrature.
 
-xcq   iq_q  txin  sky130_fd_pr__cap_mim_m3_1 w=33 l=33          $ 2.2 pF, gain 0.6 against the divider input
-xrq   iq_q  vss   vss  sky130_fd_pr__res_high_po w=20 l=1.35  $ 43 ohm, sets the Q arm level against the I arm
+xcq   iq_q  txin  sky130_fd_pr__cap_mim_m3_1 w=30 l=30          $ 1.8 pF
+xrq   iq_q  vss   vss  sky130_fd_pr__res_high_po w=20 l=2.2   $ 70 ohm
 
 * ----------------------------------------------------------------------------
 * Wiring estimates

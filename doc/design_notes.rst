@@ -42,20 +42,31 @@ made them. All are schematic simulations unless stated.
    from code 0 to 63). Fix: the resonance is checked at codes 0 and 63 on both axes at both
    capacitor corners and kept below 1.8 GHz.
 
-2.2 Q arm weaker than the I arm
-   Cause: the CR arm loses C2 / (C2 + divider input), while the RC arm takes the divider input as
-   its own capacitor. The Q axis stays 1 to 3 dB weaker at tt and ff_cold. Not fixed; bridge and
-   shunt elements tried in the ideal-element estimate did not close the gap.
+2.2 I and Q arms trading places over the corners
+   Cause: the RC product of the split rises about 35% at the ss corners (res_high_po +16.5%, the
+   3.1 um MIM unit +18%) and falls about 28% at ff. Once loaded by the divider, the CR arm output
+   hardly moves with that product, so the RC arm takes all of it. With 80 ohm in the RC arm the I
+   axis reached 0.82 of the nominal current at code 63 at ss_hot and 1.43 at ff_hot, while the Q
+   axis stayed between 0.98 and 1.07. Fix: the split is sized for the worst-phase suppression at
+   ss_hot (2.10), which puts both axes near the nominal current there.
 
 2.3 Switch capacitance cuts the divider output
    Cause: the channel and junction capacitance of the reverser and array switches shunts ``top``,
    ``ref``, ``cp`` and ``cn`` to ground. 800 um reverser switches lost 14 dB of drive. Fix: small
-   switches (110 um in the reversers, 2.5 um a unit in the arrays), which leaves about 9 ohm of
-   switch resistance in the loop at tt and 13 ohm at ss_hot against the 1.5 ohm target.
+   switches. The array switches are 1.5 um a unit, because 2.5 um gave 5% less current at code 63
+   at ss_hot with the same noise figure, and the reverser switches are 125 um, which sets the
+   noise figure at ff_hot against the range at ss_hot (2.10). That leaves about 10 ohm of switch
+   resistance in the loop at tt against the 1.5 ohm target.
 
-2.4 Angle between the I and Q vectors 34 to 46 degrees from quadrature
-   Cause: not isolated. The ideal-element estimate gave 18 degrees. The canceller bench prints the
-   worst over the axis sweeps and the code grid together.
+2.4 Angle between the I and Q vectors up to 52 degrees from quadrature
+   Cause: two effects, found with the two-port evaluator of 2.10. The loaded split is in
+   quadrature only where the time constants of its two arms are equal, and equal amplitudes at
+   every corner need a shorter RC arm, so the axis vectors sit 8 to 26 degrees from quadrature.
+   With both codes high, the loop current returns through the on units into both split outputs,
+   so each output moves with the other axis's code, and the grid corner at codes 63/63 adds 18
+   to 27 degrees (tt and ss_hot). The code-dependent divider input (2.8) turned the RC arm by
+   only 7 degrees. Not fixed. The worst-phase suppression, which the angle limits together with
+   the current, is what the split is sized for.
 
 2.5 Sizing attempts
    The table below records each sizing of the canceller loop. Rows E are the ideal-element
@@ -121,6 +132,78 @@ made them. All are schematic simulations unless stated.
    The A3 range at tt is from the evaluator described above. T3, the loop in the design, is
    described in 2.6; its nominal code is 63 on both axes at ss_cold and ss_hot, so the nominal
    leakage is cancelled there only where both axes contribute.
+
+2.8 Divider input moving with code
+   Cause: an on unit reaches ground only through ``top`` and the loop, and at full scale ``top``
+   carries about half of ``in``, so the unit loads ``in`` with about half its capacitance. The
+   dummy that replaced it when off was one unit to ``vss``, so the input fell from 2.04 pF at code
+   0 to 1.47 pF plus 17 ohm at code 63 and turned the RC arm by 7 degrees. Fix: each dummy unit
+   is two units in series, with a 55 kohm bleed on the middle node. The RC arm now turns by 1
+   degree over the I code at tt (two-port evaluator of 2.10, schematic).
+
+2.9 Match centred with the loop closed
+   Scaling L1 by 0.85 to 1.08 with the 2:4 ratio kept moved the noise figure at the calibrated
+   code by less than 0.02 dB at tt and ff_hot, and the closed-loop S11 at tt is already -10.9 dB.
+   A smaller gate-source capacitor in ``lna_core`` (12 um instead of 14.7 um) lowered the noise
+   figure by 0.1 dB at ff_hot, but it moves the match away from centre (S11 -8.1 dB at tt), so it
+   was not taken and ``lna_core`` is unchanged. The 0.2 dB that a centred match was expected to
+   free is not available from the lumped elements (rx small-signal deck at code 35/25,
+   schematic).
+
+2.10 Range attempts
+   The attempts below start from the first cut (T3 of 2.5) and are judged at the two corners
+   that bound the design: ss_hot for range and ff_hot for the noise figure. Each row changes the
+   one before it, except the X rows, which are branches that were not kept. The columns are:
+
+   - FOM: I3^2/R_r in mA^2/ohm, at tt.
+   - I63 tt, I63 ss_hot: the L3 current at code 63 over the current that cancels the nominal
+     leakage, weaker axis. This ratio is not rounded to a code, so it can fall below 1.
+   - Angle: worst distance of the I and Q vectors from quadrature over the axis sweeps and the
+     code grid, at tt and at ss_hot.
+   - NF, pen.: noise figure and its penalty over the open primary, at tt and at ff_hot.
+   - Supp.: worst AC suppression of the nominal leakage at the load over 16 phases at ss_hot,
+     the worst corner of every row, each phase at the best code of a scan of the whole code
+     plane followed by a local search.
+
+   ==== =============================== ===== ====== ====== ======= ========== =========== =====
+   Row  Change                          FOM   I63 tt I63 ss Angle   NF tt      NF ff_hot   Supp.
+   ==== =============================== ===== ====== ====== ======= ========== =========== =====
+   A0   first cut (T3)                  0.053 1.07   0.82   35, 46  4.41, 1.65 5.48, 2.22  14.5
+   A1   dummy of two units in series    0.055 1.10   0.82   37, 48  4.35, 1.59 5.45, 2.19  {A1}
+   A2   RC arm 80 to 50 ohm             0.054 1.05   0.94   38, 47  4.34, 1.58 5.44, 2.18  20.0
+   A3   unit switch 2.5 to 1.5 um,      0.060 1.06   0.95   40, 50  4.31, 1.55 5.34, 2.08  19.4
+        reverser 110 to 125 um
+   A4   split 65 ohm, 1.8 pF, 70 ohm    0.066 1.12   1.00   43, 52  4.32, 1.56 5.35, 2.09  25.8
+   X1   A2 with L3 5 nH                 0.059 1.18   1.04   36, 46  4.59, 1.83 5.77, 2.51  {X1}
+   X2   A2 with reverser 150 um         0.053 0.90   0.83   37, 45  4.12, 1.36 5.13, 1.87  {X2}
+   X3   A2 with split 35 ohm, 3.2 pF,   0.068 1.17   0.99   50, 56  4.34, 1.58 5.44, 2.18  16.4
+        50 ohm
+   ==== =============================== ===== ====== ====== ======= ========== =========== =====
+
+   FOM, current ratios and angles come from a two-port AC evaluator that joins the Thevenin
+   source of the canceller network at L3 (every code pair) to the L2 side seen from L3, both on
+   the kit models, and agreed with the ``canceller`` bench's I3 within 1% and its angle within
+   0.3 degrees where both were run. Its R_r is taken at a code near the nominal current on the I
+   axis. The suppression uses the same two-port with the whole receive path, which agreed with
+   direct AC of the whole front end within 0.3% of the load voltage. The noise figures of A0,
+   A3 and A4 come from the ``rx`` bench (worst of the four quadrants' trimmed codes), the others
+   from the same small-signal deck at codes 35/25. All figures are schematic.
+
+   A4 is the design. The ``canceller`` bench gives it an I3^2/R_r of 0.064 at tt and 0.061 at
+   ss_hot (R_r 16.3 and 15.1 ohm at the calibrated pairs), against 0.057 on the first cut and
+   the 0.39 that 2.6 times the nominal current would need. Its code-63 current over the nominal
+   is 1.09 at tt and 1.00 at ss_hot, where the nominal code is 63 on both axes, so the range
+   row's 2.6 is far out of reach. Every lever moved range and noise figure together at about
+   the 0.35 dB a dB of 2.7: the reverser width (X2 against A2), L3 (X1) and the RC-CR level.
+   What did pay was the balance of the corners. The RC arm was the weak axis at ss_hot and the
+   loop reflects most resistance at ff_hot, so a split that gives both axes equal current at
+   ss_hot (A2, A4), and narrower array switches (A3), bought 11 dB of worst-phase suppression at
+   ss_hot with the noise figure at ff_hot 0.13 dB lower. The split of X3 had more current on both
+   axes but put the vectors 56 degrees from quadrature at ss_hot and lost 4 dB of suppression,
+   so the angle, not the current alone, sets the worst phase. A4 holds 25.8 dB at ss_hot, 32.7
+   dB at ff_hot, 33.3 dB at ff_cold, 39.9 dB at tt and 40.7 dB at ss_cold. The noise figure at
+   ff_hot, 5.345 dB, is at the 5.35 dB allowance for the layout. The range allowance (1 dB above
+   need at the worst corner) is not met.
 
 3. Detector and comparator
 --------------------------
