@@ -4,9 +4,14 @@
 
 import math
 import pathlib
+import re
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-FRONTEND = ROOT / "cells" / "frontend.spice"
+CELLS = ROOT / "cells"
+FRONTEND = CELLS / "frontend.spice"
+CELL_NAMES = ("lna_core", "lna_load", "lna_coils", "bias", "transformer",
+              "quad_split", "cap_dac", "reverser", "detector", "comparator")
+LOGIC = ROOT / "build" / "rtl" / "search_cosim.vvp"
 
 # ----------------------------------------------------------------------------
 # Bench levels
@@ -71,11 +76,70 @@ def frontend(primary_open=False):
                         "rcpo  cpo vss 1g\nrcno  cno vss 1g\n.ends frontend")
 
 
+def subcircuit(text, name):
+    """The lines of one .subckt block of a netlist, .subckt and .ends included."""
+    match = re.search(rf"(?ims)^\s*\.subckt\s+{re.escape(name)}\s.*?^\s*\.ends\b[^\n]*", text)
+    if not match:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    return match.group(0)
+
+
+def loop_break(text, cell, breaks, forward_ac=0.0, injected_ac=0.0):
+    """A copy of cell, named CELL_loop, with its loop broken at given terminals.
+
+    breaks lists (instance, node, sign). The terminal of each instance on
+    its node moves to node NODE_return, and a zero-volt source (vloop_NODE,
+    positive on node) rejoins them, beside a current source (iloop_NODE)
+    into node: Middlebrook's two injections, each given its AC magnitude
+    times sign.
+    """
+    block = subcircuit(text, cell)
+    lines = block.splitlines()
+    added = []
+    for instance, node, sign in breaks:
+        found = [index for index, line in enumerate(lines)
+                 if line.split() and line.split()[0].lower() == instance.lower()]
+        if len(found) != 1:
+            raise ValueError(f"instance {instance} found {len(found)} times in {cell}")
+        words = lines[found[0]].split()
+        terminals = [index for index in range(1, 5) if words[index].lower() == node.lower()]
+        if len(terminals) != 1:
+            raise ValueError(f"instance {instance} has {len(terminals)} terminals on {node}")
+        words[terminals[0]] = f"{node}_return"
+        lines[found[0]] = " ".join(words)
+        added += [f"vloop_{node} {node} {node}_return dc 0 ac {sign * forward_ac + 0.0:g}",
+                  f"iloop_{node} 0 {node} dc 0 ac {sign * injected_ac + 0.0:g}"]
+    lines[0] = re.sub(rf"(?i)^(\s*\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{cell}_loop", lines[0])
+    lines[-1:-1] = added
+    return "\n".join(lines) + "\n"
+
+
+def frontend_using(cell, replacement, primary_open=False):
+    """The top level with the instance of cell taking another subcircuit."""
+    text = frontend(primary_open)
+    pattern = rf"(?m)^(x\S+\s[^\n]*\s){re.escape(cell)}\s*$"
+    if len(re.findall(pattern, text)) != 1:
+        raise ValueError(f"{FRONTEND}: no single instance of {cell}")
+    return re.sub(pattern, rf"\g<1>{replacement}", text)
+
+
+def schematics_missing(netlist):
+    """Schematic files of the front end's cells that the netlist does not define.
+
+    A drawn cell's own configuration hands a bench that cell alone, so the
+    rest of the front end comes from the project's schematics.
+    """
+    text = pathlib.Path(netlist).read_text(errors="replace")
+    defined = {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+    return [CELLS / f"{cell}.spice" for cell in CELL_NAMES if cell not in defined]
+
+
 def preamble(title, header, netlist, folder, primary_open=False):
     """Title, kit header, cells and the top level written beside the deck."""
     top = pathlib.Path(folder) / ("frontend_open.spice" if primary_open else "frontend.spice")
     top.write_text(frontend(primary_open))
-    return "\n".join([title, f".include {header}", f".include {netlist}", f".include {top}", ""])
+    extra = [f".include {path}" for path in schematics_missing(netlist)]
+    return "\n".join([title, f".include {header}", f".include {netlist}", *extra, f".include {top}", ""])
 
 
 def fixture(leak_phase_deg, levels, rx_ac=0.0, control_source=True):
@@ -108,3 +172,32 @@ def fixture(leak_phase_deg, levels, rx_ac=0.0, control_source=True):
     lines.append("xfe rfin txin outp outn iref " + " ".join(CONTROLS) +
                  " az strobe rng den cmp vdd vss frontend")
     return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Search logic for d_cosim
+# ----------------------------------------------------------------------------
+
+def logic_image(folder, image=LOGIC, link="search_cosim.vvp"):
+    """Lower-case link to the compiled search logic in the run folder.
+
+    ngspice lowercases the strings of a .model line, so an absolute path
+    with a capital letter fails to open, and the run then hangs instead of
+    failing. The link is named relative to the run folder, in which ngspice
+    runs. Returns that name once the image is seen to open as vvp's.
+    """
+    if link != link.lower() or "/" in link:
+        raise ValueError(f"link name {link} must be lower case and bare")
+    image = pathlib.Path(image)
+    if not image.is_file():
+        raise FileNotFoundError(f"{image} is missing; run make rtl")
+    with open(image, "rb") as handle:
+        if b"vvp" not in handle.readline():
+            raise ValueError(f"{image} does not start as an Icarus vvp image")
+    target = pathlib.Path(folder) / link
+    if target.is_symlink() or target.exists():
+        target.unlink()
+    target.symlink_to(image.resolve())
+    with open(target, "rb"):
+        pass
+    return link

@@ -58,6 +58,13 @@ def suppression_db(power_off, clock_powers, last):
     return 10.0 * math.log10(power_off / float(np.mean(powers[-last:])))
 
 
+def db_ratio(power, reference):
+    """Power over a reference power, in dB."""
+    if not (power > 0 and reference > 0) or not math.isfinite(power) or not math.isfinite(reference):
+        raise MeasureError("powers must be positive and finite")
+    return 10.0 * math.log10(power / reference)
+
+
 # ----------------------------------------------------------------------------
 # Small-signal figures
 # ----------------------------------------------------------------------------
@@ -99,9 +106,88 @@ def noise_figure_db(input_noise_v2, source_ohm, temp_c):
     return 10.0 * math.log10(1.0 + added / source_t0)
 
 
+def s_parameters(v1_in, v2_in, v1_out, v2_out, z1, z2):
+    """S11, S12, S21, S22 from two runs, each driving one port with a unit EMF.
+
+    v1_in and v2_in are the port voltages with port 1 driven through z1 and
+    port 2 terminated in z2; v1_out and v2_out the same with port 2 driven.
+    """
+    if z1 <= 0 or z2 <= 0:
+        raise MeasureError("reference impedances must be positive")
+    arrays = [np.asarray(value, dtype=complex) for value in (v1_in, v2_in, v1_out, v2_out)]
+    if len({array.shape for array in arrays}) != 1 or not all(np.all(np.isfinite(array)) for array in arrays):
+        raise MeasureError("port voltages must be finite and of one shape")
+    v1_in, v2_in, v1_out, v2_out = arrays
+    ratio = math.sqrt(z1 / z2)
+    return 2 * v1_in - 1, 2 * v1_out / ratio, 2 * v2_in * ratio, 2 * v2_out - 1
+
+
+def edwards_sinsky_mu(s11, s12, s21, s22):
+    """Edwards-Sinsky mu; above 1 means unconditionally stable."""
+    s11, s12, s21, s22 = (np.asarray(value, dtype=complex) for value in (s11, s12, s21, s22))
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def input_intercept_dbm(tone_dbm, fundamental_w, product_w):
+    """Input third-order intercept from one tone's output and its neighbouring product."""
+    return tone_dbm + db_ratio(fundamental_w, product_w) / 2.0
+
+
+def middlebrook_loop_gain(v_x, v_y, current):
+    """Loop gain from Middlebrook's voltage and current injection at one break.
+
+    A zero-volt source sits in the loop with its positive end on the forward
+    side x and its negative end on the return side y. v_x and v_y come from
+    the run that drives that source with 1 V; current is its branch current
+    (x to y) in the run that injects 1 A into x instead.
+    """
+    v_x, v_y, current = (np.asarray(value, dtype=complex) for value in (v_x, v_y, current))
+    if v_x.shape != v_y.shape or v_x.shape != current.shape or np.any(v_x == 0):
+        raise MeasureError("injection runs must be of one shape with a nonzero forward voltage")
+    returned = -current
+    forward = 1.0 + returned
+    if np.any(forward == 0):
+        raise MeasureError("no current reaches the forward side")
+    by_voltage = -v_y / v_x
+    by_current = -returned / forward
+    return (by_voltage * by_current - 1.0) / (by_voltage + by_current + 2.0)
+
+
+def phase_margin_deg(hertz, loop_gain):
+    """Phase margin at the first fall of |T| through 1, with T positive at DC."""
+    hertz = np.asarray(hertz, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if hertz.shape != loop_gain.shape or hertz.size < 2 or np.any(np.diff(hertz) <= 0):
+        raise MeasureError("a rising frequency sweep of the loop gain is needed")
+    if not np.all(np.isfinite(loop_gain)):
+        raise MeasureError("loop gain is not finite")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1.0:
+        raise MeasureError("the loop gain is under 1 at the first frequency")
+    falls = np.nonzero((magnitude[:-1] > 1.0) & (magnitude[1:] <= 1.0))[0]
+    if falls.size == 0:
+        raise MeasureError("the loop gain never falls through 1 in the sweep")
+    index = falls[0]
+    phase = np.unwrap(np.angle(loop_gain))
+    share = (np.log(magnitude[index])) / (np.log(magnitude[index]) - np.log(magnitude[index + 1]))
+    crossing = phase[index] + share * (phase[index + 1] - phase[index])
+    return 180.0 + math.degrees(crossing)
+
+
 def worst(values, lowest):
     """Worst figure of a set: the lowest where a minimum binds, else the highest."""
     numbers = [float(value) for value in values]
     if not numbers or not all(math.isfinite(value) for value in numbers):
         raise MeasureError("no finite values to choose from")
     return min(numbers) if lowest else max(numbers)
+
+
+def worst_case(items, key, lowest):
+    """The item whose key is worst: the lowest where a minimum binds, else the highest."""
+    items = list(items)
+    values = [float(key(item)) for item in items]
+    if not items or not all(math.isfinite(value) for value in values):
+        raise MeasureError("no finite values to choose from")
+    pick = min if lowest else max
+    return items[values.index(pick(values))]
