@@ -129,7 +129,7 @@ made them. All are schematic simulations unless stated.
    Up to S1 each decibel of range costs about 0.35 dB of noise-figure penalty, and S1 already
    misses the 5.5 dB noise figure at tt and ss_hot. No loop reaches the 19 dB search over +6 dB
    of leakage, and none comes near the 0.3 dB penalty. The best penalty is that of T1, 1.49 dB.
-   The A3 range at tt is from the evaluator described above. T3, the loop in the design, is
+   The A3 range at tt is from the evaluator described above. T3, the loop of the first cut, is
    described in 2.6; its nominal code is 63 on both axes at ss_cold and ss_hot, so the nominal
    leakage is cancelled there only where both axes contribute.
 
@@ -169,13 +169,13 @@ made them. All are schematic simulations unless stated.
    Row  Change                          FOM   I63 tt I63 ss Angle   NF tt      NF ff_hot   Supp.
    ==== =============================== ===== ====== ====== ======= ========== =========== =====
    A0   first cut (T3)                  0.053 1.07   0.82   35, 46  4.41, 1.65 5.48, 2.22  14.5
-   A1   dummy of two units in series    0.055 1.10   0.82   37, 48  4.35, 1.59 5.45, 2.19  {A1}
+   A1   dummy of two units in series    0.055 1.10   0.82   37, 48  4.35, 1.59 5.45, 2.19  14.7
    A2   RC arm 80 to 50 ohm             0.054 1.05   0.94   38, 47  4.34, 1.58 5.44, 2.18  20.0
    A3   unit switch 2.5 to 1.5 um,      0.060 1.06   0.95   40, 50  4.31, 1.55 5.34, 2.08  19.4
         reverser 110 to 125 um
    A4   split 65 ohm, 1.8 pF, 70 ohm    0.066 1.12   1.00   43, 52  4.32, 1.56 5.35, 2.09  25.8
-   X1   A2 with L3 5 nH                 0.059 1.18   1.04   36, 46  4.59, 1.83 5.77, 2.51  {X1}
-   X2   A2 with reverser 150 um         0.053 0.90   0.83   37, 45  4.12, 1.36 5.13, 1.87  {X2}
+   X1   A2 with L3 5 nH                 0.059 1.18   1.04   36, 46  4.59, 1.83 5.77, 2.51  40.3
+   X2   A2 with reverser 150 um         0.053 0.90   0.83   37, 45  4.12, 1.36 5.13, 1.87  --  
    X3   A2 with split 35 ohm, 3.2 pF,   0.068 1.17   0.99   50, 56  4.34, 1.58 5.44, 2.18  16.4
         50 ohm
    ==== =============================== ===== ====== ====== ======= ========== =========== =====
@@ -187,7 +187,8 @@ made them. All are schematic simulations unless stated.
    axis. The suppression uses the same two-port with the whole receive path, which agreed with
    direct AC of the whole front end within 0.3% of the load voltage. The noise figures of A0,
    A3 and A4 come from the ``rx`` bench (worst of the four quadrants' trimmed codes), the others
-   from the same small-signal deck at codes 35/25. All figures are schematic.
+   from the same small-signal deck at codes 35/25. The suppression of X2 was not run, since its
+   current at ss_hot is that of A0. All figures are schematic.
 
    A4 is the design. The ``canceller`` bench gives it an I3^2/R_r of 0.064 at tt and 0.061 at
    ss_hot (R_r 16.3 and 15.1 ohm at the calibrated pairs), against 0.057 on the first cut and
@@ -195,6 +196,8 @@ made them. All are schematic simulations unless stated.
    is 1.09 at tt and 1.00 at ss_hot, where the nominal code is 63 on both axes, so the range
    row's 2.6 is far out of reach. Every lever moved range and noise figure together at about
    the 0.35 dB a dB of 2.7: the reverser width (X2 against A2), L3 (X1) and the RC-CR level.
+   X1 shows what range costs. L3 at 5 nH holds 40.3 dB at ss_hot but puts the noise figure at
+   ff_hot at 5.77 dB, over the limit.
    What did pay was the balance of the corners. The RC arm was the weak axis at ss_hot and the
    loop reflects most resistance at ff_hot, so a split that gives both axes equal current at
    ss_hot (A2, A4), and narrower array switches (A3), bought 11 dB of worst-phase suppression at
