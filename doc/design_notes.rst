@@ -204,7 +204,9 @@ made them. All are schematic simulations unless stated.
    ss_hot with the noise figure at ff_hot 0.13 dB lower. The split of X3 had more current on both
    axes but put the vectors 56 degrees from quadrature at ss_hot and lost 4 dB of suppression,
    so the angle, not the current alone, sets the worst phase. A4 holds 25.8 dB at ss_hot, 32.7
-   dB at ff_hot, 33.3 dB at ff_cold, 39.9 dB at tt and 40.7 dB at ss_cold. The noise figure at
+   dB at ff_hot, 33.3 dB at ff_cold, 39.9 dB at tt and 40.7 dB at ss_cold. The AC trim of the
+   ``cancel`` bench, at its own 16 phases, gives 23.8 dB at ss_hot (leakage at 57.2 degrees,
+   codes 63/-28), so the worst phase lies between the evaluator's phases. The noise figure at
    ff_hot, 5.345 dB, is at the 5.35 dB allowance for the layout. The range allowance (1 dB above
    need at the worst corner) is not met.
 
