@@ -206,7 +206,8 @@ made them. All are schematic simulations unless stated.
    so the angle, not the current alone, sets the worst phase. A4 holds 25.8 dB at ss_hot, 32.7
    dB at ff_hot, 33.3 dB at ff_cold, 39.9 dB at tt and 40.7 dB at ss_cold. The AC trim of the
    ``cancel`` bench, at its own 16 phases, gives 23.8 dB at ss_hot (leakage at 57.2 degrees,
-   codes 63/-28), so the worst phase lies between the evaluator's phases. The noise figure at
+   codes 63/-28), so the worst phase lies between the evaluator's phases, and the whole circuit
+   with the search logic holds 22.8 dB at that phase (``cancel``, ss_hot). The noise figure at
    ff_hot, 5.345 dB, is at the 5.35 dB allowance for the layout. The loop resonance stays between
    1.36 and 1.66 GHz over the five corners, with each axis at code 0 and 63. The range allowance (1 dB above
    need at the worst corner) is not met.
