@@ -316,7 +316,7 @@ while state < 4
   let best = 1e9
   let code = 0
   while code < 64
-    let residual = abs(vi[code] + vq - 2 * v0 + (li[code] + lq - 2 * l0 + l0) * turn)
+    let residual = abs(vi[code] + vq - v0 + (li[code] + lq - l0) * turn)
     let least = vecmin(residual)
     if least < best
       let best = least
