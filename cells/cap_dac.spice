@@ -131,42 +131,4 @@ xcd5a    dmid5 dum5   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=32  $ bit 5 dummy
 xcd5b    dmid5 vss    sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=32  $ bit 5 dummy, stands for top's load
 xrd5     dmid5 vss    vss  sky130_fd_pr__res_high_po w=0.35 l=54  $ bleed, about 55 kohm
 
-* ----------------------------------------------------------------------------
-* Wiring estimates
-* ----------------------------------------------------------------------------
-
-cwtop   top   vss  20f
-cwref   ref   vss  20f
-cwin    in    vss  15f
-cwbot0  bot0  vss  2f
-cwdum0  dum0  vss  2f
-cwmid0  dmid0 vss  2f
-cwnb0   nb0   vss  2f
-cwpb0   pb0   vss  2f
-cwbot1  bot1  vss  4f
-cwdum1  dum1  vss  4f
-cwmid1  dmid1 vss  4f
-cwnb1   nb1   vss  4f
-cwpb1   pb1   vss  4f
-cwbot2  bot2  vss  6f
-cwdum2  dum2  vss  6f
-cwmid2  dmid2 vss  6f
-cwnb2   nb2   vss  6f
-cwpb2   pb2   vss  6f
-cwbot3  bot3  vss  8f
-cwdum3  dum3  vss  8f
-cwmid3  dmid3 vss  8f
-cwnb3   nb3   vss  8f
-cwpb3   pb3   vss  8f
-cwbot4  bot4  vss  10f
-cwdum4  dum4  vss  10f
-cwmid4  dmid4 vss  10f
-cwnb4   nb4   vss  10f
-cwpb4   pb4   vss  10f
-cwbot5  bot5  vss  12f
-cwdum5  dum5  vss  12f
-cwmid5  dmid5 vss  12f
-cwnb5   nb5   vss  12f
-cwpb5   pb5   vss  12f
-
 .ends cap_dac
