@@ -212,6 +212,19 @@ made them. All are schematic simulations unless stated.
    1.36 and 1.66 GHz over the five corners, with each axis at code 0 and 63. The range allowance (1 dB above
    need at the worst corner) is not met.
 
+2.11 Range lost to the drawn cells
+   Cause: the drawn ``cap_dac`` carries about 200 fF of wiring on ``top`` and up to 130 fF on a
+   bottom-plate net, against the 20 fF and 12 fF that the schematic estimated, and the drawn
+   ``lna_core`` raises the noise figure with the primary open by 0.26 dB at ff_hot. With the
+   three drawn cells extracted and A4 otherwise unchanged, the worst-phase AC suppression at
+   ss_hot falls from 25.8 to 12.9 dB (evaluator of 2.10), the code-63 current at tt is the
+   nominal (``canceller``, tt: ratio 1.00, nominal codes 62 and 63, I3^2/R_r 0.052), and the
+   noise figure at ff_hot is 5.23 dB (``rx``, ff_hot), because the weaker loop reflects less.
+   L3 at 5.2 nH gave 15.2 dB at ss_hot, and L3 at 4.8 nH gave 20.5 dB with a noise figure of
+   5.55 dB at ff_hot (small-signal deck at codes 35/25), so no L3 holds both rows on the
+   extracted cells. Not fixed. Less wiring on ``top`` and the bottom plates of ``cap_dac`` is
+   the cheapest recovery, since every femtofarad there is lost from the divider.
+
 3. Detector and comparator
 --------------------------
 
