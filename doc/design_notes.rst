@@ -531,6 +531,25 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    the detector and the LNA drains, and arrive there in common mode. Code steps during the
    search are not part of this bound; they belong to the measured residual.
 
+4.8 Extracted core six times slower than the schematic
+   Cause: Magic writes every finger and every MIM unit as a device of its own, so the three
+   drawn cells came to about 1,400 devices against 190 on the schematic, and a 60 ns slice of
+   the ``cancel`` transient took 306 s against 48 s (scratch runs at tt). The whole sign-off run
+   would have outlasted CI. Fix: ``make extracted`` takes Magic's extraction of each drawn cell
+   (``signoff extract``) and merges devices with the same model, nets and parameters into one
+   with ``m``, a MOSFET counting the same with drain and source exchanged along with their
+   junctions (``becanto/extraction.py``). Shorted dummies are dropped and every parasitic
+   capacitor is kept. The three cells come to 108 devices and the same slice took 60 s. The
+   merge is exact for the nominal corners. Under mismatch the merged fingers share one draw,
+   which overstates the mismatch of a device drawn as many units.
+
+4.9 Trapezoidal transient stopped at 240 ns
+   Cause: with a 5 ps largest step the steps were uniform, and the logic's events (adc_bridge
+   50 ps plus d_cosim 100 ps) fell on a time point within rounding, so ngspice stopped on a step
+   of 6e-24 s ("trouble with node vden#branch") at the same time with and without trapezoid
+   damping or ``minbreak``. Fix: a 4.9 ps largest step, which divides none of the delays. The
+   transient then ran to its end at tt in 14 minutes.
+
 5. Layout
 ---------
 
@@ -603,3 +622,32 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    63, the end of the range, against -52 and 54 on the schematic (``signoff sim
    signoff/cap_dac.toml trim --corner ss_hot --schematic``), so the wiring takes all of the
    divider's spare range at that corner.
+
+6. Stability, linearity and start-up
+------------------------------------
+
+6.1 Stability
+   The ``stability`` bench finds the least Edwards-Sinsky mu of the receive path from 0.1 to
+   10 GHz, with the primary closed at code 0 and open, from two AC runs that drive each port in
+   turn through its reference (50 ohm antenna port, 100 ohm differential load). With the
+   extracted core it gave 1.027 to 1.043 over the five corners, least at ss_hot, each at
+   10 GHz (``signoff sim`` before the detector rework, which moves the drain load). The
+   autozero loop is broken at both switches (xsap, xsrp) by Middlebrook's voltage and current
+   injections through a copy of the comparator. Driven differentially it has a DC gain near 4.8
+   and a phase margin of 110 degrees at tt. Driven in common mode its gain stays under 0.04,
+   because the two sides share a current tail, so it has no crossover.
+
+6.2 Linearity
+   The ``iip3`` bench drives two tones of -30 dBm at 2.13 and 2.14 GHz into the antenna port,
+   with the canceller at code 0 and the coupler port terminated, and takes one-period DFTs over
+   100 ns. On the schematic at tt it gave +1.2 dBm. A scratch rerun at a 2 ps step agreed within
+   0.01 dB, and tones of -24 dBm raised the products by 12.2 dB against the fundamentals'
+   6 dB, so the products are third order.
+
+6.3 Start-up
+   No block is self-biased. ``bias`` mirrors the 100 uA bench reference, and the LNA, detector
+   and comparator take their currents from it. The cascode gate of ``lna_core`` comes from a
+   resistor in the reference branch, and the detector's cascode gate and the comparator's
+   reference level from resistor dividers across the supply. The latches of the comparator are
+   reset by ``strobe`` every step, and their first decision is not judged by any bench, so no
+   start-up run from a supply ramp is needed.

@@ -142,7 +142,9 @@ ss_hot and CI from a clean clone. The table below gives each finding in the same
      - The divider's input moved from 2.04 pF to 1.47 pF plus 17 ohm with code and turned the RC
        arm, so the I and Q vectors closed to 54 degrees apart at codes 63/63.
      - serious
-     - An input that does not move with code (see the design notes for the form chosen).
+     - Each load dummy is two units in series with a bleed on the middle node, so it stands
+       for the load that ``top`` puts on an on unit. The RC arm now turns by 1 degree over the
+       I code at tt.
      - ``canceller_angle`` at every corner.
    * - F5
      - The closed loop reflected 18 - j31 ohm into L2. Its resistance made the 1.65 dB penalty, and
@@ -162,7 +164,8 @@ ss_hot and CI from a clean clone. The table below gives each finding in the same
      - The detector's 300 ns memory spans the search, and the rank bench gave it 5 and 13 steps
        to settle.
      - moderate
-     - The first judged comparison comes right after a 20 dB drop.
+     - The first judged comparison comes right after a 20 dB drop, and the detector's gate
+       bias and coupling were reworked so that it recovers within that clock.
      - ``rank``.
    * - F8
      - Decision noise entered through a source and a resistor in series between the detector and
