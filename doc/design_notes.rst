@@ -225,6 +225,21 @@ made them. All are schematic simulations unless stated.
    extracted cells. Not fixed. Less wiring on ``top`` and the bottom plates of ``cap_dac`` is
    the cheapest recovery, since every femtofarad there is lost from the divider.
 
+   The whole circuit on the extracted core (``signoff sim signoff/becanto.toml cancel``, all
+   five corners, merged extraction of 4.8) gives the figures below, each at the worst of the 16
+   leakage phases. One code ends at full scale at every corner, so the residual there is the
+   range shortfall, not the search.
+
+   ======== ========= =========== ============= ========== =========
+   Corner   Phase     Final code  AC optimum    Held       cancel
+   ======== ========= =========== ============= ========== =========
+   tt       358 deg   31, -63     17.6 dB       17.4 dB    16.9 dB
+   ss_cold  45 deg    63, -28     16.0 dB       15.8 dB    15.2 dB
+   ss_hot   47 deg    63, -28     12.5 dB       12.4 dB    12.0 dB
+   ff_cold  11 deg    25, -63     25.8 dB       25.5 dB    23.8 dB
+   ff_hot   193 deg   -27, 63     18.6 dB       18.4 dB    17.6 dB
+   ======== ========= =========== ============= ========== =========
+
 3. Detector and comparator
 --------------------------
 
