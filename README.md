@@ -27,40 +27,38 @@ Icarus Verilog.
 
 ## Results
 
-The table gives the figures of the first cut. Every figure comes from the schematic, in the run
-made before any layout was drawn, and names the bench that made it.
+The table gives the figures of the design as it stands. The column "extracted core" comes from
+`signoff run signoff/becanto.toml` as `make check` runs it, in which `lna_core`, `reverser` and
+`cap_dac` are simulated from their Magic extraction (capacitance only, parallel fingers and units
+merged by `make extracted`) and every other cell from its schematic. The column "schematic"
+comes from `signoff sim` runs with every cell from its schematic, before the drawn cells were
+extracted, as `doc/design_notes.rst` records them. Each worst case is taken over the five
+corners (tt, ss_cold, ss_hot, ff_cold and ff_hot), and for the rank rows over 20 mismatch seeds
+a corner.
 
-| Figure | Limit | tt | Worst corner | Bench | Status |
-|---|---|---|---|---|---|
-| Suppression of the -23 dBm leakage, whole circuit with the search logic | at least 18 dB | 36.7 dB | 21.0 dB, ss_hot | `cancel` | met |
-| Supply power at 1.8 V | at most 12 mW | 10.9 mW | | `cancel` | met |
-| Power gain at 2.14 GHz | at least 12 dB | 15.1 dB | 13.2 dB, ff_hot | `rx` | met |
-| Noise figure at 2.14 GHz (.noise estimate) | at most 5.5 dB | 4.4 dB | 5.48 dB, ff_hot | `rx` | met |
-| Noise-figure penalty of the primary | at most 0.3 dB | 1.65 dB | 2.2 dB, ff_hot | `rx` | unmet |
-| S11, 2.11 to 2.17 GHz (stretch) | at most -8 dB | -10.8 dB | -8.6 dB, ff_cold | `rx` | met |
-| Wrong decisions, -45 against -44 dBm, 20 seeds a corner | 0 | 0 | 0 at every corner (0 of 100 runs) | `rank` | met |
-| Wrong decisions, -17 against -17.15 dBm, high range | 0 | 0 | 0 at every corner (0 of 100 runs) | `rank` | met |
-| Least ranking margin over the decision noise (.noise estimate) | at least 5 | 5.24 | 0.85, ss_hot seed 11 (40 of 100 runs under 5) | `rank` | unmet |
-| L3 current at code 63 over the nominal code | at least 2.6 | 1.04 | 1.00, ss_cold and ss_hot | `canceller` | unmet |
-| I/Q angle, distance from 90 degrees | at most 20 deg | 35 deg | 46 deg, ss_hot | `canceller` | unmet |
-| Resistance reflected into L2 at 2.14 GHz | at most 5 ohm | 18 ohm | 23 ohm, ff_hot | `canceller` | unmet |
+| Figure | Limit | Schematic, worst | Extracted core, tt | Extracted core, worst | Bench | Status |
+|---|---|---|---|---|---|---|
+@@TABLE@@
 
-The figures come from `signoff run signoff/becanto.toml`, as `make check` runs it, on the
-schematic at the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot). The last three rows are the project's own sizing targets of the
-canceller. With the primary open the gain at tt is 17.1 dB and S11 is -15.1 dB (`rx`). The three
-`rank` rows come from `signoff sim signoff/becanto.toml rank --samples 20` on the reworked detector
-and comparator, and the margin row is the project's own; `doc/design_notes.rst` (3.21) gives them
-by corner.
+The `cancel` bench trims the codes by AC at 16 leakage phases (both axes, the four bisectors and
+the midpoints between them) and runs the whole circuit with the search logic at the phase whose
+AC optimum suppresses least, printed as `phase_deg`. Its transient uses the trapezoidal rule at a
+4.9 ps largest step, which `make convergence` holds within 0.2 dB of a 1 ps run at a code near the
+null. The `rx` bench trims at the leakage phase on the bisector of each sign quadrant and reports
+the worst of each figure, with the noise figure of the open primary beside the penalty.
 
-The `cancel` bench feeds the leakage to the antenna port 32 degrees ahead of the coupler sample
-(both phases are those of the source EMFs), which puts the typical optimum at I +47 and Q -46.
-The `rx` bench trims at four leakage phases, one on the bisector of each sign quadrant, and
-reports the worst of each figure.
+The canceller does not yet have the range that the search needs. With the drawn `cap_dac` its
+wiring on `top` and on the bottom plates costs the last decibels of range, one code stops at full
+scale at the worst leakage phase, and the `cancel` rows are missed at four corners. The canceller
+sizing attempts and the range lost to layout are in `doc/design_notes.rst` (2.10, 2.11).
 
-The model, the logic bench and flow, the stability and IIP3 benches and the circuit and logic
-faults are not built yet; `signoff/pending` lists them with every unmet row. The canceller's
-range and its noise-figure penalty conflict as the plan foresaw, and `doc/design_notes.rst`
-records the sizing attempts and a table of penalty against range.
+The coils are lumped. L3 is 5.5 nH with a coupling of 0.35 to L2 and 0.05 to L1, the
+specification's figures. In the balun's own geometry, where a one-turn primary around the
+two-turn L1 of the same diameter is about L1/4, 5.5 nH is about 2.7 turns, so the design assumes
+a primary of about 2.7 turns wound with the balun rather than one turn.
+
+The model, the logic bench and its flow, the planted logic fault and the circuit fault that
+moves a model figure are not built yet. `signoff/pending` lists them with every unmet row.
 
 ## Layout
 
@@ -99,25 +97,36 @@ Run times are those of a whole `signoff run` with one core.
 
 ## Use
 
-`make` builds the search logic for ngspice. `make calibrate` runs the whole-circuit calibration at
-the typical corner (AC trim, then the transistors with the search logic) and prints the
-suppression. `make check` is the test command: it runs the tests of the measurement code, then
-`signoff run` on every configuration in `signoff/`, then prints `signoff/pending`.
+`make` builds the search logic for ngspice, the three layouts with Magic and their merged
+extractions. `make check` is the test command: it runs the tests of the measurement code, then
+`signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. The design
+runs below stay outside CI, and `doc/design_notes.rst` records their results.
+
+| Target | Run |
+|---|---|
+| `make calibrate` | the whole-circuit calibration at tt (`cancel`) |
+| `make convergence` | the cancel transient's residual at a fixed code for each integration method and step, against a 1 ps run |
+| `make clock-kicks` | the 1.95 GHz tone at the load with both ports silent and the comparator clocked, three mismatch samples |
+| `make trim-basin` | the trim at the leakage phase where the first-cut trim stopped in a wrong basin, at ss_hot |
+| `make crossings` | each block's shortest bench at the crossing corners of `benches/crossings.toml` |
+| `make plots` | the layout pictures in `doc/` |
 
 `signoff` is the project's sign-off tool and is needed to run the benches and the checks. Only a
 run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
 The tools come from the machine: ngspice 45 with its d_cosim library for Icarus Verilog, Icarus
-Verilog 13, the sky130A kit under `$PDK_ROOT`, and `signoff`. `.ci/run` installs the Python
-packages of `requirements.txt` into a virtual environment and fails if a tool is missing.
+Verilog 13, Magic, netgen and KLayout, the sky130A kit under `$PDK_ROOT`, and `signoff`.
+`.ci/run` installs the Python packages of `requirements.txt` into a virtual environment and fails
+if a tool is missing.
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, with each failing case, its fix and the bench
-  that covers it.
-- `doc/design_notes.rst`: design failures met, their causes and fixes, and the canceller sizing
-  attempts.
+- `doc/design_review.rst`: the reviews of the plan and of the first cut, with each failing case,
+  its fix and the bench that covers it.
+- `doc/design_notes.rst`: design failures met, their causes and fixes, the canceller sizing
+  attempts, the detector and comparator rework, the bench and layout failures, and the
+  stability, linearity and start-up results.
 
 The canceller builds on "An Integrated CMOS Passive Self-Interference Mitigation Technique for
 FDD Radios" (IEEE Journal of Solid-State Circuits, May 2015), Section III, and on "An Integrated
