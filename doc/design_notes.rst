@@ -33,6 +33,15 @@ made them. All are schematic simulations unless stated.
    Cause: 20 kohm output returns left the output port almost purely reactive below the band.
    Fix: 1.8 kohm returns, which give a least mu of 1.05 and cost about 0.2 dB of gain in band.
 
+1.7 Gain under 12 dB at ss_hot
+   The sign-off run on the extracted core gave 11.72 dB at ss_hot (``rx``, worst quadrant), and
+   ``lna_core``'s own configuration 11.75 dB there (``lna``, canceller at code 0). Before the
+   detector rework was merged the same corner gave 13.7 dB (``rx``, schematic) and 13.28 dB
+   (``lna``, extracted). Cause: not confirmed. The reworked detector loads each drain with about
+   90 fF through its coupling capacitors, against about 70 fF before, and its pairs and gate
+   bias changed too, so the drain tank's tuning and loss at the slow, hot corner are the first
+   suspects. Not fixed.
+
 2. Canceller
 ------------
 
