@@ -34,11 +34,25 @@ merged by `make extracted`) and every other cell from its schematic. The column 
 comes from `signoff sim` runs with every cell from its schematic, before the drawn cells were
 extracted, as `doc/design_notes.rst` records them. Each worst case is taken over the five
 corners (tt, ss_cold, ss_hot, ff_cold and ff_hot), and for the rank rows over 20 mismatch seeds
-a corner.
+a corner. The extracted figures are those of the clean-clone CI run of the design as committed
+here; where a cell is blank or gives only met or unmet, the figure was not copied from that run,
+and `make check` writes every figure into `build/signoff/becanto/spec/table.md`.
 
 | Figure | Limit | Schematic, worst | Extracted core, tt | Extracted core, worst | Bench | Status |
 |---|---|---|---|---|---|---|
-@@TABLE@@
+| Suppression of the -23 dBm leakage at the worst of 16 phases, whole circuit with the search logic | at least 18 dB | 22.8 dB, ss_hot | 16.9 dB | 12.0 dB, ss_hot | `cancel` | unmet, listed |
+| Supply power at 1.8 V | at most 12 mW | 11.25 mW, tt (operating point) | 11.22 mW | | `cancel` | met |
+| Power gain at 2.14 GHz | at least 12 dB | 13.4 dB, ff_hot | | 11.72 dB, ss_hot | `rx` | unmet, listed |
+| Noise figure at 2.14 GHz (.noise estimate) | at most 5.5 dB | 5.35 dB, ff_hot | | met | `rx` | met |
+| Noise-figure penalty of the primary | at most 0.3 dB | 2.09 dB, ff_hot | | unmet | `rx` | out of reach, listed |
+| Wrong decisions, -45 against -44 dBm, 20 seeds a corner | 0 | 0 in 100 runs | 0 | 1, ss_hot seed 5 (2 runs of 100) | `rank` | unmet, listed |
+| Wrong decisions, -17 against -17.15 dBm, high range | 0 | 0 in 100 runs | 0 | 0 in 100 runs | `rank` | met |
+| Least ranking margin over the decision noise (.noise estimate) | at least 5 | 0.85, ss_hot seed 11 | | unmet at ss_hot and ff_hot | `rank` | unmet, listed |
+| Least mu of the receive path, 0.1 to 10 GHz | at least 1 | 1.057, tt | | met | `stability` | met |
+| Phase margin of the autozero loop | at least 60 deg | 107 deg | | met | `stability` | met |
+| L3 current at code 63 over the nominal code | at least 2.6 | 1.00, ss_hot | 1.00 | 1.00 | `canceller` | unmet, listed |
+| I/Q angle, distance from 90 degrees | at most 20 deg | 52 deg, ss_hot | | unmet | `canceller` | unmet, listed |
+| Resistance reflected into L2 at 2.14 GHz, calibrated pair | at most 5 ohm | 16.3 ohm, tt | | unmet | `canceller` | unmet, listed |
 
 The `cancel` bench trims the codes by AC at 16 leakage phases (both axes, the four bisectors and
 the midpoints between them) and runs the whole circuit with the search logic at the phase whose
@@ -80,7 +94,7 @@ extracted netlist.
 
 | Cell | DRC errors | LVS | Area | Figure | tt | Worst corner | Run time |
 |---|---|---|---|---|---|---|---|
-| `lna_core` | 0 | match | 6700 um^2 | gain, canceller at code 0 (`lna`) | 14.82 dB | 13.15 dB, ff_hot | 57 s |
+| `lna_core` | 0 | match | 6700 um^2 | gain, canceller at code 0 (`lna`) | 14.82 dB (before the detector rework) | 11.75 dB, ss_hot | 57 s |
 | `reverser` | 0 | match | 2084 um^2 | suppression at the trimmed code (`trim`) | 45.1 dB | 38.6 dB, ff_hot | 5 min 15 s |
 | `cap_dac` | 0 | match | 29522 um^2 | suppression at the trimmed code (`trim`) | 47.9 dB | 38.1 dB, ff_hot | 6 min 0 s |
 
