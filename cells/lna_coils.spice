@@ -20,7 +20,8 @@ rs2  ns2  vss  0.503
 * Drain tank
 * ----------------------------------------------------------------------------
 
-* 7 nH, resonates the drain and tap capacitance at 2.14 GHz
+* 7 nH, resonates the drain, tap and detector capacitance near 2.14 GHz
+* at tt, with no tuning capacitor
 ld1  vdd  nd1  7n
 rd1  nd1  dp   8.796
 * 7 nH, matches ld1

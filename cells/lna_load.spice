@@ -14,17 +14,6 @@ xc1  dp   outp  sky130_fd_pr__cap_mim_m3_1  w=15.1  l=15.1
 xc2  dn   outn  sky130_fd_pr__cap_mim_m3_1  w=15.1  l=15.1
 
 * ----------------------------------------------------------------------------
-* Tuning
-* ----------------------------------------------------------------------------
-* The tuning capacitor is split into two crossed halves so that each drain
-* carries the same bottom-plate load.
-
-* 25 fF, half of the 50 fF that centres the tank
-xc3  dp   dn    sky130_fd_pr__cap_mim_m3_1  w=3.45  l=3.45
-* 25 fF, crossed half
-xc4  dn   dp    sky130_fd_pr__cap_mim_m3_1  w=3.45  l=3.45
-
-* ----------------------------------------------------------------------------
 * Output return
 * ----------------------------------------------------------------------------
 * The outputs would float at DC behind the tap. These resistors return them

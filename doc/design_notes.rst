@@ -35,12 +35,29 @@ made them. All are schematic simulations unless stated.
 
 1.7 Gain under 12 dB at ss_hot
    The sign-off run on the extracted core gave 11.72 dB at ss_hot (``rx``, worst quadrant), and
-   ``lna_core``'s own configuration 11.75 dB there (``lna``, canceller at code 0). Before the
-   detector rework was merged the same corner gave 13.7 dB (``rx``, schematic) and 13.28 dB
-   (``lna``, extracted). Cause: not confirmed. The reworked detector loads each drain with about
-   90 fF through its coupling capacitors, against about 70 fF before, and its pairs and gate
-   bias changed too, so the drain tank's tuning and loss at the slow, hot corner are the first
-   suspects. Not fixed.
+   ``lna_core``'s own configuration 11.75 dB there (``lna``, canceller at code 0), against 13.7
+   dB and 13.28 dB before the detector rework. Cause: the drain tank had drifted below the band.
+   A sweep of the ``lna`` deck from 1.5 to 2.9 GHz put the gain peak at 2.025 GHz at tt and
+   1.925 GHz at both ss corners (cap high), where the receive band sits on the skirt. The
+   reworked detector, whose 1 pF coupling capacitors load each drain with about 90 fF, and the
+   extracted core had added the capacitance that the 50 fF tuning capacitor of ``lna_load`` was
+   sized to supply. Fix: the tuning capacitor is removed, which puts the peak at 2.15 GHz at tt,
+   2.05 GHz at ss and 2.25 to 2.275 GHz at ff. The table gives the gain at 2.14 GHz against the
+   tuning capacitance (``lna`` deck with the frequency sweep, extracted ``lna_core``).
+
+   =========== ======= ======= ======= ======= =======
+   Tuning      tt      ss_cold ss_hot  ff_cold ff_hot
+   =========== ======= ======= ======= ======= =======
+   50 fF       13.93   13.33   11.76   15.76   13.52
+   32 fF       14.46   14.03   12.46   15.79   13.56
+   16 fF       14.78   14.60   13.03   15.62   13.40
+   none        14.95   15.13   13.57   15.28   13.07
+   =========== ======= ======= ======= ======= =======
+
+   With no tuning capacitor the least gain is 13.07 dB at ff_hot, the most of the four. The
+   ``rx`` bench then gives 13.50 dB at ff_hot, 13.53 dB at ss_hot and 15.07 dB at tt, with the
+   noise figure at 5.23, 5.25 and 4.33 dB (``signoff sim signoff/becanto.toml rx``, extracted
+   core), and ``stability`` keeps mu at 1.028 or more at ss_hot, ss_cold and ff_hot.
 
 2. Canceller
 ------------
