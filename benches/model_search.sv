@@ -96,8 +96,22 @@ module model_search;
     // Grid
     // ------------------------------------------------------------------------
 
+    // load parts at a few codes, to compare with the fit's own network
+    localparam int CHECKS = 8;
+    int check_i [CHECKS] = '{0, 63, -63, 25, 7, -1, 1, 40};
+    int check_q [CHECKS] = '{0, 63, 13, -40, 0, -1, 63, -63};
+
+    task automatic print_parts();
+        real t_re, t_im, l_re, l_im;
+        for (int index = 0; index < CHECKS; index++) begin
+            model.parts(check_i[index], check_q[index], t_re, t_im, l_re, l_im);
+            $display("parts %0d %0d %0.9e %0.9e %0.9e %0.9e", check_i[index], check_q[index], t_re, t_im, l_re, l_im);
+        end
+    endtask
+
     initial begin
         if ($value$plusargs("parameters=%s", parameters)) model.load(parameters);
+        if ($test$plusargs("check")) print_parts();
         void'($value$plusargs("phase_step=%d", phase_step));
         for (int amplitude = 0; amplitude < AMPLITUDES; amplitude++)
             for (int phase = 0; phase < PHASES; phase += phase_step)

@@ -41,18 +41,22 @@ module frontend_model #(
     real r_split_q    = 70.0;       // CR arm resistor, ohm
     real c_txin       = 30.0e-15;   // txin to ground, F
 
-    // one divider (both are the same cell)
-    real c_unit       = 21.1e-15;   // unit capacitor, F
-    real r_unit       = 500.0;      // bottom-plate switch of one unit, ohm
-    real c_bottom [6] = '{15.0e-15, 20.0e-15, 30.0e-15, 50.0e-15, 80.0e-15, 130.0e-15};
-    real c_in         = 150.0e-15;  // divider input to ground, F
-    real c_top        = 230.0e-15;  // top plate wiring and switches to ground, F
-    real c_ref        = 120.0e-15;  // reference plate wiring and switches to ground, F
-    real c_top_ref    = 31.0e-15;   // top to reference plate, F
+    // one divider (both are the same cell), bit k holding 2^k units
+    real c_unit   [6] = '{21.1e-15, 21.1e-15, 21.1e-15, 21.1e-15, 21.1e-15, 21.1e-15};  // F a unit
+    real r_unit   [6] = '{500.0, 500.0, 500.0, 500.0, 500.0, 500.0};                  // ohm a unit switch
+    real c_dummy  [6] = '{10.5e-15, 10.5e-15, 10.5e-15, 10.5e-15, 10.5e-15, 10.5e-15};  // F a unit dummy
+    real c_bottom [6] = '{15.0e-15, 20.0e-15, 30.0e-15, 50.0e-15, 80.0e-15, 130.0e-15}; // F a bit
+    real c_in      = 150.0e-15;     // input to ground, F
+    real c_top     = 230.0e-15;     // top plate to ground, F
+    real c_ref     = 1.45e-12;      // reference array and its wiring to ground, F
+    real c_top_ref = 31.0e-15;      // top to reference plate, F
+    real c_in_top  = 5.0e-15;       // input to top plate, F
+    real c_off     = 1.0e-15;       // open input switch a unit, F
 
     // reversers
-    real r_rev        = 6.0;        // one switch, ohm
-    real c_loop       = 150.0e-15;  // each of cp and cn to ground, F
+    real r_rev     = 6.0;           // closed switch, ohm
+    real c_rev_off = 20.0e-15;      // open switch, F
+    real c_loop    = 150.0e-15;     // each of cp and cn to ground, F
 
     // L2 side seen from the L3 terminals, per nominal leakage at 0 degrees
     real z_loop_re    = 16.0,     z_loop_im  = 80.0;      // ohm
@@ -177,57 +181,72 @@ module frontend_model #(
     // ------------------------------------------------------------------------
     // Divider with its reverser
     // ------------------------------------------------------------------------
-    // Nodes in 0, cp 1, cn 2, top 3, ref 4. Bit k holds 2^k units. An on unit
-    // runs from in through its switch to the bottom plate (c_bottom to
-    // ground) and through its capacitor to top; the bottom plate is folded
-    // by a T to pi conversion. An off unit hangs from top to a grounded
-    // bottom plate, and its dummy (two units in series behind a switch)
-    // loads in instead. The reverser joins top to cp and ref to cn, or
-    // crossed. Left as a 3 x 3 matrix on (in, cp, cn).
+    // Nodes in 0, cp 1, cn 2, top 3, ref 4. An on bit runs from in through its
+    // switches to the bottom plate (c_bottom to ground) and through its
+    // units to top. An off bit hangs from top to a bottom plate grounded
+    // through its switches, which the open input switch couples to in, and
+    // its dummy loads in instead. Each bottom plate is a star folded into
+    // the three nodes around it (star to mesh: y_a y_b / sum). The reverser
+    // joins top to cp and ref to cn, or crossed. Left as a 3 x 3 matrix on
+    // (in, cp, cn).
 
     real divider_re [CODES * 9], divider_im [CODES * 9];
 
     task automatic reduce_divider(input int code);
         int  magnitude;
-        real g, b_unit, b_bottom, s_re, s_im, d, t_re, t_im, b_dummy;
+        real g, b_unit, b_bottom, b_off, b_dummy, s_re, s_im, d, t_re, t_im;
         magnitude = code < 0 ? -code : code;
         clear_matrix();
         capacitor(0, -1, c_in);
         capacitor(3, -1, c_top);
-        capacitor(4, -1, c_ref + 63.0 * c_unit);
+        capacitor(4, -1, c_ref);
         capacitor(3, 4, c_top_ref);
+        capacitor(0, 3, c_in_top);
 
         for (int k = 0; k < 6; k++) begin
-            g        = (2.0 ** k) / r_unit;
-            b_unit   = OMEGA * (2.0 ** k) * c_unit;
+            g        = (2.0 ** k) / r_unit[k];
+            b_unit   = OMEGA * (2.0 ** k) * c_unit[k];
             b_bottom = OMEGA * c_bottom[k];
-            s_re     = g;
-            s_im     = b_unit + b_bottom;
-            d        = s_re * s_re + s_im * s_im;
             if ((magnitude >> k) & 1) begin
-                // in to top j g b_unit / S, in to ground j g b_bottom / S,
-                // top to ground -b_unit b_bottom / S
+                // star at the bottom plate: in (g), top (j b_unit), ground (j b_bottom)
+                s_re = g;
+                s_im = b_unit + b_bottom;
+                d    = s_re * s_re + s_im * s_im;
                 stamp(0, 3, g * b_unit * s_im / d, g * b_unit * s_re / d);
                 stamp(0, -1, g * b_bottom * s_im / d, g * b_bottom * s_re / d);
                 stamp(3, -1, -b_unit * b_bottom * s_re / d, b_unit * b_bottom * s_im / d);
             end else begin
-                // top to ground j b_unit (g + j b_bottom) / S
-                t_re = -b_unit * b_bottom;
+                // star at the bottom plate: in (j b_off), top (j b_unit), ground (g + j b_bottom)
+                b_off = OMEGA * (2.0 ** k) * c_off;
+                s_re  = g;
+                s_im  = b_off + b_unit + b_bottom;
+                d     = s_re * s_re + s_im * s_im;
+                stamp(0, 3, -b_off * b_unit * s_re / d, b_off * b_unit * s_im / d);
+                t_re = -b_off * b_bottom;                   // j b_off (g + j b_bottom)
+                t_im = b_off * g;
+                stamp(0, -1, (t_re * s_re + t_im * s_im) / d, (t_im * s_re - t_re * s_im) / d);
+                t_re = -b_unit * b_bottom;                  // j b_unit (g + j b_bottom)
                 t_im = b_unit * g;
                 stamp(3, -1, (t_re * s_re + t_im * s_im) / d, (t_im * s_re - t_re * s_im) / d);
-                // dummy: g in series with j b_unit / 2
-                b_dummy = b_unit / 2.0;
+
+                // dummy: its switch in series with j b_dummy
+                b_dummy = OMEGA * (2.0 ** k) * c_dummy[k];
                 d = g * g + b_dummy * b_dummy;
                 stamp(0, -1, g * b_dummy * b_dummy / d, g * g * b_dummy / d);
             end
         end
 
+        // reverser, closed switches and open ones
         if (code < 0) begin
             resistor(3, 2, r_rev);
             resistor(4, 1, r_rev);
+            capacitor(3, 1, c_rev_off);
+            capacitor(4, 2, c_rev_off);
         end else begin
             resistor(3, 1, r_rev);
             resistor(4, 2, r_rev);
+            capacitor(3, 2, c_rev_off);
+            capacitor(4, 1, c_rev_off);
         end
         kron(5, 3, 5);
         for (int index = 0; index < 9; index++) begin
@@ -448,7 +467,7 @@ module frontend_model #(
     // One "name value" pair a line, every parameter present exactly once;
     // list entries are written name_0, name_1 and so on.
 
-    localparam int PARAMETERS = 38;
+    localparam int PARAMETERS = 57;
 
     task automatic assign_parameter(input reg [8*32:1] name, input real value, inout bit [63:0] seen);
         int slot;
@@ -457,40 +476,59 @@ module frontend_model #(
             "c_split_q":      begin slot =  1; c_split_q      = value; end
             "r_split_q":      begin slot =  2; r_split_q      = value; end
             "c_txin":         begin slot =  3; c_txin         = value; end
-            "c_unit":         begin slot =  4; c_unit         = value; end
-            "r_unit":         begin slot =  5; r_unit         = value; end
-            "c_bottom_0":     begin slot =  6; c_bottom[0]    = value; end
-            "c_bottom_1":     begin slot =  7; c_bottom[1]    = value; end
-            "c_bottom_2":     begin slot =  8; c_bottom[2]    = value; end
-            "c_bottom_3":     begin slot =  9; c_bottom[3]    = value; end
-            "c_bottom_4":     begin slot = 10; c_bottom[4]    = value; end
-            "c_bottom_5":     begin slot = 11; c_bottom[5]    = value; end
-            "c_in":           begin slot = 12; c_in           = value; end
-            "c_top":          begin slot = 13; c_top          = value; end
-            "c_ref":          begin slot = 14; c_ref          = value; end
-            "c_top_ref":      begin slot = 15; c_top_ref      = value; end
-            "r_rev":          begin slot = 16; r_rev          = value; end
-            "c_loop":         begin slot = 17; c_loop         = value; end
-            "z_loop_re":      begin slot = 18; z_loop_re      = value; end
-            "z_loop_im":      begin slot = 19; z_loop_im      = value; end
-            "e_loop_re":      begin slot = 20; e_loop_re      = value; end
-            "e_loop_im":      begin slot = 21; e_loop_im      = value; end
-            "h_open_re":      begin slot = 22; h_open_re      = value; end
-            "h_open_im":      begin slot = 23; h_open_im      = value; end
-            "g_port_re":      begin slot = 24; g_port_re      = value; end
-            "g_port_im":      begin slot = 25; g_port_im      = value; end
-            "drain_per_load": begin slot = 26; drain_per_load = value; end
-            "det_idle_0":     begin slot = 27; det_idle[0]    = value; end
-            "det_idle_1":     begin slot = 28; det_idle[1]    = value; end
-            "det_slope_0":    begin slot = 29; det_slope[0]   = value; end
-            "det_slope_1":    begin slot = 30; det_slope[1]   = value; end
-            "det_span_0":     begin slot = 31; det_span[0]    = value; end
-            "det_span_1":     begin slot = 32; det_span[1]    = value; end
-            "det_knee_0":     begin slot = 33; det_knee[0]    = value; end
-            "det_knee_1":     begin slot = 34; det_knee[1]    = value; end
-            "cmp_offset":     begin slot = 35; cmp_offset     = value; end
-            "cmp_sigma_0":    begin slot = 36; cmp_sigma[0]   = value; end
-            "cmp_sigma_1":    begin slot = 37; cmp_sigma[1]   = value; end
+            "c_unit_0":       begin slot =  4; c_unit[0]      = value; end
+            "c_unit_1":       begin slot =  5; c_unit[1]      = value; end
+            "c_unit_2":       begin slot =  6; c_unit[2]      = value; end
+            "c_unit_3":       begin slot =  7; c_unit[3]      = value; end
+            "c_unit_4":       begin slot =  8; c_unit[4]      = value; end
+            "c_unit_5":       begin slot =  9; c_unit[5]      = value; end
+            "r_unit_0":       begin slot = 10; r_unit[0]      = value; end
+            "r_unit_1":       begin slot = 11; r_unit[1]      = value; end
+            "r_unit_2":       begin slot = 12; r_unit[2]      = value; end
+            "r_unit_3":       begin slot = 13; r_unit[3]      = value; end
+            "r_unit_4":       begin slot = 14; r_unit[4]      = value; end
+            "r_unit_5":       begin slot = 15; r_unit[5]      = value; end
+            "c_dummy_0":      begin slot = 16; c_dummy[0]     = value; end
+            "c_dummy_1":      begin slot = 17; c_dummy[1]     = value; end
+            "c_dummy_2":      begin slot = 18; c_dummy[2]     = value; end
+            "c_dummy_3":      begin slot = 19; c_dummy[3]     = value; end
+            "c_dummy_4":      begin slot = 20; c_dummy[4]     = value; end
+            "c_dummy_5":      begin slot = 21; c_dummy[5]     = value; end
+            "c_bottom_0":     begin slot = 22; c_bottom[0]    = value; end
+            "c_bottom_1":     begin slot = 23; c_bottom[1]    = value; end
+            "c_bottom_2":     begin slot = 24; c_bottom[2]    = value; end
+            "c_bottom_3":     begin slot = 25; c_bottom[3]    = value; end
+            "c_bottom_4":     begin slot = 26; c_bottom[4]    = value; end
+            "c_bottom_5":     begin slot = 27; c_bottom[5]    = value; end
+            "c_in":           begin slot = 28; c_in           = value; end
+            "c_top":          begin slot = 29; c_top          = value; end
+            "c_ref":          begin slot = 30; c_ref          = value; end
+            "c_top_ref":      begin slot = 31; c_top_ref      = value; end
+            "c_in_top":       begin slot = 32; c_in_top       = value; end
+            "c_off":          begin slot = 33; c_off          = value; end
+            "r_rev":          begin slot = 34; r_rev          = value; end
+            "c_rev_off":      begin slot = 35; c_rev_off      = value; end
+            "c_loop":         begin slot = 36; c_loop         = value; end
+            "z_loop_re":      begin slot = 37; z_loop_re      = value; end
+            "z_loop_im":      begin slot = 38; z_loop_im      = value; end
+            "e_loop_re":      begin slot = 39; e_loop_re      = value; end
+            "e_loop_im":      begin slot = 40; e_loop_im      = value; end
+            "h_open_re":      begin slot = 41; h_open_re      = value; end
+            "h_open_im":      begin slot = 42; h_open_im      = value; end
+            "g_port_re":      begin slot = 43; g_port_re      = value; end
+            "g_port_im":      begin slot = 44; g_port_im      = value; end
+            "drain_per_load": begin slot = 45; drain_per_load = value; end
+            "det_idle_0":     begin slot = 46; det_idle[0]    = value; end
+            "det_idle_1":     begin slot = 47; det_idle[1]    = value; end
+            "det_slope_0":    begin slot = 48; det_slope[0]   = value; end
+            "det_slope_1":    begin slot = 49; det_slope[1]   = value; end
+            "det_span_0":     begin slot = 50; det_span[0]    = value; end
+            "det_span_1":     begin slot = 51; det_span[1]    = value; end
+            "det_knee_0":     begin slot = 52; det_knee[0]    = value; end
+            "det_knee_1":     begin slot = 53; det_knee[1]    = value; end
+            "cmp_offset":     begin slot = 54; cmp_offset     = value; end
+            "cmp_sigma_0":    begin slot = 55; cmp_sigma[0]   = value; end
+            "cmp_sigma_1":    begin slot = 56; cmp_sigma[1]   = value; end
             default: $fatal(1, "frontend_model: unknown parameter %0s", name);
         endcase
         if (seen[slot]) $fatal(1, "frontend_model: parameter %0s given twice", name);
