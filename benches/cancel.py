@@ -7,7 +7,8 @@ import sys
 
 import numpy as np
 
-from becanto import deck, measure, spice, trim
+from becanto import deck, measure, model_fit, spice, trim
+from benches import model as model_bench
 
 CLOCK = 20e-9
 EN_RISE = 100e-9
@@ -126,6 +127,32 @@ def worst_phase(header, netlist, folder, vdd):
     return measure.worst_case(results, key=lambda result: result[2], lowest=True)
 
 
+def model_at(header, netlist, folder, vdd, phase, code, held_power):
+    """The model's residual at the held code, from a fit of this bench's own.
+
+    The canceller is fitted alone on the model bench's code grid, and with
+    L3 closed on the held code and its neighbours. Returns the
+    model's power at the load, and its vector error against AC of the
+    transistors at the held code over the transistors' held residual.
+    """
+    grid = model_bench.grid_codes()
+    probe_text = model_bench.probe_preamble(header, netlist, folder)
+    open_circuit, impedance = model_bench.thevenin(grid, probe_text, folder, "cancel_model_open", vdd)
+    signs = tuple(1 if value >= 0 else -1 for value in code)
+    near = [(0, 0)] + [pair for pair in model_fit.window(code, signs, half=1) if pair != (0, 0)]
+    closed_text = model_bench.closed_preamble(header, netlist, folder)
+    transmit, leakage = model_bench.closed_parts(near, closed_text, folder, "cancel_model_closed", vdd)
+    element, loop, _ = model_fit.fit_canceller(grid, open_circuit, impedance, closed=(near, transmit, leakage))
+
+    turn = np.exp(1j * np.radians(phase))
+    model_t, model_l = model_fit.load_parts(element, loop, [code])
+    model_v = model_t[0] + turn * model_l[0]
+    index = near.index(tuple(code))
+    ac_v = transmit[index] + turn * leakage[index]
+    held_v = np.sqrt(2.0 * deck.LOAD_OHM * held_power)
+    return abs(model_v) ** 2 / (2.0 * deck.LOAD_OHM), abs(model_v - ac_v) / held_v
+
+
 def main():
     env = spice.environment()
     folder = pathlib.Path(env["SIGNOFF_DIR"])
@@ -170,6 +197,11 @@ def main():
     print(f"code_i = {final[0]}")
     print(f"code_q = {final[1]}")
     print(f"held_suppression_db = {10 * np.log10(power_off / held[-1]):.3f}")
+
+    # Model at the held code
+    model_power, fit_ratio = model_at(header, netlist, folder, vdd, phase, final, held[-1])
+    print(f"model_error_db = {abs(measure.db_ratio(model_power, held[-1])):.3f}")
+    print(f"held_fit_ratio = {fit_ratio:.4f}")
     return 0
 
 

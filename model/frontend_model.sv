@@ -72,6 +72,7 @@ module frontend_model #(
     real det_slope [2] = '{2.0, 0.25};    // fall per square volt of drain amplitude at small signal
     real det_span  [2] = '{0.8, 0.8};     // largest fall
     real det_knee  [2] = '{2.0, 2.0};     // sharpness of the compression
+    real det_tail  [2] = '{0.0, 0.0};     // linear fall once compressed, V per V
 
     // comparator, referred to det
     real cmp_offset   = 0.0;        // V, positive favours cmp = 1
@@ -410,15 +411,17 @@ module frontend_model #(
     // ------------------------------------------------------------------------
     // Detector
     // ------------------------------------------------------------------------
-    // Square law at small signal, compressing to a largest fall of det_span:
+    // Square law at small signal, compressing to a largest fall of det_span,
+    // and a linear tail that the pair keeps once compressed:
     //   u   = det_slope A^2
-    //   det = det_idle - u / (1 + (u / det_span)^det_knee)^(1 / det_knee)
+    //   det = det_idle - u / (1 + (u / det_span)^det_knee)^(1 / det_knee) - det_tail A
     // with A the differential drain amplitude, drain_per_load |V(load)|.
 
     function automatic real detector_law(input real drain, input int level);
         real u;
         u = det_slope[level] * drain * drain;
-        return det_idle[level] - u / (1.0 + (u / det_span[level]) ** det_knee[level]) ** (1.0 / det_knee[level]);
+        return det_idle[level] - u / (1.0 + (u / det_span[level]) ** det_knee[level]) ** (1.0 / det_knee[level])
+               - det_tail[level] * drain;
     endfunction
 
     task automatic det_now(output real volt);
@@ -467,7 +470,7 @@ module frontend_model #(
     // One "name value" pair a line, every parameter present exactly once;
     // list entries are written name_0, name_1 and so on.
 
-    localparam int PARAMETERS = 57;
+    localparam int PARAMETERS = 59;
 
     task automatic assign_parameter(input reg [8*32:1] name, input real value, inout bit [63:0] seen);
         int slot;
@@ -526,9 +529,11 @@ module frontend_model #(
             "det_span_1":     begin slot = 51; det_span[1]    = value; end
             "det_knee_0":     begin slot = 52; det_knee[0]    = value; end
             "det_knee_1":     begin slot = 53; det_knee[1]    = value; end
-            "cmp_offset":     begin slot = 54; cmp_offset     = value; end
-            "cmp_sigma_0":    begin slot = 55; cmp_sigma[0]   = value; end
-            "cmp_sigma_1":    begin slot = 56; cmp_sigma[1]   = value; end
+            "det_tail_0":     begin slot = 54; det_tail[0]    = value; end
+            "det_tail_1":     begin slot = 55; det_tail[1]    = value; end
+            "cmp_offset":     begin slot = 56; cmp_offset     = value; end
+            "cmp_sigma_0":    begin slot = 57; cmp_sigma[0]   = value; end
+            "cmp_sigma_1":    begin slot = 58; cmp_sigma[1]   = value; end
             default: $fatal(1, "frontend_model: unknown parameter %0s", name);
         endcase
         if (seen[slot]) $fatal(1, "frontend_model: parameter %0s given twice", name);
