@@ -385,7 +385,7 @@ def fit_detector(drain, det):
     # square law from the smallest levels, span from the largest fall
     small = max(2, drain.size // 4)
     slope = max(-float(np.polyfit(drain[:small] ** 2, det[:small], 1)[0]), 1e-6)
-    start = [0.0, math.log(slope), math.log(1.2 * fall[-1]), math.log(2.0), math.log(1e-3 * fall[-1] / drain[-1])]
+    start = [0.0, math.log(slope), math.log(1.2 * fall[-1]), math.log(2.0), math.log(0.05 * fall[-1] / drain[-1])]
 
     def values(x):
         return (det[0] + x[0], *(math.exp(value) for value in x[1:]))
