@@ -46,8 +46,15 @@ $(EXTRACTED_DIR)/merged/%.spice: $(LAYOUT_DIR)/%.mag becanto/extraction.py
 	$(SIGNOFF) extract signoff/$*.toml $*
 	$(PYTHON) -m becanto.extraction $(EXTRACTED_DIR)/$*.spice $@
 
-plots: layout
+# The search curves come from the cancel runs of the last make check.
+CHECK_CANCEL := build/signoff/becanto/spec/cancel
+CURVES_TXT   := build/signoff/becanto.sim.curves/spec/curves/tt/curves.txt
+
+plots: all
 	klayout -zz -r doc/plot_layout.py -rd cells="$(LAYOUTS)"
+	$(PYTHON) -m pip install -q -r doc/requirements.txt
+	$(SIGNOFF) sim signoff/becanto.toml curves --corner tt
+	$(PYTHON) doc/plot_curves.py $(CURVES_TXT) $(CHECK_CANCEL) doc
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -87,14 +94,15 @@ clock-kicks: all
 trim-basin: all
 	$(SIGNOFF) sim signoff/becanto.toml basin --corner ss_hot
 
-# Each block's shortest bench at the crossings; ss_cold is slow, cold and at
-# the low supply already.
+# Each block's shortest bench at the crossings. ss_cold is slow, cold and at
+# the low supply already. The rank rows run one mismatch sample a corner,
+# because a count of 0 would leave them out.
 CROSSING_CORNERS := ss_cold,ff_hot_low,ff_passive_high,ss_passive_low
 CROSSING_BENCHES := canceller trim rx stability rank
 
 crossings: all
 	mkdir -p build/crossings
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 1 \
 	    | tee build/crossings/crossings.log
 
 clean:

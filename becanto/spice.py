@@ -2,6 +2,7 @@
 # spice.py    ngspice runs and their outputs
 # ----------------------------------------------------------------------------
 
+import collections
 import os
 import pathlib
 import re
@@ -37,6 +38,19 @@ def environment():
         if not pathlib.Path(found[name]).is_file():
             raise SpiceError(f"${name} names no file: {found[name]}")
     return found
+
+
+Setting = collections.namedtuple("Setting", "folder vdd temp header netlist")
+
+
+def setting():
+    """Run folder, supply, temperature, header and netlist of a command bench."""
+    env = environment()
+    try:
+        vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
+    except ValueError as error:
+        raise SpiceError(f"unparsed supply or temperature: {error}") from error
+    return Setting(pathlib.Path(env["SIGNOFF_DIR"]), vdd, temp, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
 
 
 def run(deck, folder, name, timeout=AC_TIMEOUT):

@@ -2,7 +2,6 @@
 # basin.py    Trim at the leakage phase of a recorded wrong basin
 # ----------------------------------------------------------------------------
 
-import pathlib
 import sys
 
 from becanto import spice, trim
@@ -13,10 +12,7 @@ PHASE_DEG = 150.0
 
 
 def main():
-    env = spice.environment()
-    folder = pathlib.Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    folder, vdd, _, header, netlist = spice.setting()
 
     evaluate = trim.evaluator(trim.phase_netlist(header, netlist, folder, PHASE_DEG), folder, "basin", vdd)
     code, suppression = trim.trimmed(evaluate)

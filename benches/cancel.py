@@ -2,7 +2,6 @@
 # cancel.py    Whole-circuit calibration with the search logic
 # ----------------------------------------------------------------------------
 
-import pathlib
 import sys
 
 import numpy as np
@@ -127,10 +126,7 @@ def worst_phase(header, netlist, folder, vdd):
 
 
 def main():
-    env = spice.environment()
-    folder = pathlib.Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    folder, vdd, _, header, netlist = spice.setting()
     image = deck.logic_image(folder)
 
     # AC trim at every phase, transient at the worst

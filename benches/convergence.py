@@ -2,7 +2,6 @@
 # convergence.py    Integration step of the cancel transient
 # ----------------------------------------------------------------------------
 
-import pathlib
 import sys
 
 from becanto import deck, measure, spice, trim
@@ -34,14 +33,11 @@ def forced_transient(method, step):
 
 
 def main():
-    env = spice.environment()
-    folder = pathlib.Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    folder, vdd, _, header, netlist = spice.setting()
     phase = deck.CANCEL_PHASE_DEG
 
     # AC optimum, then a code where the search typically ends
-    trim_text = deck.preamble("convergence trim", header, netlist, folder) + deck.fixture(phase, deck.code_levels(0, 0))
+    trim_text = trim.phase_netlist(header, netlist, folder, phase)
     optimum, _ = trim.trim(trim.evaluator(trim_text, folder, "convergence_trim", vdd))
     code = (trim.clamp(optimum[0] + OFFSET[0]), trim.clamp(optimum[1] + OFFSET[1]))
     ac = trim.residuals([code], trim_text, folder, "convergence_ac", vdd)[0]

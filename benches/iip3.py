@@ -2,7 +2,6 @@
 # iip3.py    Two-tone third-order intercept of the receive path
 # ----------------------------------------------------------------------------
 
-import pathlib
 import sys
 
 from becanto import deck, measure, spice
@@ -43,9 +42,7 @@ def transient_script():
 
 
 def main():
-    env = spice.environment()
-    folder = pathlib.Path(env["SIGNOFF_DIR"])
-    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    folder, _, _, header, netlist = spice.setting()
 
     text = deck.preamble("iip3 two tones", header, netlist, folder) + two_tone_fixture() + transient_script()
     spice.run(text, folder, "iip3", timeout=spice.TRANSIENT_TIMEOUT)

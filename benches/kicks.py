@@ -2,7 +2,6 @@
 # kicks.py    Clock-synchronous kicks at the transmit frequency
 # ----------------------------------------------------------------------------
 
-import pathlib
 import sys
 
 from becanto import deck, measure, spice, trim
@@ -39,14 +38,10 @@ def kick_fixture(code):
 
 
 def main():
-    env = spice.environment()
-    folder = pathlib.Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    folder, vdd, _, header, netlist = spice.setting()
 
     # Leakage at the load with the canceller off, and the trimmed code
-    trim_text = deck.preamble("kicks trim", header, netlist, folder) + deck.fixture(
-        deck.CANCEL_PHASE_DEG, deck.code_levels(0, 0))
+    trim_text = trim.phase_netlist(header, netlist, folder, deck.CANCEL_PHASE_DEG)
     code, residual = trim.trim(trim.evaluator(trim_text, folder, "kicks_trim", vdd))
     off = trim.residuals([(0, 0)], trim_text, folder, "kicks_off", vdd)[0]
     power_off = abs(off) ** 2 / (2 * deck.LOAD_OHM)

@@ -2,7 +2,6 @@
 # rank.py    Detector and comparator ranking of residual steps
 # ----------------------------------------------------------------------------
 
-import pathlib
 import sys
 
 import numpy as np
@@ -152,14 +151,10 @@ def transient_script(stop, largest):
 
 
 def main(largest=20e-12):
-    env = spice.environment()
-    folder = pathlib.Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    folder, vdd, _, header, netlist = spice.setting()
 
     # AC trim of the nominal leakage
-    text = deck.preamble("rank trim", header, netlist, folder) + deck.fixture(
-        deck.CANCEL_PHASE_DEG, deck.code_levels(0, 0))
+    text = trim.phase_netlist(header, netlist, folder, deck.CANCEL_PHASE_DEG)
     code, _ = trim.trim(trim.evaluator(text, folder, "rank_trim", vdd))
 
     # Decision noise at that code

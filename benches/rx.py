@@ -2,7 +2,6 @@
 # rx.py    Gain, noise figure and match at the trimmed code
 # ----------------------------------------------------------------------------
 
-import pathlib
 import sys
 
 from becanto import deck, measure, spice, trim
@@ -48,15 +47,7 @@ def small_signal(netlist_text, folder, name, temp_c):
 
 
 def main():
-    env = spice.environment()
-    folder = pathlib.Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    temp = float(env["SIGNOFF_TEMP"])
-    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-
-    def trim_netlist(phase):
-        return (deck.preamble(f"rx trim at {phase:.1f} deg", header, netlist, folder) +
-                deck.fixture(phase, deck.code_levels(0, 0)))
+    folder, vdd, temp, header, netlist = spice.setting()
 
     def rx_netlist(code, primary_open=False):
         return (deck.preamble("rx small signal", header, netlist, folder, primary_open) +
@@ -64,7 +55,7 @@ def main():
 
     # Leakage phases on the four bisectors
     probes = list(trim.PROBES)
-    values = trim.residuals(probes, trim_netlist(0.0), folder, "rx_probe", vdd)
+    values = trim.residuals(probes, trim.phase_netlist(header, netlist, folder, 0.0), folder, "rx_probe", vdd)
     phases = trim.bisector_phases(probes, values, 0.0)
 
     # Primary open
@@ -75,7 +66,7 @@ def main():
     log = []
     for signs, (phase, _) in phases.items():
         tag = f"{'p' if signs[0] > 0 else 'n'}{'p' if signs[1] > 0 else 'n'}"
-        code, _ = trim.trim(trim.evaluator(trim_netlist(phase), folder, f"rx_trim_{tag}", vdd))
+        code, _ = trim.trim(trim.evaluator(trim.phase_netlist(header, netlist, folder, phase), folder, f"rx_trim_{tag}", vdd))
         gain, s11, nf = small_signal(rx_netlist(code), folder, f"rx_{tag}", temp)
         gains.append(gain)
         s11s.append(s11)

@@ -120,9 +120,7 @@ def autozero_loop_gain(header, netlist, folder, mode, signs):
 
 
 def main():
-    env = spice.environment()
-    folder = pathlib.Path(env["SIGNOFF_DIR"])
-    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    folder, _, _, header, netlist = spice.setting()
 
     # Primary closed at code 0, and open
     found = []

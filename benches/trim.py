@@ -2,7 +2,6 @@
 # trim.py    AC suppression at the trimmed code, opposite signs
 # ----------------------------------------------------------------------------
 
-import pathlib
 import sys
 
 from becanto import measure, spice, trim
@@ -11,10 +10,7 @@ OPPOSITE = ((1, -1), (-1, 1))
 
 
 def main():
-    env = spice.environment()
-    folder = pathlib.Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    folder, vdd, _, header, netlist = spice.setting()
 
     # Trim with the null on each opposite-sign bisector
     results = trim.trims_at_phases(header, netlist, folder, vdd, OPPOSITE, "trim")
