@@ -201,3 +201,38 @@ def logic_image(folder, image=LOGIC, link="search_cosim.vvp"):
     with open(target, "rb"):
         pass
     return link
+
+
+# ----------------------------------------------------------------------------
+# Small-signal sweep
+# ----------------------------------------------------------------------------
+
+def small_signal_script(start, stop, points, noise_start, noise_stop, noise_points):
+    """AC of the load and port voltages, and .noise referred to the antenna source, echoed as rows."""
+    return "\n".join([
+        ".control",
+        "set num_threads=1",
+        f"ac lin {points} {start:g} {stop:g}",
+        "let vo_re = real(v(outp) - v(outn))",
+        "let vo_im = imag(v(outp) - v(outn))",
+        "let vp_re = real(v(rfin))",
+        "let vp_im = imag(v(rfin))",
+        "echo row vo_re $&vo_re",
+        "echo row vo_im $&vo_im",
+        "echo row vp_re $&vp_re",
+        "echo row vp_im $&vp_im",
+        f"noise v(outp,outn) vant lin {noise_points} {noise_start:g} {noise_stop:g}",
+        "let input_noise = noise1.inoise_spectrum",
+        "echo row input_noise $&input_noise",
+        ".endc", ".end", ""])
+
+
+def small_signal_rows(rows, name, points, noise_points):
+    """Load and port phasors and input noise densities from the echoed rows."""
+    for key, size in (("vo_re", points), ("vo_im", points), ("vp_re", points), ("vp_im", points),
+                      ("input_noise", noise_points)):
+        if len(rows.get(key, [])) != size:
+            raise ValueError(f"{name}: row {key} missing or of the wrong length")
+    load = [complex(re, im) for re, im in zip(rows["vo_re"], rows["vo_im"])]
+    port = [complex(re, im) for re, im in zip(rows["vp_re"], rows["vp_im"])]
+    return load, port, rows["input_noise"]

@@ -11,36 +11,14 @@ STOP_HZ = 2.7e9
 POINTS = 45
 
 
-def sweep_script():
-    return "\n".join([
-        ".control",
-        "set num_threads=1",
-        f"ac lin {POINTS} {START_HZ:g} {STOP_HZ:g}",
-        "let vo_re = real(v(outp) - v(outn))",
-        "let vo_im = imag(v(outp) - v(outn))",
-        "let vp_re = real(v(rfin))",
-        "let vp_im = imag(v(rfin))",
-        "echo row vo_re $&vo_re",
-        "echo row vo_im $&vo_im",
-        "echo row vp_re $&vp_re",
-        "echo row vp_im $&vp_im",
-        f"noise v(outp,outn) vant lin {POINTS} {START_HZ:g} {STOP_HZ:g}",
-        "let input_noise = noise1.inoise_spectrum",
-        "echo row input_noise $&input_noise",
-        ".endc", ".end", ""])
-
-
 def sweep(netlist_text, folder, name, temp_c):
     """Gain, S11 and noise figure at each point of the sweep."""
-    rows = spice.values(spice.run(netlist_text + sweep_script(), folder, name), "row")
-    for key in ("vo_re", "vo_im", "vp_re", "vp_im", "input_noise"):
-        if len(rows.get(key, [])) != POINTS:
-            raise spice.SpiceError(f"{name}: row {key} missing or short")
-    load = [complex(re, im) for re, im in zip(rows["vo_re"], rows["vo_im"])]
-    port = [complex(re, im) for re, im in zip(rows["vp_re"], rows["vp_im"])]
+    script = deck.small_signal_script(START_HZ, STOP_HZ, POINTS, START_HZ, STOP_HZ, POINTS)
+    rows = spice.values(spice.run(netlist_text + script, folder, name), "row")
+    load, port, noise = deck.small_signal_rows(rows, name, POINTS, POINTS)
     gain = [measure.power_gain_db(value, deck.LOAD_OHM, 1.0, deck.PORT_OHM) for value in load]
     s11 = [measure.reflection_db(value, 1.0) for value in port]
-    nf = [measure.noise_figure_db(value ** 2, deck.PORT_OHM, temp_c) for value in rows["input_noise"]]
+    nf = [measure.noise_figure_db(value ** 2, deck.PORT_OHM, temp_c) for value in noise]
     return gain, s11, nf
 
 

@@ -10,39 +10,14 @@ SWEEP_POINTS = 7
 RX_INDEX = 3
 
 
-def small_signal_script(temp_c):
-    """AC over 2.11 to 2.17 GHz and .noise at 2.14 GHz, echoed as rows."""
-    return "\n".join([
-        ".control",
-        "set num_threads=1",
-        f"ac lin {SWEEP_POINTS} 2.11e9 2.17e9",
-        "let vo_re = real(v(outp) - v(outn))",
-        "let vo_im = imag(v(outp) - v(outn))",
-        "let vp_re = real(v(rfin))",
-        "let vp_im = imag(v(rfin))",
-        "echo row vo_re $&vo_re",
-        "echo row vo_im $&vo_im",
-        "echo row vp_re $&vp_re",
-        "echo row vp_im $&vp_im",
-        f"noise v(outp,outn) vant lin 1 {deck.F_RX:g} {deck.F_RX:g}",
-        "let input_noise = inoise_spectrum",
-        "echo row input_noise $&input_noise",
-        ".endc", ".end", ""])
-
-
 def small_signal(netlist_text, folder, name, temp_c):
     """Gain at 2.14 GHz, worst S11 over the band and NF at 2.14 GHz."""
-    text = spice.run(netlist_text + small_signal_script(temp_c), folder, name)
-    rows = spice.values(text, "row")
-    for key, size in (("vo_re", SWEEP_POINTS), ("vo_im", SWEEP_POINTS), ("vp_re", SWEEP_POINTS),
-                      ("vp_im", SWEEP_POINTS), ("input_noise", 1)):
-        if len(rows.get(key, [])) != size:
-            raise spice.SpiceError(f"{name}: row {key} missing or short")
-    load = [complex(re, im) for re, im in zip(rows["vo_re"], rows["vo_im"])]
-    port = [complex(re, im) for re, im in zip(rows["vp_re"], rows["vp_im"])]
+    script = deck.small_signal_script(2.11e9, 2.17e9, SWEEP_POINTS, deck.F_RX, deck.F_RX, 1)
+    rows = spice.values(spice.run(netlist_text + script, folder, name), "row")
+    load, port, noise = deck.small_signal_rows(rows, name, SWEEP_POINTS, 1)
     gain = measure.power_gain_db(load[RX_INDEX], deck.LOAD_OHM, 1.0, deck.PORT_OHM)
     s11 = measure.worst([measure.reflection_db(value, 1.0) for value in port], lowest=False)
-    nf = measure.noise_figure_db(rows["input_noise"][0] ** 2, deck.PORT_OHM, temp_c)
+    nf = measure.noise_figure_db(noise[0] ** 2, deck.PORT_OHM, temp_c)
     return gain, s11, nf
 
 

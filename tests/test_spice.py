@@ -6,7 +6,7 @@ import pathlib
 
 import pytest
 
-from becanto import spice
+from becanto import deck, spice
 
 
 @pytest.fixture
@@ -47,3 +47,30 @@ def test_netlist_that_is_no_file_fails(signoff_env, monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     with pytest.raises(spice.SpiceError):
         spice.setting()
+
+
+# ----------------------------------------------------------------------------
+# Small-signal rows
+# ----------------------------------------------------------------------------
+
+def test_small_signal_rows_pair_real_and_imaginary_parts():
+    rows = {"vo_re": [1.0, 2.0], "vo_im": [-0.5, 0.25], "vp_re": [0.3, 0.4], "vp_im": [0.0, -0.1],
+            "input_noise": [2e-9]}
+    load, port, noise = deck.small_signal_rows(rows, "case", 2, 1)
+    assert load == [complex(1.0, -0.5), complex(2.0, 0.25)]
+    assert port == [complex(0.3, 0.0), complex(0.4, -0.1)]
+    assert noise == [2e-9]
+
+
+@pytest.mark.parametrize("key", ["vo_re", "vo_im", "vp_re", "vp_im", "input_noise"])
+def test_small_signal_rows_missing_row_fails(key):
+    rows = {"vo_re": [1.0], "vo_im": [0.0], "vp_re": [0.3], "vp_im": [0.0], "input_noise": [2e-9]}
+    del rows[key]
+    with pytest.raises(ValueError):
+        deck.small_signal_rows(rows, "case", 1, 1)
+
+
+def test_small_signal_rows_short_row_fails():
+    rows = {"vo_re": [1.0, 2.0], "vo_im": [0.0], "vp_re": [0.3, 0.4], "vp_im": [0.0, 0.0], "input_noise": [2e-9]}
+    with pytest.raises(ValueError):
+        deck.small_signal_rows(rows, "case", 2, 1)
