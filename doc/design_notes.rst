@@ -57,7 +57,11 @@ made them. All are schematic simulations unless stated.
    With no tuning capacitor the least gain is 13.07 dB at ff_hot, the most of the four. The
    ``rx`` bench then gives 13.50 dB at ff_hot, 13.53 dB at ss_hot and 15.07 dB at tt, with the
    noise figure at 5.23, 5.25 and 4.33 dB (``signoff sim signoff/becanto.toml rx``, extracted
-   core), and ``stability`` keeps mu at 1.028 or more at ss_hot, ss_cold and ff_hot.
+   core), and ``stability`` keeps mu at 1.028 or more at ss_hot, ss_cold and ff_hot. The price
+   is gain at 1.95 GHz, where the detector works: 1.3 dB less at tt and 1.8 dB less at both ff
+   corners, 0.1 to 0.2 dB at ss. ``rank`` at ff_hot with 20 seeds still makes no wrong decision,
+   and its least ``margin_sigma`` moves from 1.88 to 1.64 (4.25 to 4.09 at tt), so the margin
+   row stays as unmet as before.
 
 2. Canceller
 ------------
