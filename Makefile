@@ -95,14 +95,14 @@ trim-basin: all
 	$(SIGNOFF) sim signoff/becanto.toml basin --corner ss_hot
 
 # Each block's shortest bench at the crossings. ss_cold is slow, cold and at
-# the low supply already. The rank rows run one mismatch sample a corner,
-# because a count of 0 would leave them out.
+# the low supply already. The rank rows run two mismatch samples a corner,
+# the fewest that signoff takes, because a count of 0 leaves them out.
 CROSSING_CORNERS := ss_cold,ff_hot_low,ff_passive_high,ss_passive_low
 CROSSING_BENCHES := canceller trim rx stability rank
 
 crossings: all
 	mkdir -p build/crossings
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 1 \
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 2 \
 	    | tee build/crossings/crossings.log
 
 clean:
