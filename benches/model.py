@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import concurrent.futures
-import math
 import pathlib
 import subprocess
 import sys
@@ -285,10 +284,7 @@ def run_searches(folder, parameters):
 # ----------------------------------------------------------------------------
 
 def main():
-    env = spice.environment()
-    folder = pathlib.Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    folder, vdd, _, header, netlist = spice.setting()
     probe_text = probe_preamble(header, netlist, folder)
     closed_text = closed_preamble(header, netlist, folder)
     log = []
@@ -310,10 +306,10 @@ def main():
 
         # Windows about the nominal trim of each quadrant: the inner 3 x 3
         # codes join the fit, and the 5 x 5 judge it
-        inner, outer = {}, {}
+        inner, outer, centres = {}, {}, {}
         for signs in model_fit.QUADRANTS:
             phase = model_fit.bisector_phase(element, loop, signs)
-            centre = model_fit.model_optimum(element, loop, phase, signs)
+            centre = centres[signs] = model_fit.model_optimum(element, loop, phase, signs)
             inner[signs] = (phase, model_fit.window(centre, signs, half=1))
             outer[signs] = (phase, model_fit.window(centre, signs, half=2))
         near, judged = model_fit.window_pairs(inner), model_fit.window_pairs(outer)
@@ -332,7 +328,7 @@ def main():
         for signs, (phase, pairs) in outer.items():
             single = model_fit.window_error_pct(element, loop, {signs: (phase, pairs)}, judged,
                                                 judged_transmit, judged_leakage, reference)
-            log.append(f"window {signs} phase {phase:.2f} centre {pairs[len(pairs) // 2]} error {single:.3f}%")
+            log.append(f"window {signs} phase {phase:.2f} centre {centres[signs]} error {single:.3f}%")
 
         # Detector and comparator
         runs = {level: pool.submit(detector_run, level, header, netlist, folder, vdd) for level in (0, 1)}
