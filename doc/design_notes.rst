@@ -696,3 +696,115 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    reference level from resistor dividers across the supply. The latches of the comparator are
    reset by ``strobe`` every step, and their first decision is not judged by any bench, so no
    start-up run from a supply ramp is needed.
+
+7. Model
+--------
+
+``model/frontend_model.sv`` holds the analog path in real numbers. The canceller is a nodal
+network of fitted elements: the coupler's 50 ohm source, the RC-CR split, each divider bit by bit
+(unit capacitance, switch resistance, bottom-plate capacitance and dummy of each bit, the open
+input switch, the wiring of ``in``, ``top`` and ``ref``), the reversers (closed resistance, open
+capacitance) and the L2 side as a Thevenin source and impedance across ``cp`` and ``cn``. It is
+solved for each code pair by Kron reduction (the split once, each divider once a code, the loop
+once a pair), so the I weight moves with the Q code as on transistors. The receive path is a
+fixed ratio from the load to the drains, the detector a compressing square law with a linear tail
+in each range, and the comparator an offset and a seeded Gaussian draw per decision, both
+referred to ``det``. The ``model`` bench fits it at the corner and runs ``rtl/search.sv`` against
+it in Icarus from reset at every phase in 1 degree steps and -6 to +6 dB in 1 dB steps.
+
+The table below gives the fit's inputs, all from the corner's netlist.
+
+================================ ==============================================================
+Part                             Source
+================================ ==============================================================
+canceller elements               AC with L3 open: open-circuit voltage and impedance at ``cp``,
+                                 ``cn`` on 89 code pairs (16 drawn at random in each quadrant,
+                                 code 0, each bit alone in both signs), then on 3 x 3 codes about
+                                 the nominal trim of each quadrant, whose load phasors with L3
+                                 closed join the fit
+L2 side                          linear in the load phasors with L3 closed, given the canceller
+drain ratio                      AC at code 0, leakage alone
+detector law                     transient, tone at the antenna port from -50 to -15 dBm in
+                                 2.5 dB steps of 20 ns, each range, codes at 0
+comparator offset                same transient, eight known steps of ``det`` made by a current
+                                 into ``det`` between hold and strobe, from 8 to 0.15 mV
+decision noise                   ``.noise`` of the ``rank`` bench (estimate), each range
+================================ ==============================================================
+
+7.1 Model too slow for the search grid
+   Cause: a 9-node complex Gauss-Jordan solve for every code pair took 15 ms in Icarus, and the
+   4680 searches visit most of the 16129 code pairs, about 4 minutes of solving. Fix: the split
+   and each divider are reduced once a parameter set, the loop once a pair, and every pair's
+   result is kept. A pair takes about 1 ms, and the whole grid ran in under a minute of Icarus
+   at tt.
+
+7.2 Canceller fit with L3 closed did not converge
+   Cause: the loop is near resonance at 1.95 GHz (Z_c + z_loop about 33 + 29j ohm at tt), so a
+   2 ohm error in the canceller's impedance moves the load phasor by 5% and the element values
+   were poorly set by the load phasors alone. A fit of the first element set on them stopped at
+   7% of the leakage (rms) and 42% at codes 63/63, with a Levenberg-Marquardt search that
+   also stalled (7.4). Fix: the canceller is measured alone with the
+   primary open (open-circuit voltage and impedance at ``cp``, ``cn``), and the L2 side follows
+   from the closed-loop phasors by two linear least-squares steps. Given the transistors' own
+   Thevenin values, that L2 model reproduces the load phasors within 0.0005% of the leakage, so
+   the L2 side is exact and the error is the canceller's.
+
+7.3 One unit value could not describe the drawn divider
+   Cause: the extracted ``cap_dac`` carries bottom-plate wiring that couples to ``top`` (52 fF on
+   ``bot5``, 24 fF on ``bot4``), to ``in`` and to the other bits, and dummies with wiring of their
+   own, so each bit has its own effective unit. With one unit capacitance and one switch
+   resistance the fit of the open-primary values missed by up to 12% of the largest voltage
+   (tt, Levenberg-Marquardt). Fix: unit capacitance, switch
+   resistance, bottom-plate capacitance and dummy of each bit are fitted, together with the
+   open input switch, the top-to-input coupling and the open reverser switch. Some values are
+   not the drawn ones (a dummy of 0.24 pF a unit on bit 0, 0.27 pF of bottom plate on bit 3), as
+   they also absorb the couplings between bits that the network leaves out.
+
+7.4 Fit stopped far from its minimum
+   Cause: a Levenberg-Marquardt search with a forward-difference Jacobian stalled in this
+   37-element problem, and restarts from where it stopped kept gaining (1.3%, 0.2%, then 0.09%
+   rms). Fix: scipy's trust-region reflective least squares, with each element held within a
+   factor of e^6 of its schematic value.
+
+7.5 Detector law flat where the low range compresses
+   Cause: the law u / (1 + (u / span)^knee)^(1 / knee) levels off completely, while the low range
+   still falls 7 to 22 mV per 2.5 dB from -22.5 to -15 dBm. The fitted law missed by 14 mV and
+   gave 0.4 mV per step at the top of the range. Fix: a linear tail in the drain amplitude,
+   which brought the worst miss to 4.8 mV (tt, in the knee near -25 dBm). The high range stays
+   square law up to -15 dBm and misses by 0.04 mV, so its compression terms are left without
+   meaning by the fit.
+
+7.6 Search stalls where the reverser changes state
+   Cause: with one code at full scale, the other axis's code 0 can leave less than both codes
+   +1 and -1, because the crossed and straight reverser states do not meet at code 0 (code 0
+   itself passes 1.9% of the leakage at tt, through the open switches and couplings). The sign-
+   sign search then turns at 0 on both sides and holds there. AC of the transistors at tt
+   (extracted core, leakage at 179 degrees, Q code 63) gives 6.85 dB at I code 0 against 6.45 dB
+   at -1 and 6.56 dB at +1 (scratch AC on the ``model`` bench's netlist), while the model's best
+   code there, I -31, leaves 17.0 dB. The model reproduces the stall, and the search ends at
+   I 0, Q 63 with 6.2 dB at 181 degrees (``model``, tt). Of the 360 phases at the nominal
+   amplitude, 107 end under 19 dB at tt: 23 of them with a code held at 0 and 76 with a code at
+   full scale. Not fixed. The nominal row at tt is set by this stall, the rest by the range.
+
+7.7 Results
+   The table below gives the ``model`` bench (``signoff sim signoff/becanto.toml model``, extracted
+   core, one run a corner on a shared machine). Search is the worst over the whole grid, nominal
+   the worst over every phase at -23 dBm, and the run time is the whole bench, of which the
+   Icarus run of the 4680 searches took under a minute.
+
+   ======== ======== ======== ========== =================== ============ ======== =========
+   Corner   Search   Nominal  Fit error  Worst case          Below 19 dB  Offset   Run time
+                                                             at nominal
+   ======== ======== ======== ========== =================== ============ ======== =========
+   tt       2.4 dB   6.2 dB   1.64%      +6 dB, 179 deg,     107 of 360   -0.02 mV 10 min
+                                         I -6, Q 43
+   ss_hot   0.9 dB   3.0 dB   1.69%      +5 dB, 188 deg,     267 of 360   -0.01 mV 8 min
+                                         I 0, Q 23
+   ======== ======== ======== ========== =================== ============ ======== =========
+
+   The fit error is judged on 5 x 5 codes about each quadrant's nominal trim, whose inner 3 x 3
+   join the fit, so the outer ring is held out. At tt it is 0.78% in the (+, +) and (-, -)
+   quadrants and 1.64% in the other two, where the trim lies near codes 54/54. At ss_hot the
+   trims of the opposite-sign quadrants sit at full scale (63/63) and the error is 1.26 to 1.69%.
+   The decision noise is 558 uV in the low range and 371 uV in the high range at tt (``.noise``
+   estimate of the ``rank`` bench's method). The other corners were not run.

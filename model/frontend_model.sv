@@ -33,50 +33,52 @@ module frontend_model #(
     // ------------------------------------------------------------------------
     // Fitted parameters, typical corner
     // ------------------------------------------------------------------------
-    // load() replaces every value below from a file of "name value" lines.
+    // The fit of the model bench at tt on the extracted core (cap_dac,
+    // reverser and lna_core drawn). load() replaces every value from a file
+    // of "name value" lines.
 
     // quadrature split
-    real r_split_i    = 65.0;       // RC arm resistor, ohm
-    real c_split_q    = 1.80e-12;   // CR arm capacitor, F
-    real r_split_q    = 70.0;       // CR arm resistor, ohm
-    real c_txin       = 30.0e-15;   // txin to ground, F
+    real r_split_i = 71.3061;            // RC arm resistor, ohm
+    real c_split_q = 1.7816e-12;         // CR arm capacitor, F
+    real r_split_q = 57.4097;            // CR arm resistor, ohm
+    real c_txin    = 4.61739e-14;        // txin to ground, F
 
     // one divider (both are the same cell), bit k holding 2^k units
-    real c_unit   [6] = '{21.1e-15, 21.1e-15, 21.1e-15, 21.1e-15, 21.1e-15, 21.1e-15};  // F a unit
-    real r_unit   [6] = '{500.0, 500.0, 500.0, 500.0, 500.0, 500.0};                  // ohm a unit switch
-    real c_dummy  [6] = '{10.5e-15, 10.5e-15, 10.5e-15, 10.5e-15, 10.5e-15, 10.5e-15};  // F a unit dummy
-    real c_bottom [6] = '{15.0e-15, 20.0e-15, 30.0e-15, 50.0e-15, 80.0e-15, 130.0e-15}; // F a bit
-    real c_in      = 150.0e-15;     // input to ground, F
-    real c_top     = 230.0e-15;     // top plate to ground, F
-    real c_ref     = 1.45e-12;      // reference array and its wiring to ground, F
-    real c_top_ref = 31.0e-15;      // top to reference plate, F
-    real c_in_top  = 5.0e-15;       // input to top plate, F
-    real c_off     = 1.0e-15;       // open input switch a unit, F
+    real c_unit   [6] = '{2.44747e-14, 2.15072e-14, 2.21088e-14, 2.16754e-14, 2.16455e-14, 2.22629e-14}; // F a unit
+    real r_unit   [6] = '{940.161, 264.171, 201.279, 671.029, 527.944, 414.899}; // ohm a unit switch
+    real c_dummy  [6] = '{4.70503e-15, 9.45646e-14, 5.86627e-14, 9.85726e-15, 1.38067e-14, 1.7832e-14}; // F a unit of dummy
+    real c_bottom [6] = '{3.71813e-17, 1.42693e-13, 2.08756e-13, 1.23938e-16, 6.44363e-14, 2.57377e-13}; // F a bit
+    real c_in      = 3.71813e-16;        // input to ground, F
+    real c_top     = 5.70113e-16;        // top plate to ground, F
+    real c_ref     = 1.34262e-12;        // reference array and its wiring to ground, F
+    real c_top_ref = 1.58246e-13;        // top to reference plate, F
+    real c_in_top  = 1.01494e-14;        // input to top plate, F
+    real c_off     = 1.45183e-15;        // open input switch a unit, F
 
     // reversers
-    real r_rev     = 6.0;           // closed switch, ohm
-    real c_rev_off = 20.0e-15;      // open switch, F
-    real c_loop    = 150.0e-15;     // each of cp and cn to ground, F
+    real r_rev     = 6.91474;            // closed switch, ohm
+    real c_rev_off = 3.12341e-14;        // open switch, F
+    real c_loop    = 6.71805e-13;        // each of cp and cn to ground, F
 
     // L2 side seen from the L3 terminals, per nominal leakage at 0 degrees
-    real z_loop_re    = 16.0,     z_loop_im  = 80.0;      // ohm
-    real e_loop_re    = 0.0,      e_loop_im  = -0.030;    // open-circuit EMF, V
-    real h_open_re    = 0.0,      h_open_im  = 0.20;      // load voltage with L3 open, V
-    real g_port_re    = 0.0,      g_port_im  = 200.0;     // load voltage per L3 current, V/A
+    real z_loop_re = 15.9099, z_loop_im = 68.3164; // ohm
+    real e_loop_re = 0.0139688, e_loop_im = -0.00419671; // open-circuit EMF, V
+    real h_open_re = -0.0922969, h_open_im = -0.164648; // load voltage with L3 open, V
+    real g_port_re = 22.3747, g_port_im = -121.813; // load voltage per L3 current, V/A
 
     // receive path from the load to the drains
-    real drain_per_load = 4.0;      // |V(dp, dn)| over |V(outp, outn)| at 1.95 GHz
+    real drain_per_load = 3.74278;       // |V(dp, dn)| over |V(outp, outn)| at 1.95 GHz
 
     // detector law of each range (0 low, 1 high), det in V against drain amplitude in V
-    real det_idle  [2] = '{1.20, 1.25};   // det with no tone
-    real det_slope [2] = '{2.0, 0.25};    // fall per square volt of drain amplitude at small signal
-    real det_span  [2] = '{0.8, 0.8};     // largest fall
-    real det_knee  [2] = '{2.0, 2.0};     // sharpness of the compression
-    real det_tail  [2] = '{0.0, 0.0};     // linear fall once compressed, V per V
+    real det_idle  [2] = '{1.17188, 1.56671}; // det with no tone
+    real det_slope [2] = '{8.62255, 0.107493}; // fall per square volt at small signal
+    real det_span  [2] = '{1.02833, 110396}; // largest fall of the square law
+    real det_knee  [2] = '{3.46419, 0.604929}; // sharpness of the compression
+    real det_tail  [2] = '{0.042081, 3.13584e-13}; // linear fall once compressed, V per V
 
     // comparator, referred to det
-    real cmp_offset   = 0.0;        // V, positive favours cmp = 1
-    real cmp_sigma [2] = '{0.55e-3, 0.55e-3};  // decision noise of each range, V rms
+    real cmp_offset    = -1.5343e-05;    // V, positive favours cmp = 1
+    real cmp_sigma [2] = '{0.000557826, 0.00037067}; // decision noise of each range, V rms
 
     // ------------------------------------------------------------------------
     // Leakage

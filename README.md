@@ -53,6 +53,9 @@ and `make check` writes every figure into `build/signoff/becanto/spec/table.md`.
 | L3 current at code 63 over the nominal code | at least 2.6 | 1.00, ss_hot | 1.00 | 1.00 | `canceller` | unmet, listed |
 | I/Q angle, distance from 90 degrees | at most 20 deg | 52 deg, ss_hot | | unmet | `canceller` | unmet, listed |
 | Resistance reflected into L2 at 2.14 GHz, calibrated pair | at most 5 ohm | 16.3 ohm, tt | | unmet | `canceller` | unmet, listed |
+| Model: search from reset, worst over every phase and -6 to +6 dB | at least 19 dB | | 2.4 dB | 0.9 dB, ss_hot (tt and ss_hot run) | `model` | unmet |
+| Model: search from reset at -23 dBm, worst phase (project row, tt) | at least 19 dB | | 6.2 dB | | `model` | unmet |
+| Model: vector error of the fit near each quadrant's trim (project row) | at most 1% | | 1.64% | 1.69%, ss_hot (tt and ss_hot run) | `model` | unmet |
 
 The `cancel` bench trims the codes by AC at 16 leakage phases (both axes, the four bisectors and
 the midpoints between them) and runs the whole circuit with the search logic at the phase whose
@@ -71,8 +74,18 @@ specification's figures. In the balun's own geometry, where a one-turn primary a
 two-turn L1 of the same diameter is about L1/4, 5.5 nH is about 2.7 turns, so the design assumes
 a primary of about 2.7 turns wound with the balun rather than one turn.
 
-The model, the logic bench and its flow, the planted logic fault and the circuit fault that
-moves a model figure are not built yet. `signoff/pending` lists them with every unmet row.
+The real-number model, `model/frontend_model.sv`, holds the canceller as a network of fitted
+elements solved for each code pair, the receive path to the drains, the detector law of both
+ranges and the comparator's offset and seeded decision noise. Its built-in values are the fit at
+tt. The `model` bench fits it at the corner from AC and transient runs of the netlist, checks the
+fit near the trim of each sign quadrant, and runs `rtl/search.sv` against it in Icarus from reset
+at every leakage phase in 1 degree steps and -6 to +6 dB in 1 dB steps. On the extracted core the
+search falls short for two reasons: the canceller's range, and a stall of the sign-sign search
+at code 0 of one axis while the other is at full scale, where the two reverser states do not
+meet (`doc/design_notes.rst` 7.6).
+
+The logic bench and its flow and the planted logic fault are not built yet. `signoff/pending`
+lists them with every unmet row.
 
 ## Layout
 
