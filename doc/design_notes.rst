@@ -808,3 +808,12 @@ decision noise                   ``.noise`` of the ``rank`` bench (estimate), ea
    trims of the opposite-sign quadrants sit at full scale (63/63) and the error is 1.26 to 1.69%.
    The decision noise is 558 uV in the low range and 371 uV in the high range at tt (``.noise``
    estimate of the ``rank`` bench's method). The other corners were not run.
+
+   The ``cancel`` bench fits the model on its own (the same grid, and 3 x 3 codes about its held
+   code with L3 closed) and compares it with the transistors at the held code. At tt (extracted
+   core, leakage at 358.17 degrees, held code I 31, Q -63) the model is 0.11 dB from the held
+   clock's residual (``model_error_db``), and its vector error at that code pair is 0.022 of the
+   transistors' residual (``held_fit_ratio``, limit 0.2). The held clocks run with the
+   trapezoidal rule at a 4.9 ps largest step, as the whole transient does (4.4). The held code
+   leaves 17.5 dB there, so this agreement is not yet tested at a deep null. The whole ``cancel``
+   run took 30 minutes at tt, of which the model fit took about 5.

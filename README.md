@@ -56,6 +56,7 @@ and `make check` writes every figure into `build/signoff/becanto/spec/table.md`.
 | Model: search from reset, worst over every phase and -6 to +6 dB | at least 19 dB | | 2.4 dB | 0.9 dB, ss_hot (tt and ss_hot run) | `model` | unmet |
 | Model: search from reset at -23 dBm, worst phase (project row, tt) | at least 19 dB | | 6.2 dB | | `model` | unmet |
 | Model: vector error of the fit near each quadrant's trim (project row) | at most 1% | | 1.64% | 1.69%, ss_hot (tt and ss_hot run) | `model` | unmet |
+| Model against transistors at the cancel bench's held code | at most 2 dB | | 0.11 dB | | `cancel` | met |
 
 The `cancel` bench trims the codes by AC at 16 leakage phases (both axes, the four bisectors and
 the midpoints between them) and runs the whole circuit with the search logic at the phase whose
