@@ -817,3 +817,9 @@ decision noise                   ``.noise`` of the ``rank`` bench (estimate), ea
    trapezoidal rule at a 4.9 ps largest step, as the whole transient does (4.4). The held code
    leaves 17.5 dB there, so this agreement is not yet tested at a deep null. The whole ``cancel``
    run took 30 minutes at tt, of which the model fit took about 5.
+
+   With the planted slip in the CR arm of ``quad_split`` (``tests/faults/quad_split_cr_slip.patch``
+   applied by hand to the worktree for one ``model`` run at tt, then removed) the nominal figure
+   fell from 6.2 to 2.8 dB and the search figure from 2.4 to 1.4 dB. The fault is aimed at the
+   nominal row, which fails without it today, so the fault check cannot pass until that row is
+   met.
