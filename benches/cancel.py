@@ -44,7 +44,7 @@ def logic(init_i, init_q, steps, image):
     inputs = (["clk", "rst_n", "en_d", "one"] + bits(init_i, 7) + bits(init_q, 7) +
               bits(steps, 8) + ["cmp_d"])
     outputs = ([f"mi{bit}" for bit in reversed(range(6))] + ["ni"] +
-               [f"mq{bit}" for bit in reversed(range(6))] + ["nq", "az", "strobe", "rng", "done"])
+               [f"mq{bit}" for bit in reversed(range(6))] + ["nq", "az", "strobe", "rng", "done", "den"])
     return "\n".join([
         "* bench clock, buffered by two inverters on their own supply",
         "vddd  vddd  0 {vdd}",
@@ -66,7 +66,6 @@ def logic(init_i, init_q, steps, image):
         f"asearch [{' '.join(inputs)}]",
         f"+ [{' '.join('d_' + name for name in outputs)}] search_logic",
         f"abridge_out [{' '.join('d_' + name for name in outputs)}] [{' '.join(outputs)}] to_analog",
-        "vden  den   0 {vdd}",
         "",
         ".subckt bench_inverter a y vdd vss",
         "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
@@ -96,6 +95,7 @@ def transient_script(vdd):
         "let supply = -i(vdd)",
         *codes,
         "wrdata transient.txt vo supply code_i code_q",
+        "wrdata detector.txt v(xfe.det) v(den)",
         ".endc", ".end", ""])
 
 

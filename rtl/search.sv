@@ -20,7 +20,8 @@ module search (
     output logic              az,
     output logic              strobe,
     output logic              range,
-    output logic              done
+    output logic              done,
+    output logic              den
 );
 
     // ------------------------------------------------------------------------
@@ -185,6 +186,10 @@ module search (
     // comparator's operating point is found with its autozero loop closed.
     assign strobe = clk & strobe_window;
     assign az     = ~rst_n | (~clk & az_window);
+
+    // den follows en without a register, so the detector bias starts to
+    // settle at the edge of en rather than at the load half a clock later.
+    assign den = rst_n & en & ~done;
 
     assign neg_i = code_i[7];
     assign neg_q = code_q[7];

@@ -9,17 +9,17 @@
 // way, and change the node lists of the decks with any change here.
 module search_cosim (
     input  logic [26:0] inputs,
-    output logic [17:0] outputs
+    output logic [18:0] outputs
 );
 
     logic              clk, rst_n, en, warm, cmp;
     logic signed [6:0] init_i, init_q;
     logic        [7:0] steps;
     logic        [5:0] mag_i, mag_q;
-    logic              neg_i, neg_q, az, strobe, range, done;
+    logic              neg_i, neg_q, az, strobe, range, done, den;
 
     assign {clk, rst_n, en, warm, init_i, init_q, steps, cmp} = inputs;
-    assign outputs = {mag_i, neg_i, mag_q, neg_q, az, strobe, range, done};
+    assign outputs = {mag_i, neg_i, mag_q, neg_q, az, strobe, range, done, den};
 
     search core (
         .clk    (clk),
@@ -37,7 +37,8 @@ module search_cosim (
         .az     (az),
         .strobe (strobe),
         .range  (range),
-        .done   (done)
+        .done   (done),
+        .den    (den)
     );
 
 endmodule

@@ -10,7 +10,7 @@ module search_tb;
     logic signed [6:0] init_i = 0, init_q = 0;
     logic        [7:0] steps = 150;
     logic        [5:0] mag_i, mag_q;
-    logic              neg_i, neg_q, az, strobe, range, done;
+    logic              neg_i, neg_q, az, strobe, range, done, den;
     int                failures = 0;
     real               target_i = 20.3, target_q = -11.6;
     real               held;
@@ -70,12 +70,14 @@ module search_tb;
     initial begin
         #26 rst_n = 1;
         #5;
-        check(!$isunknown({mag_i, mag_q, neg_i, neg_q, az, strobe, range, done}), "no X or Z after reset");
+        check(!$isunknown({mag_i, mag_q, neg_i, neg_q, az, strobe, range, done, den}), "no X or Z after reset");
+        check(den == 0, "detector idle while en is low");
 
         // cold start ignores init
         @(posedge clk);
         #3 en = 1; init_i = 5; init_q = 5; warm = 0;
         start = $time;
+        #1 check(den == 1, "detector enabled with en");
         repeat (2) @(posedge clk);
         check(range == 1, "cold start in the high range");
         check(code(mag_i, neg_i) == 0 && code(mag_q, neg_q) == 0, "cold start from code 0");
@@ -86,6 +88,7 @@ module search_tb;
         check(code(mag_i, neg_i) == 20 && code(mag_q, neg_q) == -12, "ends on the nearest code");
         repeat (10) @(posedge clk);
         check(az == 0 && strobe == 0, "az and strobe idle when done");
+        check(den == 0, "detector idle when done");
 
         // warm start saturates -64
         en = 0;
@@ -111,9 +114,11 @@ module search_tb;
         repeat (3) @(posedge clk);
         check(range == 1, "second cold start in the high range");
         repeat (40) @(posedge clk);
+        check(den == 1 && !done, "detector enabled during the search");
         en = 0;
         @(negedge clk);
         #1 check(code(mag_i, neg_i) == 0 && code(mag_q, neg_q) == 0, "en falling mid-search clears the codes");
+        check(den == 0, "detector idle once en falls");
         repeat (3) @(posedge clk);
         en = 1;
         steps = 20;
