@@ -692,3 +692,70 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    reference level from resistor dividers across the supply. The latches of the comparator are
    reset by ``strobe`` every step, and their first decision is not judged by any bench, so no
    start-up run from a supply ramp is needed.
+
+7. Search logic
+---------------
+
+The logic bench (``benches/logic_tb.sv``) runs ``rtl/search.sv`` against the real-number model
+``model/frontend_model.sv`` with its built-in typical values in Icarus Verilog. A reference in
+the testbench follows every step of each search from the comparator's decisions, and each search
+must end within 1 dB of the model's best code or below -45 dBm at the antenna port, where the
+detector need not rank one LSB. The table below gives the cases.
+
+=============================== =====================================================================
+Case                            What it holds
+=============================== =====================================================================
+reset                           every input unknown during reset, then released: no unknown output
+quadrant + +, - +, - -, + -     cold start at the phase whose best code lies deepest in the quadrant
+warm start                      ``init`` from the last result, low range from the load
+through zero                    warm start at +6, +6 toward the - - quadrant, both codes cross 0
+full scale + -, - +             +6 dB, ``init`` of +63 and -64 (loaded as -63), both codes at +/-63
+en falling                      ``en`` low after 60 clocks, codes cleared, then a cold start
+second cold start at +6 dB      no reset, stale ``init``, must load code 0 in the high range
+reset mid-search                asynchronous reset after 40 clocks, then a cold start
+=============================== =====================================================================
+
+7.1 Known concatenation reported unknown
+   Cause: Icarus Verilog 13 returned 1 from ``$isunknown`` on a concatenation of outputs that
+   were all 0 or 1, so the reset test failed on every sample. Fix: the outputs are packed into
+   one vector by a continuous assignment and tested by its XOR reduction.
+
+7.2 Unknown outputs at the start of reset
+   Cause: ``rst_n`` was declared with the value 0, which gives no falling edge, so the
+   asynchronous reset acted only at the first falling clock edge and the outputs were unknown
+   for 10 ns. Fix: ``rst_n`` starts unknown and is driven low at time 0, as a reset pin that
+   falls at power-up. The logic itself needed no change.
+
+7.3 Cold start at +6 dB ends short of the best code
+   Cause: with the model's typical values the canceller's best code for the nominal leakage is
+   near full scale at most phases (-58, 61 at 170 degrees), so +6 dB cannot be cancelled there.
+   After the 80 steps of the high range the residual is still near -20 dBm at the antenna port,
+   where the low range is compressed and its comparisons follow the noise, so the search wanders
+   in the low range. At 170 degrees it ended at -44, 41 with 3.8 dB against 6.7 dB at -63, 63.
+   A sweep of cold starts at +6 dB in 30 degree steps (scratch run of the same testbench) missed
+   at 8 of 12 phases, ending 1.0 to 4.1 dB short of the best code. At 60 and 240 degrees it ended
+   on the best code (10.1 dB), and at 90 and 270 degrees, where the best code reaches 56.7 dB, it
+   ended 3 LSB away with 41.6 dB, below -45 dBm. The case stays in the bench as a miss. It follows from the canceller's range (``canceller_range``), and the switch after step
+   80 assumes the residual is below -27 dBm by then.
+
+7.4 Flow
+   ``benches/flow.py`` runs the stock OpenROAD flow on ``rtl/search.sv`` for sky130hd at 50 MHz
+   from ``flow/config.mk`` and ``flow/constraint.sdc``, in its run folder. The flow repairs at
+   the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a hold margin of
+   0.1 ns, and the SDC derates every stage by 5% (0.95 early, 1.05 late). Slack is then read
+   with one OpenROAD run a corner that loads only that corner's Liberty, the routed design and
+   its SPEF. The KLayout DRC runs from a copy of the platform's deck set to one thread. The
+   table gives the result of ``signoff sim signoff/becanto.toml flow`` (413 cells after
+   synthesis, 6 min 45 s with two cores).
+
+   ============================== ==============================
+   Figure                         Result
+   ============================== ==============================
+   worst setup slack              0.619 ns, slow corner
+   worst hold slack               0.101 ns, fast corner
+   router violations              0
+   KLayout DRC violations         0
+   ============================== ==============================
+
+   The worst setup path runs from a code register, clocked on the falling edge, to ``mag_q``,
+   which has half a period less the 4 ns output delay of the SDC.

@@ -17,7 +17,7 @@ in SystemVerilog trim the I and Q codes of the canceller.
                                                         |
                                      detector (dp, dn) --> comparator --> search (rtl/search.sv)
                                                                                   |
-                               mag_i, neg_i, mag_q, neg_q, az, strobe, range <---+
+                          mag_i, neg_i, mag_q, neg_q, az, strobe, range, den <---+
 ```
 
 Every block is a hand-written SPICE subcircuit in `cells/` on the kit's nfet_01v8, pfet_01v8,
@@ -71,8 +71,8 @@ specification's figures. In the balun's own geometry, where a one-turn primary a
 two-turn L1 of the same diameter is about L1/4, 5.5 nH is about 2.7 turns, so the design assumes
 a primary of about 2.7 turns wound with the balun rather than one turn.
 
-The model, the logic bench and its flow, the planted logic fault and the circuit fault that
-moves a model figure are not built yet. `signoff/pending` lists them with every unmet row.
+The model bench and the circuit fault that moves a model figure are not built yet.
+`signoff/pending` lists them with every unmet row.
 
 ## Layout
 
@@ -108,6 +108,34 @@ Run times are those of a whole `signoff run` with one core.
 ![cap_dac](doc/cap_dac.png)
 
 `make plots` draws these images from the built GDS.
+
+## Search logic
+
+`rtl/search.sv` steps the I and Q codes in turn, one LSB per two clocks, and reverses an axis
+whose last step made the residual larger. A cold start begins at code 0 in the high range and
+moves to the low range after 80 steps, a warm start loads `init_i` and `init_q` in the low range,
+and after `steps` steps each axis ends on the better of its last two codes and `done` is
+asserted. The detector enable `den` follows `en` without a register and falls once `done` is
+asserted, so the detector idles outside a search. The detector's gate bias then settles over
+several microseconds after each rise of `en`, which biases the first comparisons of a search
+(`doc/design_notes.rst` 3.24).
+
+The table gives the figures of the logic, from `signoff sim signoff/becanto.toml logic` and
+`signoff sim signoff/becanto.toml flow`.
+
+| Figure | Limit | Result | Bench | Status |
+|---|---|---|---|---|
+| Failed checks of the logic bench against the model | 0 | 1 | `logic` | unmet, listed |
+| Worst setup slack after routing, slow and fast corners, 5% derate, 50 MHz | at least 0 ns | 0.619 ns, slow | `flow` | met |
+| Worst hold slack after routing | at least 0 ns | 0.101 ns, fast | `flow` | met |
+| Routing and DRC violations of the routed logic | 0 | 0 | `flow` | met |
+
+The logic bench runs the logic against the real-number model with its typical values in Icarus
+Verilog. A reference in the testbench follows every step, and each search must end within 1 dB
+of the model's best code or below -45 dBm at the antenna port. The one miss is a cold start at
++6 dB, which the model's canceller cannot cancel at that phase, and which ends 2.9 dB short of
+the best code (`doc/design_notes.rst` 7.3). The flow is the stock OpenROAD flow, configured in
+`flow/` and run in the bench's own folder. It takes about 7 minutes with two cores.
 
 ## Use
 
