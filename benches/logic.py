@@ -26,6 +26,7 @@ def run(folder):
     for source in SOURCES:
         if not source.is_file():
             raise logic.LogicError(f"{source} is missing")
+    folder = pathlib.Path(folder).resolve()
     image = folder / "logic_tb.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "logic_tb", "-o", str(image),
                                *map(str, SOURCES)], capture_output=True, text=True, timeout=COMPILE_TIMEOUT)
@@ -46,7 +47,7 @@ def run(folder):
 def main():
     if not os.environ.get("SIGNOFF_DIR"):
         raise logic.LogicError("$SIGNOFF_DIR is not set; run this bench through signoff")
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     text = run(folder)
     count = logic.failures(text)

@@ -109,7 +109,7 @@ module logic_tb;
 
     always @(mag_i or mag_q or neg_i or neg_q)
         if (monitoring && !unknown(outputs)) begin
-            if ((az || strobe) && rst_n && en) moved_in_window++;
+            if ((az || strobe) && rst_n && en && last_en) moved_in_window++;
             if ((mag_i == 0 && neg_i) || (mag_q == 0 && neg_q)) negative_zero++;
         end
 
@@ -239,15 +239,28 @@ module logic_tb;
         dir_q   = 1;
         worse_i = 0;
         worse_q = 0;
-        if (code_i() != ref_i || code_q() != ref_q || range !== !is_warm || done !== 0 || den !== 1) begin
-            $display("     %s: load gave %0d %0d range %b done %b den %b, expected %0d %0d range %b",
-                     name, code_i(), code_q(), range, done, den, ref_i, ref_q, !is_warm);
+        if (code_i() != ref_i || code_q() != ref_q || range !== !is_warm || done !== 0 || den !== 1 ||
+            az !== 1) begin
+            $display("     %s: load gave %0d %0d range %b done %b den %b az %b, expected %0d %0d range %b",
+                     name, code_i(), code_q(), range, done, den, az, ref_i, ref_q, !is_warm);
             mismatches++;
         end
 
         for (int step = 0; step <= count; step++) begin
             // end of clock A: judge the step before
             @(negedge clk);
+
+            // az rests closed until the first hold, on the rising edge of clock B
+            if (step == 0) begin
+                #1;
+                if (az !== 1) mismatches++;
+                @(posedge clk);
+                #1;
+                if (az !== 0) begin
+                    $display("     %s: az still closed after the first hold", name);
+                    mismatches++;
+                end
+            end
             if (step > 0) begin
                 judged_worse = cmp;
                 axis_of_last = (step - 1) % 2;
@@ -385,7 +398,7 @@ module logic_tb;
         #3 rst_n = 1;
         repeat (3) @(negedge clk);
         check(unknown_outputs == 0, "reset: no unknown output after release");
-        check(!az && !strobe && !den && !done, "reset: idle until en rises");
+        check(az && !strobe && !den && !done, "reset: az closed, strobe, den and done low until en rises");
 
         // Phases that put the best code in each sign quadrant
         phase_for_quadrant(0.0,  1,  1, phase, depth);
@@ -460,7 +473,7 @@ module logic_tb;
         #1;
         check(code_i() == 0 && code_q() == 0 && !range && !done, "en falling: codes 0, low range, not done");
         repeat (3) @(negedge clk);
-        check(!az && !strobe && !den, "en falling: az, strobe and den idle");
+        check(az && !strobe && !den, "en falling: az closed, strobe and den low");
         judge_monitors("en falling");
         search_case("cold start after en fell", 0, 0, 0, 150);
         stop_search();

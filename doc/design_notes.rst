@@ -501,9 +501,38 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    draws 0.19 mA more at its operating point than the first cut, about 0.34 mW.
 
 3.24 Detector enable
-   The pair gates settle with a time constant near 3 us. Turning the pairs on moves their gate
-   charge, so ``den`` must rise several time constants before the first comparison, or the
-   tails must stay on while ``den`` gates the comparator only. The benches hold ``den`` high.
+   The search logic drives ``den``. It follows ``en`` without a register, so the detector's tails
+   turn on at the edge of ``en``, and it falls with ``en`` or once ``done`` is asserted. The first
+   hold of a search comes 40 ns after ``en`` rises (the load on the next falling edge, then
+   clock A), while the pair gates, which sit on 4.6 Mohm, take up the charge moved by the tail
+   turn-on over several microseconds. Every comparison of a search therefore falls inside that
+   settling. In a scratch run at tt (schematic detector, extracted core, no tone, codes 0, low
+   range, ``den`` rising at 100 ns) ``det`` fell from 1.80 V to 1.405 V within 10 ns, then by
+   26 mV more in the first microsecond, and it was still falling at 8 us (1.250 V). Over the
+   20 ns from a hold to its strobe ``det`` fell by 0.73 mV in the first comparison and 0.56 mV in
+   the sixteenth. A falling ``det`` reads as a larger residual, so each comparison early in a
+   search is biased toward ``cmp`` = 1 by about one LSB step near the trim (0.3 to 0.7 mV in the
+   ``cancel`` run at tt), which is also the size of the step between -45 and -44 dBm. Far from the
+   null the code step outweighs the drift. Near it the bias makes an axis turn back after a step
+   that helped, which costs steps but not the end code, because the search ends on the better of
+   its last two codes. A search that must rank one LSB at -45 dBm from its first comparison
+   needs ``en`` high for several microseconds first, or tails that stay on while ``den`` gates the
+   comparator only.
+
+3.25 First comparison after den decided by the comparator's recovery
+   Cause: when ``den`` rose the tails turned on and ``det`` swung from 1.80 V down to 0.16 V and
+   back to 1.31 V within 30 ns. The autozero switches were open from reset to the first ``az``
+   window, so the preamplifier sat saturated (598 mV between its outputs) until ``az`` closed at
+   130 ns. In its 10 ns the outputs came back to -0.7 mV, but the input capacitors were still
+   charging through the switches (``sample`` 10.8 mV below ``ref`` at the hold, against under
+   0.3 mV at later holds), and after ``az`` opened the outputs ran 64 mV positive within 10 ns
+   with no code step, so the first comparison read a larger residual whatever the step did
+   (scratch rerun of the ``cancel`` transient to 340 ns at tt, extracted core). Fix: ``az`` rests
+   closed from reset, and from the fall of ``en``, until the first hold of a search, so the
+   comparator follows ``det`` through the swing. In the same rerun the first hold then had
+   ``sample`` 0.08 mV from ``ref``, like the later holds, and the outputs moved 1.1 mV in the
+   10 ns after it, as in the later comparisons. The step timing is unchanged, and ``az`` stays open
+   once ``done`` is asserted.
 
 4. Benches
 ----------

@@ -51,6 +51,11 @@ module search (
     // Opened on the rising edge, so az only closes in the low half of clock A.
     logic               az_window;
 
+    // Holds az closed from reset, and from the fall of en, to the first hold
+    // of a search, so the comparator follows the detector through the swing
+    // that den causes and does not start the search saturated.
+    logic               az_rest;
+
     // ------------------------------------------------------------------------
     // Start codes
     // ------------------------------------------------------------------------
@@ -171,10 +176,13 @@ module search (
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             az_window <= 1'b0;
-        else
+            az_rest   <= 1'b1;
+        end else begin
             az_window <= running && !in_b && step < steps;
+            az_rest   <= (!running && !done) || (az_rest && !in_b);
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -182,10 +190,12 @@ module search (
     // ------------------------------------------------------------------------
 
     // Both windows change only while their clock phase holds the gate shut,
-    // so the gated phases carry no glitch. Reset holds az, so the
+    // so the gated phases carry no glitch. az_rest falls on the rising edge
+    // of the first clock B, just after the low half of clock A has ended,
+    // so that first opening is clean too. Reset holds az, so the
     // comparator's operating point is found with its autozero loop closed.
     assign strobe = clk & strobe_window;
-    assign az     = ~rst_n | (~clk & az_window);
+    assign az     = ~rst_n | az_rest | (~clk & az_window);
 
     // den follows en without a register, so the detector bias starts to
     // settle at the edge of en rather than at the load half a clock later.

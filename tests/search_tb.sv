@@ -43,8 +43,13 @@ module search_tb;
     // Invariants
     // ------------------------------------------------------------------------
 
+    // The load on the first falling edge after en rises may move the codes
+    // while az rests closed.
+    logic en_at_rise = 0;
+    always @(posedge clk) en_at_rise <= en;
+
     always @(mag_i or mag_q or neg_i or neg_q)
-        if ((az || strobe) && rst_n && en) begin
+        if ((az || strobe) && rst_n && en && en_at_rise) begin
             $display("FAIL code moved during az or strobe at %t", $time);
             failures++;
         end
