@@ -510,14 +510,19 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    range, ``den`` rising at 100 ns) ``det`` fell from 1.80 V to 1.405 V within 10 ns, then by
    26 mV more in the first microsecond, and it was still falling at 8 us (1.250 V). Over the
    20 ns from a hold to its strobe ``det`` fell by 0.73 mV in the first comparison and 0.56 mV in
-   the sixteenth. A falling ``det`` reads as a larger residual, so each comparison early in a
-   search is biased toward ``cmp`` = 1 by about one LSB step near the trim (0.3 to 0.7 mV in the
-   ``cancel`` run at tt), which is also the size of the step between -45 and -44 dBm. Far from the
-   null the code step outweighs the drift. Near it the bias makes an axis turn back after a step
+   the sixteenth. With the tone of the ``cancel`` bench at its start code (I 33, Q -59, leakage at
+   358 degrees) and the codes held, it fell by 0.87 mV in the first comparison and 0.66 mV in the
+   sixteenth. A falling ``det`` reads as a larger residual, so each comparison early in a search
+   is biased toward ``cmp`` = 1 by about half of one LSB step near the trim (1.2 to 1.6 mV at
+   ``det`` in the ``cancel`` run at tt), and by about the whole step between -45 and -44 dBm.
+   Far from the null the code step outweighs the drift. Near it the bias makes an axis turn back after a step
    that helped, which costs steps but not the end code, because the search ends on the better of
    its last two codes. A search that must rank one LSB at -45 dBm from its first comparison
    needs ``en`` high for several microseconds first, or tails that stay on while ``den`` gates the
-   comparator only.
+   comparator only. The ``cancel`` bench at tt, with ``den`` from the logic, gave 16.54 dB at
+   I 30, Q -63 (``signoff sim signoff/becanto.toml cancel --corner tt``, extracted core), against
+   16.9 dB at I 31, Q -63 with ``den`` held high, and its codes took the same path with and
+   without the resting ``az`` of 3.25.
 
 3.25 First comparison after den decided by the comparator's recovery
    Cause: when ``den`` rose the tails turned on and ``det`` swung from 1.80 V down to 0.16 V and
