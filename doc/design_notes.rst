@@ -513,8 +513,9 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    the sixteenth. With the tone of the ``cancel`` bench at its start code (I 33, Q -59, leakage at
    358 degrees) and the codes held, it fell by 0.87 mV in the first comparison and 0.66 mV in the
    sixteenth. A falling ``det`` reads as a larger residual, so each comparison early in a search
-   is biased toward ``cmp`` = 1 by about half of one LSB step near the trim (1.2 to 1.6 mV at
-   ``det`` in the ``cancel`` run at tt), and by about the whole step between -45 and -44 dBm.
+   is biased toward ``cmp`` = 1 by about half of one LSB step near the trim (1.1 to 1.6 mV at
+   ``det``, estimated from two I steps of the ``cancel`` transient at tt less this drift), and by
+   about the whole step between -45 and -44 dBm.
    Far from the null the code step outweighs the drift. Near it the bias makes an axis turn back after a step
    that helped, which costs steps but not the end code, because the search ends on the better of
    its last two codes. A search that must rank one LSB at -45 dBm from its first comparison
