@@ -126,8 +126,8 @@ The table gives the figures of the logic, from `signoff sim signoff/becanto.toml
 | Figure | Limit | Result | Bench | Status |
 |---|---|---|---|---|
 | Failed checks of the logic bench against the model | 0 | 1 | `logic` | unmet, listed |
-| Worst setup slack after routing, slow and fast corners, 5% derate, 50 MHz | at least 0 ns | 0.619 ns, slow | `flow` | met |
-| Worst hold slack after routing | at least 0 ns | 0.101 ns, fast | `flow` | met |
+| Worst setup slack after routing, slow and fast corners, 5% derate, 50 MHz | at least 0 ns | 0.618 ns, slow | `flow` | met |
+| Worst hold slack after routing | at least 0 ns | 0.109 ns, fast | `flow` | met |
 | Routing and DRC violations of the routed logic | 0 | 0 | `flow` | met |
 
 The logic bench runs the logic against the real-number model with its typical values in Icarus
