@@ -61,17 +61,20 @@ proc assign {} {
         }
     }
 
-    # Groups in order from the centre, with their number of pairs
-    set top_bit [expr {$bits - 1}]
-    set groups [list [list sig$top_bit sig$top_bit [expr {1 << ($top_bit - 1)}]]]
-    set reference [expr {((1 << $bits) - 1) / 2}]
-    lappend groups [list ref ref $reference] [list ref dib0 1]
-    for {set bit $top_bit} {$bit >= 1} {incr bit -1} {
-        set count [expr {1 << ($bit - 1)}]
-        if {$bit != $top_bit} { lappend groups [list sig$bit sig$bit $count] }
-        lappend groups [list dia$bit dia$bit $count] [list dib$bit dib$bit $count]
+    # Groups in order from the centre, with their number of pairs. The
+    # signal bits come first and fill the four middle rows, so top needs
+    # only four short tracks and no channel shares them with vss.
+    set groups {}
+    for {set bit [expr {$bits - 1}]} {$bit >= 1} {incr bit -1} {
+        lappend groups [list sig$bit sig$bit [expr {1 << ($bit - 1)}]]
     }
     lappend groups [list sig0 dia0 1]
+    set reference [expr {((1 << $bits) - 1) / 2}]
+    lappend groups [list ref ref $reference] [list ref dib0 1]
+    for {set bit [expr {$bits - 1}]} {$bit >= 1} {incr bit -1} {
+        set count [expr {1 << ($bit - 1)}]
+        lappend groups [list dia$bit dia$bit $count] [list dib$bit dib$bit $count]
+    }
 
     set sequence {}
     foreach group $groups {
