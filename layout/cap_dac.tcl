@@ -34,6 +34,9 @@ set spine_step  0.8
 # Unit geometry from the generator, relative to the unit origin
 set top_stub_x  -0.73
 set plate_half   1.75
+set mim_half     1.355                   ;# top-plate metal4 above the unit centre
+set strap_y      1.95                    ;# top strap and its via4 above the unit centre
+set strap_w      1.6
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -125,11 +128,11 @@ array set kind [assign]
 set bottom_order [list vss]
 for {set bit 0} {$bit < $bits} {incr bit} { lappend bottom_order bot$bit }
 for {set bit 0} {$bit < $bits} {incr bit} { lappend bottom_order dum$bit }
-set top_order {vss top ref}
+set top_order {vss ref}
 for {set bit 0} {$bit < $bits} {incr bit} { lappend top_order dmid$bit }
 
-# vss runs between top and ref in each channel to keep them apart
-set track_order [concat top vss [lrange $top_order 2 end]]
+# top has no metal3 track: it runs on metal5 straps over its own rows
+set track_order $top_order
 for {set row 0} {$row < $grid} {incr row} {
     set bottoms {}
     set tops {}
@@ -187,13 +190,22 @@ for {set row 0} {$row < $grid} {incr row} {
         place u${row}_$col sky130_fd_pr__cap_mim_m3_1 $x $y w $unit_side l $unit_side
         lassign [plates $kind($row,$col)] top_net bottom_net
 
-        # top plate up to its metal3 track
-        set yt [expr {$y + $track_top0 + $track_top_step * [lsearch $row_top($row) $top_net]}]
+        # top plate up to its metal5 strap, or to its metal3 track. The via4
+        # sits just clear of the plate contact.
         set xt [expr {$x + $top_stub_x}]
-        vwire m4 $xt $y [expr {$yt + 0.2}] 0.6
-        box [um [expr {$xt - 0.16}]] [um [expr {$yt - 0.16}]] [um [expr {$xt + 0.16}]] [um [expr {$yt + 0.16}]]
-        sky130::via3_draw
-        reach reach_top $row,$top_net,[side $top_net $col] $xt
+        if {$top_net eq "top"} {
+            set yv [expr {$y + $strap_y}]
+            rect m4 [expr {$xt - 0.59}] [expr {$y + $mim_half - 0.3}] [expr {$xt + 0.59}] [expr {$yv + 0.59}]
+            box [um [expr {$xt - 0.59}]] [um [expr {$yv - 0.59}]] [um [expr {$xt + 0.59}]] [um [expr {$yv + 0.59}]]
+            sky130::via4_draw
+            reach reach_strap $row $xt
+        } else {
+            set yt [expr {$y + $track_top0 + $track_top_step * [lsearch $row_top($row) $top_net]}]
+            vwire m4 $xt $y [expr {$yt + 0.2}] 0.6
+            box [um [expr {$xt - 0.16}]] [um [expr {$yt - 0.16}]] [um [expr {$xt + 0.16}]] [um [expr {$yt + 0.16}]]
+            sky130::via3_draw
+            reach reach_top $row,$top_net,[side $top_net $col] $xt
+        }
 
         # bottom plate down to its metal2 track
         set yb [expr {$y - $track_bot0 - $track_step * [lsearch $row_bottom($row) $bottom_net]}]
@@ -238,6 +250,23 @@ for {set row 0} {$row < $grid} {incr row} {
         }
     }
 }
+
+# ----------------------------------------------------------------------------
+# Top straps
+# ----------------------------------------------------------------------------
+# Each signal row has a metal5 strap over its own units, where the bottom
+# plates shield it from the substrate, and one metal5 spine joins the rows
+# over the last inner column.
+
+set strap_rows [lsort -integer [array names reach_strap]]
+set x_top [expr {($grid - 2) * $pitch_x + $top_stub_x}]
+foreach row $strap_rows {
+    lassign $reach_strap($row) low high
+    hwire m5 [expr {$low - 0.71}] [expr {$high + 0.71}] [expr {$row_y($row) + $strap_y}] $strap_w
+}
+set y_top_low  [expr {$row_y([lindex $strap_rows 0]) + $strap_y}]
+set y_top_high [expr {$row_y([lindex $strap_rows end]) + $strap_y}]
+vwire m5 $x_top [expr {$y_top_low - $strap_w / 2}] [expr {$y_top_high + $strap_w / 2}] $strap_w
 
 # ----------------------------------------------------------------------------
 # Ground strap
@@ -487,7 +516,7 @@ foreach net $top_order {
 
 set n 1
 set pins [list [list in m3 $x_in [lindex $in_rungs 0]] \
-               [list top m4 [expr {$spine_right + [lsearch $top_order top] * 1.5}] [lindex $right_rungs(top) 0]] \
+               [list top m5 $x_top $y_top_low] \
                [list ref m4 [expr {$spine_right + [lsearch $top_order ref] * 1.5}] [lindex $right_rungs(ref) 0]]]
 foreach pin $b_pins { lappend pins [concat [lindex $pin 0] m1 [lrange $pin 1 2]] }
 lappend pins [list vdd m3 $x_vdd [lindex $vdd_rungs 0]] [list vss m3 $x_gnd [lindex $gnd_rungs 0]]
