@@ -664,6 +664,47 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    signoff/cap_dac.toml trim --corner ss_hot --schematic``), so the wiring takes all of the
    divider's spare range at that corner.
 
+5.9 Top wiring of cap_dac taking the divider's range
+   Cause: the signal bits sat between the load dummies over rows 1 to 16, so ``top`` ran a
+   metal3 track in eight channels, each beside a vss track, and a metal4 spine over 16 rows.
+   Every femtofarad from ``top`` to ground is lost from the divider (2.11). Fix: the signal bits
+   are placed first, so the 63 signal units and the input half of the bit-0 dummy fill the four
+   middle rows, with the reference array in the two rows on either side. ``top`` leaves its units
+   on metal5, a strap over each signal row, where the bottom plates shield it from the
+   substrate, with one via4 a unit just above the plate contact (Magic does not stack a via4 on
+   the MIM contact), and one metal5 spine over the last inner column. ``top`` keeps no metal3
+   track and no metal4 spine, so the vss track of 5.4 no longer runs beside it. The area fell
+   from 29522 to 27216 um^2.
+
+   The table below gives the wiring capacitance of each divider net from the merged extraction
+   (``signoff extract signoff/cap_dac.toml``, then ``becanto.extraction``), before and after.
+   Of the 129 fF on ``top``, 103 fF couples to its own bottom plates, about 1.6 fF a unit, and
+   scales with the unit, and 22 fF goes to vss (62 fF before). The bottom-plate nets of bits 0
+   to 3 now share the channels of two rows, so ``bot0`` gained 10 fF of coupling to ``bot1``.
+
+   ======= ========= =========
+   Net     Before    After
+   ======= ========= =========
+   top     198.3 fF  128.7 fF
+   ref     157.1 fF  158.2 fF
+   in      86.9 fF   86.9 fF
+   bot0    25.8 fF   35.6 fF
+   bot1    56.2 fF   48.4 fF
+   bot2    64.3 fF   55.2 fF
+   bot3    71.2 fF   65.1 fF
+   bot4    87.5 fF   85.1 fF
+   bot5    115.8 fF  117.6 fF
+   dum0    34.6 fF   22.1 fF
+   dum5    124.9 fF  127.3 fF
+   dmid5   162.7 fF  164.4 fF
+   ======= ========= =========
+
+5.10 Metal5 slivers at the top straps
+   Cause: the first strap was centred 0.5 um below the via4 row to keep it over the plates, and
+   the via4's own metal5 pad stood 0.41 um above the strap. KLayout reported 61 m5.1 errors and
+   Magic 120 met5.1 errors (``signoff run signoff/cap_dac.toml --only drc,lvs``). Fix: the
+   strap is centred on the via4 row, which left the capacitance of ``top`` within 3 fF.
+
 6. Stability, linearity and start-up
 ------------------------------------
 

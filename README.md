@@ -66,10 +66,10 @@ wiring on `top` and on the bottom plates costs the last decibels of range, one c
 scale at the worst leakage phase, and the `cancel` rows are missed at four corners. The canceller
 sizing attempts and the range lost to layout are in `doc/design_notes.rst` (2.10, 2.11).
 
-The coils are lumped. L3 is 5.5 nH with a coupling of 0.35 to L2 and 0.05 to L1, the
+The coils are lumped. L3 is 5.2 nH with a coupling of 0.35 to L2 and 0.05 to L1, the
 specification's figures. In the balun's own geometry, where a one-turn primary around the
-two-turn L1 of the same diameter is about L1/4, 5.5 nH is about 2.7 turns, so the design assumes
-a primary of about 2.7 turns wound with the balun rather than one turn.
+two-turn L1 of the same diameter is about L1/4, 5.2 nH is about 2.6 turns, so the design assumes
+a primary of about 2.6 turns wound with the balun rather than one turn.
 
 The model, the logic bench and its flow, the planted logic fault and the circuit fault that
 moves a model figure are not built yet. `signoff/pending` lists them with every unmet row.
@@ -87,7 +87,8 @@ interdigitated so that the p half mirrors onto the n half, with shorted dummies 
 The cascodes follow in the same order. The four switches of `reverser` sit in a 2 x 2 block that
 maps onto itself under a half turn, so the straight and crossed states see the same wiring.
 `cap_dac` places its 63 signal, 63 reference and 126 load-dummy units common-centroid on an
-18 x 18 grid, inside a ring of shorted units.
+18 x 18 grid, inside a ring of shorted units. The signal units fill the four middle rows, and
+`top` runs on metal5 straps over them, which keeps its wiring off the substrate.
 
 The table gives the figures of the drawn cells, each from `signoff run signoff/CELL.toml` on the
 extracted netlist.
