@@ -2,7 +2,6 @@
 # rx.py    Gain, noise figure and match at the trimmed code
 # ----------------------------------------------------------------------------
 
-import pathlib
 import sys
 
 from becanto import deck, measure, spice, trim
@@ -11,52 +10,19 @@ SWEEP_POINTS = 7
 RX_INDEX = 3
 
 
-def small_signal_script(temp_c):
-    """AC over 2.11 to 2.17 GHz and .noise at 2.14 GHz, echoed as rows."""
-    return "\n".join([
-        ".control",
-        "set num_threads=1",
-        f"ac lin {SWEEP_POINTS} 2.11e9 2.17e9",
-        "let vo_re = real(v(outp) - v(outn))",
-        "let vo_im = imag(v(outp) - v(outn))",
-        "let vp_re = real(v(rfin))",
-        "let vp_im = imag(v(rfin))",
-        "echo row vo_re $&vo_re",
-        "echo row vo_im $&vo_im",
-        "echo row vp_re $&vp_re",
-        "echo row vp_im $&vp_im",
-        f"noise v(outp,outn) vant lin 1 {deck.F_RX:g} {deck.F_RX:g}",
-        "let input_noise = inoise_spectrum",
-        "echo row input_noise $&input_noise",
-        ".endc", ".end", ""])
-
-
 def small_signal(netlist_text, folder, name, temp_c):
     """Gain at 2.14 GHz, worst S11 over the band and NF at 2.14 GHz."""
-    text = spice.run(netlist_text + small_signal_script(temp_c), folder, name)
-    rows = spice.values(text, "row")
-    for key, size in (("vo_re", SWEEP_POINTS), ("vo_im", SWEEP_POINTS), ("vp_re", SWEEP_POINTS),
-                      ("vp_im", SWEEP_POINTS), ("input_noise", 1)):
-        if len(rows.get(key, [])) != size:
-            raise spice.SpiceError(f"{name}: row {key} missing or short")
-    load = [complex(re, im) for re, im in zip(rows["vo_re"], rows["vo_im"])]
-    port = [complex(re, im) for re, im in zip(rows["vp_re"], rows["vp_im"])]
+    script = deck.small_signal_script(2.11e9, 2.17e9, SWEEP_POINTS, deck.F_RX, deck.F_RX, 1)
+    rows = spice.values(spice.run(netlist_text + script, folder, name), "row")
+    load, port, noise = deck.small_signal_rows(rows, name, SWEEP_POINTS, 1)
     gain = measure.power_gain_db(load[RX_INDEX], deck.LOAD_OHM, 1.0, deck.PORT_OHM)
     s11 = measure.worst([measure.reflection_db(value, 1.0) for value in port], lowest=False)
-    nf = measure.noise_figure_db(rows["input_noise"][0] ** 2, deck.PORT_OHM, temp_c)
+    nf = measure.noise_figure_db(noise[0] ** 2, deck.PORT_OHM, temp_c)
     return gain, s11, nf
 
 
 def main():
-    env = spice.environment()
-    folder = pathlib.Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    temp = float(env["SIGNOFF_TEMP"])
-    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-
-    def trim_netlist(phase):
-        return (deck.preamble(f"rx trim at {phase:.1f} deg", header, netlist, folder) +
-                deck.fixture(phase, deck.code_levels(0, 0)))
+    folder, vdd, temp, header, netlist = spice.setting()
 
     def rx_netlist(code, primary_open=False):
         return (deck.preamble("rx small signal", header, netlist, folder, primary_open) +
@@ -64,7 +30,7 @@ def main():
 
     # Leakage phases on the four bisectors
     probes = list(trim.PROBES)
-    values = trim.residuals(probes, trim_netlist(0.0), folder, "rx_probe", vdd)
+    values = trim.residuals(probes, trim.phase_netlist(header, netlist, folder, 0.0), folder, "rx_probe", vdd)
     phases = trim.bisector_phases(probes, values, 0.0)
 
     # Primary open
@@ -75,7 +41,7 @@ def main():
     log = []
     for signs, (phase, _) in phases.items():
         tag = f"{'p' if signs[0] > 0 else 'n'}{'p' if signs[1] > 0 else 'n'}"
-        code, _ = trim.trim(trim.evaluator(trim_netlist(phase), folder, f"rx_trim_{tag}", vdd))
+        code, _ = trim.trim(trim.evaluator(trim.phase_netlist(header, netlist, folder, phase), folder, f"rx_trim_{tag}", vdd))
         gain, s11, nf = small_signal(rx_netlist(code), folder, f"rx_{tag}", temp)
         gains.append(gain)
         s11s.append(s11)
