@@ -252,13 +252,13 @@ made them. All are schematic simulations unless stated.
    noise figure at ff_hot is 5.23 dB (``rx``, ff_hot), because the weaker loop reflects less.
    L3 at 5.2 nH gave 15.2 dB at ss_hot, and L3 at 4.8 nH gave 20.5 dB with a noise figure of
    5.55 dB at ff_hot (small-signal deck at codes 35/25), so no L3 holds both rows on the
-   extracted cells. Not fixed. Less wiring on ``top`` and the bottom plates of ``cap_dac`` is
-   the cheapest recovery, since every femtofarad there is lost from the divider.
+   extracted cells. Less wiring on ``top`` and the bottom plates of ``cap_dac`` is the
+   cheapest recovery, since every femtofarad there is lost from the divider.
 
-   The whole circuit on the extracted core (``signoff sim signoff/becanto.toml cancel``, all
-   five corners, merged extraction of 4.8) gives the figures below, each at the worst of the 16
-   leakage phases. One code ends at full scale at every corner, so the residual there is the
-   range shortfall, not the search.
+   The whole circuit on the extracted core with A4 (``signoff sim signoff/becanto.toml
+   cancel``, all five corners, merged extraction of 4.8) gave the figures below, each at the
+   worst of the 16 leakage phases. One code ends at full scale at every corner, so the residual
+   there is the range shortfall, not the search.
 
    ======== ========= =========== ============= ========== =========
    Corner   Phase     Final code  AC optimum    Held       cancel
@@ -269,6 +269,67 @@ made them. All are schematic simulations unless stated.
    ff_cold  11 deg    25, -63     25.8 dB       25.5 dB    23.8 dB
    ff_hot   193 deg   -27, 63     18.6 dB       18.4 dB    17.6 dB
    ======== ========= =========== ============= ========== =========
+
+   The attempts below start from A4 with the three drawn cells extracted (B0). Each row changes
+   the one before it, except the X rows, which are branches that were not kept. Top is the
+   wiring capacitance of ``top`` in the merged extraction of ``cap_dac``. NF is the ``rx`` bench
+   at ff_hot (worst of the four quadrants' trimmed codes). Supp. is the worst AC suppression over
+   the 16 leakage phases of the ``cancel`` bench at ss_hot, from its AC trim alone
+   (``trim.trims_at_phases`` through a scratch command bench, ``signoff sim``). Every figure is
+   from the extracted core, with the cells that are not drawn on their schematics.
+
+   ==== ======================================= ======== ========= ========
+   Row  Change                                  Top      NF ff_hot Supp.
+   ==== ======================================= ======== ========= ========
+   B0   A4 with the drawn cells                 198 fF   5.23 dB   12.6 dB
+   B1   signal bits in the four middle rows     143 fF   --        --
+   B2   ``top`` on metal5 straps (5.9)          129 fF   5.27 dB   14.4 dB
+   B3   L3 5.5 to 5.2 nH                        129 fF   5.42 dB   17.1 dB
+   X4   B2 with L3 5.0 nH                       129 fF   5.53 dB   --
+   X5   B3 with RC arm 68.6 to 56.7 ohm, CR     129 fF   5.41 dB   16.1 dB
+        arm 1.8 to 2.2 pF and 56.9 to 60.4 ohm
+   ==== ======================================= ======== ========= ========
+
+   B1 was only extracted. The noise figure and suppression of B2 come from its first draw with
+   the strap 0.5 um lower (131 fF on ``top``, 5.10), and the suppression of X4 was not run, since its noise
+   figure is over the limit. The resistances of X5 are the kit model's at tt. Two scratch runs on
+   B0 bounded the layout alone: scaling the wiring of ``top`` to everything but its own bottom
+   plates by 0.3 (70 fF less) gave 13.6 dB at ss_hot, and scaling the wiring of ``in`` and of
+   every bottom-plate and dummy net to all but its own plates by 0.3 (350 fF less) gave
+   14.5 dB.
+
+   The drawn wiring was worth 1.9 dB at ss_hot (B2), and the noise figure it freed bought 2.7 dB
+   more through L3 (B3). L3 cannot go lower, since 5.0 nH puts the noise figure at ff_hot over
+   the limit (X4). A split with more drive (X5) strengthened both axes, so the phases on the
+   axes gained 4 to 5 dB at ss_hot, but it turned the RC arm towards the Q vector, and the
+   worst phases, which lie in the opposite-sign quadrants with one code at 63 and the other
+   near 31, lost 1 dB. A scan of the split on the fitted code that each axis and bisector needs
+   at ss_hot and ff_hot (the trim's probes, ``trim.null_phases``) had ranked X5 best, so that
+   fit does not predict the worst phase and is not recorded as a figure. B3 is the design.
+
+   B3 on the extracted core gives the figures below, each at the worst of the 16 leakage phases.
+   The AC optimum comes from the scratch AC bench at each corner, and the last two columns from
+   the whole ``cancel`` bench with the search logic (``signoff sim signoff/becanto.toml cancel
+   --corner ss_hot``), which was run at ss_hot only. The noise figure is 5.42 dB at ff_hot and
+   5.37 dB at ss_hot, and the gain 13.27 dB at ff_hot and 13.40 dB at ss_hot (``rx``). The
+   supply power at ss_hot is 9.63 mW (``cancel``).
+
+   ======== ========= =========== ============= ========== =========
+   Corner   Phase     Code        AC optimum    Held       cancel
+   ======== ========= =========== ============= ========== =========
+   tt       2 deg     27, -63     31.3 dB       --         --
+   ss_cold  351 deg   29, -63     24.5 dB       --         --
+   ss_hot   50 deg    63, -29     17.1 dB       16.9 dB    16.2 dB
+   ff_cold  73 deg    42, -16     34.6 dB       --         --
+   ff_hot   100 deg   46, 3       34.8 dB       --         --
+   ======== ========= =========== ============= ========== =========
+
+   The code at ss_hot is the search's final code (the AC optimum is 63, -30), and at the other
+   corners the AC optimum. ss_hot still misses the 18 dB row by 1.8 dB with the I code at full
+   scale, so the range shortfall at ss_hot is not fixed. The other corners hold 24.5 dB or more
+   by AC. Both the range and the noise figure at ff_hot are now set by L3, and the worst phases
+   at ss_hot lie where the I and Q vectors subtract, so the next lever is the angle between
+   them at ss_hot (2.4), not the drive.
 
 3. Detector and comparator
 --------------------------
@@ -708,6 +769,12 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    the via4's own metal5 pad stood 0.41 um above the strap. KLayout reported 61 m5.1 errors and
    Magic 120 met5.1 errors (``signoff run signoff/cap_dac.toml --only drc,lvs``). Fix: the
    strap is centred on the via4 row, which left the capacitance of ``top`` within 3 fF.
+
+   With this layout and L3 at 5.2 nH (2.11, B3), ``signoff run signoff/cap_dac.toml`` passed
+   with zero DRC errors and an LVS match, in 3 min 15 s. The ``trim`` suppression on the
+   extracted ``cap_dac`` is 34.4 dB at tt, 39.4 dB at ss_cold, 41.5 dB at ss_hot, 33.5 dB at
+   ff_cold and 40.2 dB at ff_hot. At ss_hot the trimmed codes are 54 and -58, against -59 and 63
+   before, so the opposite-sign quadrant of that bench is back inside the range.
 
 6. Stability, linearity and start-up
 ------------------------------------

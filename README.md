@@ -97,12 +97,12 @@ extracted netlist.
 |---|---|---|---|---|---|---|---|
 | `lna_core` | 0 | match | 6700 um^2 | gain, canceller at code 0 (`lna`) | 14.82 dB (before the detector rework) | 11.75 dB, ss_hot | 57 s |
 | `reverser` | 0 | match | 2084 um^2 | suppression at the trimmed code (`trim`) | 45.1 dB | 38.6 dB, ff_hot | 5 min 15 s |
-| `cap_dac` | 0 | match | 29522 um^2 | suppression at the trimmed code (`trim`) | 47.9 dB | 38.1 dB, ff_hot | 6 min 0 s |
+| `cap_dac` | 0 | match | 27216 um^2 | suppression at the trimmed code (`trim`) | 34.4 dB | 33.5 dB, ff_cold | 3 min 15 s |
 
-The `trim` figure is the worse of the two opposite-sign quadrants. At ss_hot the trimmed Q code
-of the extracted `cap_dac` is 63, the end of its range, against 54 with the schematic
-(`signoff sim signoff/cap_dac.toml trim --corner ss_hot --schematic`).
-Run times are those of a whole `signoff run` with one core.
+The `trim` figure is the worse of the two opposite-sign quadrants. The `cap_dac` row is with L3
+at 5.2 nH; at ss_hot its trimmed codes are 54 and -58, inside the range.
+Run times are those of a whole `signoff run`, with one core for `lna_core` and `reverser` and
+the default cores for `cap_dac`.
 
 ![lna_core](doc/lna_core.png)
 ![reverser](doc/reverser.png)
