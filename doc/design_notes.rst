@@ -312,7 +312,9 @@ made them. All are schematic simulations unless stated.
    the whole ``cancel`` bench with the search logic (``signoff sim signoff/becanto.toml cancel
    --corner ss_hot``), which was run at ss_hot only. The noise figure is 5.42 dB at ff_hot and
    5.37 dB at ss_hot, and the gain 13.27 dB at ff_hot and 13.40 dB at ss_hot (``rx``). The
-   supply power at ss_hot is 9.63 mW (``cancel``).
+   supply power at ss_hot is 9.63 mW (``cancel``). The ``canceller`` bench gives I3^2/R_r of
+   0.061 at tt and 0.057 at ss_hot (R_r 15.3 and 14.5 ohm), against 0.052 at tt for B0, with
+   nominal codes 58 and 63 at tt, so its current ratio is still 1.00.
 
    ======== ========= =========== ============= ========== =========
    Corner   Phase     Code        AC optimum    Held       cancel
