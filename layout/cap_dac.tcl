@@ -66,7 +66,7 @@ proc assign {} {
 
     # Groups in order from the centre, with their number of pairs. The
     # signal bits come first and fill the four middle rows, so top needs
-    # only four short tracks and no channel shares them with vss.
+    # only four straps and one short spine.
     set groups {}
     for {set bit [expr {$bits - 1}]} {$bit >= 1} {incr bit -1} {
         lappend groups [list sig$bit sig$bit [expr {1 << ($bit - 1)}]]
