@@ -776,7 +776,9 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    with zero DRC errors and an LVS match, in 3 min 15 s. The ``trim`` suppression on the
    extracted ``cap_dac`` is 34.4 dB at tt, 39.4 dB at ss_cold, 41.5 dB at ss_hot, 33.5 dB at
    ff_cold and 40.2 dB at ff_hot. At ss_hot the trimmed codes are 54 and -58, against -59 and 63
-   before, so the opposite-sign quadrant of that bench is back inside the range.
+   before, so the opposite-sign quadrant of that bench is back inside the range. ``signoff run
+   signoff/reverser.toml`` with L3 at 5.2 nH also passed, with 38.4 dB at tt, the least of its
+   five corners.
 
 6. Stability, linearity and start-up
 ------------------------------------

@@ -96,13 +96,13 @@ extracted netlist.
 | Cell | DRC errors | LVS | Area | Figure | tt | Worst corner | Run time |
 |---|---|---|---|---|---|---|---|
 | `lna_core` | 0 | match | 6700 um^2 | gain, canceller at code 0 (`lna`) | 14.82 dB (before the detector rework) | 11.75 dB, ss_hot | 57 s |
-| `reverser` | 0 | match | 2084 um^2 | suppression at the trimmed code (`trim`) | 45.1 dB | 38.6 dB, ff_hot | 5 min 15 s |
+| `reverser` | 0 | match | 2084 um^2 | suppression at the trimmed code (`trim`) | 38.4 dB | 38.4 dB, tt | 1 min 45 s |
 | `cap_dac` | 0 | match | 27216 um^2 | suppression at the trimmed code (`trim`) | 34.4 dB | 33.5 dB, ff_cold | 3 min 15 s |
 
-The `trim` figure is the worse of the two opposite-sign quadrants. The `cap_dac` row is with L3
-at 5.2 nH; at ss_hot its trimmed codes are 54 and -58, inside the range.
-Run times are those of a whole `signoff run`, with one core for `lna_core` and `reverser` and
-the default cores for `cap_dac`.
+The `trim` figure is the worse of the two opposite-sign quadrants. The `reverser` and `cap_dac`
+rows are with L3 at 5.2 nH; at ss_hot the trimmed codes of `cap_dac` are 54 and -58, inside the
+range. Run times are those of a whole `signoff run`, with one core for `lna_core` and the
+default cores for the others.
 
 ![lna_core](doc/lna_core.png)
 ![reverser](doc/reverser.png)
