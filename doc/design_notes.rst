@@ -291,9 +291,9 @@ made them. All are schematic simulations unless stated.
    ==== ======================================= ======== ========= ========
 
    B1 was only extracted. The noise figure and suppression of B2 come from its first draw with
-   the strap 0.5 um lower (131 fF on ``top``, 5.10), and the suppression of X4 was not run, since its noise
-   figure is over the limit. The resistances of X5 are the kit model's at tt. Two scratch runs on
-   B0 bounded the layout alone: scaling the wiring of ``top`` to everything but its own bottom
+   the strap 0.5 um lower (131 fF on ``top``, 5.10), and the suppression of X4 was not run,
+   since its noise figure is over the limit. The resistances of X5 are the kit model's at tt.
+   Two scratch runs on B0 bounded the layout alone: scaling the wiring of ``top`` to everything but its own bottom
    plates by 0.3 (70 fF less) gave 13.6 dB at ss_hot, and scaling the wiring of ``in`` and of
    every bottom-plate and dummy net to all but its own plates by 0.3 (350 fF less) gave
    14.5 dB.
@@ -301,9 +301,9 @@ made them. All are schematic simulations unless stated.
    The drawn wiring was worth 1.9 dB at ss_hot (B2), and the noise figure it freed bought 2.7 dB
    more through L3 (B3). L3 cannot go lower, since 5.0 nH puts the noise figure at ff_hot over
    the limit (X4). A split with more drive (X5) strengthened both axes, so the phases on the
-   axes gained 4 to 5 dB at ss_hot, but it turned the RC arm towards the Q vector, and the
+   axes gained about 4 dB at ss_hot, but it turned the RC arm towards the Q vector, and the
    worst phases, which lie in the opposite-sign quadrants with one code at 63 and the other
-   near 31, lost 1 dB. A scan of the split on the fitted code that each axis and bisector needs
+   near 31, lost 0.9 to 1.4 dB. A scan of the split on the fitted code that each axis and bisector needs
    at ss_hot and ff_hot (the trim's probes, ``trim.null_phases``) had ranked X5 best, so that
    fit does not predict the worst phase and is not recorded as a figure. B3 is the design.
 
@@ -329,7 +329,7 @@ made them. All are schematic simulations unless stated.
    The code at ss_hot is the search's final code (the AC optimum is 63, -30), and at the other
    corners the AC optimum. ss_hot still misses the 18 dB row by 1.8 dB with the I code at full
    scale, so the range shortfall at ss_hot is not fixed. The other corners hold 24.5 dB or more
-   by AC. Both the range and the noise figure at ff_hot are now set by L3, and the worst phases
+   by AC. The noise figure at ff_hot leaves no room to lower L3 further, and the worst phases
    at ss_hot lie where the I and Q vectors subtract, so the next lever is the angle between
    them at ss_hot (2.4), not the drive.
 
