@@ -288,6 +288,7 @@ made them. All are schematic simulations unless stated.
    X4   B2 with L3 5.0 nH                       129 fF   5.53 dB   --
    X5   B3 with RC arm 68.6 to 56.7 ohm, CR     129 fF   5.41 dB   16.1 dB
         arm 1.8 to 2.2 pF and 56.9 to 60.4 ohm
+   X6   B3 with RC arm 68.6 to 75.5 ohm         129 fF   --        15.8 dB
    ==== ======================================= ======== ========= ========
 
    B1 was only extracted. The noise figure and suppression of B2 come from its first draw with
@@ -305,7 +306,10 @@ made them. All are schematic simulations unless stated.
    worst phases, which lie in the opposite-sign quadrants with one code at 63 and the other
    near 31, lost 0.9 to 1.4 dB. A scan of the split on the fitted code that each axis and bisector needs
    at ss_hot and ff_hot (the trim's probes, ``trim.null_phases``) had ranked X5 best, so that
-   fit does not predict the worst phase and is not recorded as a figure. B3 is the design.
+   fit does not predict the worst phase and is not recorded as a figure. Turning the RC arm the
+   other way (X6, 75.5 ohm interpolated from the kit model's values at tt) cost the I axis more
+   amplitude than the angle gained, with the worst phase at 48 degrees and the I code at 63, so
+   the RC arm of B3 lies near the best for ss_hot. B3 is the design.
 
    B3 on the extracted core gives the figures below, each at the worst of the 16 leakage phases.
    The AC optimum comes from the scratch AC bench at each corner, and the last two columns from
