@@ -314,24 +314,24 @@ made them. All are schematic simulations unless stated.
    B3 on the extracted core gives the figures below, each at the worst of the 16 leakage phases.
    The AC optimum comes from the scratch AC bench at each corner, and the last two columns from
    the whole ``cancel`` bench with the search logic (``signoff sim signoff/becanto.toml cancel
-   --corner ss_hot``), which was run at ss_hot only. The noise figure is 5.42 dB at ff_hot and
+   --corner ss_hot`` and ``--corner tt``), which was run at those two corners. The noise figure is 5.42 dB at ff_hot and
    5.37 dB at ss_hot, and the gain 13.27 dB at ff_hot and 13.40 dB at ss_hot (``rx``). The
-   supply power at ss_hot is 9.63 mW (``cancel``). The ``canceller`` bench gives I3^2/R_r of
+   supply power is 11.17 mW at tt and 9.63 mW at ss_hot (``cancel``). The ``canceller`` bench gives I3^2/R_r of
    0.061 at tt and 0.057 at ss_hot (R_r 15.3 and 14.5 ohm), against 0.052 at tt for B0, with
    nominal codes 58 and 63 at tt, so its current ratio is still 1.00.
 
    ======== ========= =========== ============= ========== =========
    Corner   Phase     Code        AC optimum    Held       cancel
    ======== ========= =========== ============= ========== =========
-   tt       2 deg     27, -63     31.3 dB       --         --
+   tt       2 deg     27, -63     31.3 dB       30.5 dB    27.5 dB
    ss_cold  351 deg   29, -63     24.5 dB       --         --
    ss_hot   50 deg    63, -29     17.1 dB       16.9 dB    16.2 dB
    ff_cold  73 deg    42, -16     34.6 dB       --         --
    ff_hot   100 deg   46, 3       34.8 dB       --         --
    ======== ========= =========== ============= ========== =========
 
-   The code at ss_hot is the search's final code (the AC optimum is 63, -30), and at the other
-   corners the AC optimum. ss_hot still misses the 18 dB row by 1.8 dB with the I code at full
+   The codes at tt and ss_hot are the search's final codes (the AC optimum at ss_hot is 63,
+   -30), and at the other corners the AC optimum. ss_hot still misses the 18 dB row by 1.8 dB with the I code at full
    scale, so the range shortfall at ss_hot is not fixed. The other corners hold 24.5 dB or more
    by AC. The noise figure at ff_hot leaves no room to lower L3 further, and the worst phases
    at ss_hot lie where the I and Q vectors subtract, so the next lever is the angle between

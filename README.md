@@ -61,10 +61,11 @@ AC optimum suppresses least, printed as `phase_deg`. Its transient uses the trap
 null. The `rx` bench trims at the leakage phase on the bisector of each sign quadrant and reports
 the worst of each figure, with the noise figure of the open primary beside the penalty.
 
-The canceller does not yet have the range that the search needs. With the drawn `cap_dac` its
-wiring on `top` and on the bottom plates costs the last decibels of range, one code stops at full
-scale at the worst leakage phase, and the `cancel` rows are missed at four corners. The canceller
-sizing attempts and the range lost to layout are in `doc/design_notes.rst` (2.10, 2.11).
+The canceller does not yet have the range that the search needs. With `top` of the drawn
+`cap_dac` moved onto metal5 and L3 at 5.2 nH, the `cancel` bench gives 27.5 dB at tt but 16.2 dB
+at ss_hot, where the I code stops at full scale at the worst leakage phase (`signoff sim`, not
+yet the CI run of the table above). The canceller sizing attempts and the range lost to layout
+are in `doc/design_notes.rst` (2.10, 2.11).
 
 The coils are lumped. L3 is 5.2 nH with a coupling of 0.35 to L2 and 0.05 to L1, the
 specification's figures. In the balun's own geometry, where a one-turn primary around the
