@@ -50,11 +50,14 @@ $(EXTRACTED_DIR)/merged/%.spice: $(LAYOUT_DIR)/%.mag becanto/extraction.py
 CHECK_CANCEL := build/signoff/becanto/spec/cancel
 CURVES_TXT   := build/signoff/becanto.sim.curves/spec/curves/tt/curves.txt
 
+PLOT_VENV    := build/venv-plots
+
 plots: all
 	klayout -zz -r doc/plot_layout.py -rd cells="$(LAYOUTS)"
-	$(PYTHON) -m pip install -q -r doc/requirements.txt
-	$(SIGNOFF) sim signoff/becanto.toml curves --corner tt
-	$(PYTHON) doc/plot_curves.py $(CURVES_TXT) $(CHECK_CANCEL) doc
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install -q -r doc/requirements.txt
+	$(SIGNOFF) sim signoff/becanto.toml curves --corner tt --out build/signoff/becanto.sim.curves
+	$(PLOT_VENV)/bin/python doc/plot_curves.py $(CURVES_TXT) $(CHECK_CANCEL) doc
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
