@@ -61,15 +61,16 @@ AC optimum suppresses least, printed as `phase_deg`. Its transient uses the trap
 null. The `rx` bench trims at the leakage phase on the bisector of each sign quadrant and reports
 the worst of each figure, with the noise figure of the open primary beside the penalty.
 
-The canceller does not yet have the range that the search needs. With the drawn `cap_dac` its
-wiring on `top` and on the bottom plates costs the last decibels of range, one code stops at full
-scale at the worst leakage phase, and the `cancel` rows are missed at four corners. The canceller
-sizing attempts and the range lost to layout are in `doc/design_notes.rst` (2.10, 2.11).
+The canceller does not yet have the range that the search needs. With `top` of the drawn
+`cap_dac` moved onto metal5 and L3 at 5.2 nH, the `cancel` bench gives 27.5 dB at tt but 16.2 dB
+at ss_hot, where the I code stops at full scale at the worst leakage phase (`signoff sim`, not
+yet the CI run of the table above). The canceller sizing attempts and the range lost to layout
+are in `doc/design_notes.rst` (2.10, 2.11).
 
-The coils are lumped. L3 is 5.5 nH with a coupling of 0.35 to L2 and 0.05 to L1, the
+The coils are lumped. L3 is 5.2 nH with a coupling of 0.35 to L2 and 0.05 to L1, the
 specification's figures. In the balun's own geometry, where a one-turn primary around the
-two-turn L1 of the same diameter is about L1/4, 5.5 nH is about 2.7 turns, so the design assumes
-a primary of about 2.7 turns wound with the balun rather than one turn.
+two-turn L1 of the same diameter is about L1/4, 5.2 nH is about 2.6 turns, so the design assumes
+a primary of about 2.6 turns wound with the balun rather than one turn.
 
 The model bench and the circuit fault that moves a model figure are not built yet.
 `signoff/pending` lists them with every unmet row.
@@ -87,7 +88,8 @@ interdigitated so that the p half mirrors onto the n half, with shorted dummies 
 The cascodes follow in the same order. The four switches of `reverser` sit in a 2 x 2 block that
 maps onto itself under a half turn, so the straight and crossed states see the same wiring.
 `cap_dac` places its 63 signal, 63 reference and 126 load-dummy units common-centroid on an
-18 x 18 grid, inside a ring of shorted units.
+18 x 18 grid, inside a ring of shorted units. The signal units fill the four middle rows, and
+`top` runs on metal5 straps over them, which keeps its wiring off the substrate.
 
 The table gives the figures of the drawn cells, each from `signoff run signoff/CELL.toml` on the
 extracted netlist.
@@ -95,13 +97,13 @@ extracted netlist.
 | Cell | DRC errors | LVS | Area | Figure | tt | Worst corner | Run time |
 |---|---|---|---|---|---|---|---|
 | `lna_core` | 0 | match | 6700 um^2 | gain, canceller at code 0 (`lna`) | 14.82 dB (before the detector rework) | 11.75 dB, ss_hot | 57 s |
-| `reverser` | 0 | match | 2084 um^2 | suppression at the trimmed code (`trim`) | 45.1 dB | 38.6 dB, ff_hot | 5 min 15 s |
-| `cap_dac` | 0 | match | 29522 um^2 | suppression at the trimmed code (`trim`) | 47.9 dB | 38.1 dB, ff_hot | 6 min 0 s |
+| `reverser` | 0 | match | 2084 um^2 | suppression at the trimmed code (`trim`) | 38.4 dB | 38.4 dB, tt | 1 min 45 s |
+| `cap_dac` | 0 | match | 27216 um^2 | suppression at the trimmed code (`trim`) | 34.4 dB | 33.5 dB, ff_cold | 3 min 15 s |
 
-The `trim` figure is the worse of the two opposite-sign quadrants. At ss_hot the trimmed Q code
-of the extracted `cap_dac` is 63, the end of its range, against 54 with the schematic
-(`signoff sim signoff/cap_dac.toml trim --corner ss_hot --schematic`).
-Run times are those of a whole `signoff run` with one core.
+The `trim` figure is the worse of the two opposite-sign quadrants. The `reverser` and `cap_dac`
+rows are with L3 at 5.2 nH; at ss_hot the trimmed codes of `cap_dac` are 54 and -58, inside the
+range. Run times are those of a whole `signoff run`, with one core for `lna_core` and the
+default cores for the others.
 
 ![lna_core](doc/lna_core.png)
 ![reverser](doc/reverser.png)
