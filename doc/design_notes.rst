@@ -591,10 +591,12 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    that helped, which costs steps but not the end code, because the search ends on the better of
    its last two codes. A search that must rank one LSB at -45 dBm from its first comparison
    needs ``en`` high for several microseconds first, or tails that stay on while ``den`` gates the
-   comparator only. The ``cancel`` bench at tt, with ``den`` from the logic, gave 16.54 dB at
-   I 30, Q -63 (``signoff sim signoff/becanto.toml cancel --corner tt``, extracted core), against
-   16.9 dB at I 31, Q -63 with ``den`` held high, and its codes took the same path with and
-   without the resting ``az`` of 3.25.
+   comparator only. The ``cancel`` bench at tt, with ``den`` from the logic and the resting
+   ``az`` of 3.25, gave 27.14 dB at I 26, Q -63 (leakage at 2 degrees, 29.8 dB in the last held
+   clock, ``signoff sim signoff/becanto.toml cancel --corner tt``, extracted core with the
+   redrawn ``cap_dac`` and L3 at 5.2 nH), against 27.5 dB with ``den`` held high (2.11). With
+   the earlier ``cap_dac`` it gave 16.54 dB at I 30, Q -63 both with and without the resting
+   ``az``, along the same path of codes, against 16.9 dB with ``den`` held high.
 
 3.25 First comparison after den decided by the comparator's recovery
    Cause: when ``den`` rose the tails turned on and ``det`` swung from 1.80 V down to 0.16 V and

@@ -62,8 +62,8 @@ null. The `rx` bench trims at the leakage phase on the bisector of each sign qua
 the worst of each figure, with the noise figure of the open primary beside the penalty.
 
 The canceller does not yet have the range that the search needs. With `top` of the drawn
-`cap_dac` moved onto metal5 and L3 at 5.2 nH, the `cancel` bench gives 27.5 dB at tt but 16.2 dB
-at ss_hot, where the I code stops at full scale at the worst leakage phase (`signoff sim`, not
+`cap_dac` moved onto metal5 and L3 at 5.2 nH, the `cancel` bench gives 27.5 dB at tt (27.1 dB
+with `den` driven by the search logic) but 16.2 dB at ss_hot, where the I code stops at full scale at the worst leakage phase (`signoff sim`, not
 yet the CI run of the table above). The canceller sizing attempts and the range lost to layout
 are in `doc/design_notes.rst` (2.10, 2.11).
 
