@@ -574,44 +574,44 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
 3.24 Detector enable
    The search logic drives ``den``. It follows ``en`` without a register, so the detector's tails
    turn on at the edge of ``en``, and it falls with ``en`` or once ``done`` is asserted. The first
-   hold of a search comes 40 ns after ``en`` rises (the load on the next falling edge, then
-   clock A), while the pair gates, which sit on 4.6 Mohm, take up the charge moved by the tail
-   turn-on over several microseconds. Every comparison of a search therefore falls inside that
-   settling. In a scratch run at tt (schematic detector, extracted core, no tone, codes 0, low
-   range, ``den`` rising at 100 ns) ``det`` fell from 1.80 V to 1.405 V within 10 ns, then by
-   26 mV more in the first microsecond, and it was still falling at 8 us (1.250 V). Over the
-   20 ns from a hold to its strobe ``det`` fell by 0.73 mV in the first comparison and 0.56 mV in
-   the sixteenth. With the tone of the ``cancel`` bench at its start code (I 33, Q -59, leakage at
-   358 degrees) and the codes held, it fell by 0.87 mV in the first comparison and 0.66 mV in the
-   sixteenth. A falling ``det`` reads as a larger residual, so each comparison early in a search
-   is biased toward ``cmp`` = 1 by about half of one LSB step near the trim (1.1 to 1.6 mV at
-   ``det``, estimated from two I steps of the ``cancel`` transient at tt less this drift), and by
-   about the whole step between -45 and -44 dBm.
-   Far from the null the code step outweighs the drift. Near it the bias makes an axis turn back after a step
-   that helped, which costs steps but not the end code, because the search ends on the better of
-   its last two codes. A search that must rank one LSB at -45 dBm from its first comparison
-   needs ``en`` high for several microseconds first, or tails that stay on while ``den`` gates the
-   comparator only. The ``cancel`` bench at tt, with ``den`` from the logic and the resting
-   ``az`` of 3.25, gave 27.14 dB at I 26, Q -63 (leakage at 2 degrees, 29.8 dB in the last held
-   clock, ``signoff sim signoff/becanto.toml cancel --corner tt``, extracted core with the
-   redrawn ``cap_dac`` and L3 at 5.2 nH), against 27.5 dB with ``den`` held high (2.11). With
-   the earlier ``cap_dac`` it gave 16.54 dB at I 30, Q -63 both with and without the resting
-   ``az``, along the same path of codes, against 16.9 dB with ``den`` held high.
+   hold of a search comes 40 ns after ``en`` rises (the load on the next falling edge, then clock
+   A), while the pair gates, which sit on 4.6 Mohm, take up the charge moved by the tail turn-on
+   over several microseconds. Every comparison of a search therefore falls inside that settling.
+   In a scratch run at tt (schematic detector, extracted core before the redraw of ``cap_dac``, no
+   tone, codes 0, low range, ``den`` rising at 100 ns) ``det`` fell from 1.80 V to 1.405 V within
+   10 ns, then by 26 mV more in the first microsecond, and it was still falling at 8 us (1.250 V).
+   Over the 20 ns from a hold to its strobe ``det`` fell by 0.73 mV in the first comparison and
+   0.56 mV in the sixteenth. With the tone of the ``cancel`` bench at its start code (I 33, Q -59,
+   leakage at 358 degrees) and the codes held, it fell by 0.87 mV in the first comparison and 0.66
+   mV in the sixteenth. A falling ``det`` reads as a larger residual, so each comparison early in
+   a search is biased toward ``cmp`` = 1 by about half of one LSB step near the trim (1.1 to 1.6
+   mV at ``det``, estimated from two I steps of the ``cancel`` transient at tt less this drift),
+   and by about the whole step between -45 and -44 dBm. Far from the null the code step outweighs
+   the drift. Near it the bias makes an axis turn back after a step that helped, which costs steps
+   but not the end code, because the search ends on the better of its last two codes. A search
+   that must rank one LSB at -45 dBm from its first comparison needs ``en`` high for several
+   microseconds first, or tails that stay on while ``den`` gates the comparator only. The
+   ``cancel`` bench at tt, with ``den`` from the logic and the resting ``az`` of 3.25, gave 27.14
+   dB at I 26, Q -63 (leakage at 2 degrees, 29.8 dB in the last held clock, ``signoff sim
+   signoff/becanto.toml cancel --corner tt``, extracted core with the redrawn ``cap_dac`` and L3
+   at 5.2 nH), against 27.5 dB with ``den`` held high (2.11). With the earlier ``cap_dac`` it gave
+   16.54 dB at I 30, Q -63 both with and without the resting ``az``, along the same path of codes,
+   against 16.9 dB with ``den`` held high.
 
 3.25 First comparison after den decided by the comparator's recovery
    Cause: when ``den`` rose the tails turned on and ``det`` swung from 1.80 V down to 0.16 V and
    back to 1.31 V within 30 ns. The autozero switches were open from reset to the first ``az``
    window, so the preamplifier sat saturated (598 mV between its outputs) until ``az`` closed at
    130 ns. In its 10 ns the outputs came back to -0.7 mV, but the input capacitors were still
-   charging through the switches (``sample`` 10.8 mV below ``ref`` at the hold, against under
-   0.3 mV at later holds), and after ``az`` opened the outputs ran 64 mV positive within 10 ns
-   with no code step, so the first comparison read a larger residual whatever the step did
-   (scratch rerun of the ``cancel`` transient to 340 ns at tt, extracted core). Fix: ``az`` rests
-   closed from reset, and from the fall of ``en``, until the first hold of a search, so the
-   comparator follows ``det`` through the swing. In the same rerun the first hold then had
-   ``sample`` 0.08 mV from ``ref``, like the later holds, and the outputs moved 1.1 mV in the
-   10 ns after it, as in the later comparisons. The step timing is unchanged, and ``az`` stays open
-   once ``done`` is asserted.
+   charging through the switches (``sample`` 10.8 mV below ``ref`` at the hold, against under 0.3
+   mV at later holds), and after ``az`` opened the outputs ran 64 mV positive within 10 ns with no
+   code step, so the first comparison read a larger residual whatever the step did (scratch rerun
+   of the ``cancel`` transient to 340 ns at tt, extracted core before the redraw of ``cap_dac``).
+   Fix: ``az`` rests closed from reset, and from the fall of ``en``, until the first hold of a
+   search, so the comparator follows ``det`` through the swing. In the same rerun the first hold
+   then had ``sample`` 0.08 mV from ``ref``, like the later holds, and the outputs moved 1.1 mV in
+   the 10 ns after it, as in the later comparisons. The step timing is unchanged, and ``az`` stays
+   open once ``done`` is asserted.
 
 4. Benches
 ----------
