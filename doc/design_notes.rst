@@ -337,6 +337,14 @@ made them. All are schematic simulations unless stated.
    at ss_hot lie where the I and Q vectors subtract, so the next lever is the angle between
    them at ss_hot (2.4), not the drive.
 
+2.12 Noise figure over the limit at ff_hot_low
+   The crossing run (``make crossings``, doc/crossings.rst) gives a noise figure of 5.55 dB at
+   ff_hot_low (ff, 85 C, 1.62 V) against the 5.5 dB limit, and 5.60 and 5.68 dB with the two
+   mismatch samples. Cause: fast transistors at the low supply and 85 C give the least gain,
+   and L3 at 5.2 nH (B3 of 2.11) reflects more resistance into L2 than the 5.5 nH before it,
+   which gave 5.37 dB at that corner with the earlier ``cap_dac``. Cancellation at ss_hot needs
+   the lower L3 and the noise figure at ff_hot_low the higher, so no L3 holds both. Not fixed.
+
 3. Detector and comparator
 --------------------------
 
