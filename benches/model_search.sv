@@ -23,10 +23,6 @@ module model_search;
     int                phase_step = 1;
     real               power, power_off, mean;
 
-    // no detector enable in the logic yet, so it is made here as the logic
-    // will make it
-    assign den = en && !done;
-
     search logic_core (
         .clk    (clk),
         .rst_n  (rst_n),
@@ -43,7 +39,8 @@ module model_search;
         .az     (az),
         .strobe (strobe),
         .range  (range),
-        .done   (done)
+        .done   (done),
+        .den    (den)
     );
 
     frontend_model model (

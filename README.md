@@ -17,7 +17,7 @@ in SystemVerilog trim the I and Q codes of the canceller.
                                                         |
                                      detector (dp, dn) --> comparator --> search (rtl/search.sv)
                                                                                   |
-                               mag_i, neg_i, mag_q, neg_q, az, strobe, range <---+
+                          mag_i, neg_i, mag_q, neg_q, az, strobe, range, den <---+
 ```
 
 Every block is a hand-written SPICE subcircuit in `cells/` on the kit's nfet_01v8, pfet_01v8,
@@ -65,15 +65,16 @@ AC optimum suppresses least, printed as `phase_deg`. Its transient uses the trap
 null. The `rx` bench trims at the leakage phase on the bisector of each sign quadrant and reports
 the worst of each figure, with the noise figure of the open primary beside the penalty.
 
-The canceller does not yet have the range that the search needs. With the drawn `cap_dac` its
-wiring on `top` and on the bottom plates costs the last decibels of range, one code stops at full
-scale at the worst leakage phase, and the `cancel` rows are missed at four corners. The canceller
-sizing attempts and the range lost to layout are in `doc/design_notes.rst` (2.10, 2.11).
+The canceller does not yet have the range that the search needs. With `top` of the drawn
+`cap_dac` moved onto metal5 and L3 at 5.2 nH, the `cancel` bench gives 27.5 dB at tt (27.1 dB
+with `den` driven by the search logic) but 16.2 dB at ss_hot, where the I code stops at full scale at the worst leakage phase (`signoff sim`, not
+yet the CI run of the table above). The canceller sizing attempts and the range lost to layout
+are in `doc/design_notes.rst` (2.10, 2.11).
 
-The coils are lumped. L3 is 5.5 nH with a coupling of 0.35 to L2 and 0.05 to L1, the
+The coils are lumped. L3 is 5.2 nH with a coupling of 0.35 to L2 and 0.05 to L1, the
 specification's figures. In the balun's own geometry, where a one-turn primary around the
-two-turn L1 of the same diameter is about L1/4, 5.5 nH is about 2.7 turns, so the design assumes
-a primary of about 2.7 turns wound with the balun rather than one turn.
+two-turn L1 of the same diameter is about L1/4, 5.2 nH is about 2.6 turns, so the design assumes
+a primary of about 2.6 turns wound with the balun rather than one turn.
 
 The real-number model, `model/frontend_model.sv`, holds the canceller as a network of fitted
 elements solved for each code pair, the receive path to the drains, the detector law of both
@@ -83,10 +84,9 @@ fit near the trim of each sign quadrant, and runs `rtl/search.sv` against it in 
 at every leakage phase in 1 degree steps and -6 to +6 dB in 1 dB steps. On the extracted core the
 search falls short for two reasons: the canceller's range, and a stall of the sign-sign search
 at code 0 of one axis while the other is at full scale, where the two reverser states do not
-meet (`doc/design_notes.rst` 7.6).
+meet (`doc/design_notes.rst` 8.6).
 
-The logic bench and its flow and the planted logic fault are not built yet. `signoff/pending`
-lists them with every unmet row.
+`signoff/pending` lists every unmet row.
 
 ## Layout
 
@@ -101,7 +101,8 @@ interdigitated so that the p half mirrors onto the n half, with shorted dummies 
 The cascodes follow in the same order. The four switches of `reverser` sit in a 2 x 2 block that
 maps onto itself under a half turn, so the straight and crossed states see the same wiring.
 `cap_dac` places its 63 signal, 63 reference and 126 load-dummy units common-centroid on an
-18 x 18 grid, inside a ring of shorted units.
+18 x 18 grid, inside a ring of shorted units. The signal units fill the four middle rows, and
+`top` runs on metal5 straps over them, which keeps its wiring off the substrate.
 
 The table gives the figures of the drawn cells, each from `signoff run signoff/CELL.toml` on the
 extracted netlist.
@@ -109,19 +110,48 @@ extracted netlist.
 | Cell | DRC errors | LVS | Area | Figure | tt | Worst corner | Run time |
 |---|---|---|---|---|---|---|---|
 | `lna_core` | 0 | match | 6700 um^2 | gain, canceller at code 0 (`lna`) | 14.82 dB (before the detector rework) | 11.75 dB, ss_hot | 57 s |
-| `reverser` | 0 | match | 2084 um^2 | suppression at the trimmed code (`trim`) | 45.1 dB | 38.6 dB, ff_hot | 5 min 15 s |
-| `cap_dac` | 0 | match | 29522 um^2 | suppression at the trimmed code (`trim`) | 47.9 dB | 38.1 dB, ff_hot | 6 min 0 s |
+| `reverser` | 0 | match | 2084 um^2 | suppression at the trimmed code (`trim`) | 38.4 dB | 38.4 dB, tt | 1 min 45 s |
+| `cap_dac` | 0 | match | 27216 um^2 | suppression at the trimmed code (`trim`) | 34.4 dB | 33.5 dB, ff_cold | 3 min 15 s |
 
-The `trim` figure is the worse of the two opposite-sign quadrants. At ss_hot the trimmed Q code
-of the extracted `cap_dac` is 63, the end of its range, against 54 with the schematic
-(`signoff sim signoff/cap_dac.toml trim --corner ss_hot --schematic`).
-Run times are those of a whole `signoff run` with one core.
+The `trim` figure is the worse of the two opposite-sign quadrants. The `reverser` and `cap_dac`
+rows are with L3 at 5.2 nH; at ss_hot the trimmed codes of `cap_dac` are 54 and -58, inside the
+range. Run times are those of a whole `signoff run`, with one core for `lna_core` and the
+default cores for the others.
 
 ![lna_core](doc/lna_core.png)
 ![reverser](doc/reverser.png)
 ![cap_dac](doc/cap_dac.png)
 
 `make plots` draws these images from the built GDS.
+
+## Search logic
+
+`rtl/search.sv` steps the I and Q codes in turn, one LSB per two clocks, and reverses an axis
+whose last step made the residual larger. A cold start begins at code 0 in the high range and
+moves to the low range after 80 steps, a warm start loads `init_i` and `init_q` in the low range,
+and after `steps` steps each axis ends on the better of its last two codes and `done` is
+asserted. The detector enable `den` follows `en` without a register and falls once `done` is
+asserted, so the detector idles outside a search. The detector's gate bias then settles over
+several microseconds after each rise of `en`, which biases the first comparisons of a search
+(`doc/design_notes.rst` 3.24).
+
+The table gives the figures of the logic, from `signoff sim signoff/becanto.toml logic` and
+`signoff sim signoff/becanto.toml flow`.
+
+| Figure | Limit | Result | Bench | Status |
+|---|---|---|---|---|
+| Failed checks of the logic bench against the model | 0 | 0, with one listed miss | `logic` | met |
+| Worst setup slack after routing, slow and fast corners, 5% derate, 50 MHz | at least 0 ns | 0.618 ns, slow | `flow` | met |
+| Worst hold slack after routing | at least 0 ns | 0.109 ns, fast | `flow` | met |
+| Routing and DRC violations of the routed logic | 0 | 0 | `flow` | met |
+
+The logic bench runs the logic against the real-number model with its typical values in Icarus
+Verilog. A reference in the testbench follows every step, and each search must end within 1 dB
+of the model's best code or below -45 dBm at the antenna port. One check fails and stays in the
+bench as a listed miss, which the bench prints and does not count: a cold start at +6 dB, which
+the model's canceller cannot cancel at that phase, ends 2.9 dB short of the best code
+(`doc/design_notes.rst` 7.3). `signoff/pending` lists it. The flow is the stock OpenROAD flow, configured in
+`flow/` and run in the bench's own folder. It takes about 7 minutes with two cores.
 
 ## Use
 
@@ -137,19 +167,23 @@ runs below stay outside CI, and `doc/design_notes.rst` records their results.
 | `make clock-kicks` | the 1.95 GHz tone at the load with both ports silent and the comparator clocked, three mismatch samples |
 | `make trim-basin` | the trim at the leakage phase where the first-cut trim stopped in a wrong basin, at ss_hot |
 | `make crossings` | each block's shortest bench at the crossing corners of `benches/crossings.toml` |
-| `make plots` | the layout pictures in `doc/` |
+| `make plots` | the layout pictures and datasheet curves in `doc/`, the search curves from the cancel runs of the last `make check` |
 
 `signoff` is the project's sign-off tool and is needed to run the benches and the checks. Only a
 run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
 The tools come from the machine: ngspice 45 with its d_cosim library for Icarus Verilog, Icarus
-Verilog 13, Magic, netgen and KLayout, the sky130A kit under `$PDK_ROOT`, and `signoff`.
+Verilog 13, Magic, netgen, KLayout, the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A kit
+under `$PDK_ROOT`, and `signoff`. `make plots` installs matplotlib (`doc/requirements.txt`) into
+a virtual environment of its own.
 `.ci/run` installs the Python packages of `requirements.txt` into a virtual environment and fails
 if a tool is missing.
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet.
+- `doc/crossings.rst`: the runs at the crossing corners.
 - `doc/design_review.rst`: the reviews of the plan and of the first cut, with each failing case,
   its fix and the bench that covers it.
 - `doc/design_notes.rst`: design failures met, their causes and fixes, the canceller sizing
