@@ -38,46 +38,46 @@ module frontend_model #(
     // of "name value" lines.
 
     // quadrature split
-    real r_split_i = 71.3061;            // RC arm resistor, ohm
-    real c_split_q = 1.7816e-12;         // CR arm capacitor, F
-    real r_split_q = 57.4097;            // CR arm resistor, ohm
-    real c_txin    = 4.61739e-14;        // txin to ground, F
+    real r_split_i = 67.2125;            // RC arm resistor, ohm
+    real c_split_q = 1.86628e-12;        // CR arm capacitor, F
+    real r_split_q = 54.0875;            // CR arm resistor, ohm
+    real c_txin    = 1.26309e-14;        // txin to ground, F
 
     // one divider (both are the same cell), bit k holding 2^k units
-    real c_unit   [6] = '{2.44747e-14, 2.15072e-14, 2.21088e-14, 2.16754e-14, 2.16455e-14, 2.22629e-14}; // F a unit
-    real r_unit   [6] = '{940.161, 264.171, 201.279, 671.029, 527.944, 414.899}; // ohm a unit switch
-    real c_dummy  [6] = '{4.70503e-15, 9.45646e-14, 5.86627e-14, 9.85726e-15, 1.38067e-14, 1.7832e-14}; // F a unit of dummy
-    real c_bottom [6] = '{3.71813e-17, 1.42693e-13, 2.08756e-13, 1.23938e-16, 6.44363e-14, 2.57377e-13}; // F a bit
-    real c_in      = 3.71813e-16;        // input to ground, F
-    real c_top     = 5.70113e-16;        // top plate to ground, F
-    real c_ref     = 1.34262e-12;        // reference array and its wiring to ground, F
-    real c_top_ref = 1.58246e-13;        // top to reference plate, F
-    real c_in_top  = 1.01494e-14;        // input to top plate, F
-    real c_off     = 1.45183e-15;        // open input switch a unit, F
+    real c_unit   [6] = '{2.58896e-14, 1.97135e-14, 2.28628e-14, 2.25788e-14, 2.25953e-14, 2.3423e-14}; // F a unit
+    real r_unit   [6] = '{747.542, 118.647, 593.312, 437.66, 458.27, 486.858}; // ohm a unit switch
+    real c_dummy  [6] = '{3.15324e-15, 1.89312e-13, 8.18231e-15, 2.48752e-14, 2.17809e-14, 1.45937e-14}; // F a unit of dummy
+    real c_bottom [6] = '{2.43308e-16, 3.17605e-13, 1.81528e-16, 8.26936e-14, 1.47494e-13, 1.22962e-13}; // F a bit
+    real c_in      = 1.61366e-14;        // input to ground, F
+    real c_top     = 4.06667e-14;        // top plate to ground, F
+    real c_ref     = 1.47607e-12;        // reference array and its wiring to ground, F
+    real c_top_ref = 1.40375e-13;        // top to reference plate, F
+    real c_in_top  = 1.23938e-17;        // input to top plate, F
+    real c_off     = 7.3616e-16;         // open input switch a unit, F
 
     // reversers
-    real r_rev     = 6.91474;            // closed switch, ohm
-    real c_rev_off = 3.12341e-14;        // open switch, F
-    real c_loop    = 6.71805e-13;        // each of cp and cn to ground, F
+    real r_rev     = 6.20077;            // closed switch, ohm
+    real c_rev_off = 6.12823e-15;        // open switch, F
+    real c_loop    = 6.41669e-13;        // each of cp and cn to ground, F
 
     // L2 side seen from the L3 terminals, per nominal leakage at 0 degrees
-    real z_loop_re = 15.9099, z_loop_im = 68.3164; // ohm
-    real e_loop_re = 0.0139688, e_loop_im = -0.00419671; // open-circuit EMF, V
-    real h_open_re = -0.0922969, h_open_im = -0.164648; // load voltage with L3 open, V
-    real g_port_re = 22.3747, g_port_im = -121.813; // load voltage per L3 current, V/A
+    real z_loop_re = 16.5411, z_loop_im = 58.9753; // ohm
+    real e_loop_re = 0.0113596, e_loop_im = -0.00557876; // open-circuit EMF, V
+    real h_open_re = -0.0914425, h_open_im = -0.154293; // load voltage with L3 open, V
+    real g_port_re = 1.1291, g_port_im = -108.848; // load voltage per L3 current, V/A
 
     // receive path from the load to the drains
-    real drain_per_load = 3.74278;       // |V(dp, dn)| over |V(outp, outn)| at 1.95 GHz
+    real drain_per_load = 3.74276;       // |V(dp, dn)| over |V(outp, outn)| at 1.95 GHz
 
     // detector law of each range (0 low, 1 high), det in V against drain amplitude in V
-    real det_idle  [2] = '{1.17188, 1.56671}; // det with no tone
-    real det_slope [2] = '{8.62255, 0.107493}; // fall per square volt at small signal
-    real det_span  [2] = '{1.02833, 110396}; // largest fall of the square law
-    real det_knee  [2] = '{3.46419, 0.604929}; // sharpness of the compression
-    real det_tail  [2] = '{0.042081, 3.13584e-13}; // linear fall once compressed, V per V
+    real det_idle  [2] = '{1.17204, 1.56672}; // det with no tone
+    real det_slope [2] = '{8.65229, 0.107932}; // fall per square volt at small signal
+    real det_span  [2] = '{1.02623, 0.233223}; // largest fall of the square law
+    real det_knee  [2] = '{3.50823, 21.8701}; // sharpness of the compression
+    real det_tail  [2] = '{0.0445597, 8.15542e-09}; // linear fall once compressed, V per V
 
     // comparator, referred to det
-    real cmp_offset    = -1.5343e-05;    // V, positive favours cmp = 1
+    real cmp_offset    = -1.34378e-05;   // V, positive favours cmp = 1
     real cmp_sigma [2] = '{0.000557826, 0.00037067}; // decision noise of each range, V rms
 
     // ------------------------------------------------------------------------

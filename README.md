@@ -53,10 +53,10 @@ and `make check` writes every figure into `build/signoff/becanto/spec/table.md`.
 | L3 current at code 63 over the nominal code | at least 2.6 | 1.00, ss_hot | 1.00 | 1.00 | `canceller` | unmet, listed |
 | I/Q angle, distance from 90 degrees | at most 20 deg | 52 deg, ss_hot | | unmet | `canceller` | unmet, listed |
 | Resistance reflected into L2 at 2.14 GHz, calibrated pair | at most 5 ohm | 16.3 ohm, tt | | unmet | `canceller` | unmet, listed |
-| Model: search from reset, worst over every phase and -6 to +6 dB | at least 19 dB | | 2.4 dB | 0.9 dB, ss_hot (tt and ss_hot run) | `model` | unmet |
-| Model: search from reset at -23 dBm, worst phase (project row, tt) | at least 19 dB | | 6.2 dB | | `model` | unmet |
-| Model: vector error of the fit near each quadrant's trim (project row) | at most 1% | | 1.64% | 1.69%, ss_hot (tt and ss_hot run) | `model` | unmet |
-| Model against transistors at the cancel bench's held code | at most 2 dB | | 0.11 dB | | `cancel` | met |
+| Model: search from reset, worst over every phase and -6 to +6 dB | at least 19 dB | | 2.5 dB | 0.9 dB, ss_hot before the cap_dac redraw (only tt and ss_hot run) | `model` | unmet |
+| Model: search from reset at -23 dBm, worst phase (project row, tt) | at least 19 dB | | 7.3 dB | | `model` | unmet |
+| Model: vector error of the fit near each quadrant's trim (project row) | at most 1% | | 2.64% | 1.69%, ss_hot before the cap_dac redraw (only tt and ss_hot run) | `model` | unmet |
+| Model against transistors at the cancel bench's held code | at most 2 dB | | 0.11 dB, before the cap_dac redraw | | `cancel` | met |
 
 The `cancel` bench trims the codes by AC at 16 leakage phases (both axes, the four bisectors and
 the midpoints between them) and runs the whole circuit with the search logic at the phase whose
