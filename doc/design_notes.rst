@@ -1011,7 +1011,7 @@ decision noise                   ``.noise`` of the ``rank`` bench (estimate), ea
    +1 and -1, because the crossed and straight reverser states do not meet at code 0 (code 0
    itself passes 1.9% of the leakage at tt, through the open switches and couplings). The sign-
    sign search then turns at 0 on both sides and holds there. AC of the transistors at tt
-   (extracted core A0, leakage at 179 degrees, Q code 63) gives 6.85 dB at I code 0 against 6.45 dB
+   (extracted core before the redraw, leakage at 179 degrees, Q code 63) gives 6.85 dB at I code 0 against 6.45 dB
    at -1 and 6.56 dB at +1 (scratch AC on the ``model`` bench's netlist), while the model's best
    code there, I -31, leaves 17.0 dB. The model reproduces the stall, and the search ends at
    I 0, Q 63 with 6.2 dB at 181 degrees (``model``, tt). Of the 360 phases at the nominal
@@ -1020,8 +1020,8 @@ decision noise                   ``.noise`` of the ``rank`` bench (estimate), ea
 
 8.7 Results
    The table below gives the ``model`` bench (``signoff sim signoff/becanto.toml model``, extracted
-   core, one run a corner on a shared machine). The rows marked A0 ran before the redrawn
-   ``cap_dac`` and L3 at 5.2 nH, the row marked B on them. Search is the worst over the whole grid, nominal
+   core, one run a corner on a shared machine). Runs 1 came before the redrawn
+   ``cap_dac`` and L3 at 5.2 nH, and run 2 after them. Search is the worst over the whole grid, nominal
    the worst over every phase at -23 dBm, and the run time is the whole bench, of which the
    Icarus run of the 4680 searches took under a minute.
 
@@ -1029,21 +1029,21 @@ decision noise                   ``.noise`` of the ``rank`` bench (estimate), ea
    Corner   Search   Nominal  Fit error  Worst case          Below 19 dB  Offset   Run time
                                                              at nominal
    ======== ======== ======== ========== =================== ============ ======== =========
-   tt, A0   2.4 dB   6.2 dB   1.64%      +6 dB, 179 deg,     107 of 360   -0.02 mV 10 min
+   tt, 1    2.4 dB   6.2 dB   1.64%      +6 dB, 179 deg,     107 of 360   -0.02 mV 10 min
                                          I -6, Q 43
    ss_hot,  0.9 dB   3.0 dB   1.69%      +5 dB, 188 deg,     267 of 360   -0.01 mV 8 min
-   A0                                    I 0, Q 23
-   tt, B    2.5 dB   7.3 dB   2.64%      -5 dB, 200 deg,     15 of 360    -0.01 mV 8 min
+   1                                     I 0, Q 23
+   tt, 2    2.5 dB   7.3 dB   2.64%      -5 dB, 200 deg,     15 of 360    -0.01 mV 8 min
                                          I 0, Q 28
    ======== ======== ======== ========== =================== ============ ======== =========
 
-   On B the worst case and the nominal figure (at 3 degrees, I -1, Q -62) are both the stall of
+   In run 2 the worst case and the nominal figure (at 3 degrees, I -1, Q -62) are both the stall of
    8.6, and 9 of the 15 phases under 19 dB at the nominal amplitude end with a code at 0. The
-   model's built-in values are the fit of B at tt.
+   model's built-in values are the fit of run 2.
 
    The fit error is judged on 5 x 5 codes about each quadrant's nominal trim, whose inner 3 x 3
-   join the fit, so the outer ring is held out. On B at tt it is 1.98% in the (+, +) and (-, -)
-   quadrants and 2.64% in the other two. On A0 at tt it was 0.78% in the (+, +) and (-, -)
+   join the fit, so the outer ring is held out. In run 2 it is 1.98% in the (+, +) and (-, -)
+   quadrants and 2.64% in the other two. In run 1 at tt it was 0.78% in the (+, +) and (-, -)
    quadrants and 1.64% in the other two, where the trim lies near codes 54/54. At ss_hot the
    trims of the opposite-sign quadrants sit at full scale (63/63) and the error is 1.26 to 1.69%.
    The decision noise is 558 uV in the low range and 371 uV in the high range at tt (``.noise``
@@ -1059,7 +1059,7 @@ decision noise                   ``.noise`` of the ``rank`` bench (estimate), ea
    run took 30 minutes at tt, of which the model fit took about 5.
 
    With the planted slip in the CR arm of ``quad_split`` (``tests/faults/quad_split_cr_slip.patch``
-   applied by hand to the worktree for one ``model`` run at tt on A0, then removed) the nominal figure
+   applied by hand to the worktree for one ``model`` run at tt before the redraw, then removed) the nominal figure
    fell from 6.2 to 2.8 dB and the search figure from 2.4 to 1.4 dB. The fault is aimed at the
    nominal row, which fails without it today, so the fault check cannot pass until that row is
    met.
