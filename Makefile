@@ -46,8 +46,9 @@ $(EXTRACTED_DIR)/merged/%.spice: $(LAYOUT_DIR)/%.mag becanto/extraction.py
 	$(SIGNOFF) extract signoff/$*.toml $*
 	$(PYTHON) -m becanto.extraction $(EXTRACTED_DIR)/$*.spice $@
 
-# The search curves come from the cancel runs of the last make check.
+# The search curves come from the cancel and model runs of the last make check.
 CHECK_CANCEL := build/signoff/becanto/spec/cancel
+CHECK_MODEL  := build/signoff/becanto/spec/model/tt/model_search.log
 CURVES_TXT   := build/signoff/becanto.sim.curves/spec/curves/tt/curves.txt
 
 PLOT_VENV    := build/venv-plots
@@ -57,7 +58,7 @@ plots: all
 	python3 -m venv $(PLOT_VENV)
 	$(PLOT_VENV)/bin/pip install -q -r doc/requirements.txt
 	$(SIGNOFF) sim signoff/becanto.toml curves --corner tt --out build/signoff/becanto.sim.curves
-	$(PLOT_VENV)/bin/python doc/plot_curves.py $(CURVES_TXT) $(CHECK_CANCEL) doc
+	$(PLOT_VENV)/bin/python doc/plot_curves.py $(CURVES_TXT) $(CHECK_CANCEL) $(CHECK_MODEL) doc
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -106,14 +106,55 @@ def plot_search(folder, target):
     plt.close(figure)
 
 
+# ----------------------------------------------------------------------------
+# Model search over phase and amplitude
+# ----------------------------------------------------------------------------
+
+def read_searches(path):
+    """{(amplitude_db, phase_deg): suppression_db} from the search lines of a model run."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] != ["search"]:
+            continue
+        try:
+            found[(float(words[1]), int(words[2]))] = float(words[3])
+        except (IndexError, ValueError) as error:
+            raise PlotError(f"{path}: unparsed search line: {line}") from error
+    if not found:
+        raise PlotError(f"{path}: no search lines")
+    return found
+
+
+def plot_model(path, target):
+    found = read_searches(path)
+    amplitudes = sorted({amplitude for amplitude, _ in found})
+    phases = sorted({phase for _, phase in found})
+    grid = [[found.get((amplitude, phase), math.nan) for phase in phases] for amplitude in amplitudes]
+    figure, axes = plt.subplots(figsize=SIZE)
+    image = axes.imshow(grid, aspect="auto", origin="lower", cmap="viridis", vmin=0, vmax=40,
+                        extent=(phases[0] - 0.5, phases[-1] + 0.5, amplitudes[0] - 0.5, amplitudes[-1] + 0.5))
+    axes.contour(phases, amplitudes, grid, levels=[19.0], colors="w", linewidths=0.8)
+    figure.colorbar(image, ax=axes, label="suppression (dB)")
+    axes.set_xlabel("leakage phase (deg)")
+    axes.set_ylabel("leakage over -23 dBm (dB)")
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+    plt.close(figure)
+
+
 def main(arguments):
-    if len(arguments) != 3:
-        sys.exit("usage: plot_curves.py CURVES_TXT CANCEL_FOLDER OUT_FOLDER")
-    curves, cancel, out = arguments
+    if len(arguments) != 4:
+        sys.exit("usage: plot_curves.py CURVES_TXT CANCEL_FOLDER MODEL_LOG OUT_FOLDER")
+    curves, cancel, model, out = arguments
     out = pathlib.Path(out)
     try:
         plot_small_signal(curves, out / "small_signal.png")
         plot_search(cancel, out / "search.png")
+        plot_model(model, out / "model_search.png")
     except PlotError as error:
         sys.exit(f"plot_curves: {error}")
     return 0
