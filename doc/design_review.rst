@@ -48,7 +48,7 @@ serious where a limit of the specification fails, moderate where a figure is mis
      - serious
      - The search ends each axis on the better of its last two codes and holds from clock 304;
        the nominal code is kept within 17 to 27 LSB.
-     - ``canceller`` bench prints the nominal codes; ``search`` row (model, not built yet).
+     - ``canceller`` bench prints the nominal codes; ``search`` row (``model`` bench).
    * - R5
      - A square law giving 1 mV between -45 and -44 dBm clips above about -22 dBm at 1.62 V, so a
        search from reset at +6 dB walks on the comparator's offset.
@@ -73,17 +73,17 @@ serious where a limit of the specification fails, moderate where a figure is mis
        Q code.
      - moderate
      - The model solves the canceller network for each code pair.
-     - ``model_error`` row (model not built yet).
+     - ``model_error`` row (``cancel`` at tt) and the ``fit_error`` row of the ``model`` bench.
    * - R9
      - The model error compared a held code with a dithering mean and read 6.7 dB off.
      - moderate
      - The ``cancel`` bench runs 16 steps, adds two held clocks and compares at the held code.
-     - ``model_error`` row (model not built yet).
+     - ``model_error`` row (``cancel`` at tt).
    * - R10
      - A warm start at -64 loads magnitude 0 with the sign set, and the next step wraps to +63.
      - moderate
      - ``init`` is saturated to +/-63 and the bounds are inclusive.
-     - Logic bench (not built yet).
+     - ``logic`` bench, the case with ``init`` at -64.
    * - C1
      - No input tells the search a cold start from a warm one, so a second transmission without
        reset starts in the low range at -17 dBm, the detector saturates and ``done`` is asserted
@@ -91,7 +91,8 @@ serious where a limit of the specification fails, moderate where a figure is mis
      - serious
      - A ``warm`` input is sampled when ``en`` rises. A cold start begins at code 0 in the high
        range whatever ``init`` holds.
-     - Logic bench, with a second cold start without reset at +6 dB (not built yet).
+     - ``logic`` bench, with a second cold start without reset at +6 dB (a listed miss, 7.3 of
+       the design notes).
    * - C2
      - Gain and noise figure were judged at one unstated leakage phase, although the reflected
        resistance roughly doubles between the two bisectors when the I and Q vectors are 70
@@ -196,7 +197,7 @@ ss_hot and CI from a clean clone. The table below gives each finding in the same
      - serious
      - The trapezoidal rule at a 5 ps largest step, chosen by a run at a fixed code against a
        1 ps run.
-     - ``make convergence``; ``cancel``; ``model_error`` (model not built yet).
+     - ``make convergence``; ``cancel``; ``model_error``.
 
 3. Findings on the plan for the corners, the layout and the model
 -----------------------------------------------------------------
@@ -216,13 +217,15 @@ ss_hot and CI from a clean clone. The table below gives each finding in the same
      - serious
      - The fit is held to a fifth of the transistors' residual at the held code pair, and the
        held clocks are rerun at a 2 to 5 ps step.
-     - ``model_error`` (model not built yet).
+     - ``model_error`` and the project's ``held_fit`` row (``cancel`` at tt). The held clocks
+       run at the 4.9 ps largest step of the whole transient.
    * - R12
      - The ``search`` row fails with or without a fault, so a fault aimed at it cannot count.
      - serious
      - A row of the project's own on the model at the nominal amplitude over every phase at tt,
        19 dB, with the fault aimed at it.
-     - That row and its fault (model not built yet).
+     - The ``nominal`` row of the ``model`` bench and the planted slip in ``quad_split``
+       (``tests/faults/quad_split_cr_slip.patch``), which cannot count while that row fails.
    * - R13
      - With L3 closed the detector step at ff_hot falls to about 0.7 mV against 0.44 mV of
        decision noise, and current alone cannot buy it back under the power limit.
