@@ -39,18 +39,3 @@ def misses(text):
     """The FAIL lines of a run, without their prefix."""
     return [line[5:].strip() for line in text.splitlines() if line.startswith("FAIL ")]
 
-
-def case_name(miss):
-    """A FAIL line's check, without the simulation time it was seen at."""
-    name = re.sub(r"(^|\s+)at \d+$", "", miss.strip())
-    if not name:
-        raise LogicError(f"unparsed miss: {miss!r}")
-    return name
-
-
-def split_listed(found, listed):
-    """The misses of a run as (unlisted, listed); a listed check must match exactly."""
-    unlisted, known = [], []
-    for miss in found:
-        (known if case_name(miss) in listed else unlisted).append(miss)
-    return unlisted, known

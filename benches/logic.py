@@ -13,14 +13,6 @@ from becanto import logic
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "search.sv", ROOT / "model" / "frontend_model.sv", ROOT / "benches" / "logic_tb.sv"]
 
-# Checks that fail for a reason outside the logic, kept in the run and
-# printed as listed misses. They do not count as failures.
-LISTED_MISSES = {
-    "second cold start at +6 dB: ends within 1 dB of the best code of the model or under -45 dBm":
-        "after the 80 high-range steps the residual is still near -20 dBm, where the low range cannot "
-        "rank one LSB, because the canceller falls short of the +6 dB range",
-}
-
 # Guards against a hung simulator; a whole run takes seconds.
 COMPILE_TIMEOUT = 120
 RUN_TIMEOUT = 600
@@ -58,14 +50,10 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     text = run(folder)
-    logic.failures(text)
-    unlisted, listed = logic.split_listed(logic.misses(text), LISTED_MISSES)
-    for miss in unlisted:
+    count = logic.failures(text)
+    for miss in logic.misses(text):
         print(f"miss: {miss}")
-    for miss in listed:
-        print(f"listed miss: {miss} ({LISTED_MISSES[logic.case_name(miss)]})")
-    print(f"failures = {len(unlisted)}")
-    print(f"listed_misses = {len(listed)}")
+    print(f"failures = {count}")
     return 0
 
 

@@ -209,16 +209,18 @@ module logic_tb;
     // ------------------------------------------------------------------------
     // Steps alternate I then Q, each by one LSB, starting upward. A step
     // whose comparison says the residual grew reverses its axis, a step that
-    // would pass +/-63 goes the other way instead, and the comparison that
-    // spans the switch out of the high range is dropped. After the last step
-    // an axis whose last comparison said worse steps back once.
+    // would pass +/-63 goes the other way instead, and the comparisons that
+    // span the switch out of the high range or a step between 0 and -1 are
+    // dropped. After the last step an axis whose last comparison said worse
+    // steps back once.
 
     int  ref_i, ref_q, dir_i, dir_q;
-    bit  worse_i, worse_q;
+    bit  worse_i, worse_q, ref_crossed;
 
     task automatic reference_step(inout int value, inout int direction);
         if (value + direction > CODE_MAX || value + direction < -CODE_MAX)
             direction = -direction;
+        ref_crossed = (value == 0 && direction < 0) || (value == -1 && direction > 0);
         value += direction;
     endtask
 
@@ -239,6 +241,7 @@ module logic_tb;
         dir_q   = 1;
         worse_i = 0;
         worse_q = 0;
+        ref_crossed = 0;
         if (code_i() != ref_i || code_q() != ref_q || range !== !is_warm || done !== 0 || den !== 1 ||
             az !== 1) begin
             $display("     %s: load gave %0d %0d range %b done %b den %b az %b, expected %0d %0d range %b",
@@ -264,7 +267,7 @@ module logic_tb;
             if (step > 0) begin
                 judged_worse = cmp;
                 axis_of_last = (step - 1) % 2;
-                if (!is_warm && step - 1 == HIGH_STEPS - 1) judged_worse = 0;
+                if ((!is_warm && step - 1 == HIGH_STEPS - 1) || ref_crossed) judged_worse = 0;
                 else if (axis_of_last == 0 && judged_worse) dir_i = -dir_i;
                 else if (axis_of_last == 1 && judged_worse) dir_q = -dir_q;
                 if (axis_of_last == 0) worse_i = judged_worse;

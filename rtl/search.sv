@@ -46,6 +46,7 @@ module search (
     logic               down_i, down_q;
     logic               worse_i, worse_q;
     logic               discard;
+    logic               crossed;
     logic               strobe_window;
 
     // Opened on the rising edge, so az only closes in the low half of clock A.
@@ -80,6 +81,12 @@ module search (
         turned = down ? (code == CODE_MIN) : (code == CODE_MAX);
     endfunction
 
+    // Between 0 and -1 the reverser changes state, and the two states do not
+    // meet there, so a step across cannot be judged like the others.
+    function automatic logic crosses(input logic signed [7:0] code, input logic down);
+        crosses = down ? (code == 8'sd0) : (code == -8'sd1);
+    endfunction
+
     // ------------------------------------------------------------------------
     // Search sequence
     // ------------------------------------------------------------------------
@@ -97,6 +104,7 @@ module search (
             worse_i       <= 1'b0;
             worse_q       <= 1'b0;
             discard       <= 1'b0;
+            crossed       <= 1'b0;
             strobe_window <= 1'b0;
             range         <= 1'b0;
             done          <= 1'b0;
@@ -125,6 +133,7 @@ module search (
                 worse_i <= 1'b0;
                 worse_q <= 1'b0;
                 discard <= 1'b0;
+                crossed <= 1'b0;
                 range   <= !warm;
                 done    <= 1'b0;
 
@@ -134,7 +143,8 @@ module search (
                 in_b          <= 1'b1;
                 if (step != 8'd0) begin
                     // an odd count means the step under judgement moved I
-                    if (discard) begin
+                    // the axis keeps its direction through an unjudged step
+                    if (discard || crossed) begin
                         discard <= 1'b0;
                         if (step[0]) worse_i <= 1'b0;
                         else         worse_q <= 1'b0;
@@ -152,11 +162,13 @@ module search (
                 in_b <= 1'b0;
                 if (step < steps) begin
                     if (step[0]) begin
-                        code_q <= stepped(code_q, down_q);
-                        down_q <= down_q ^ turned(code_q, down_q);
+                        code_q  <= stepped(code_q, down_q);
+                        down_q  <= down_q ^ turned(code_q, down_q);
+                        crossed <= crosses(code_q, down_q);
                     end else begin
-                        code_i <= stepped(code_i, down_i);
-                        down_i <= down_i ^ turned(code_i, down_i);
+                        code_i  <= stepped(code_i, down_i);
+                        down_i  <= down_i ^ turned(code_i, down_i);
+                        crossed <= crosses(code_i, down_i);
                     end
                     if (range && step == HIGH_STEPS - 8'd1) begin
                         range   <= 1'b0;

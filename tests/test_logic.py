@@ -73,37 +73,3 @@ def test_bench_runs_and_passes_its_reset_checks(tmp_path):
     assert count == len(logic.misses(text))
     assert text.count("ok   reset:") == 4
     assert not any(miss.startswith("reset") for miss in logic.misses(text))
-
-
-# ----------------------------------------------------------------------------
-# Listed misses
-# ----------------------------------------------------------------------------
-
-LISTED = {"second cold start at +6 dB: ends within 1 dB of the best code": "range"}
-
-
-def test_listed_miss_is_split_from_the_failures():
-    unlisted, listed = logic.split_listed(logic.misses(RUN), LISTED)
-    assert unlisted == []
-    assert listed == ["second cold start at +6 dB: ends within 1 dB of the best code at 66381000"]
-
-
-def test_miss_that_differs_from_the_list_still_fails():
-    text = RUN.replace("ends within 1 dB", "ends within 2 dB")
-    unlisted, listed = logic.split_listed(logic.misses(text), LISTED)
-    assert len(unlisted) == 1 and listed == []
-
-
-def test_other_misses_stay_failures_beside_a_listed_one():
-    text = RUN.replace("ok   quadrant + +: every step", "FAIL quadrant + +: every step").replace(
-        "failures = 1", "failures = 2")
-    unlisted, listed = logic.split_listed(logic.misses(text), LISTED)
-    assert unlisted == ["quadrant + +: every step as the reference"]
-    assert len(listed) == 1
-
-
-def test_case_name_drops_only_the_time():
-    assert logic.case_name("reset: codes 0 at 1200") == "reset: codes 0"
-    assert logic.case_name("reset: codes 0") == "reset: codes 0"
-    with pytest.raises(logic.LogicError):
-        logic.case_name("  at 1200")
