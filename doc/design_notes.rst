@@ -1015,7 +1015,13 @@ decision noise                   ``.noise`` of the ``rank`` bench (estimate), ea
    code there, I -31, leaves 17.0 dB. The model reproduces the stall, and the search ends at
    I 0, Q 63 with 6.2 dB at 181 degrees (``model``, tt). Of the 360 phases at the nominal
    amplitude, 107 end under 19 dB at tt: 23 of them with a code held at 0 and 76 with a code at
-   full scale. Not fixed. The nominal row at tt is set by this stall, the rest by the range.
+   full scale. Fix: the search logic leaves a step between 0 and -1 unjudged, as it does the
+   comparison that spans the range change, so the axis keeps its direction through the crossing
+   and the next comparison is between two codes of the same reverser state. With the redrawn
+   ``cap_dac`` and L3 at 5.2 nH the nominal figure at tt rose from 7.3 to 21.2 dB and the
+   search figure from 2.5 to 4.3 dB, and at ss_hot from 0.7 to 9.1 dB and from 0.7 to 2.5 dB
+   (``signoff sim signoff/becanto.toml model --corner tt,ss_hot``, before and after). What is
+   left is the range: the worst cases end with a code near full scale or at +6 dB.
 
 8.7 Results
    The table below gives the ``model`` bench (``signoff sim signoff/becanto.toml model``, extracted

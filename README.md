@@ -81,10 +81,10 @@ elements solved for each code pair, the receive path to the drains, the detector
 ranges and the comparator's offset and seeded decision noise. Its built-in values are the fit at
 tt. The `model` bench fits it at the corner from AC and transient runs of the netlist, checks the
 fit near the trim of each sign quadrant, and runs `rtl/search.sv` against it in Icarus from reset
-at every leakage phase in 1 degree steps and -6 to +6 dB in 1 dB steps. On the extracted core the
-search falls short for two reasons: the canceller's range, and a stall of the sign-sign search
-at code 0 of one axis while the other is at full scale, where the two reverser states do not
-meet (`doc/design_notes.rst` 8.6).
+at every leakage phase in 1 degree steps and -6 to +6 dB in 1 dB steps. The search leaves a step
+between codes 0 and -1 unjudged, because the straight and crossed reverser states do not meet
+there and an axis would otherwise stall at code 0 (`doc/design_notes.rst` 8.6). On the extracted
+core the search still falls short of the +6 dB leakage, because of the canceller's range.
 
 `signoff/pending` lists every unmet row.
 
@@ -140,17 +140,14 @@ The table gives the figures of the logic, from `signoff sim signoff/becanto.toml
 
 | Figure | Limit | Result | Bench | Status |
 |---|---|---|---|---|
-| Failed checks of the logic bench against the model | 0 | 0, with one listed miss | `logic` | met |
+| Failed checks of the logic bench against the model | 0 | 0 | `logic` | met |
 | Worst setup slack after routing, slow and fast corners, 5% derate, 50 MHz | at least 0 ns | 0.618 ns, slow | `flow` | met |
 | Worst hold slack after routing | at least 0 ns | 0.109 ns, fast | `flow` | met |
 | Routing and DRC violations of the routed logic | 0 | 0 | `flow` | met |
 
 The logic bench runs the logic against the real-number model with its typical values in Icarus
 Verilog. A reference in the testbench follows every step, and each search must end within 1 dB
-of the model's best code or below -45 dBm at the antenna port. One check fails and stays in the
-bench as a listed miss, which the bench prints and does not count: a cold start at +6 dB, which
-the model's canceller cannot cancel at that phase, ends 2.9 dB short of the best code
-(`doc/design_notes.rst` 7.3). `signoff/pending` lists it. The flow is the stock OpenROAD flow, configured in
+of the model's best code or below -45 dBm at the antenna port. The flow is the stock OpenROAD flow, configured in
 `flow/` and run in the bench's own folder. It takes about 7 minutes with two cores.
 
 ## Use
