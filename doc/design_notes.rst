@@ -1061,10 +1061,15 @@ decision noise                   ``.noise`` of the ``rank`` bench (estimate), ea
    transistors' residual (``held_fit_ratio``, limit 0.2). The held clocks run with the
    trapezoidal rule at a 4.9 ps largest step, as the whole transient does (4.4). The held code
    leaves 17.5 dB there, so this agreement is not yet tested at a deep null. The whole ``cancel``
-   run took 30 minutes at tt, of which the model fit took about 5.
+   run took 30 minutes at tt, of which the model fit took about 5. With the redrawn ``cap_dac``
+   and L3 at 5.2 nH the held code (I 26, Q -63 at 2.2 degrees) leaves 29.8 dB, and the model
+   is 1.92 dB from the transistors there, with a vector error of 0.153 of their residual
+   (``signoff sim signoff/becanto.toml cancel --corner tt``). Both rows are met, with little
+   margin, because the fit's error is now a larger share of the deeper null.
 
    With the planted slip in the CR arm of ``quad_split`` (``tests/faults/quad_split_cr_slip.patch``
    applied by hand to the worktree for one ``model`` run at tt before the redraw, then removed) the nominal figure
-   fell from 6.2 to 2.8 dB and the search figure from 2.4 to 1.4 dB. The fault is aimed at the
-   nominal row, which fails without it today, so the fault check cannot pass until that row is
-   met.
+   fell from 6.2 to 2.8 dB and the search figure from 2.4 to 1.4 dB. With the search across the
+   reverser crossing (8.6) the nominal row is met at tt (21.2 dB), and the same slip, applied to
+   a copy, puts it at 16.1 dB (``signoff sim signoff/becanto.toml model --corner tt``), so the
+   fault now turns the row from passing to failing.
