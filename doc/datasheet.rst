@@ -1,0 +1,320 @@
+Becanto receive front end
+=========================
+
+1. Description
+--------------
+
+Becanto is the receive front end of a WCDMA band-1 FDD radio in SKY130 at 1.8 V. It receives 2.11
+to 2.17 GHz into a 100 ohm differential mixer load and cancels the 1.95 GHz transmit leakage that
+passes the duplexer before it reaches the low-noise amplifier. A sample of the transmitter, taken
+30 dB down by a coupler at the PA output, is split into quadrature, weighted by two 6-bit
+capacitor dividers with polarity reversers and injected in antiphase through a primary wound with
+the 2:4 input balun. When the transmitter comes on, a square-law detector on the LNA drains, an
+autozeroed comparator and a sign-sign search trim the I and Q codes of the dividers.
+
+Every analog block is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and
+cap_mim_m3_1. The coils are lumped. ``lna_core``, ``cap_dac`` and ``reverser`` are drawn in Magic
+and simulated from their extraction. The search is ``rtl/search.sv``, and a real-number model,
+``model/frontend_model.sv``, runs it over every leakage phase and amplitude.
+
+2. Block diagram
+----------------
+
+The figure shows the signal path and the calibration loop.
+
+.. code-block:: text
+
+    PA --30 dB coupler--> txin --> quad_split --I--> cap_dac --> reverser --+
+                                               \--Q--> cap_dac --> reverser --+-- L3 (cp, cn)
+                                                                             : k 0.35 to L2
+    duplexer leakage --> rfin --> L1 ===k 0.85=== L2 --> lna_core --> lna_load --> outp, outn
+                                                           |
+                                        detector (dp, dn) --> comparator --> search
+                                                                               |
+                          mag_i, neg_i, mag_q, neg_q, az, strobe, range, den <-+
+
+The blocks are listed below with their implementation.
+
+============== ====================================================================== =========
+Block          Contents                                                               Drawn
+============== ====================================================================== =========
+transformer    L1 3 nH, centre-tapped L2, L3 5.5 nH, couplings 0.85, 0.35 and 0.05    no
+lna_core       cascode pair, 51 units of four 5 um fingers, mirror diode, gate bias    yes
+lna_coils      degeneration 0.4 nH and drain tank 7 nH a side, Q 10                   no
+lna_load       0.48 pF tap into the 100 ohm load, 1.8 kohm returns                    no
+quad_split     RC-CR at 1.95 GHz                                                      no
+cap_dac        63 signal units, 63 reference units, load dummies, NMOS switches       yes
+reverser       four NMOS switches, straight or crossed                                yes
+detector       AC-coupled square-law pairs, low and high range                        no
+comparator     preamplifier with offset storage, second gain stage, StrongARM latch   no
+bias           mirrors from the 100 uA reference                                      no
+search         sign-sign search, rtl/search.sv                                        logic
+============== ====================================================================== =========
+
+3. Ports and controls
+---------------------
+
+The analog ports of the top level ``frontend`` are listed below. Every control enters its cell
+through a transistor inverter, so a full-swing logic level with a 100 ps edge drives it.
+
+=================== ========= ==========================================================
+Port                Type      Function
+=================== ========= ==========================================================
+``rfin``            RF in     antenna port after the duplexer, 50 ohm
+``txin``            RF in     coupler port, 30 dB below the PA output, 50 ohm source
+``outp``, ``outn``  RF out    to the 100 ohm differential mixer load
+``iref``            bias      100 uA reference current into the cell
+``mi0`` to ``mi5``  logic     I divider code (``mag_i``)
+``ni``              logic     I reverser, 1 crosses (``neg_i``)
+``mq0`` to ``mq5``  logic     Q divider code (``mag_q``)
+``nq``              logic     Q reverser (``neg_q``)
+``az``              logic     comparator autozero, 1 closes the offset storage loop
+``strobe``          logic     comparator strobe, rising edge decides
+``rng``             logic     detector range, 1 selects the high range
+``den``             logic     detector and comparator enable
+``cmp``             logic out 1 when the second detector sample is the larger
+``vdd``, ``vss``    supply    1.62 to 1.98 V
+=================== ========= ==========================================================
+
+The search logic ``search`` has the ports below. It runs from a 50 MHz clock.
+
+=================== ====== ============= =================================================
+Port                Dir    Width         Function
+=================== ====== ============= =================================================
+``clk``             in     1             50 MHz
+``rst_n``           in     1             asynchronous reset, active low
+``en``              in     1             transmitter on; low forces both codes to 0
+``warm``            in     1             sampled when ``en`` rises, 1 loads ``init_i``
+                                         and ``init_q``, 0 starts from code 0
+``init_i, init_q``  in     7, signed     start codes of a warm start, saturated to +/-63
+``steps``           in     8             steps before the codes are held (150)
+``cmp``             in     1             comparator decision
+``mag_i, mag_q``    out    6             divider codes
+``neg_i, neg_q``    out    1             reverser controls
+``az, strobe``      out    1             comparator phases
+``range``           out    1             detector range
+``den``             out    1             detector and comparator enable
+``done``            out    1             search finished, codes held
+=================== ====== ============= =================================================
+
+4. Calibration sequence and timing
+----------------------------------
+
+The search runs once each time the transmitter comes on. ``en`` rising enables the detector
+and comparator (``den``) and loads the start codes on the next falling clock edge: code 0 on
+both axes in the high detector range for a cold start (``warm`` low), or ``init_i`` and
+``init_q`` in the low range for a warm start. The search then takes 150 steps, alternating
+between the I and Q axes, and each step takes two clocks (A and B). The table gives the events
+of one step.
+
+===================== ================================================== ===============
+Edge                  Comparator                                         Codes
+===================== ================================================== ===============
+rising edge of A      ``strobe`` rises, the latch decides the comparison held
+falling edge of A     ``strobe`` falls, ``az`` closes on the detector    held
+rising edge of B      ``az`` opens, the level of this code is stored      held
+falling edge of B     preamplifier follows the difference                 one LSB step
+===================== ================================================== ===============
+
+An axis reverses when its last step made the residual larger, and at +/-63 it reverses rather
+than wrapping. A cold start changes to the low range after step 80 and discards the comparison
+that spans the change. After the last step each axis steps back once if its last step made the
+residual larger, the codes are held, and ``done`` is asserted from clock 304. ``den`` falls
+with ``done``, so the detector and comparator draw no current while the codes are held, and
+``en`` falling returns both codes to 0. From reset, and from the fall of ``en`` until the first
+hold of a search, ``az`` is held closed so that the comparator follows the detector while its
+bias settles.
+
+5. Electrical characteristics
+-----------------------------
+
+Conditions: 1.62 to 1.98 V, -40 to 85 C, the five sign-off corners of the table below, a
+-23 dBm tone at 1.95 GHz at the antenna port for the cancellation figures, a -3 dBm transmitter
+behind the 30 dB coupler, and a 100 uA reference. Every figure is the worst over the five
+corners, and over 20 mismatch seeds a corner where the row has samples.
+
+========= ========= ======== ======== ============ ============
+Corner    Process   Supply   Temp.    Resistors    Capacitors
+========= ========= ======== ======== ============ ============
+tt        tt        1.80 V   27 C     typical      typical
+ss_cold   ss        1.62 V   -40 C    high         high
+ss_hot    ss        1.62 V   85 C     high         high
+ff_cold   ff        1.98 V   -40 C    low          low
+ff_hot    ff        1.98 V   85 C     low          low
+========= ========= ======== ======== ============ ============
+
+Figures come from the CI run of commit 189f287 (``make check`` on a clean clone), on the
+extracted core, with the cells that are not drawn on their schematics. Model figures come from
+the ``model`` bench of the same run. Schematic figures of the same cells were not run, and the
+design notes give those of the design before layout (2.10). The tables below give the figure at tt and the worst
+over the corners. For the rank rows they give the runs with a wrong decision out of those run.
+The canceller rows come from ``signoff sim`` runs of the same design at tt and ss_hot,
+because that CI run had not reached them when the datasheet was written, and the flow rows
+(marked not run) from the run in section 7.4 of the design notes, before the change of the
+search at the reverser crossing.
+
+The cancellation figures are given below.
+
+==================================================== =========== =========== ======================== ============
+Figure                                               Limit       tt          Worst                    Bench
+==================================================== =========== =========== ======================== ============
+Suppression at the worst of 16 leakage phases,       >= 18 dB    27.14 dB    15.95 dB, ss_hot         ``cancel``
+whole circuit with the search logic
+Model, search from reset, every phase, -6 to +6 dB   >= 19 dB    4.27 dB     2.50 dB, ss_hot          ``model``
+Model, search from reset, every phase at -23 dBm     >= 19 dB    21.19 dB    --                       ``model``
+Model against transistors at the held code           <= 2 dB     1.92 dB     --                       ``cancel``
+Model fit, vector error near each trim               <= 1 %      2.64 %      3.19 %, ff_hot           ``model``
+Supply power at 1.8 V                                <= 12 mW    10.85 mW    --                       ``cancel``
+==================================================== =========== =========== ======================== ============
+
+The receive path is given below, at the canceller's trimmed code in each sign quadrant.
+
+==================================================== =========== =========== ======================== ============
+Figure                                               Limit       tt          Worst                    Bench
+==================================================== =========== =========== ======================== ============
+Power gain at 2.14 GHz                               >= 12 dB    14.91 dB    13.27 dB, ff_hot         ``rx``
+Noise figure at 2.14 GHz (.noise estimate)           <= 5.5 dB   4.45 dB     5.42 dB, ff_hot          ``rx``
+Noise figure over that with the primary open         <= 0.3 dB   1.44 dB     1.90 dB, ff_hot          ``rx``
+Worst S11, 2.11 to 2.17 GHz (stretch)                <= -8 dB    -14.08 dB   -10.89 dB, ff_cold       ``rx``
+IIP3, canceller at code 0 (stretch)                  >= -10 dBm  -6.19 dBm   -6.96 dBm, ff_cold       ``iip3``
+Least mu, 0.1 to 10 GHz                              >= 1        1.036       1.028, ss_hot            ``stability``
+==================================================== =========== =========== ======================== ============
+
+The detector and comparator are given below, with 20 mismatch seeds a corner.
+
+==================================================== =========== =========== ======================== ============
+Figure                                               Limit       tt          Worst                    Bench
+==================================================== =========== =========== ======================== ============
+Wrong decisions, -45 against -44 dBm                 0           0 of 20     0 of 100                 ``rank``
+Wrong decisions, -17 against -17.15 dBm              0           0 of 20     0 of 100                 ``rank``
+Least margin over the decision noise (.noise         >= 5        3.83        0.98, ss_hot seed 8      ``rank``
+estimate)
+Phase margin of the autozero loop                    >= 60 deg   110 deg     102 deg, ss_cold         ``stability``
+==================================================== =========== =========== ======================== ============
+
+The canceller's own figures are given below.
+
+==================================================== =========== =========== ======================== ============
+Figure                                               Limit       tt          Worst                    Bench
+==================================================== =========== =========== ======================== ============
+L3 current at code 63 over the nominal code          >= 2.6      1.00        1.00, tt and ss_hot      ``canceller``
+I/Q angle, distance from 90 degrees                  <= 20 deg   64 deg      58 deg, ss_hot           ``canceller``
+Resistance reflected into L2, calibrated pair        <= 5 ohm    15.3 ohm    14.5 ohm, ss_hot         ``canceller``
+==================================================== =========== =========== ======================== ============
+
+The search logic is given below (no analog corner).
+
+==================================================== =========== ======================================== ============
+Figure                                               Limit       Result                                   Bench
+==================================================== =========== ======================================== ============
+Failed checks of the logic bench and reset test      0           0                                        ``logic``
+Setup slack after routing, 50 MHz, 5% derate         >= 0 ns     not run                                  ``flow``
+Hold slack after routing                             >= 0 ns     not run                                  ``flow``
+Routing and DRC violations                           0           not run                                  ``flow``
+==================================================== =========== ======================================== ============
+
+6. Typical curves
+-----------------
+
+The gain, noise figure and S11 against frequency at tt (``curves`` bench, extracted core) are
+shown with the canceller at its trimmed code and with the primary open. The band 2.11 to
+2.17 GHz is shaded.
+
+.. image:: small_signal.png
+
+The suppression of each clock of the whole-circuit search at the worst leakage phase of each
+corner (``cancel`` bench of the CI run, extracted core) is shown below, from the start 4 LSB
+from the AC optimum. The ``cancel`` figure is the mean of the last eight clocks.
+
+.. image:: search.png
+
+The model's suppression after a search from reset at every leakage phase and amplitude at tt
+(``model`` bench of the CI run, fitted to the extracted core) is shown below. The white line is
+19 dB.
+
+.. image:: model_search.png
+
+7. Layout
+---------
+
+``lna_core``, ``reverser`` and ``cap_dac`` are drawn in Magic from the kit's device
+generators. The coils stay lumped. The table gives the figures of each drawn cell from its own
+configuration (``signoff run signoff/CELL.toml``, extracted).
+
+============ ======= ======= ============ ========================================== ============
+Cell         DRC     LVS     Area         Row                                        Worst
+============ ======= ======= ============ ========================================== ============
+lna_core     0       match   6700 um^2    gain at 2.14 GHz, canceller at code 0       12.90 dB, ff_hot
+reverser     0       match   2084 um^2    suppression at the trimmed code (``trim``)  38.4 dB, tt
+cap_dac      0       match   27216 um^2   suppression at the trimmed code (``trim``)  33.5 dB, ff_cold
+============ ======= ======= ============ ========================================== ============
+
+.. image:: lna_core.png
+
+.. image:: reverser.png
+
+.. image:: cap_dac.png
+
+8. Figures not met
+------------------
+
+The rows below are not met on the extracted core. Each stands in ``signoff/pending`` with its
+best figure, and the design notes record the attempts behind it.
+
+=========================================== ============ ======================== ===================
+Figure                                      Limit        Worst                    Attempts (notes)
+=========================================== ============ ======================== ===================
+Suppression at the worst leakage phase      >= 18 dB     15.95 dB, ss_hot         2.10, 2.11
+Model, search from reset, -6 to +6 dB       >= 19 dB     2.50 dB, ss_hot          2.10, 2.11, 8.6
+Model fit, vector error near each trim      <= 1 %       3.19 %, ff_hot           8.3 to 8.5, 8.7
+Noise figure over that with primary open    <= 0.3 dB    1.90 dB, ff_hot          2.5, 2.7, 2.10
+Margin over the decision noise              >= 5         0.98, ss_hot seed 8      3.19 to 3.22
+L3 current at code 63 over the nominal      >= 2.6       1.00, tt and ss_hot      2.5, 2.10, 2.11
+I/Q angle from quadrature                   <= 20 deg    64 deg, tt               2.4, 2.10
+Resistance reflected into L2                <= 5 ohm     15.3 ohm, tt             2.7, 2.10
+Noise figure at the ff_hot_low crossing     <= 5.5 dB    5.55 dB, ff_hot_low      2.11, 2.12
+=========================================== ============ ======================== ===================
+
+The canceller delivers a code-63 current equal to the nominal at the slow corners, so it has
+no range beyond the nominal leakage there. Each lever that adds range (L3, the reverser width,
+the RC-CR level) also adds reflected resistance and noise figure, about 0.35 dB of noise figure
+for each decibel of range, and the noise figure at ff_hot has no margin left. The angle between
+the I and Q vectors sets the worst leakage phase at ss_hot, so it is the next lever.
+
+9. Verification
+---------------
+
+``make check`` runs the tests of the measurement code, then ``signoff run`` on
+``signoff/becanto.toml`` (kind models, every row of the specification at the five corners on the
+extracted core) and on the configurations of the three drawn cells (kind analog, DRC, LVS and
+their row on the extracted netlist), then prints ``signoff/pending``. The benches are listed
+below.
+
+=============== ================================================================================
+Bench           What it runs
+=============== ================================================================================
+``cancel``      AC trim at 16 leakage phases, then the whole circuit with the search logic in
+                ngspice (d_cosim) at the worst phase, from 4 LSB off the optimum, and the model
+                error at the held code (tt)
+``model``       block fits at the corner, then 4680 searches from reset in Icarus over every
+                phase and -6 to +6 dB
+``rx``          AC trim in each sign quadrant, then AC and ``.noise`` at that code and with the
+                primary open
+``rank``        the detector and comparator ranking -45 against -44 dBm and -17 against
+                -17.15 dBm with L3 closed at the trimmed code, 20 mismatch seeds a corner
+``stability``   mu of the receive path from 0.1 to 10 GHz and the autozero loop broken at its
+                switches
+``iip3``        two tones at -30 dBm about 2.14 GHz, canceller at code 0
+``canceller``   AC of the canceller network against L2, every code on each axis and a code grid
+``logic``       the search logic against the model in Icarus, self-checking, and a reset test
+``flow``        the stock OpenROAD flow on the search logic, slow and fast corners
+``lna``         gain of the drawn ``lna_core`` (its own configuration)
+``trim``        AC suppression at the trimmed code with opposite-sign codes (``cap_dac`` and
+                ``reverser`` configurations)
+=============== ================================================================================
+
+Four planted faults, each a patch applied to a copy, check that the benches catch a slip: a
+decimal slip in one tap capacitor of ``lna_load`` (``gain``), a slip in the CR arm of
+``quad_split`` (the model's ``nominal`` row), a missing via in ``lna_core`` (LVS) and a search
+that wraps at full scale instead of turning back (``logic``). The crossing corners outside CI
+are recorded in ``doc/crossings.rst``.

@@ -27,36 +27,36 @@ Icarus Verilog.
 
 ## Results
 
-The table gives the figures of the design as it stands. The column "extracted core" comes from
-`signoff run signoff/becanto.toml` as `make check` runs it, in which `lna_core`, `reverser` and
-`cap_dac` are simulated from their Magic extraction (capacitance only, parallel fingers and units
-merged by `make extracted`) and every other cell from its schematic. The column "schematic"
-comes from `signoff sim` runs with every cell from its schematic, before the drawn cells were
-extracted, as `doc/design_notes.rst` records them. Each worst case is taken over the five
-corners (tt, ss_cold, ss_hot, ff_cold and ff_hot), and for the rank rows over 20 mismatch seeds
-a corner. The extracted figures are those of the clean-clone CI run of the design as committed
-here; where a cell is blank or gives only met or unmet, the figure was not copied from that run,
-and `make check` writes every figure into `build/signoff/becanto/spec/table.md`.
+The table gives the figures of the design as it stands, from the clean-clone CI run of commit
+189f287 (`signoff run signoff/becanto.toml` as `make check` runs it). `lna_core`, `reverser`
+and `cap_dac` are simulated from their Magic extraction (capacitance only, parallel fingers and
+units merged by `make extracted`) and every other cell from its schematic. Model figures come
+from the `model` bench of the same run, fitted to that netlist. Each worst case is taken over
+the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot), and for the rank rows over 20
+mismatch seeds a corner. The datasheet gives the same figures, and `make check` writes every
+figure into `build/signoff/becanto/spec/table.md`.
 
-| Figure | Limit | Schematic, worst | Extracted core, tt | Extracted core, worst | Bench | Status |
-|---|---|---|---|---|---|---|
-| Suppression of the -23 dBm leakage at the worst of 16 phases, whole circuit with the search logic | at least 18 dB | 22.8 dB, ss_hot | 16.9 dB | 12.0 dB, ss_hot | `cancel` | unmet, listed |
-| Supply power at 1.8 V | at most 12 mW | 11.25 mW, tt (operating point) | 11.22 mW | | `cancel` | met |
-| Power gain at 2.14 GHz | at least 12 dB | 13.4 dB, ff_hot | | 11.72 dB, ss_hot | `rx` | unmet, listed |
-| Noise figure at 2.14 GHz (.noise estimate) | at most 5.5 dB | 5.35 dB, ff_hot | | met | `rx` | met |
-| Noise-figure penalty of the primary | at most 0.3 dB | 2.09 dB, ff_hot | | unmet | `rx` | out of reach, listed |
-| Wrong decisions, -45 against -44 dBm, 20 seeds a corner | 0 | 0 in 100 runs | 0 | 1, ss_hot seed 5 (2 runs of 100) | `rank` | unmet, listed |
-| Wrong decisions, -17 against -17.15 dBm, high range | 0 | 0 in 100 runs | 0 | 0 in 100 runs | `rank` | met |
-| Least ranking margin over the decision noise (.noise estimate) | at least 5 | 0.85, ss_hot seed 11 | | unmet at ss_hot and ff_hot | `rank` | unmet, listed |
-| Least mu of the receive path, 0.1 to 10 GHz | at least 1 | 1.057, tt | | met | `stability` | met |
-| Phase margin of the autozero loop | at least 60 deg | 107 deg | | met | `stability` | met |
-| L3 current at code 63 over the nominal code | at least 2.6 | 1.00, ss_hot | 1.00 | 1.00 | `canceller` | unmet, listed |
-| I/Q angle, distance from 90 degrees | at most 20 deg | 52 deg, ss_hot | | unmet | `canceller` | unmet, listed |
-| Resistance reflected into L2 at 2.14 GHz, calibrated pair | at most 5 ohm | 16.3 ohm, tt | | unmet | `canceller` | unmet, listed |
-| Model: search from reset, worst over every phase and -6 to +6 dB | at least 19 dB | | 2.5 dB | 0.9 dB, ss_hot before the cap_dac redraw (only tt and ss_hot run) | `model` | unmet |
-| Model: search from reset at -23 dBm, worst phase (project row, tt) | at least 19 dB | | 7.3 dB | | `model` | unmet |
-| Model: vector error of the fit near each quadrant's trim (project row) | at most 1% | | 2.64% | 1.69%, ss_hot before the cap_dac redraw (only tt and ss_hot run) | `model` | unmet |
-| Model against transistors at the cancel bench's held code | at most 2 dB | | 0.11 dB, before the cap_dac redraw | | `cancel` | met |
+| Figure | Limit | Extracted core, tt | Extracted core, worst | Bench | Status |
+|---|---|---|---|---|---|
+| Suppression of the -23 dBm leakage at the worst of 16 phases, whole circuit with the search logic | at least 18 dB | 27.14 dB | 15.95 dB, ss_hot | `cancel` | unmet, listed |
+| Model: search from reset, worst over every phase and -6 to +6 dB | at least 19 dB | 4.27 dB | 2.50 dB, ss_hot | `model` | unmet, listed |
+| Model: search from reset at -23 dBm, worst phase (project row, tt) | at least 19 dB | 21.19 dB | | `model` | met |
+| Model against transistors at the cancel bench's held code (tt) | at most 2 dB | 1.92 dB | | `cancel` | met |
+| Model: vector error of the fit near each quadrant's trim (project row) | at most 1% | 2.64 % | 3.19 %, ff_hot | `model` | unmet, listed |
+| Supply power at 1.8 V | at most 12 mW | 10.85 mW | | `cancel` | met |
+| Power gain at 2.14 GHz | at least 12 dB | 14.91 dB | 13.27 dB, ff_hot | `rx` | met |
+| Noise figure at 2.14 GHz (.noise estimate) | at most 5.5 dB | 4.45 dB | 5.42 dB, ff_hot | `rx` | met |
+| Noise-figure penalty of the primary | at most 0.3 dB | 1.44 dB | 1.90 dB, ff_hot | `rx` | unmet, listed |
+| Worst S11, 2.11 to 2.17 GHz (stretch) | at most -8 dB | -14.08 dB | -10.89 dB, ff_cold | `rx` | stretch, met |
+| IIP3, canceller at code 0 (stretch) | at least -10 dBm | -6.19 dBm | -6.96 dBm, ff_cold | `iip3` | stretch, met |
+| Wrong decisions, -45 against -44 dBm | 0 | 0 of 20 | 0 of 100 | `rank` | met |
+| Wrong decisions, -17 against -17.15 dBm, high range | 0 | 0 of 20 | 0 of 100 | `rank` | met |
+| Least ranking margin over the decision noise (.noise estimate, project row) | at least 5 | 3.83 | 0.98, ss_hot seed 8 | `rank` | unmet, listed |
+| Least mu of the receive path, 0.1 to 10 GHz | at least 1 | 1.036 | 1.028, ss_hot | `stability` | met |
+| Phase margin of the autozero loop | at least 60 deg | 110 deg | 102 deg, ss_cold | `stability` | met |
+| L3 current at code 63 over the nominal code (project row) | at least 2.6 | 1.00 (`signoff sim`, tt) | 1.00 | `canceller` | unmet, listed |
+| I/Q angle, distance from 90 degrees (project row) | at most 20 deg | 64 deg (`signoff sim`, tt) | 58 deg at ss_hot (`signoff sim`, other corners not run) | `canceller` | unmet, listed |
+| Resistance reflected into L2 at 2.14 GHz, calibrated pair (project row) | at most 5 ohm | 15.3 ohm (`signoff sim`, tt) | 14.5 ohm at ss_hot (`signoff sim`, other corners not run) | `canceller` | unmet, listed |
 
 The `cancel` bench trims the codes by AC at 16 leakage phases (both axes, the four bisectors and
 the midpoints between them) and runs the whole circuit with the search logic at the phase whose
@@ -66,10 +66,10 @@ null. The `rx` bench trims at the leakage phase on the bisector of each sign qua
 the worst of each figure, with the noise figure of the open primary beside the penalty.
 
 The canceller does not yet have the range that the search needs. With `top` of the drawn
-`cap_dac` moved onto metal5 and L3 at 5.2 nH, the `cancel` bench gives 27.5 dB at tt (27.1 dB
-with `den` driven by the search logic) but 16.2 dB at ss_hot, where the I code stops at full scale at the worst leakage phase (`signoff sim`, not
-yet the CI run of the table above). The canceller sizing attempts and the range lost to layout
-are in `doc/design_notes.rst` (2.10, 2.11).
+`cap_dac` moved onto metal5 and L3 at 5.2 nH, the worst leakage phase at tt is cancelled with
+margin, but at ss_hot the I code stops at full scale. The canceller sizing attempts and the range
+lost to layout are in `doc/design_notes.rst` (2.10, 2.11), and the crossing corners in
+`doc/crossings.rst`, where the noise figure at ff_hot_low is 5.55 dB against 5.5.
 
 The coils are lumped. L3 is 5.2 nH with a coupling of 0.35 to L2 and 0.05 to L1, the
 specification's figures. In the balun's own geometry, where a one-turn primary around the
@@ -109,12 +109,12 @@ extracted netlist.
 
 | Cell | DRC errors | LVS | Area | Figure | tt | Worst corner | Run time |
 |---|---|---|---|---|---|---|---|
-| `lna_core` | 0 | match | 6700 um^2 | gain, canceller at code 0 (`lna`) | 14.82 dB (before the detector rework) | 11.75 dB, ss_hot | 57 s |
+| `lna_core` | 0 | match | 6700 um^2 | gain, canceller at code 0 (`lna`) | 14.79 dB | 12.90 dB, ff_hot | 57 s |
 | `reverser` | 0 | match | 2084 um^2 | suppression at the trimmed code (`trim`) | 38.4 dB | 38.4 dB, tt | 1 min 45 s |
 | `cap_dac` | 0 | match | 27216 um^2 | suppression at the trimmed code (`trim`) | 34.4 dB | 33.5 dB, ff_cold | 3 min 15 s |
 
-The `trim` figure is the worse of the two opposite-sign quadrants. The `reverser` and `cap_dac`
-rows are with L3 at 5.2 nH; at ss_hot the trimmed codes of `cap_dac` are 54 and -58, inside the
+The `trim` figure is the worse of the two opposite-sign quadrants. Every row is with L3 at
+5.2 nH and the drain tank without its tuning capacitor; at ss_hot the trimmed codes of `cap_dac` are 54 and -58, inside the
 range. Run times are those of a whole `signoff run`, with one core for `lna_core` and the
 default cores for the others.
 
