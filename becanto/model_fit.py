@@ -38,6 +38,7 @@ ELEMENTS = ("r_split_i", "c_split_q", "r_split_q", "c_txin",
             "r_unit_0", "r_unit_1", "r_unit_2", "r_unit_3", "r_unit_4", "r_unit_5",
             "c_dummy_0", "c_dummy_1", "c_dummy_2", "c_dummy_3", "c_dummy_4", "c_dummy_5",
             "c_bottom_0", "c_bottom_1", "c_bottom_2", "c_bottom_3", "c_bottom_4", "c_bottom_5",
+            "c_chain_0", "c_chain_1", "c_chain_2", "c_chain_3", "c_chain_4",
             "c_in", "c_top", "c_ref", "c_top_ref", "c_in_top", "c_off", "r_rev", "c_rev_off", "c_loop")
 LOOP = ("z_loop", "e_loop", "h_open", "g_port")
 DETECTOR = ("det_idle", "det_slope", "det_span", "det_knee", "det_tail")
@@ -50,6 +51,7 @@ NOMINAL = {
     **{f"r_unit_{k}": 500.0 for k in range(6)}, **{f"c_dummy_{k}": 10.5e-15 for k in range(6)},
     "c_bottom_0": 15e-15, "c_bottom_1": 20e-15, "c_bottom_2": 30e-15,
     "c_bottom_3": 50e-15, "c_bottom_4": 80e-15, "c_bottom_5": 130e-15,
+    "c_chain_0": 14e-15, "c_chain_1": 17e-15, "c_chain_2": 16e-15, "c_chain_3": 15e-15, "c_chain_4": 3.4e-15,
     "c_in": 150e-15, "c_top": 230e-15, "c_ref": 1.45e-12, "c_top_ref": 31e-15,
     "c_in_top": 5e-15, "c_off": 1e-15, "r_rev": 6.0, "c_rev_off": 20e-15, "c_loop": 150e-15,
 }
@@ -104,9 +106,13 @@ def read_parameters(path):
 # ----------------------------------------------------------------------------
 # The same network as frontend_model.sv, solved here as one dense nodal
 # matrix per code pair rather than by reduction, so that the two can be
-# compared. Nodes: txin, iq_i, iq_q, top_i, ref_i, top_q, ref_q, cp, cn.
+# compared. Nodes: txin, iq_i, iq_q, top_i, ref_i, top_q, ref_q, cp, cn,
+# then the bottom plates of the I bits and of the Q bits.
 
 TXIN, IQ_I, IQ_Q, TOP_I, REF_I, TOP_Q, REF_Q, CP, CN = range(9)
+BOTTOM_I = tuple(range(9, 9 + BITS))
+BOTTOM_Q = tuple(range(9 + BITS, 9 + 2 * BITS))
+NODES = 9 + 2 * BITS
 
 
 def _stamp(matrix, a, b, admittance):
@@ -117,7 +123,7 @@ def _stamp(matrix, a, b, admittance):
         matrix[..., b, a] -= admittance
 
 
-def _divider(matrix, element, in_node, top, ref, codes):
+def _divider(matrix, element, in_node, top, ref, bottoms, codes):
     """Stamps of one divider and its reverser for an array of signed codes."""
     magnitude = np.abs(codes)
     capacitance = lambda farad: 1j * OMEGA * farad
@@ -126,25 +132,19 @@ def _divider(matrix, element, in_node, top, ref, codes):
     _stamp(matrix, ref, None, capacitance(element["c_ref"]))
     _stamp(matrix, top, ref, capacitance(element["c_top_ref"]))
     _stamp(matrix, in_node, top, capacitance(element["c_in_top"]))
-    for k in range(BITS):
+    for k, bottom in enumerate(bottoms):
         switch = 2 ** k / element[f"r_unit_{k}"]
-        unit = capacitance(2 ** k * element[f"c_unit_{k}"])
-        bottom = capacitance(element[f"c_bottom_{k}"])
         on = ((magnitude >> k) & 1).astype(bool)
-        # on: T of switch, bottom plate and unit folded to a pi
-        total = switch + unit + bottom
-        _stamp(matrix, in_node, top, np.where(on, switch * unit / total, 0))
-        _stamp(matrix, in_node, None, np.where(on, switch * bottom / total, 0))
-        _stamp(matrix, top, None, np.where(on, unit * bottom / total, 0))
-        # off: the open input switch couples in to the grounded bottom plate
-        leak = capacitance(2 ** k * element["c_off"])
-        total = leak + switch + unit + bottom
-        _stamp(matrix, in_node, top, np.where(on, 0, leak * unit / total))
-        _stamp(matrix, in_node, None, np.where(on, 0, leak * (switch + bottom) / total))
-        _stamp(matrix, top, None, np.where(on, 0, unit * (switch + bottom) / total))
+        _stamp(matrix, top, bottom, capacitance(2 ** k * element[f"c_unit_{k}"]))
+        _stamp(matrix, bottom, None, capacitance(element[f"c_bottom_{k}"]))
+        # on: switched to in; off: grounded, with the open input switch to in
+        _stamp(matrix, in_node, bottom, np.where(on, switch, capacitance(2 ** k * element["c_off"])))
+        _stamp(matrix, bottom, None, np.where(on, 0, switch))
         # off: dummy of two units in series behind its switch
         dummy = capacitance(2 ** k * element[f"c_dummy_{k}"])
         _stamp(matrix, in_node, None, np.where(on, 0, switch * dummy / (switch + dummy)))
+    for k in range(BITS - 1):
+        _stamp(matrix, bottoms[k], bottoms[k + 1], capacitance(element[f"c_chain_{k}"]))
     crossed = codes < 0
     closed = 1.0 / element["r_rev"]
     opened = capacitance(element["c_rev_off"])
@@ -160,17 +160,17 @@ def canceller_thevenin(element, codes):
     if np.any(np.abs(codes) > FULL_SCALE):
         raise ModelError("codes beyond +/-63")
     count = len(codes)
-    matrix = np.zeros((count, 9, 9), dtype=complex)
+    matrix = np.zeros((count, NODES, NODES), dtype=complex)
     _stamp(matrix, TXIN, None, 1.0 / R_COUPLER + 1j * OMEGA * element["c_txin"])
     _stamp(matrix, TXIN, IQ_I, 1.0 / element["r_split_i"])
     _stamp(matrix, TXIN, IQ_Q, 1j * OMEGA * element["c_split_q"])
     _stamp(matrix, IQ_Q, None, 1.0 / element["r_split_q"])
-    _divider(matrix, element, IQ_I, TOP_I, REF_I, codes[:, 0])
-    _divider(matrix, element, IQ_Q, TOP_Q, REF_Q, codes[:, 1])
+    _divider(matrix, element, IQ_I, TOP_I, REF_I, BOTTOM_I, codes[:, 0])
+    _divider(matrix, element, IQ_Q, TOP_Q, REF_Q, BOTTOM_Q, codes[:, 1])
     _stamp(matrix, CP, None, 1j * OMEGA * element["c_loop"])
     _stamp(matrix, CN, None, 1j * OMEGA * element["c_loop"])
 
-    sources = np.zeros((count, 9, 2), dtype=complex)
+    sources = np.zeros((count, NODES, 2), dtype=complex)
     sources[:, TXIN, 0] = E_TX / R_COUPLER
     sources[:, CP, 1] = 1.0
     sources[:, CN, 1] = -1.0

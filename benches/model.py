@@ -324,6 +324,12 @@ def main():
             closed=(near, judged_transmit[chosen], judged_leakage[chosen]), start=element)
         error_pct = model_fit.window_error_pct(element, loop, outer, judged, judged_transmit, judged_leakage,
                                                reference)
+        np.savez(folder / "model_phasors.npz", grid=grid, open_circuit=open_circuit, impedance=impedance,
+                 corners=corners, transmit=transmit, leakage=leakage, near=near, near_open=near_open,
+                 near_impedance=near_impedance, judged=judged, judged_transmit=judged_transmit,
+                 judged_leakage=judged_leakage, reference=reference,
+                 phases=[outer[signs][0] for signs in model_fit.QUADRANTS],
+                 centres=[centres[signs] for signs in model_fit.QUADRANTS])
         log.append(f"final fit: rms {100 * rms:.3f}%")
         for signs, (phase, pairs) in outer.items():
             single = model_fit.window_error_pct(element, loop, {signs: (phase, pairs)}, judged,

@@ -48,6 +48,7 @@ module frontend_model #(
     real r_unit   [6] = '{747.542, 118.647, 593.312, 437.66, 458.27, 486.858}; // ohm a unit switch
     real c_dummy  [6] = '{3.15324e-15, 1.89312e-13, 8.18231e-15, 2.48752e-14, 2.17809e-14, 1.45937e-14}; // F a unit of dummy
     real c_bottom [6] = '{2.43308e-16, 3.17605e-13, 1.81528e-16, 8.26936e-14, 1.47494e-13, 1.22962e-13}; // F a bit
+    real c_chain  [5] = '{14e-15, 17e-15, 16e-15, 15e-15, 3.4e-15}; // F from bit k's bottom plate to bit k + 1's
     real c_in      = 1.61366e-14;        // input to ground, F
     real c_top     = 4.06667e-14;        // top plate to ground, F
     real c_ref     = 1.47607e-12;        // reference array and its wiring to ground, F
@@ -102,7 +103,7 @@ module frontend_model #(
     // the split once, each divider once for each signed code, and the loop
     // for each code pair.
 
-    localparam int SIZE = 8;
+    localparam int SIZE = 11;
     real y_re [SIZE * SIZE];
     real y_im [SIZE * SIZE];
 
@@ -184,20 +185,18 @@ module frontend_model #(
     // ------------------------------------------------------------------------
     // Divider with its reverser
     // ------------------------------------------------------------------------
-    // Nodes in 0, cp 1, cn 2, top 3, ref 4. An on bit runs from in through its
-    // switches to the bottom plate (c_bottom to ground) and through its
-    // units to top. An off bit hangs from top to a bottom plate grounded
-    // through its switches, which the open input switch couples to in, and
-    // its dummy loads in instead. Each bottom plate is a star folded into
-    // the three nodes around it (star to mesh: y_a y_b / sum). The reverser
-    // joins top to cp and ref to cn, or crossed. Left as a 3 x 3 matrix on
-    // (in, cp, cn).
+    // Nodes in 0, cp 1, cn 2, top 3, ref 4, and the bottom plate of bit k at
+    // 5 + k. An on bit's switches join its bottom plate to in; an off bit's
+    // ground it, the open input switch couples it to in, and its dummy loads
+    // in instead. Wiring couples each bottom plate to the next bit's, so the
+    // plates stay nodes until the end. The reverser joins top to cp and ref
+    // to cn, or crossed. Left as a 3 x 3 matrix on (in, cp, cn).
 
     real divider_re [CODES * 9], divider_im [CODES * 9];
 
     task automatic reduce_divider(input int code);
-        int  magnitude;
-        real g, b_unit, b_bottom, b_off, b_dummy, s_re, s_im, d, t_re, t_im;
+        int  magnitude, bottom;
+        real g, b_dummy, d;
         magnitude = code < 0 ? -code : code;
         clear_matrix();
         capacitor(0, -1, c_in);
@@ -207,30 +206,16 @@ module frontend_model #(
         capacitor(0, 3, c_in_top);
 
         for (int k = 0; k < 6; k++) begin
-            g        = (2.0 ** k) / r_unit[k];
-            b_unit   = OMEGA * (2.0 ** k) * c_unit[k];
-            b_bottom = OMEGA * c_bottom[k];
+            bottom = 5 + k;
+            g      = (2.0 ** k) / r_unit[k];
+            capacitor(3, bottom, (2.0 ** k) * c_unit[k]);
+            capacitor(bottom, -1, c_bottom[k]);
+            if (k < 5) capacitor(bottom, bottom + 1, c_chain[k]);
             if ((magnitude >> k) & 1) begin
-                // star at the bottom plate: in (g), top (j b_unit), ground (j b_bottom)
-                s_re = g;
-                s_im = b_unit + b_bottom;
-                d    = s_re * s_re + s_im * s_im;
-                stamp(0, 3, g * b_unit * s_im / d, g * b_unit * s_re / d);
-                stamp(0, -1, g * b_bottom * s_im / d, g * b_bottom * s_re / d);
-                stamp(3, -1, -b_unit * b_bottom * s_re / d, b_unit * b_bottom * s_im / d);
+                stamp(0, bottom, g, 0.0);
             end else begin
-                // star at the bottom plate: in (j b_off), top (j b_unit), ground (g + j b_bottom)
-                b_off = OMEGA * (2.0 ** k) * c_off;
-                s_re  = g;
-                s_im  = b_off + b_unit + b_bottom;
-                d     = s_re * s_re + s_im * s_im;
-                stamp(0, 3, -b_off * b_unit * s_re / d, b_off * b_unit * s_im / d);
-                t_re = -b_off * b_bottom;                   // j b_off (g + j b_bottom)
-                t_im = b_off * g;
-                stamp(0, -1, (t_re * s_re + t_im * s_im) / d, (t_im * s_re - t_re * s_im) / d);
-                t_re = -b_unit * b_bottom;                  // j b_unit (g + j b_bottom)
-                t_im = b_unit * g;
-                stamp(3, -1, (t_re * s_re + t_im * s_im) / d, (t_im * s_re - t_re * s_im) / d);
+                stamp(bottom, -1, g, 0.0);
+                capacitor(0, bottom, (2.0 ** k) * c_off);
 
                 // dummy: its switch in series with j b_dummy
                 b_dummy = OMEGA * (2.0 ** k) * c_dummy[k];
@@ -251,7 +236,7 @@ module frontend_model #(
             capacitor(3, 2, c_rev_off);
             capacitor(4, 1, c_rev_off);
         end
-        kron(5, 3, 5);
+        kron(11, 3, 11);
         for (int index = 0; index < 9; index++) begin
             divider_re[(code + 63) * 9 + index] = y_re[at(index / 3, index % 3)];
             divider_im[(code + 63) * 9 + index] = y_im[at(index / 3, index % 3)];
@@ -472,7 +457,7 @@ module frontend_model #(
     // One "name value" pair a line, every parameter present exactly once;
     // list entries are written name_0, name_1 and so on.
 
-    localparam int PARAMETERS = 59;
+    localparam int PARAMETERS = 64;
 
     task automatic assign_parameter(input reg [8*32:1] name, input real value, inout bit [63:0] seen);
         int slot;
@@ -505,37 +490,42 @@ module frontend_model #(
             "c_bottom_3":     begin slot = 25; c_bottom[3]    = value; end
             "c_bottom_4":     begin slot = 26; c_bottom[4]    = value; end
             "c_bottom_5":     begin slot = 27; c_bottom[5]    = value; end
-            "c_in":           begin slot = 28; c_in           = value; end
-            "c_top":          begin slot = 29; c_top          = value; end
-            "c_ref":          begin slot = 30; c_ref          = value; end
-            "c_top_ref":      begin slot = 31; c_top_ref      = value; end
-            "c_in_top":       begin slot = 32; c_in_top       = value; end
-            "c_off":          begin slot = 33; c_off          = value; end
-            "r_rev":          begin slot = 34; r_rev          = value; end
-            "c_rev_off":      begin slot = 35; c_rev_off      = value; end
-            "c_loop":         begin slot = 36; c_loop         = value; end
-            "z_loop_re":      begin slot = 37; z_loop_re      = value; end
-            "z_loop_im":      begin slot = 38; z_loop_im      = value; end
-            "e_loop_re":      begin slot = 39; e_loop_re      = value; end
-            "e_loop_im":      begin slot = 40; e_loop_im      = value; end
-            "h_open_re":      begin slot = 41; h_open_re      = value; end
-            "h_open_im":      begin slot = 42; h_open_im      = value; end
-            "g_port_re":      begin slot = 43; g_port_re      = value; end
-            "g_port_im":      begin slot = 44; g_port_im      = value; end
-            "drain_per_load": begin slot = 45; drain_per_load = value; end
-            "det_idle_0":     begin slot = 46; det_idle[0]    = value; end
-            "det_idle_1":     begin slot = 47; det_idle[1]    = value; end
-            "det_slope_0":    begin slot = 48; det_slope[0]   = value; end
-            "det_slope_1":    begin slot = 49; det_slope[1]   = value; end
-            "det_span_0":     begin slot = 50; det_span[0]    = value; end
-            "det_span_1":     begin slot = 51; det_span[1]    = value; end
-            "det_knee_0":     begin slot = 52; det_knee[0]    = value; end
-            "det_knee_1":     begin slot = 53; det_knee[1]    = value; end
-            "det_tail_0":     begin slot = 54; det_tail[0]    = value; end
-            "det_tail_1":     begin slot = 55; det_tail[1]    = value; end
-            "cmp_offset":     begin slot = 56; cmp_offset     = value; end
-            "cmp_sigma_0":    begin slot = 57; cmp_sigma[0]   = value; end
-            "cmp_sigma_1":    begin slot = 58; cmp_sigma[1]   = value; end
+            "c_chain_0":      begin slot = 28; c_chain[0]     = value; end
+            "c_chain_1":      begin slot = 29; c_chain[1]     = value; end
+            "c_chain_2":      begin slot = 30; c_chain[2]     = value; end
+            "c_chain_3":      begin slot = 31; c_chain[3]     = value; end
+            "c_chain_4":      begin slot = 32; c_chain[4]     = value; end
+            "c_in":           begin slot = 33; c_in           = value; end
+            "c_top":          begin slot = 34; c_top          = value; end
+            "c_ref":          begin slot = 35; c_ref          = value; end
+            "c_top_ref":      begin slot = 36; c_top_ref      = value; end
+            "c_in_top":       begin slot = 37; c_in_top       = value; end
+            "c_off":          begin slot = 38; c_off          = value; end
+            "r_rev":          begin slot = 39; r_rev          = value; end
+            "c_rev_off":      begin slot = 40; c_rev_off      = value; end
+            "c_loop":         begin slot = 41; c_loop         = value; end
+            "z_loop_re":      begin slot = 42; z_loop_re      = value; end
+            "z_loop_im":      begin slot = 43; z_loop_im      = value; end
+            "e_loop_re":      begin slot = 44; e_loop_re      = value; end
+            "e_loop_im":      begin slot = 45; e_loop_im      = value; end
+            "h_open_re":      begin slot = 46; h_open_re      = value; end
+            "h_open_im":      begin slot = 47; h_open_im      = value; end
+            "g_port_re":      begin slot = 48; g_port_re      = value; end
+            "g_port_im":      begin slot = 49; g_port_im      = value; end
+            "drain_per_load": begin slot = 50; drain_per_load = value; end
+            "det_idle_0":     begin slot = 51; det_idle[0]    = value; end
+            "det_idle_1":     begin slot = 52; det_idle[1]    = value; end
+            "det_slope_0":    begin slot = 53; det_slope[0]   = value; end
+            "det_slope_1":    begin slot = 54; det_slope[1]   = value; end
+            "det_span_0":     begin slot = 55; det_span[0]    = value; end
+            "det_span_1":     begin slot = 56; det_span[1]    = value; end
+            "det_knee_0":     begin slot = 57; det_knee[0]    = value; end
+            "det_knee_1":     begin slot = 58; det_knee[1]    = value; end
+            "det_tail_0":     begin slot = 59; det_tail[0]    = value; end
+            "det_tail_1":     begin slot = 60; det_tail[1]    = value; end
+            "cmp_offset":     begin slot = 61; cmp_offset     = value; end
+            "cmp_sigma_0":    begin slot = 62; cmp_sigma[0]   = value; end
+            "cmp_sigma_1":    begin slot = 63; cmp_sigma[1]   = value; end
             default: $fatal(1, "frontend_model: unknown parameter %0s", name);
         endcase
         if (seen[slot]) $fatal(1, "frontend_model: parameter %0s given twice", name);

@@ -46,6 +46,7 @@ def ideal_divider(name, value, in_node, top, ref, code):
                       f"c{name}o{k} {in_node} {bottom} {units * value['c_off']}",
                       f"r{name}d{k} {in_node} {name}d{k} {value[f'r_unit_{k}'] / units}",
                       f"c{name}d{k} {name}d{k} 0 {units * value[f'c_dummy_{k}']}"]
+    lines += [f"c{name}x{k} {name}b{k} {name}b{k + 1} {value[f'c_chain_{k}']}" for k in range(5)]
     near, far = ("cn", "cp") if code < 0 else ("cp", "cn")
     lines += [f"r{name}ra {top} {near} {value['r_rev']}", f"r{name}rb {ref} {far} {value['r_rev']}",
               f"c{name}ra {top} {far} {value['c_rev_off']}", f"c{name}rb {ref} {near} {value['c_rev_off']}"]
@@ -371,6 +372,10 @@ def test_agreement_check_sees_a_change(tmp_path):
     done = run_model(tmp_path, path.read_text())
     element = {name: values[name] for name in model_fit.ELEMENTS}
     element["c_unit_5"] *= 1.01
+    with pytest.raises(model_fit.ModelError):
+        model_fit.check_agreement(done.stdout, element, LOOP, CODES, 1e-6)
+    element = {name: values[name] for name in model_fit.ELEMENTS}
+    element["c_chain_1"] *= 1.1
     with pytest.raises(model_fit.ModelError):
         model_fit.check_agreement(done.stdout, element, LOOP, CODES, 1e-6)
     with pytest.raises(model_fit.ModelError):
