@@ -913,14 +913,16 @@ reset mid-search                asynchronous reset after 40 clocks, then a cold 
    0.1 ns, and the SDC derates every stage by 5% (0.95 early, 1.05 late). Slack is then read
    with one OpenROAD run a corner that loads only that corner's Liberty, the routed design and
    its SPEF. The KLayout DRC runs from a copy of the platform's deck set to one thread. The
-   table gives the result of ``signoff sim signoff/becanto.toml flow`` (383 cells after
+   table gives the result of the ``flow`` bench in the clean-clone run of ``make check`` on
+   commit 189f287, after the search logic gained the unjudged step of 8.6 (8.2 minutes, on a
+   loaded machine). Before that change the bench gave 0.618 ns and 0.109 ns (383 cells after
    synthesis, 7 min 26 s with two cores).
 
    ============================== ==============================
    Figure                         Result
    ============================== ==============================
-   worst setup slack              0.618 ns, slow corner
-   worst hold slack               0.109 ns, fast corner
+   worst setup slack              0.343 ns, slow corner
+   worst hold slack               0.101 ns, fast corner
    router violations              0
    KLayout DRC violations         0
    ============================== ==============================

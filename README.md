@@ -141,14 +141,15 @@ The table gives the figures of the logic, from `signoff sim signoff/becanto.toml
 | Figure | Limit | Result | Bench | Status |
 |---|---|---|---|---|
 | Failed checks of the logic bench against the model | 0 | 0 | `logic` | met |
-| Worst setup slack after routing, slow and fast corners, 5% derate, 50 MHz | at least 0 ns | 0.618 ns, slow | `flow` | met |
-| Worst hold slack after routing | at least 0 ns | 0.109 ns, fast | `flow` | met |
+| Worst setup slack after routing, slow and fast corners, 5% derate, 50 MHz | at least 0 ns | 0.343 ns, slow | `flow` | met |
+| Worst hold slack after routing | at least 0 ns | 0.101 ns, fast | `flow` | met |
 | Routing and DRC violations of the routed logic | 0 | 0 | `flow` | met |
 
 The logic bench runs the logic against the real-number model with its typical values in Icarus
 Verilog. A reference in the testbench follows every step, and each search must end within 1 dB
 of the model's best code or below -45 dBm at the antenna port. The flow is the stock OpenROAD flow, configured in
-`flow/` and run in the bench's own folder. It takes about 7 minutes with two cores.
+`flow/` and run in the bench's own folder. It took 8.2 minutes in the clean-clone run of `make check` on
+commit 189f287, which gave the slacks above.
 
 ## Use
 
