@@ -38,34 +38,34 @@ module frontend_model #(
     // of "name value" lines.
 
     // quadrature split
-    real r_split_i = 67.2125;            // RC arm resistor, ohm
-    real c_split_q = 1.86628e-12;        // CR arm capacitor, F
-    real r_split_q = 54.0875;            // CR arm resistor, ohm
-    real c_txin    = 1.26309e-14;        // txin to ground, F
+    real r_split_i = 66.3184;            // RC arm resistor, ohm
+    real c_split_q = 1.88712e-12;        // CR arm capacitor, F
+    real r_split_q = 54.6077;            // CR arm resistor, ohm
+    real c_txin    = 7.43626e-17;        // txin to ground, F
 
     // one divider (both are the same cell), bit k holding 2^k units
-    real c_unit   [6] = '{2.58896e-14, 1.97135e-14, 2.28628e-14, 2.25788e-14, 2.25953e-14, 2.3423e-14}; // F a unit
-    real r_unit   [6] = '{747.542, 118.647, 593.312, 437.66, 458.27, 486.858}; // ohm a unit switch
-    real c_dummy  [6] = '{3.15324e-15, 1.89312e-13, 8.18231e-15, 2.48752e-14, 2.17809e-14, 1.45937e-14}; // F a unit of dummy
-    real c_bottom [6] = '{2.43308e-16, 3.17605e-13, 1.81528e-16, 8.26936e-14, 1.47494e-13, 1.22962e-13}; // F a bit
-    real c_chain  [5] = '{14e-15, 17e-15, 16e-15, 15e-15, 3.4e-15}; // F from bit k's bottom plate to bit k + 1's
-    real c_in      = 1.61366e-14;        // input to ground, F
-    real c_top     = 4.06667e-14;        // top plate to ground, F
-    real c_ref     = 1.47607e-12;        // reference array and its wiring to ground, F
-    real c_top_ref = 1.40375e-13;        // top to reference plate, F
+    real c_unit   [6] = '{2.46242e-14, 2.20638e-14, 2.25506e-14, 2.28642e-14, 2.30535e-14, 2.32643e-14}; // F a unit
+    real r_unit   [6] = '{278.307, 205.694, 271.606, 358.232, 509.502, 569.981}; // ohm a unit switch
+    real c_dummy  [6] = '{8.93621e-14, 9.97222e-14, 4.79447e-14, 3.02291e-14, 1.55903e-14, 1.19537e-14}; // F a unit of dummy
+    real c_bottom [6] = '{7.54765e-14, 1.56669e-13, 1.35525e-13, 1.31416e-13, 5.08554e-14, 3.22238e-16}; // F a bit
+    real c_chain  [5] = '{2.03081e-14, 4.1066e-14, 4.48461e-14, 2.9682e-14, 6.30741e-15}; // F from bit k's bottom plate to bit k + 1's
+    real c_in      = 8.5973e-14;         // input to ground, F
+    real c_top     = 3.24799e-14;        // top plate to ground, F
+    real c_ref     = 1.49679e-12;        // reference array and its wiring to ground, F
+    real c_top_ref = 1.12204e-13;        // top to reference plate, F
     real c_in_top  = 1.23938e-17;        // input to top plate, F
-    real c_off     = 7.3616e-16;         // open input switch a unit, F
+    real c_off     = 8.48805e-16;        // open input switch a unit, F
 
     // reversers
-    real r_rev     = 6.20077;            // closed switch, ohm
-    real c_rev_off = 6.12823e-15;        // open switch, F
-    real c_loop    = 6.41669e-13;        // each of cp and cn to ground, F
+    real r_rev     = 6.5041;             // closed switch, ohm
+    real c_rev_off = 1.2921e-15;         // open switch, F
+    real c_loop    = 7.76506e-13;        // each of cp and cn to ground, F
 
     // L2 side seen from the L3 terminals, per nominal leakage at 0 degrees
-    real z_loop_re = 16.5411, z_loop_im = 58.9753; // ohm
-    real e_loop_re = 0.0113596, e_loop_im = -0.00557876; // open-circuit EMF, V
-    real h_open_re = -0.0914425, h_open_im = -0.154293; // load voltage with L3 open, V
-    real g_port_re = 1.1291, g_port_im = -108.848; // load voltage per L3 current, V/A
+    real z_loop_re = 25.4097, z_loop_im = 63.9271; // ohm
+    real e_loop_re = 0.0150307, e_loop_im = -0.00784101; // open-circuit EMF, V
+    real h_open_re = -0.106067, h_open_im = -0.160455; // load voltage with L3 open, V
+    real g_port_re = -2.97312, g_port_im = -145.997; // load voltage per L3 current, V/A
 
     // receive path from the load to the drains
     real drain_per_load = 3.74276;       // |V(dp, dn)| over |V(outp, outn)| at 1.95 GHz
