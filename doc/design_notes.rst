@@ -935,9 +935,10 @@ reset mid-search                asynchronous reset after 40 clocks, then a cold 
 
 ``model/frontend_model.sv`` holds the analog path in real numbers. The canceller is a nodal
 network of fitted elements: the coupler's 50 ohm source, the RC-CR split, each divider bit by bit
-(unit capacitance, switch resistance, bottom-plate capacitance and dummy of each bit, the open
-input switch, the wiring of ``in``, ``top`` and ``ref``), the reversers (closed resistance, open
-capacitance) and the L2 side as a Thevenin source and impedance across ``cp`` and ``cn``. It is
+(unit capacitance, switch resistance, bottom-plate capacitance and dummy of each bit, the coupling
+between the bottom plates of adjacent bits, the open input switch, the wiring of ``in``, ``top``
+and ``ref``), the reversers (closed resistance, open capacitance) and the L2 side as a Thevenin
+source and impedance across ``cp`` and ``cn``. It is
 solved for each code pair by Kron reduction (the split once, each divider once a code, the loop
 once a pair), so the I weight moves with the Q code as on transistors. The receive path is a
 fixed ratio from the load to the drains, the detector a compressing square law with a linear tail
@@ -1075,3 +1076,57 @@ decision noise                   ``.noise`` of the ``rank`` bench (estimate), ea
    reverser crossing (8.6) the nominal row is met at tt (21.2 dB), and the same slip, applied to
    a copy, puts it at 16.1 dB (``signoff sim signoff/becanto.toml model --corner tt``), so the
    fault now turns the row from passing to failing.
+
+8.8 Fit error at the held-out codes
+   Cause: in the drawn ``cap_dac`` the bottom-plate wires of adjacent bits run side by side, and
+   the extraction couples bits 0 to 4 each to the next by 14 to 17 fF (3.4 fF from bit 4 to bit
+   5), close to one unit capacitance of 21 fF. A coupling of this kind carries current only
+   while its two bits are in different states, so it acts on some codes and not on their
+   neighbours, which no value of a bit's own elements can describe. In run 2 at tt the held-out
+   error sat on one I code of each ring: I +50 and -50 in the opposite-sign quadrants (2.51 to
+   2.64% at every Q code of the ring) and I +33 and -33 in the same-sign quadrants (1.52 to
+   1.99%), while every other ring code stayed under 1.1%. Scratch AC of the canceller alone (L3
+   open) at the 100 ring and inner codes split the error by part: the canceller's open-circuit
+   voltage missed by 1.8 to 2.0% at those codes and its impedance by less than 0.06 ohm, the
+   canceller's share of the error at the load was up to 2.11% and the L2 side's, given the
+   measured canceller, up to 0.66%. The other causes were ruled out on the same data. With the
+   ring's own open-primary values added to the fit (as a diagnosis only), the network still
+   missed the voltage at those codes by 1.3 to 1.4%, so no weighting of the pairs can remove the
+   error. A fit run to 1500 evaluations instead of 300 ended at the same 2.64%. The error is
+   the same in both reverser states (I +50 and -50), so the reverser is not its source. Fix:
+   the bottom plates stay nodes of the divider, and a capacitance from each bit's bottom plate
+   to the next bit's joins the network in ``becanto/model_fit.py`` and ``model/frontend_model.sv``
+   (five elements, 42 in all).
+
+   The table below gives each attempt on the ``model`` bench (``signoff sim signoff/becanto.toml
+   model -j 2``, extracted core). Same and opposite are the worst held-out error in the same-sign
+   and opposite-sign quadrants at tt, and the run time is the whole bench at tt on a shared
+   machine.
+
+   ======= ======================= ======== ======== ======== ======== ======== ======== ========
+   Attempt Change                  Same,    Opposite ss_hot   ff_hot   Nominal  Search   Run time
+                                   tt       tt                         tt       tt
+   ======= ======================= ======== ======== ======== ======== ======== ======== ========
+   0       none (run 2 of 8.7)     1.99%    2.64%    --       --       21.2 dB  4.3 dB   23 min
+   1       bottom plates of        0.15%    0.29%    0.29%    0.54%    8.3 dB   3.6 dB   18 min
+           adjacent bits coupled
+   ======= ======================= ======== ======== ======== ======== ======== ======== ========
+
+   The ``fit_error`` row is met at tt, ss_hot and ff_hot with attempt 1, which is the model as
+   it stands, and the other attempts were not needed. At ff_hot the error is 0.54% in the
+   same-sign quadrants, whose trims sit at codes 32/31, and 0.24% in the others. The ss_cold and
+   ff_cold corners were not run. The grid fit's rms error fell from 0.40% to 0.15% of the
+   largest value. The Icarus run of the searches took 2.0 min against 1.96 min for the earlier
+   network on the same loaded machine, so the divider's larger reduction costs nothing that can
+   be seen.
+
+   The more exact network moved the nominal figure at tt from 21.2 to 8.3 dB, and 86 of the 360
+   phases at the nominal amplitude now end under 19 dB. Of these, 83 end on an I code of 35 or
+   51 (either sign), next to 36 or 52, where bits 0 and 1 turn off and bit 2 turns on. In the
+   model that step is 0.15 LSB and turned 68 degrees from the others at Q -7.
+   Scratch AC of the transistors along both axes through the worst end point (259 degrees,
+   I -35, Q -7) agreed with the model within 0.05 dB, and gave 8.37 dB at I -35 against 8.36 dB
+   at -36, so the step is the circuit's and the sign-sign search turns on it. The earlier model's
+   2% error at such codes hid the step, and its 21.2 dB was optimistic. At ss_hot the nominal
+   figure is 5.1 dB and the search figure 2.4 dB (9.1 and 2.5 dB with the earlier network, 8.6),
+   and the worst search there also ends on I -35.
