@@ -1047,7 +1047,7 @@ decision noise                   ``.noise`` of the ``rank`` bench (estimate), ea
 
    In run 2 the worst case and the nominal figure (at 3 degrees, I -1, Q -62) are both the stall of
    8.6, and 9 of the 15 phases under 19 dB at the nominal amplitude end with a code at 0. The
-   model's built-in values are the fit of run 2.
+   model's built-in values are the fit of attempt 1 of 8.8 at tt.
 
    The fit error is judged on 5 x 5 codes about each quadrant's nominal trim, whose inner 3 x 3
    join the fit, so the outer ring is held out. In run 2 it is 1.98% in the (+, +) and (-, -)
