@@ -1129,4 +1129,5 @@ decision noise                   ``.noise`` of the ``rank`` bench (estimate), ea
    at -36, so the step is the circuit's and the sign-sign search turns on it. The earlier model's
    2% error at such codes hid the step, and its 21.2 dB was optimistic. At ss_hot the nominal
    figure is 5.1 dB and the search figure 2.4 dB (9.1 and 2.5 dB with the earlier network, 8.6),
-   and the worst search there also ends on I -35.
+   and the worst search there also ends on I -35. At ff_hot they are 10.9 and 4.4 dB, the
+   worst ending on I 35.
