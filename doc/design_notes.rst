@@ -1118,7 +1118,10 @@ decision noise                   ``.noise`` of the ``rank`` bench (estimate), ea
    ff_cold corners were not run. The grid fit's rms error fell from 0.40% to 0.15% of the
    largest value. The Icarus run of the searches took 2.0 min against 1.96 min for the earlier
    network on the same loaded machine, so the divider's larger reduction costs nothing that can
-   be seen.
+   be seen. The ``cancel`` bench fits the same network, and at tt (held code I 26, Q -63 at 2.2
+   degrees) the model is now 0.55 dB from the transistors against 1.92 dB, with a vector error
+   of 0.117 of their residual against 0.153 (``signoff sim signoff/becanto.toml cancel --corner
+   tt``, 35 min).
 
    The more exact network moved the nominal figure at tt from 21.2 to 8.3 dB, and 86 of the 360
    phases at the nominal amplitude now end under 19 dB. Of these, 83 end on an I code of 35 or
