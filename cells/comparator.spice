@@ -29,9 +29,9 @@ xis4  clk     strobeb vdd  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15
 * 4 um at L 1, takes the 50 uA from bias
 xmb   ibias   ibias   vss  vss  sky130_fd_pr__nfet_01v8  w=4   l=1  nf=1
 +     ad=1.16   as=1.16   pd=8.58   ps=8.58
-* two 4 um fingers at L 1, 100 uA preamplifier tail
-xmt   tail    ibias   vss  vss  sky130_fd_pr__nfet_01v8  w=8   l=1  nf=2
-+     ad=1.16   as=1.16   pd=9.16   ps=9.16
+* four 4 um fingers at L 1, 200 uA preamplifier tail
+xmt   tail    ibias   vss  vss  sky130_fd_pr__nfet_01v8  w=16  l=1  nf=4
++     ad=2.32   as=2.32   pd=18.32  ps=18.32
 * ----------------------------------------------------------------------------
 * Input followers
 * ----------------------------------------------------------------------------
@@ -63,27 +63,32 @@ xcfr  frr     vss     sky130_fd_pr__cap_mim_m3_1  w=15.8  l=15.8
 * ----------------------------------------------------------------------------
 * Input storage
 * ----------------------------------------------------------------------------
-* 2 pF, kT/C near 50 uV at 85 C
-xcin  fin     sample  sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
-* 2 pF, matches xcin
-xcr   frr     ref     sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+* The common mode of sample and ref has no loop, since the tail is a current
+* source, and relaxes through the switches into the loads. A 20 dB drop kicks
+* sample alone, and what is left of that at the hold flows into the loads
+* until az opens, so the capacitors and loads are kept small (about 1.3 pF
+* into 3 kohm) to let it die out within the 20 ns of az.
+* 1 pF, kT/C near 70 uV at 85 C
+xcin  fin     sample  sky130_fd_pr__cap_mim_m3_1  w=22.36  l=22.36
+* 1 pF, matches xcin
+xcr   frr     ref     sky130_fd_pr__cap_mim_m3_1  w=22.36  l=22.36
 * ----------------------------------------------------------------------------
 * Preamplifier
 * ----------------------------------------------------------------------------
 * det falls as the residual grows, so the sample side drives outp, which
 * rises when the later sample is larger.
-* 160 um, 50 uA each, gain near 4.6 into 6 kohm with the pair in moderate
+* 160 um, 100 uA each, gain near 3 into 3 kohm with the pair in moderate
 * inversion; the stored offset reaches the next stage at unity gain
 xpa   outp    sample  tail vss  sky130_fd_pr__nfet_01v8  w=160  l=0.15  nf=16
 +     ad=23.2   as=23.2   pd=169.28  ps=169.28
 * 160 um, separate instance, matches xpa
 xpr   outn    ref     tail vss  sky130_fd_pr__nfet_01v8  w=160  l=0.15  nf=16
 +     ad=23.2   as=23.2   pd=169.28  ps=169.28
-* 6 kohm, outputs 0.3 V below vdd, where the PMOS autozero switch conducts
+* 3 kohm, outputs 0.3 V below vdd, where the PMOS autozero switch conducts
 * at every corner
-xrl1  vdd     outn    vss  sky130_fd_pr__res_high_po   w=1.41  l=25.2
-* 6 kohm, matches xrl1
-xrl2  vdd     outp    vss  sky130_fd_pr__res_high_po   w=1.41  l=25.2
+xrl1  vdd     outn    vss  sky130_fd_pr__res_high_po   w=1.41  l=12.6
+* 3 kohm, matches xrl1
+xrl2  vdd     outp    vss  sky130_fd_pr__res_high_po   w=1.41  l=12.6
 * ----------------------------------------------------------------------------
 * Autozero switches
 * ----------------------------------------------------------------------------
