@@ -366,8 +366,8 @@ gate bias                           4.6 Mohm from a filtered bias node
 load and filter at ``det``          2.7 kohm and 0.6 pF, tau near 2 ns at tt
 cascode gate ``casc``               two thirds of vdd, held by 4 pF
 input followers                     2 x 40 um, 100 uA each
-storage capacitors                  2 pF each side
-preamplifier                        2 x 160 um, 100 uA tail, 6 kohm loads
+storage capacitors                  1 pF each side
+preamplifier                        2 x 160 um, 200 uA tail, 3 kohm loads
 autozero switches                   6 um PMOS, outputs 0.3 V below vdd
 second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
 =================================== =============================================
@@ -557,15 +557,35 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    shows that each sample's mismatch reaches the bench.
 
 3.22 Autozero loop not settled after a 20 dB drop at the hot corners
-   Cause: not confirmed. At ss_hot the preamplifier output difference keeps moving after ``az``
-   opens in the first comparison after the drop, by about -3.8 mV in 10 ns on seed 2 (from
-   -0.9 to -4.7 mV before the level changes), while ``det`` holds still and the comparisons that
-   follow do not drift. At ss_cold and tt the same difference is settled at the hold. The drift
-   takes the margin of that comparison in one direction only, which is why the rising
-   comparison after the drop has the least margin at ss_hot. After the drop the input capacitor
-   must give back about 0.8 pC within the 10 ns of ``az``, through a preamplifier whose tail
-   carries 100 uA, and through the follower. Next: a larger preamplifier tail, or a smaller
-   storage capacitor, checked at ss_hot seed 11 and then swept.
+   At ss_hot the preamplifier output difference kept moving after ``az`` opened in the first
+   comparison after the drop, by about -3.8 mV in 10 ns on seed 2, while ``det`` held still and
+   the comparisons that followed did not drift. The drift takes the margin of that comparison in
+   one direction only, which is why the rising comparison after the drop had the least margin at
+   ss_hot.
+
+   Cause: the common mode of the two stored inputs had not settled at the hold. A scratch rerun
+   of the ``rank`` transient at ss_hot, seed 2 (code I 63, Q -52, the comparator and detector as
+   in 3.21, extracted core), with every comparator node written out, gave the sequence below.
+
+   * At -25 dBm ``det`` sits at 0.21 V, below the follower's threshold, so ``fin`` falls to
+     5 mV. When the tone drops ``det`` rises to 0.93 V and ``fin`` to 0.24 V, which lifts
+     ``sample`` by 200 mV while ``az`` is open. ``ref`` moves by 8 mV.
+   * Once ``az`` closes, ``sample`` - ``ref`` settles with a time constant of 2 to 4 ns (84 mV
+     0.5 ns after the close, 0.2 mV at the hold). The common mode of the two gates has no loop,
+     because the tail is a current source (the ``stability`` bench gives a common-mode loop gain
+     under 0.04), and relaxes only through the switches into the 6 kohm loads, with a time
+     constant near 20 ns. At the hold both gates still sat about 33 mV above their level and
+     fell by 1.6 and 1.5 mV/ns, which drove about 4 uA through each switch into the loads.
+   * When ``az`` opens these currents stop. The outputs fall by 29 mV in common mode within
+     about 5 ns, and their difference moves from -0.4 to -4.3 mV, since the two switch currents
+     differ by about 10%. Over the same 10 ns ``sample`` - ``ref`` stays within 0.3 mV (switch
+     charge injection), and ``det``, ``fin`` and ``frr`` hold still.
+
+   The follower and the switch charge injection are therefore not the cause, and the
+   preamplifier's own output settles within a few nanoseconds once the switch currents stop.
+   Fix: 1 pF storage capacitors and a 200 uA tail into 3 kohm loads. Each gate then carries
+   about 1.3 pF instead of 2.3 pF into half the load, so the common mode should settle about
+   four times faster (an estimate, not measured). The attempts are in 3.26.
 
 3.23 Operating point and loop checks
    The detector cascode has a drain-source voltage of 0.48 V at ss_cold and 1.62 V in the low
@@ -576,7 +596,8 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    (scratch AC, seed 1, schematic), with unity gain between 210 and 500 MHz. The ``stability``
    bench, which breaks the loop at the same switches, gave 110.25 degrees at tt in differential
    mode and a common-mode loop gain under 0.04. At tt the detector draws 376 uA including its bias branch
-   (0.68 mW) and the comparator 416 uA (0.75 mW), from the operating point. The whole front end
+   (0.68 mW) and the comparator 416 uA (0.75 mW), from the operating point. These figures
+   predate the comparator of 3.26, which gave 106.51 degrees at tt. The whole front end
    draws 0.19 mA more at its operating point than the first cut, about 0.34 mW.
 
 3.24 Detector enable
@@ -620,6 +641,38 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    then had ``sample`` 0.08 mV from ``ref``, like the later holds, and the outputs moved 1.1 mV in
    the 10 ns after it, as in the later comparisons. The step timing is unchanged, and ``az`` stays
    open once ``done`` is asserted.
+
+3.26 Attempts on the drift after the drop
+   The table below gives each attempt on the cause of 3.22, run through the ``rank`` bench in a
+   scratch folder with the sign-off header of each corner and seed (schematic comparator and
+   detector, extracted core). Seed 8 gave the least margin at ss_hot in the last sign-off run,
+   and seed 5 the least at ff_hot in the sweep of 3.21. The drift is the first comparison's
+   margin at the preamplifier over the preamplifier gain, less its ``det`` step, so it is the
+   part of the margin that the step does not explain (negative where it works against the
+   step).
+   The supply change is the mean over 40 to 80 ns of the ``rank`` fixture at tt (scratch
+   transient, seed 1).
+
+   ======== =============================== ======== ======== ======== ======== ==========
+   Attempt  Change                          Margin   Drift at Margin   Noise    Supply at
+                                            ss_hot 8 ``det``  ff_hot 5 ss_hot   tt
+                                            (sigma)  ss_hot 8 (sigma)
+   ======== =============================== ======== ======== ======== ======== ==========
+   D0       design of 3.21                  0.98     -1.97 mV 2.31     582 uV   reference
+   D1       1 pF storage capacitors         2.96     -0.83 mV 2.76     576 uV   unchanged
+   D2       200 uA tail, 3 kohm loads       2.96     -0.86 mV not run  571 uV   as D3
+   D3       D1 and D2                       3.43     -0.59 mV 2.92     567 uV   +0.17 mW
+   ======== =============================== ======== ======== ======== ======== ==========
+
+   The margins are ``margin_sigma``, and each run made no wrong decision. At ff_hot the drift
+   was already small (-0.45 mV with D0 and -0.13 mV with D3), and the margin is set by the
+   step itself, 1.82 mV against 580 uV of noise in the low range. Without any drift the least
+   margin would be near 4.5 sigma at ss_hot and 3.1 sigma at ff_hot, the low-range step over
+   its noise, so the comparator alone cannot reach 5 sigma at the hot corners. D3 is the design
+   in the cells. It draws 385 uA in the comparator against 292 uA in the same transient. D2
+   has the same tail and loads as D3 and was not run for supply on its own.
+
+   SWEEP_PLACEHOLDER
 
 4. Benches
 ----------
@@ -841,7 +894,9 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    autozero loop is broken at both switches (xsap, xsrp) by Middlebrook's voltage and current
    injections through a copy of the comparator. Driven differentially it has a DC gain near 4.8
    and a phase margin of 110 degrees at tt. Driven in common mode its gain stays under 0.04,
-   because the two sides share a current tail, so it has no crossover.
+   because the two sides share a current tail, so it has no crossover. With the 1 pF storage
+   capacitors and 3 kohm loads of 3.26 the phase margin is 106.51 degrees at tt (``signoff sim
+   signoff/becanto.toml stability --corner tt``), where mu is 1.0361.
 
 6.2 Linearity
    The ``iip3`` bench drives two tones of -30 dBm at 2.13 and 2.14 GHz into the antenna port,
