@@ -649,9 +649,8 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    and seed 5 the least at ff_hot in the sweep of 3.21. The drift is the first comparison's
    margin at the preamplifier over the preamplifier gain, less its ``det`` step, so it is the
    part of the margin that the step does not explain (negative where it works against the
-   step).
-   The supply change is the mean over 40 to 80 ns of the ``rank`` fixture at tt (scratch
-   transient, seed 1).
+   step). The supply change is the mean over 40 to 80 ns of the ``rank`` fixture at tt
+   (scratch transient, seed 1).
 
    ======== =============================== ======== ======== ======== ======== ==========
    Attempt  Change                          Margin   Drift at Margin   Noise    Supply at
@@ -672,7 +671,32 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    in the cells. It draws 385 uA in the comparator against 292 uA in the same transient. D2
    has the same tail and loads as D3 and was not run for supply on its own.
 
-   SWEEP_PLACEHOLDER
+   The table below gives the ``rank`` bench on D3 (``signoff sim signoff/becanto.toml rank
+   --corner ss_hot,ff_hot --samples 20`` and ``--corner tt,ss_cold,ff_cold --samples 2``,
+   schematic comparator and detector, extracted core). No run made a wrong decision. tt and
+   the cold corners were run with two seeds each.
+
+   ======== ======= ============= ============= ============ ============ ============
+   Corner   Seeds   Least         Least margin  Low-range    High-range   Noise, low
+                    margin        at the        step         step         range
+                                  preamplifier
+   ======== ======= ============= ============= ============ ============ ============
+   ss_hot   20      3.33, seed 15 5.17 mV       2.46-3.85 mV 2.27-3.60 mV 548-592 uV
+   ff_hot   20      2.08, seed 15 2.10 mV       1.74-2.45 mV 1.48-2.13 mV 579-608 uV
+   tt       2       5.99, seed 2  8.74 mV       3.31-3.72 mV 3.03-3.48 mV 519-529 uV
+   ss_cold  2       9.49, seed 2  14.15 mV      4.46-5.10 mV 4.13-4.79 mV 440-451 uV
+   ff_cold  2       7.54, seed 2  8.41 mV       3.83-4.19 mV 3.13-3.61 mV 496-507 uV
+   ======== ======= ============= ============= ============ ============ ============
+
+   At ss_hot the first comparison after the drop still has the least margin in 14 of 20 seeds,
+   and the falling low-range comparison in the other 6. Seed 15 is the least at both hot
+   corners, where the falling low-range comparison loses 0.54 mV (ff_hot) to 0.57 mV (ss_hot)
+   referred to ``det`` to the seed's residual offset, and the rising one gains 0.51 and 0.28 mV
+   in spite of what is left of the drift. The least margin at ff_hot was 1.64 sigma before D3
+   (last sign-off run). The ``stability`` bench gave an autozero phase margin of 97.16 degrees
+   at ss_cold, 103.74 at ss_hot, 106.51 at tt, 108.02 at ff_cold and 112.9 at ff_hot, and mu
+   from 1.028 (ss_hot) to 1.044. One ``rank`` run took about 3 minutes on one core with two
+   runs side by side, and the 40 hot runs took 61 minutes.
 
 4. Benches
 ----------
