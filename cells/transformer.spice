@@ -18,8 +18,8 @@ l2b  ct   n2b  3.158n
 r2b  n2b  l2n  7.54
 
 * cancellation primary L3, Q 5
-l3   cp   n3   5.2n
-r3   n3   cn   13.07
+l3   cp   n3   5.0n
+r3   n3   cn   12.57
 
 * couplings
 k2ab l2a l2b  0.90
