@@ -60,7 +60,11 @@ With mismatch the noise figure at ff_hot_low reaches 5.60 and 5.68 dB.
   85 C have the least gain and the most channel noise, and L3 at 5.2 nH reflects more
   resistance into L2 than the 5.5 nH of the first cut, which gave 5.37 dB here with the earlier
   ``cap_dac``. L3 was lowered to recover cancellation at ss_hot (design notes 2.11), so the two
-  corners pull L3 in opposite directions. Not mended, listed in ``signoff/pending``.
+  corners pull L3 in opposite directions. Fix: the LNA current rises with temperature (design
+  notes 2.13). With that bias and L3 at 5.0 nH, ``rx`` gives 5.32 dB at ff_hot_low and 5.17 dB
+  at ff_passive_high, and 5.39 and 5.25 dB at worst with the two mismatch samples (``signoff
+  sim benches/crossings.toml rx --corner ff_hot_low,ff_passive_high --samples 2``). The other
+  rows of the table were not rerun with that design.
 - I/Q angle at ff_hot_low (88 degrees) and ss_passive_low (79 degrees). The vectors of the
   two axes come close to parallel at some codes of the grid, so some leakage phases need the
   two codes to work against each other. The trim at the bisectors still holds 34 dB or more

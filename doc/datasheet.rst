@@ -38,7 +38,7 @@ The blocks are listed below with their implementation.
 ============== ====================================================================== =========
 Block          Contents                                                               Drawn
 ============== ====================================================================== =========
-transformer    L1 3 nH, centre-tapped L2, L3 5.5 nH, couplings 0.85, 0.35 and 0.05    no
+transformer    L1 3 nH, centre-tapped L2, L3 5.0 nH, couplings 0.85, 0.35 and 0.05    no
 lna_core       cascode pair, 51 units of four 5 um fingers, mirror diode, gate bias    yes
 lna_coils      degeneration 0.4 nH and drain tank 7 nH a side, Q 10                   no
 lna_load       0.48 pF tap into the 100 ohm load, 1.8 kohm returns                    no
@@ -47,7 +47,8 @@ cap_dac        63 signal units, 63 reference units, load dummies, NMOS switches 
 reverser       four NMOS switches, straight or crossed                                yes
 detector       AC-coupled square-law pairs, low and high range                        no
 comparator     preamplifier with offset storage, second gain stage, StrongARM latch   no
-bias           mirrors from the 100 uA reference                                      no
+bias           LNA current from a loop rising with temperature, mirrors from the      no
+               100 uA reference for the detector and comparator
 search         sign-sign search, rtl/search.sv                                        logic
 ============== ====================================================================== =========
 

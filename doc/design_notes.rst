@@ -335,7 +335,8 @@ made them. All are schematic simulations unless stated.
    scale, so the range shortfall at ss_hot is not fixed. The other corners hold 24.5 dB or more
    by AC. The noise figure at ff_hot leaves no room to lower L3 further, and the worst phases
    at ss_hot lie where the I and Q vectors subtract, so the next lever is the angle between
-   them at ss_hot (2.4), not the drive.
+   them at ss_hot (2.4), not the drive. L3 at 5.0 nH, paid for by the LNA bias of 2.13,
+   later brought ss_hot over the row.
 
 2.12 Noise figure over the limit at ff_hot_low
    The crossing run (``make crossings``, doc/crossings.rst) gives a noise figure of 5.55 dB at
@@ -343,7 +344,88 @@ made them. All are schematic simulations unless stated.
    mismatch samples. Cause: fast transistors at the low supply and 85 C give the least gain,
    and L3 at 5.2 nH (B3 of 2.11) reflects more resistance into L2 than the 5.5 nH before it,
    which gave 5.37 dB at that corner with the earlier ``cap_dac``. Cancellation at ss_hot needs
-   the lower L3 and the noise figure at ff_hot_low the higher, so no L3 holds both. Not fixed.
+   the lower L3 and the noise figure at ff_hot_low the higher, so no L3 holds both with a fixed
+   LNA current. Fix: the LNA current rises with temperature (2.13), which pays for L3 at 5.0 nH.
+
+2.13 Noise-figure margin from the LNA bias
+   The LNA core current was mirrored from the fixed 100 uA reference, so gm fell at 85 C and the
+   hot fast corners set the noise figure. The attempts below buy noise-figure margin in ``bias``
+   and spend it on a lower L3. Each row changes the one before it, except the X row, which is a
+   branch that was not kept. The columns are:
+
+   - Core: current of the LNA core at its operating point, at tt and at ff_hot.
+   - Power: supply power at tt, the ``cancel`` figure of C0 (10.85 mW) plus the change of the
+     operating-point supply power at tt.
+   - NF: ``rx`` at ff_hot and at ff_hot_low (the crossing of ``make crossings``), worst of the
+     four quadrants' trimmed codes.
+   - Gain: least ``rx`` gain over the corners run.
+   - Supp.: worst AC suppression over the 16 leakage phases of the ``cancel`` bench at ss_hot,
+     from its own AC trim.
+
+   ==== ================================ ========== ======== ========== ========== =========== ====== ========
+   Row  Change                           Core       Power    NF ff_hot  NF         Gain        L3     Supp.
+                                                                        ff_hot_low
+   ==== ================================ ========== ======== ========== ========== =========== ====== ========
+   C0   B3 of 2.11                       5.13, 5.71 10.85 mW 5.42 dB    5.55 dB    12.76 dB    5.2 nH 17.1 dB
+   X7   xp1 16 to 17 units (106 uA)      5.45, 6.05 11.42 mW 5.35 dB    5.48 dB    13.06 dB    5.2 nH --
+   C1   LNA current from a loop of its   5.12, 7.41 10.91 mW 5.24 dB    5.37 dB    13.11 dB    5.0 nH --
+        own (xn3 to xp5, xr3 13 um)
+   C2   xr3 13 to 12.4 um                5.35, 7.75 11.34 mW 5.19 dB    5.32 dB    13.38 dB    5.0 nH 19.85 dB
+   ==== ================================ ========== ======== ========== ========== =========== ====== ========
+
+   The core currents and the power change come from the operating point of the whole front end
+   (scratch command bench through ``signoff sim``), the rest from ``signoff sim`` with ``rx`` and
+   ``cancel``, on the extracted core. The figures of X7 come from the ``rx`` procedure run by a
+   scratch command bench on an edited copy of the netlist; on C1 that procedure and the ``rx``
+   bench agreed to the third decimal. The gain column of C0 is ff_hot_low from the crossing run,
+   of X7 ff_hot_low, and of C1 and C2 ss_hot.
+
+   X7 spends the power allowance on a fixed current. Six percent more current bought 0.07 dB at
+   both hot fast corners, the slope of 0.01 dB a percent that a sweep of the mirror ratio gave
+   (25% more current, 0.25 dB), which is just enough for the 5.35 dB allowance at ff_hot with L3
+   unchanged, and leaves nothing to pay for a lower L3.
+
+   C1 takes the LNA current from a beta-multiplier loop in ``bias``: xn3 and four times its
+   width in xn4 at the same gate voltage, with the Vgs difference across xr3, and a PMOS
+   mirror that closes the loop. The branch current is near kT/q over xr3 in moderate
+   inversion, so it rises with temperature and falls with the resistor corner. The core current
+   rises by 30% at ff_hot and 28% at ff_hot_low against C0, because the fast corners take the
+   low resistor, and falls by 24% at ss_cold (3.63 mA). L3 at 5.0 nH costs 0.12 dB at ff_hot
+   (small-signal deck at codes 35/25), which C1's current more than repays: 5.24 dB at ff_hot
+   and 5.37 dB at ff_hot_low. C1 left ss_hot at 5.49 dB against the 5.5 dB limit. Cause: ss_hot takes the high resistor, so the
+   loop gave 3.4% less core current there than the fixed mirror (4.77 against 4.94 mA), while
+   L3 at 5.0 nH reflects more resistance into L2.
+
+   C2 shortens xr3 to raise the current by about 4% at every corner, within the power
+   allowance, which puts the noise figure at ss_hot at 5.42 dB. The LNA bias hardly moves the
+   cancellation: L3 at 5.0 nH with C0's fixed mirror gave the same worst phase, codes and
+   suppression at ss_hot as C2 (52.7 degrees, codes 63 and -30, 19.85 dB) and within 0.1 dB of
+   it at every other phase, so C1 was not trimmed on its own. C2 is the design.
+
+   C2 gives the figures below (``signoff sim benches/crossings.toml rx``, extracted core). The
+   crossings config holds the five sign-off corners and ff_hot_low.
+
+   ============ ======== ======== ========== ========= ==========
+   Corner       Gain     NF       NF open    S11       Core
+   ============ ======== ======== ========== ========= ==========
+   tt           15.03 dB 4.48 dB  2.98 dB    -14.1 dB  5.35 mA
+   ss_cold      13.69 dB 3.91 dB  2.74 dB    -15.8 dB  3.79 mA
+   ss_hot       13.38 dB 5.42 dB  3.92 dB    -16.2 dB  4.98 mA
+   ff_cold      15.69 dB 3.48 dB  2.10 dB    -10.9 dB  6.05 mA
+   ff_hot       14.60 dB 5.19 dB  3.25 dB    -12.4 dB  7.75 mA
+   ff_hot_low   14.02 dB 5.32 dB  3.34 dB    -13.1 dB  7.22 mA
+   ============ ======== ======== ========== ========= ==========
+
+   The whole ``cancel`` bench at ss_hot (``signoff sim signoff/becanto.toml cancel --corner
+   ss_hot``, extracted core) holds 18.3 dB at the worst of the 16 leakage phases (52.7 degrees,
+   final codes 63 and -29), 19.4 dB at the held code and 19.85 dB by AC, against 16.2 dB with
+   C0, and draws 9.58 mW there. The model error is 0.31 dB and the held fit 0.029. The I code
+   still ends at full scale at that phase, so the 0.3 dB over the 18 dB row is range bought by
+   L3, not search margin. The least mu is 1.028 at ss_hot and the autozero phase margin 109
+   degrees or more (``stability`` at ss_hot, ff_hot and ff_cold). With the two mismatch samples
+   of ``make crossings`` the noise figure reaches 5.39 dB at ff_hot_low and 5.25 dB at
+   ff_passive_high, where the gain falls to 13.0 dB (``rx``). The gain at ff_hot is 1.3 dB
+   above C0, so the detector sees a larger step there; ``rank`` was not rerun.
 
 3. Detector and comparator
 --------------------------
