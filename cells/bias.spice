@@ -45,9 +45,9 @@ xp3  ib_cmp  pd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=10  l=1  nf=2  m=8
 * ----------------------------------------------------------------------------
 * The LNA takes its current from a loop of its own, set by the Vgs
 * difference of xn3 and xn4 across xr3, so it rises with temperature and
-* holds gm, and with it the noise figure, at 85 C. A fixed current lost
-* about 0.2 dB of noise figure at the hot fast corners. The detector and
-* comparator stay on the reference.
+* holds gm, and with it the noise figure, at 85 C. It falls as xr3 rises,
+* so it is lowest at the ss corners, which take the high resistor. The
+* detector and comparator stay on the reference.
 
 * 40 um at L 1, diode of the loop
 xn3  na      na  vss  vss  sky130_fd_pr__nfet_01v8  w=5  l=1  nf=1  m=8
