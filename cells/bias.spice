@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* bias.spice    Current mirrors and cascode bias
+* bias.spice    Mirrors, LNA bias loop and cascode bias
 * ----------------------------------------------------------------------------
 
 .subckt bias iref ib_lna ib_det ib_cmp vcas vdd vss
