@@ -421,8 +421,9 @@ made them. All are schematic simulations unless stated.
    final codes 63 and -29), 19.4 dB at the held code and 19.85 dB by AC, against 16.2 dB with
    C0, and draws 9.58 mW there. The model error is 0.31 dB and the held fit 0.029. The I code
    still ends at full scale at that phase, so the 0.3 dB over the 18 dB row is range bought by
-   L3, not search margin. The least mu is 1.028 at ss_hot and the autozero phase margin 109
-   degrees or more (``stability`` at ss_hot, ff_hot and ff_cold). With the two mismatch samples
+   L3, not search margin. The least mu is 1.028 at ss_hot and the autozero phase margin 102
+   degrees or more (``stability`` at all five corners). IIP3 at ss_cold, where the loop gives
+   the least current, is -4.66 dBm (``iip3``). With the two mismatch samples
    of ``make crossings`` the noise figure reaches 5.39 dB at ff_hot_low and 5.25 dB at
    ff_passive_high, where the gain falls to 13.0 dB (``rx``). The gain at ff_hot is 1.3 dB
    above C0, so the detector sees a larger step there; ``rank`` was not rerun.
