@@ -422,8 +422,10 @@ made them. All are schematic simulations unless stated.
    C0, and draws 9.58 mW there. The model error is 0.31 dB and the held fit 0.029. The I code
    still ends at full scale at that phase, so the 0.3 dB over the 18 dB row is range bought by
    L3, not search margin. The least mu is 1.028 at ss_hot and the autozero phase margin 102
-   degrees or more (``stability`` at all five corners). IIP3 at ss_cold, where the loop gives
-   the least current, is -4.66 dBm (``iip3``). With the two mismatch samples
+   degrees or more (``stability`` at all five corners). IIP3 is -4.66 dBm at ss_cold, where the
+   loop gives the least current, -5.16 dBm at ss_hot and -7.21 dBm at ff_cold (``iip3``). The
+   AC trim of the ``cancel`` bench at tt holds 33.8 dB at its worst phase (266 degrees, codes
+   -54 and 0). With the two mismatch samples
    of ``make crossings`` the noise figure reaches 5.39 dB at ff_hot_low and 5.25 dB at
    ff_passive_high, where the gain falls to 13.0 dB (``rx``). The gain at ff_hot is 1.3 dB
    above C0, so the detector sees a larger step there; ``rank`` was not rerun.
