@@ -385,16 +385,16 @@ made them. All are schematic simulations unless stated.
    (25% more current, 0.25 dB), which is just enough for the 5.35 dB allowance at ff_hot with L3
    unchanged, and leaves nothing to pay for a lower L3.
 
-   C1 takes the LNA current from a beta-multiplier loop in ``bias``: xn3 and four times its
-   width in xn4 at the same gate voltage, with the Vgs difference across xr3, and a PMOS
-   mirror that closes the loop. The branch current is near kT/q over xr3 in moderate
-   inversion, so it rises with temperature and falls with the resistor corner. The core current
-   rises by 30% at ff_hot and 28% at ff_hot_low against C0, because the fast corners take the
-   low resistor, and falls by 24% at ss_cold (3.63 mA). L3 at 5.0 nH costs 0.12 dB at ff_hot
-   (small-signal deck at codes 35/25), which C1's current more than repays: 5.24 dB at ff_hot
-   and 5.37 dB at ff_hot_low. C1 left ss_hot at 5.49 dB against the 5.5 dB limit. Cause: ss_hot takes the high resistor, so the
-   loop gave 3.4% less core current there than the fixed mirror (4.77 against 4.94 mA), while
-   L3 at 5.0 nH reflects more resistance into L2.
+   C1 takes the LNA current from a beta-multiplier loop in ``bias``: xn3 and four times its width
+   in xn4 at the same gate voltage, with the Vgs difference across xr3, and a PMOS mirror that
+   closes the loop. The branch current is near kT/q over xr3 in moderate inversion, so it rises
+   with temperature and falls with the resistor corner. The core current rises by 30% at ff_hot and
+   28% at ff_hot_low against C0, because the fast corners take the low resistor, and falls by 24%
+   at ss_cold (3.63 mA). L3 at 5.0 nH costs 0.12 dB at ff_hot (small-signal deck at codes 35/25),
+   which C1's current more than repays: 5.24 dB at ff_hot and 5.37 dB at ff_hot_low. C1 left ss_hot
+   at 5.49 dB against the 5.5 dB limit. Cause: ss_hot takes the high resistor, so the loop gave
+   3.4% less core current there than the fixed mirror (4.77 against 4.94 mA), while L3 at 5.0 nH
+   reflects more resistance into L2.
 
    C2 shortens xr3 to raise the current by about 4% at every corner, within the power
    allowance, which puts the noise figure at ss_hot at 5.42 dB. The LNA bias hardly moves the
@@ -418,17 +418,17 @@ made them. All are schematic simulations unless stated.
 
    The whole ``cancel`` bench at ss_hot (``signoff sim signoff/becanto.toml cancel --corner
    ss_hot``, extracted core) holds 18.3 dB at the worst of the 16 leakage phases (52.7 degrees,
-   final codes 63 and -29), 19.4 dB at the held code and 19.85 dB by AC, against 16.2 dB with
-   C0, and draws 9.58 mW there. The model error is 0.31 dB and the held fit 0.029. The I code
-   still ends at full scale at that phase, so the 0.3 dB over the 18 dB row is range bought by
-   L3, not search margin. The least mu is 1.028 at ss_hot and the autozero phase margin 102
-   degrees or more (``stability`` at all five corners). IIP3 is -4.66 dBm at ss_cold, where the
-   loop gives the least current, -5.16 dBm at ss_hot and -7.21 dBm at ff_cold (``iip3``). The
-   AC trim of the ``cancel`` bench at tt holds 33.8 dB at its worst phase (266 degrees, codes
-   -54 and 0). With the two mismatch samples
-   of ``make crossings`` the noise figure reaches 5.39 dB at ff_hot_low and 5.25 dB at
-   ff_passive_high, where the gain falls to 13.0 dB (``rx``). The gain at ff_hot is 1.3 dB
-   above C0, so the detector sees a larger step there; ``rank`` was not rerun.
+   final codes 63 and -29), 19.4 dB at the held code and 19.85 dB by AC, against 16.2 dB with C0,
+   and draws 9.58 mW there. The model error is 0.31 dB and the held fit 0.029. The I code still
+   ends at full scale at that phase, so the 0.3 dB over the 18 dB row is range bought by L3, not
+   search margin. The least mu is 1.028 at ss_hot and the autozero phase margin 102 degrees or more
+   (``stability`` at all five corners). IIP3 is -4.66 dBm at ss_cold, where the loop gives the
+   least current, -5.16 dBm at ss_hot and -7.21 dBm at ff_cold (``iip3``). The AC trim of the
+   ``cancel`` bench at tt holds 33.8 dB at its worst phase (266 degrees, codes -54 and 0). With the
+   two mismatch samples of ``make crossings`` the noise figure reaches 5.39 dB at ff_hot_low and
+   5.25 dB at ff_passive_high, where the gain falls to 13.0 dB (``rx``). The gain at ff_hot is 1.3
+   dB above C0 at 2.14 GHz, so the level at the detector moves too; ``rank`` and ``curves`` were
+   not rerun.
 
 3. Detector and comparator
 --------------------------
