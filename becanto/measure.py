@@ -191,3 +191,44 @@ def worst_case(items, key, lowest):
         raise MeasureError("no finite values to choose from")
     pick = min if lowest else max
     return items[values.index(pick(values))]
+
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+def settled_ratio(time, value, reference, start, stop):
+    """Mean of value over [start, stop] over a reference level."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal 1-D vectors")
+    if not np.all(np.isfinite(value)) or np.any(np.diff(time) < 0):
+        raise MeasureError("waveform is not finite or time is not monotonic")
+    if not math.isfinite(reference) or reference == 0.0:
+        raise MeasureError("reference must be finite and non-zero")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError("window lies outside the record")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("window holds fewer than two points")
+    mean = np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    return float(mean / reference)
+
+
+def settling_time(time, value, reference, band):
+    """Last time that value lies outside reference * (1 +/- band); start of record if never."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal 1-D vectors")
+    if not np.all(np.isfinite(value)) or np.any(np.diff(time) < 0):
+        raise MeasureError("waveform is not finite or time is not monotonic")
+    if not math.isfinite(reference) or reference == 0.0 or not 0.0 < band < 1.0:
+        raise MeasureError("reference must be non-zero and band between 0 and 1")
+    outside = np.abs(value / reference - 1.0) > band
+    if outside[-1]:
+        raise MeasureError("value has not settled within the band by the end of the record")
+    if not outside.any():
+        return float(time[0])
+    return float(time[np.nonzero(outside)[0][-1] + 1])

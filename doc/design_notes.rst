@@ -1015,12 +1015,24 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    6 dB, so the products are third order.
 
 6.3 Start-up
-   No block is self-biased. ``bias`` mirrors the 100 uA bench reference, and the LNA, detector
-   and comparator take their currents from it. The cascode gate of ``lna_core`` comes from a
-   resistor in the reference branch, and the detector's cascode gate and the comparator's
-   reference level from resistor dividers across the supply. The latches of the comparator are
-   reset by ``strobe`` every step, and their first decision is not judged by any bench, so no
-   start-up run from a supply ramp is needed.
+   The LNA bias loop of ``bias`` (xn3, xn4, xp4, xp5 and xr3, 2.13) is the one self-biased
+   block. Its zero-current state is stable, so xp6 feeds about 1 uA from the reference mirror
+   into the loop's diode. The detector and comparator take their currents from the 100 uA
+   reference, and the detector's cascode gate and the comparator's reference level come from
+   resistor dividers across the supply. The latches of the comparator are reset by ``strobe``
+   every step, and their first decision is not judged by any bench.
+
+   The ``startup`` bench ramps the supply, the reference and the static controls from zero over
+   1 us, with both tones off and the codes at 0, and compares the loop's branch current (the
+   voltage across xr3) over the last microsecond of an 8 us run with the operating point at
+   full supply. The row ``startup`` asks for 0.95 or more. At tt, ss_cold and ff_hot the loop
+   reaches its operating point within 2% by 0.9 to 1.2 us, as the supply ramp ends, and holds
+   it (``signoff sim signoff/becanto.toml startup --corner tt,ss_cold,ff_hot``). With xp6
+   removed from a copy of the cells, the same run at tt left the loop at 2 uV against 55 mV and
+   the supply at 1.27 mA, while the operating point still found the on state, so the bench fails
+   where the start-up device is missing. The supply current at the end of the run is 1.5 to 4.4%
+   above that of the operating point, because the detector's 4.6 Mohm gate bias is still
+   settling, and is printed but not judged.
 
 7. Search logic
 ---------------

@@ -291,3 +291,59 @@ def test_phase_margin_without_crossing_fails():
         measure.phase_margin_deg(hertz, 0.5 + 0 * hertz)
     with pytest.raises(measure.MeasureError):
         measure.phase_margin_deg(hertz[::-1], 10.0 / (1 + 1j * hertz / 1e4))
+
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+def start_up(tau=1e-6, final=5e-3):
+    time = np.linspace(0.0, 10e-6, 2001)
+    return time, final * (1.0 - np.exp(-time / tau))
+
+
+def test_settled_ratio_of_a_settled_exponential():
+    time, value = start_up()
+    assert measure.settled_ratio(time, value, 5e-3, 9e-6, 10e-6) == pytest.approx(1.0, abs=1e-3)
+    assert measure.settled_ratio(time, value, 10e-3, 9e-6, 10e-6) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_settled_ratio_sees_a_loop_left_off():
+    time = np.linspace(0.0, 10e-6, 2001)
+    assert measure.settled_ratio(time, np.full_like(time, 1e-6), 5e-3, 9e-6, 10e-6) < 0.01
+
+
+def test_settled_ratio_garbled_fails():
+    time, value = start_up()
+    with pytest.raises(measure.MeasureError):
+        measure.settled_ratio(time, value, 0.0, 9e-6, 10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_ratio(time, value, 5e-3, 9e-6, 11e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_ratio(time[::-1], value, 5e-3, 9e-6, 10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_ratio(time, value[:-1], 5e-3, 9e-6, 10e-6)
+
+
+def test_settling_time_of_known_exponentials():
+    # 2% band: -ln(0.02) = 3.91 time constants
+    time, value = start_up(tau=1e-6)
+    assert measure.settling_time(time, value, 5e-3, 0.02) == pytest.approx(3.91e-6, abs=0.01e-6)
+    time, value = start_up(tau=2e-6)
+    assert measure.settling_time(time, value, 5e-3, 0.02) == pytest.approx(7.82e-6, abs=0.01e-6)
+
+
+def test_settling_time_counts_an_overshoot():
+    time = np.linspace(0.0, 10e-6, 2001)
+    value = np.where(time < 6e-6, 1.5, 1.0)
+    assert measure.settling_time(time, value, 1.0, 0.02) == pytest.approx(6e-6, abs=0.01e-6)
+
+
+def test_settling_time_unsettled_or_garbled_fails():
+    time, value = start_up(tau=5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, value, 5e-3, 0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, value, 5e-3, 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, np.full_like(time, np.nan), 5e-3, 0.02)
