@@ -335,7 +335,8 @@ made them. All are schematic simulations unless stated.
    scale, so the range shortfall at ss_hot is not fixed. The other corners hold 24.5 dB or more
    by AC. The noise figure at ff_hot leaves no room to lower L3 further, and the worst phases
    at ss_hot lie where the I and Q vectors subtract, so the next lever is the angle between
-   them at ss_hot (2.4), not the drive.
+   them at ss_hot (2.4), not the drive. L3 at 5.0 nH, paid for by the LNA bias of 2.13,
+   later brought ss_hot over the row.
 
 2.12 Noise figure over the limit at ff_hot_low
    The crossing run (``make crossings``, doc/crossings.rst) gives a noise figure of 5.55 dB at
@@ -343,7 +344,91 @@ made them. All are schematic simulations unless stated.
    mismatch samples. Cause: fast transistors at the low supply and 85 C give the least gain,
    and L3 at 5.2 nH (B3 of 2.11) reflects more resistance into L2 than the 5.5 nH before it,
    which gave 5.37 dB at that corner with the earlier ``cap_dac``. Cancellation at ss_hot needs
-   the lower L3 and the noise figure at ff_hot_low the higher, so no L3 holds both. Not fixed.
+   the lower L3 and the noise figure at ff_hot_low the higher, so no L3 holds both with a fixed
+   LNA current. Fix: the LNA current rises with temperature (2.13), which pays for L3 at 5.0 nH.
+
+2.13 Noise-figure margin from the LNA bias
+   The LNA core current was mirrored from the fixed 100 uA reference, so gm fell at 85 C and the
+   hot fast corners set the noise figure. The attempts below buy noise-figure margin in ``bias``
+   and spend it on a lower L3. Each row changes the one before it, except the X row, which is a
+   branch that was not kept. The columns are:
+
+   - Core: current of the LNA core at its operating point, at tt and at ff_hot.
+   - Power: supply power at tt, the ``cancel`` figure of C0 (10.85 mW) plus the change of the
+     operating-point supply power at tt.
+   - NF: ``rx`` at ff_hot and at ff_hot_low (the crossing of ``make crossings``), worst of the
+     four quadrants' trimmed codes.
+   - Gain: least ``rx`` gain over the corners run.
+   - Supp.: worst AC suppression over the 16 leakage phases of the ``cancel`` bench at ss_hot,
+     from its own AC trim.
+
+   ==== ================================ ========== ======== ========== ========== =========== ====== ========
+   Row  Change                           Core       Power    NF ff_hot  NF         Gain        L3     Supp.
+                                                                        ff_hot_low
+   ==== ================================ ========== ======== ========== ========== =========== ====== ========
+   C0   B3 of 2.11                       5.13, 5.71 10.85 mW 5.42 dB    5.55 dB    12.76 dB    5.2 nH 17.1 dB
+   X7   xp1 16 to 17 units (106 uA)      5.45, 6.05 11.42 mW 5.35 dB    5.48 dB    13.06 dB    5.2 nH --
+   C1   LNA current from a loop of its   5.12, 7.41 10.91 mW 5.24 dB    5.37 dB    13.11 dB    5.0 nH --
+        own (xn3 to xp5, xr3 13 um)
+   C2   xr3 13 to 12.4 um                5.35, 7.75 11.34 mW 5.19 dB    5.32 dB    13.38 dB    5.0 nH 19.85 dB
+   ==== ================================ ========== ======== ========== ========== =========== ====== ========
+
+   The core currents and the power change come from the operating point of the whole front end
+   (scratch command bench through ``signoff sim``), the rest from ``signoff sim`` with ``rx`` and
+   ``cancel``, on the extracted core. The figures of X7 come from the ``rx`` procedure run by a
+   scratch command bench on an edited copy of the netlist; on C1 that procedure and the ``rx``
+   bench agreed to the third decimal. The gain column of C0 is ff_hot_low from the crossing run,
+   of X7 ff_hot_low, and of C1 and C2 ss_hot.
+
+   X7 spends the power allowance on a fixed current. Six percent more current bought 0.07 dB at
+   both hot fast corners, the slope of 0.01 dB a percent that a sweep of the mirror ratio gave
+   (25% more current, 0.25 dB), which is just enough for the 5.35 dB allowance at ff_hot with L3
+   unchanged, and leaves nothing to pay for a lower L3.
+
+   C1 takes the LNA current from a beta-multiplier loop in ``bias``: xn3 and four times its width
+   in xn4 at the same gate voltage, with the Vgs difference across xr3, and a PMOS mirror that
+   closes the loop. The branch current is near kT/q over xr3 in moderate inversion, so it rises
+   with temperature and falls with the resistor corner. The core current rises by 30% at ff_hot and
+   28% at ff_hot_low against C0, because the fast corners take the low resistor, and falls by 24%
+   at ss_cold (3.63 mA). L3 at 5.0 nH costs 0.12 dB at ff_hot (small-signal deck at codes 35/25),
+   which C1's current more than repays: 5.24 dB at ff_hot and 5.37 dB at ff_hot_low. C1 left ss_hot
+   at 5.49 dB against the 5.5 dB limit. Cause: ss_hot takes the high resistor, so the loop gave
+   3.4% less core current there than the fixed mirror (4.77 against 4.94 mA), while L3 at 5.0 nH
+   reflects more resistance into L2.
+
+   C2 shortens xr3 to raise the current by about 4% at every corner, within the power
+   allowance, which puts the noise figure at ss_hot at 5.42 dB. The LNA bias hardly moves the
+   cancellation: L3 at 5.0 nH with C0's fixed mirror gave the same worst phase, codes and
+   suppression at ss_hot as C2 (52.7 degrees, codes 63 and -30, 19.85 dB) and within 0.1 dB of
+   it at every other phase, so C1 was not trimmed on its own. C2 is the design.
+
+   C2 gives the figures below (``signoff sim benches/crossings.toml rx``, extracted core). The
+   crossings config holds the five sign-off corners and ff_hot_low.
+
+   ============ ======== ======== ========== ========= ==========
+   Corner       Gain     NF       NF open    S11       Core
+   ============ ======== ======== ========== ========= ==========
+   tt           15.03 dB 4.48 dB  2.98 dB    -14.1 dB  5.35 mA
+   ss_cold      13.69 dB 3.91 dB  2.74 dB    -15.8 dB  3.79 mA
+   ss_hot       13.38 dB 5.42 dB  3.92 dB    -16.2 dB  4.98 mA
+   ff_cold      15.69 dB 3.48 dB  2.10 dB    -10.9 dB  6.05 mA
+   ff_hot       14.60 dB 5.19 dB  3.25 dB    -12.4 dB  7.75 mA
+   ff_hot_low   14.02 dB 5.32 dB  3.34 dB    -13.1 dB  7.22 mA
+   ============ ======== ======== ========== ========= ==========
+
+   The whole ``cancel`` bench at ss_hot (``signoff sim signoff/becanto.toml cancel --corner
+   ss_hot``, extracted core) holds 18.3 dB at the worst of the 16 leakage phases (52.7 degrees,
+   final codes 63 and -29), 19.4 dB at the held code and 19.85 dB by AC, against 16.2 dB with C0,
+   and draws 9.58 mW there. The model error is 0.31 dB and the held fit 0.029. The I code still
+   ends at full scale at that phase, so the 0.3 dB over the 18 dB row is range bought by L3, not
+   search margin. The least mu is 1.028 at ss_hot and the autozero phase margin 102 degrees or more
+   (``stability`` at all five corners). IIP3 is -4.66 dBm at ss_cold, where the loop gives the
+   least current, -5.16 dBm at ss_hot and -7.21 dBm at ff_cold (``iip3``). The AC trim of the
+   ``cancel`` bench at tt holds 33.8 dB at its worst phase (266 degrees, codes -54 and 0). With the
+   two mismatch samples of ``make crossings`` the noise figure reaches 5.39 dB at ff_hot_low and
+   5.25 dB at ff_passive_high, where the gain falls to 13.0 dB (``rx``). The gain at ff_hot is 1.3
+   dB above C0 at 2.14 GHz, so the level at the detector moves too; ``rank`` and ``curves`` were
+   not rerun.
 
 3. Detector and comparator
 --------------------------
@@ -366,8 +451,8 @@ gate bias                           4.6 Mohm from a filtered bias node
 load and filter at ``det``          2.7 kohm and 0.6 pF, tau near 2 ns at tt
 cascode gate ``casc``               two thirds of vdd, held by 4 pF
 input followers                     2 x 40 um, 100 uA each
-storage capacitors                  2 pF each side
-preamplifier                        2 x 160 um, 100 uA tail, 6 kohm loads
+storage capacitors                  1 pF each side
+preamplifier                        2 x 160 um, 200 uA tail, 3 kohm loads
 autozero switches                   6 um PMOS, outputs 0.3 V below vdd
 second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
 =================================== =============================================
@@ -557,15 +642,35 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    shows that each sample's mismatch reaches the bench.
 
 3.22 Autozero loop not settled after a 20 dB drop at the hot corners
-   Cause: not confirmed. At ss_hot the preamplifier output difference keeps moving after ``az``
-   opens in the first comparison after the drop, by about -3.8 mV in 10 ns on seed 2 (from
-   -0.9 to -4.7 mV before the level changes), while ``det`` holds still and the comparisons that
-   follow do not drift. At ss_cold and tt the same difference is settled at the hold. The drift
-   takes the margin of that comparison in one direction only, which is why the rising
-   comparison after the drop has the least margin at ss_hot. After the drop the input capacitor
-   must give back about 0.8 pC within the 10 ns of ``az``, through a preamplifier whose tail
-   carries 100 uA, and through the follower. Next: a larger preamplifier tail, or a smaller
-   storage capacitor, checked at ss_hot seed 11 and then swept.
+   At ss_hot the preamplifier output difference kept moving after ``az`` opened in the first
+   comparison after the drop, by about -3.8 mV in 10 ns on seed 2, while ``det`` held still and
+   the comparisons that followed did not drift. The drift takes the margin of that comparison in
+   one direction only, which is why the rising comparison after the drop had the least margin at
+   ss_hot.
+
+   Cause: the common mode of the two stored inputs had not settled at the hold. A scratch rerun
+   of the ``rank`` transient at ss_hot, seed 2 (code I 63, Q -52, the comparator and detector as
+   in 3.21, extracted core), with every comparator node written out, gave the sequence below.
+
+   * At -25 dBm ``det`` sits at 0.21 V, below the follower's threshold, so ``fin`` falls to
+     5 mV. When the tone drops ``det`` rises to 0.93 V and ``fin`` to 0.24 V, which lifts
+     ``sample`` by 200 mV while ``az`` is open. ``ref`` moves by 8 mV.
+   * Once ``az`` closes, ``sample`` - ``ref`` settles with a time constant of 2 to 4 ns (84 mV
+     0.5 ns after the close, 0.2 mV at the hold). The common mode of the two gates has no loop,
+     because the tail is a current source (the ``stability`` bench gives a common-mode loop gain
+     under 0.04), and relaxes only through the switches into the 6 kohm loads, with a time
+     constant near 20 ns. At the hold both gates still sat about 33 mV above their level and
+     fell by 1.6 and 1.5 mV/ns, which drove about 4 uA through each switch into the loads.
+   * When ``az`` opens these currents stop. The outputs fall by 29 mV in common mode within
+     about 5 ns, and their difference moves from -0.4 to -4.3 mV, since the two switch currents
+     differ by about 10%. Over the same 10 ns ``sample`` - ``ref`` stays within 0.3 mV (switch
+     charge injection), and ``det``, ``fin`` and ``frr`` hold still.
+
+   The follower and the switch charge injection are therefore not the cause, and the
+   preamplifier's own output settles within a few nanoseconds once the switch currents stop.
+   Fix: 1 pF storage capacitors and a 200 uA tail into 3 kohm loads. Each gate then carries
+   about 1.3 pF instead of 2.3 pF into half the load, so the common mode should settle about
+   four times faster (an estimate, not measured). The attempts are in 3.26.
 
 3.23 Operating point and loop checks
    The detector cascode has a drain-source voltage of 0.48 V at ss_cold and 1.62 V in the low
@@ -576,7 +681,8 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    (scratch AC, seed 1, schematic), with unity gain between 210 and 500 MHz. The ``stability``
    bench, which breaks the loop at the same switches, gave 110.25 degrees at tt in differential
    mode and a common-mode loop gain under 0.04. At tt the detector draws 376 uA including its bias branch
-   (0.68 mW) and the comparator 416 uA (0.75 mW), from the operating point. The whole front end
+   (0.68 mW) and the comparator 416 uA (0.75 mW), from the operating point. These figures
+   predate the comparator of 3.26, which gave 106.51 degrees at tt. The whole front end
    draws 0.19 mA more at its operating point than the first cut, about 0.34 mW.
 
 3.24 Detector enable
@@ -620,6 +726,62 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    then had ``sample`` 0.08 mV from ``ref``, like the later holds, and the outputs moved 1.1 mV in
    the 10 ns after it, as in the later comparisons. The step timing is unchanged, and ``az`` stays
    open once ``done`` is asserted.
+
+3.26 Attempts on the drift after the drop
+   The table below gives each attempt on the cause of 3.22, run through the ``rank`` bench in a
+   scratch folder with the sign-off header of each corner and seed (schematic comparator and
+   detector, extracted core). Seed 8 gave the least margin at ss_hot in the last sign-off run,
+   and seed 5 the least at ff_hot in the sweep of 3.21. The drift is the first comparison's
+   margin at the preamplifier over the preamplifier gain, less its ``det`` step, so it is the
+   part of the margin that the step does not explain (negative where it works against the
+   step). The supply change is the mean over 40 to 80 ns of the ``rank`` fixture at tt
+   (scratch transient, seed 1).
+
+   ======== =============================== ======== ======== ======== ======== ==========
+   Attempt  Change                          Margin   Drift at Margin   Noise    Supply at
+                                            ss_hot 8 ``det``  ff_hot 5 ss_hot   tt
+                                            (sigma)  ss_hot 8 (sigma)
+   ======== =============================== ======== ======== ======== ======== ==========
+   D0       design of 3.21                  0.98     -1.97 mV 2.31     582 uV   reference
+   D1       1 pF storage capacitors         2.96     -0.83 mV 2.76     576 uV   unchanged
+   D2       200 uA tail, 3 kohm loads       2.96     -0.86 mV not run  571 uV   as D3
+   D3       D1 and D2                       3.43     -0.59 mV 2.92     567 uV   +0.17 mW
+   ======== =============================== ======== ======== ======== ======== ==========
+
+   The margins are ``margin_sigma``, and each run made no wrong decision. At ff_hot the drift
+   was already small (-0.45 mV with D0 and -0.13 mV with D3), and the margin is set by the
+   step itself, 1.82 mV against 580 uV of noise in the low range. Without any drift the least
+   margin would be near 4.5 sigma at ss_hot and 3.1 sigma at ff_hot, the low-range step over
+   its noise, so the comparator alone cannot reach 5 sigma at the hot corners. D3 is the design
+   in the cells. It draws 385 uA in the comparator against 292 uA in the same transient. D2
+   has the same tail and loads as D3 and was not run for supply on its own.
+
+   The table below gives the ``rank`` bench on D3 (``signoff sim signoff/becanto.toml rank
+   --corner ss_hot,ff_hot --samples 20`` and ``--corner tt,ss_cold,ff_cold --samples 2``,
+   schematic comparator and detector, extracted core). No run made a wrong decision. tt and
+   the cold corners were run with two seeds each.
+
+   ======== ======= ============= ============= ============ ============ ============
+   Corner   Seeds   Least         Least margin  Low-range    High-range   Noise, low
+                    margin        at the        step         step         range
+                                  preamplifier
+   ======== ======= ============= ============= ============ ============ ============
+   ss_hot   20      3.33, seed 15 5.17 mV       2.46-3.85 mV 2.27-3.60 mV 548-592 uV
+   ff_hot   20      2.08, seed 15 2.10 mV       1.74-2.45 mV 1.48-2.13 mV 579-608 uV
+   tt       2       5.99, seed 2  8.74 mV       3.31-3.72 mV 3.03-3.48 mV 519-529 uV
+   ss_cold  2       9.49, seed 2  14.15 mV      4.46-5.10 mV 4.13-4.79 mV 440-451 uV
+   ff_cold  2       7.54, seed 2  8.41 mV       3.83-4.19 mV 3.13-3.61 mV 496-507 uV
+   ======== ======= ============= ============= ============ ============ ============
+
+   At ss_hot the first comparison after the drop still has the least margin in 14 of 20 seeds,
+   and the falling low-range comparison in the other 6. Seed 15 is the least at both hot
+   corners, where the falling low-range comparison loses 0.54 mV (ff_hot) to 0.57 mV (ss_hot)
+   referred to ``det`` to the seed's residual offset, and the rising one gains 0.51 and 0.28 mV
+   in spite of what is left of the drift. The least margin at ff_hot was 1.64 sigma before D3
+   (last sign-off run). The ``stability`` bench gave an autozero phase margin of 97.16 degrees
+   at ss_cold, 103.74 at ss_hot, 106.51 at tt, 108.02 at ff_cold and 112.9 at ff_hot, and mu
+   from 1.028 (ss_hot) to 1.044. One ``rank`` run took about 3 minutes on one core with two
+   runs side by side, and the 40 hot runs took 61 minutes.
 
 4. Benches
 ----------
@@ -841,7 +1003,9 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    autozero loop is broken at both switches (xsap, xsrp) by Middlebrook's voltage and current
    injections through a copy of the comparator. Driven differentially it has a DC gain near 4.8
    and a phase margin of 110 degrees at tt. Driven in common mode its gain stays under 0.04,
-   because the two sides share a current tail, so it has no crossover.
+   because the two sides share a current tail, so it has no crossover. With the 1 pF storage
+   capacitors and 3 kohm loads of 3.26 the phase margin is 106.51 degrees at tt (``signoff sim
+   signoff/becanto.toml stability --corner tt``), where mu is 1.0361.
 
 6.2 Linearity
    The ``iip3`` bench drives two tones of -30 dBm at 2.13 and 2.14 GHz into the antenna port,
@@ -851,12 +1015,24 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    6 dB, so the products are third order.
 
 6.3 Start-up
-   No block is self-biased. ``bias`` mirrors the 100 uA bench reference, and the LNA, detector
-   and comparator take their currents from it. The cascode gate of ``lna_core`` comes from a
-   resistor in the reference branch, and the detector's cascode gate and the comparator's
-   reference level from resistor dividers across the supply. The latches of the comparator are
-   reset by ``strobe`` every step, and their first decision is not judged by any bench, so no
-   start-up run from a supply ramp is needed.
+   The LNA bias loop of ``bias`` (xn3, xn4, xp4, xp5 and xr3, 2.13) is the one self-biased
+   block. Its zero-current state is stable, so xp6 feeds about 1 uA from the reference mirror
+   into the loop's diode. The detector and comparator take their currents from the 100 uA
+   reference, and the detector's cascode gate and the comparator's reference level come from
+   resistor dividers across the supply. The latches of the comparator are reset by ``strobe``
+   every step, and their first decision is not judged by any bench.
+
+   The ``startup`` bench ramps the supply, the reference and the static controls from zero over
+   1 us, with both tones off and the codes at 0, and compares the loop's branch current (the
+   voltage across xr3) over the last microsecond of an 8 us run with the operating point at
+   full supply. The row ``startup`` asks for 0.95 or more. At tt, ss_cold and ff_hot the loop
+   reaches its operating point within 2% by 0.9 to 1.2 us, as the supply ramp ends, and holds
+   it (``signoff sim signoff/becanto.toml startup --corner tt,ss_cold,ff_hot``). With xp6
+   removed from a copy of the cells, the same run at tt left the loop at 2 uV against 55 mV and
+   the supply at 1.27 mA, while the operating point still found the on state, so the bench fails
+   where the start-up device is missing. The supply current at the end of the run is 1.5 to 4.4%
+   above that of the operating point, because the detector's 4.6 Mohm gate bias is still
+   settling, and is printed but not judged.
 
 7. Search logic
 ---------------
