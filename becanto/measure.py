@@ -19,14 +19,20 @@ class MeasureError(ValueError):
 # Tone power from a transient
 # ----------------------------------------------------------------------------
 
-def tone_phasor(time, value, freq, start, stop):
-    """Complex peak amplitude of the tone at freq over [start, stop), one-period DFT."""
+def waveform(time, value):
+    """Time and value of a record as arrays, refused unless equal, finite and monotonic."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
         raise MeasureError("time and value must be equal 1-D vectors")
     if not np.all(np.isfinite(value)) or np.any(np.diff(time) < 0):
         raise MeasureError("waveform is not finite or time is not monotonic")
+    return time, value
+
+
+def tone_phasor(time, value, freq, start, stop):
+    """Complex peak amplitude of the tone at freq over [start, stop), one-period DFT."""
+    time, value = waveform(time, value)
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record")
 
@@ -199,12 +205,7 @@ def worst_case(items, key, lowest):
 
 def settled_ratio(time, value, reference, start, stop):
     """Mean of value over [start, stop] over a reference level."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasureError("time and value must be equal 1-D vectors")
-    if not np.all(np.isfinite(value)) or np.any(np.diff(time) < 0):
-        raise MeasureError("waveform is not finite or time is not monotonic")
+    time, value = waveform(time, value)
     if not math.isfinite(reference) or reference == 0.0:
         raise MeasureError("reference must be finite and non-zero")
     if start < time[0] or stop > time[-1] or stop <= start:
@@ -218,12 +219,7 @@ def settled_ratio(time, value, reference, start, stop):
 
 def settling_time(time, value, reference, band):
     """Last time that value lies outside reference * (1 +/- band); start of record if never."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasureError("time and value must be equal 1-D vectors")
-    if not np.all(np.isfinite(value)) or np.any(np.diff(time) < 0):
-        raise MeasureError("waveform is not finite or time is not monotonic")
+    time, value = waveform(time, value)
     if not math.isfinite(reference) or reference == 0.0 or not 0.0 < band < 1.0:
         raise MeasureError("reference must be non-zero and band between 0 and 1")
     outside = np.abs(value / reference - 1.0) > band
