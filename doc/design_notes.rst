@@ -424,7 +424,8 @@ made them. All are schematic simulations unless stated.
    search margin. The least mu is 1.028 at ss_hot and the autozero phase margin 102 degrees or more
    (``stability`` at all five corners). IIP3 is -4.66 dBm at ss_cold, where the loop gives the
    least current, -5.16 dBm at ss_hot and -7.21 dBm at ff_cold (``iip3``). The AC trim of the
-   ``cancel`` bench at tt holds 33.8 dB at its worst phase (266 degrees, codes -54 and 0). With the
+   ``cancel`` bench at tt holds 33.8 dB at its worst phase (266 degrees, codes -54 and 0), and the
+   whole bench there 23.6 dB (final codes -51 and -1, 22.6 dB held) at 11.34 mW. With the
    two mismatch samples of ``make crossings`` the noise figure reaches 5.39 dB at ff_hot_low and
    5.25 dB at ff_passive_high, where the gain falls to 13.0 dB (``rx``). The gain at ff_hot is 1.3
    dB above C0 at 2.14 GHz, so the level at the detector moves too; ``rank`` and ``curves`` were
