@@ -144,28 +144,27 @@ ff_cold   ff        1.98 V   -40 C    low          low
 ff_hot    ff        1.98 V   85 C     low          low
 ========= ========= ======== ======== ============ ============
 
-Figures come from the CI run of commit 189f287 (``make check`` on a clean clone), on the
-extracted core, with the cells that are not drawn on their schematics. Model figures come from
-the ``model`` bench of the same run. Schematic figures of the same cells were not run, and the
-design notes give those of the design before layout (2.10). The tables below give the figure at tt and the worst
-over the corners. For the rank rows they give the runs with a wrong decision out of those run.
-The canceller rows come from ``signoff sim`` runs of the same design at tt and ss_hot,
-because that CI run had not reached them when the datasheet was written, and the flow rows
-(marked not run) from the run in section 7.4 of the design notes, before the change of the
-search at the reverser crossing.
+Figures come from the clean-clone run of ``make check`` on commit 3ab6a74, on the extracted
+core, with the cells that are not drawn on their schematics. Model figures come from the
+``model`` bench of the same run. Schematic figures of the same cells were not run, and the
+design notes give those of the design before layout (2.10). The tables below give the figure at
+tt and the worst over the corners. For the rank rows they give the runs with a wrong decision
+out of those run.
 
 The cancellation figures are given below.
 
 ==================================================== =========== =========== ======================== ============
 Figure                                               Limit       tt          Worst                    Bench
 ==================================================== =========== =========== ======================== ============
-Suppression at the worst of 16 leakage phases,       >= 18 dB    27.14 dB    15.95 dB, ss_hot         ``cancel``
+Suppression at the worst of 16 leakage phases,       >= 18 dB    23.58 dB    18.28 dB, ss_hot         ``cancel``
 whole circuit with the search logic
-Model, search from reset, every phase, -6 to +6 dB   >= 19 dB    4.27 dB     2.50 dB, ss_hot          ``model``
-Model, search from reset, every phase at -23 dBm     >= 19 dB    21.19 dB    --                       ``model``
-Model against transistors at the held code           <= 2 dB     1.92 dB     --                       ``cancel``
-Model fit, vector error near each trim               <= 1 %      2.64 %      3.19 %, ff_hot           ``model``
-Supply power at 1.8 V                                <= 12 mW    10.85 mW    --                       ``cancel``
+Model, search from reset, every phase, -6 to +6 dB   >= 19 dB    4.35 dB     2.52 dB, ss_hot          ``model``
+Model, search from reset, every phase at -23 dBm     >= 19 dB    8.83 dB     --                       ``model``
+Model against transistors at the held code           <= 2 dB     0.14 dB     --                       ``cancel``
+Model fit, vector error near each trim               <= 1 %      0.26 %      0.49 %, ff_hot           ``model``
+Supply power at 1.8 V                                <= 12 mW    11.52 mW    --                       ``cancel``
+Model fit at the held code over the residual there   <= 0.2      0.013       --                       ``cancel``
+LNA bias loop current after a supply ramp            >= 0.95     1.000       1.000, tt                ``startup``
 ==================================================== =========== =========== ======================== ============
 
 The receive path is given below, at the canceller's trimmed code in each sign quadrant.
@@ -173,11 +172,11 @@ The receive path is given below, at the canceller's trimmed code in each sign qu
 ==================================================== =========== =========== ======================== ============
 Figure                                               Limit       tt          Worst                    Bench
 ==================================================== =========== =========== ======================== ============
-Power gain at 2.14 GHz                               >= 12 dB    14.91 dB    13.27 dB, ff_hot         ``rx``
-Noise figure at 2.14 GHz (.noise estimate)           <= 5.5 dB   4.45 dB     5.42 dB, ff_hot          ``rx``
-Noise figure over that with the primary open         <= 0.3 dB   1.44 dB     1.90 dB, ff_hot          ``rx``
-Worst S11, 2.11 to 2.17 GHz (stretch)                <= -8 dB    -14.08 dB   -10.89 dB, ff_cold       ``rx``
-IIP3, canceller at code 0 (stretch)                  >= -10 dBm  -6.19 dBm   -6.96 dBm, ff_cold       ``iip3``
+Power gain at 2.14 GHz                               >= 12 dB    15.03 dB    13.38 dB, ss_hot         ``rx``
+Noise figure at 2.14 GHz (.noise estimate)           <= 5.5 dB   4.48 dB     5.42 dB, ss_hot          ``rx``
+Noise figure over that with the primary open         <= 0.3 dB   1.50 dB     1.94 dB, ff_hot          ``rx``
+Worst S11, 2.11 to 2.17 GHz (stretch)                <= -8 dB    -14.14 dB   -10.91 dB, ff_cold       ``rx``
+IIP3, canceller at code 0 (stretch)                  >= -10 dBm  -6.33 dBm   -7.21 dBm, ff_cold       ``iip3``
 Least mu, 0.1 to 10 GHz                              >= 1        1.036       1.028, ss_hot            ``stability``
 ==================================================== =========== =========== ======================== ============
 
@@ -188,9 +187,9 @@ Figure                                               Limit       tt          Wor
 ==================================================== =========== =========== ======================== ============
 Wrong decisions, -45 against -44 dBm                 0           0 of 20     0 of 100                 ``rank``
 Wrong decisions, -17 against -17.15 dBm              0           0 of 20     0 of 100                 ``rank``
-Least margin over the decision noise (.noise         >= 5        3.83        0.98, ss_hot seed 8      ``rank``
+Least margin over the decision noise (.noise         >= 5        5.25        2.79, ff_hot seed 2      ``rank``
 estimate)
-Phase margin of the autozero loop                    >= 60 deg   110 deg     102 deg, ss_cold         ``stability``
+Phase margin of the autozero loop                    >= 60 deg   107 deg     97 deg, ss_cold          ``stability``
 ==================================================== =========== =========== ======================== ============
 
 The canceller's own figures are given below.
@@ -198,9 +197,9 @@ The canceller's own figures are given below.
 ==================================================== =========== =========== ======================== ============
 Figure                                               Limit       tt          Worst                    Bench
 ==================================================== =========== =========== ======================== ============
-L3 current at code 63 over the nominal code          >= 2.6      1.00        1.00, tt and ss_hot      ``canceller``
-I/Q angle, distance from 90 degrees                  <= 20 deg   64 deg      58 deg, ss_hot           ``canceller``
-Resistance reflected into L2, calibrated pair        <= 5 ohm    15.3 ohm    14.5 ohm, ss_hot         ``canceller``
+L3 current at code 63 over the nominal code          >= 2.6      1.02        1.00, ss_cold            ``canceller``
+I/Q angle, distance from 90 degrees                  <= 20 deg   64 deg      80 deg, ff_hot           ``canceller``
+Resistance reflected into L2, calibrated pair        <= 5 ohm    16.49 ohm   20.37 ohm, ff_hot        ``canceller``
 ==================================================== =========== =========== ======================== ============
 
 The search logic is given below (no analog corner).
@@ -209,9 +208,9 @@ The search logic is given below (no analog corner).
 Figure                                               Limit       Result                                   Bench
 ==================================================== =========== ======================================== ============
 Failed checks of the logic bench and reset test      0           0                                        ``logic``
-Setup slack after routing, 50 MHz, 5% derate         >= 0 ns     not run                                  ``flow``
-Hold slack after routing                             >= 0 ns     not run                                  ``flow``
-Routing and DRC violations                           0           not run                                  ``flow``
+Setup slack after routing, 50 MHz, 5% derate         >= 0 ns     0.343 ns                                 ``flow``
+Hold slack after routing                             >= 0 ns     0.101 ns                                 ``flow``
+Routing and DRC violations                           0           0                                        ``flow``
 ==================================================== =========== ======================================== ============
 
 6. Typical curves
@@ -260,27 +259,28 @@ cap_dac      0       match   27216 um^2   suppression at the trimmed code (``tri
 ------------------
 
 The rows below are not met on the extracted core. Each stands in ``signoff/pending`` with its
-best figure, and the design notes record the attempts behind it.
+best figure, and section 9 of the design notes gives the analysis and the attempts behind it.
 
 =========================================== ============ ======================== ===================
 Figure                                      Limit        Worst                    Attempts (notes)
 =========================================== ============ ======================== ===================
-Suppression at the worst leakage phase      >= 18 dB     15.95 dB, ss_hot         2.10, 2.11
-Model, search from reset, -6 to +6 dB       >= 19 dB     2.50 dB, ss_hot          2.10, 2.11, 8.6
-Model fit, vector error near each trim      <= 1 %       3.19 %, ff_hot           8.3 to 8.5, 8.7
-Noise figure over that with primary open    <= 0.3 dB    1.90 dB, ff_hot          2.5, 2.7, 2.10
-Margin over the decision noise              >= 5         0.98, ss_hot seed 8      3.19 to 3.22
-L3 current at code 63 over the nominal      >= 2.6       1.00, tt and ss_hot      2.5, 2.10, 2.11
-I/Q angle from quadrature                   <= 20 deg    64 deg, tt               2.4, 2.10
-Resistance reflected into L2                <= 5 ohm     15.3 ohm, tt             2.7, 2.10
-Noise figure at the ff_hot_low crossing     <= 5.5 dB    5.55 dB, ff_hot_low      2.11, 2.12
+Model, search from reset, -6 to +6 dB       >= 19 dB     2.52 dB, ss_hot          2.7, 2.10, 2.11,
+                                                                                  2.13, 8.6, 8.8
+Model, search from reset at -23 dBm         >= 19 dB     8.83 dB, tt              8.6, 8.8
+Noise figure over that with primary open    <= 0.3 dB    1.94 dB, ff_hot          2.5, 2.7, 2.10
+Margin over the decision noise              >= 5         2.79, ff_hot seed 2      3.19, 3.26
+L3 current at code 63 over the nominal      >= 2.6       1.00, ss_cold and ss_hot 2.10, 2.11, 2.13
+I/Q angle from quadrature                   <= 20 deg    80 deg, ff_hot           2.4, 2.10, 2.11
+Resistance reflected into L2                <= 5 ohm     20.37 ohm, ff_hot        2.7, 2.10
 =========================================== ============ ======================== ===================
 
 The canceller delivers a code-63 current equal to the nominal at the slow corners, so it has
 no range beyond the nominal leakage there. Each lever that adds range (L3, the reverser width,
 the RC-CR level) also adds reflected resistance and noise figure, about 0.35 dB of noise figure
-for each decibel of range, and the noise figure at ff_hot has no margin left. The angle between
-the I and Q vectors sets the worst leakage phase at ss_hot, so it is the next lever.
+for each decibel of range. The search at the nominal leakage also turns on the step of
+``cap_dac`` from code 35 to 36, where the coupled bottom plates of adjacent bits leave 0.15 LSB
+(design notes 8.8). That row is not out of reach, and the planted slip in ``quad_split`` that
+aims at it is not caught while the row fails.
 
 9. Verification
 ---------------
@@ -307,6 +307,8 @@ Bench           What it runs
                 switches
 ``iip3``        two tones at -30 dBm about 2.14 GHz, canceller at code 0
 ``canceller``   AC of the canceller network against L2, every code on each axis and a code grid
+``startup``     a 1 us ramp of supply and reference from zero, the LNA bias loop against its
+                operating point
 ``logic``       the search logic against the model in Icarus, self-checking, and a reset test
 ``flow``        the stock OpenROAD flow on the search logic, slow and fast corners
 ``lna``         gain of the drawn ``lna_core`` (its own configuration)
@@ -317,5 +319,6 @@ Bench           What it runs
 Four planted faults, each a patch applied to a copy, check that the benches catch a slip: a
 decimal slip in one tap capacitor of ``lna_load`` (``gain``), a slip in the CR arm of
 ``quad_split`` (the model's ``nominal`` row), a missing via in ``lna_core`` (LVS) and a search
-that wraps at full scale instead of turning back (``logic``). The crossing corners outside CI
-are recorded in ``doc/crossings.rst``.
+that wraps at full scale instead of turning back (``logic``). The slip in ``quad_split`` is not
+caught while the ``nominal`` row fails on the clean design, and is listed. The crossing corners
+outside CI are recorded in ``doc/crossings.rst``.

@@ -28,7 +28,7 @@ Icarus Verilog.
 ## Results
 
 The table gives the figures of the design as it stands, from the clean-clone CI run of commit
-189f287 (`signoff run signoff/becanto.toml` as `make check` runs it). `lna_core`, `reverser`
+3ab6a74 (`signoff run signoff/becanto.toml` as `make check` runs it). `lna_core`, `reverser`
 and `cap_dac` are simulated from their Magic extraction (capacitance only, parallel fingers and
 units merged by `make extracted`) and every other cell from its schematic. Model figures come
 from the `model` bench of the same run, fitted to that netlist. Each worst case is taken over
@@ -38,25 +38,27 @@ figure into `build/signoff/becanto/spec/table.md`.
 
 | Figure | Limit | Extracted core, tt | Extracted core, worst | Bench | Status |
 |---|---|---|---|---|---|
-| Suppression of the -23 dBm leakage at the worst of 16 phases, whole circuit with the search logic | at least 18 dB | 27.14 dB | 15.95 dB, ss_hot | `cancel` | unmet, listed |
-| Model: search from reset, worst over every phase and -6 to +6 dB | at least 19 dB | 4.27 dB | 2.50 dB, ss_hot | `model` | unmet, listed |
-| Model: search from reset at -23 dBm, worst phase (project row, tt) | at least 19 dB | 21.19 dB | | `model` | met |
-| Model against transistors at the cancel bench's held code (tt) | at most 2 dB | 1.92 dB | | `cancel` | met |
-| Model: vector error of the fit near each quadrant's trim (project row) | at most 1% | 2.64 % | 3.19 %, ff_hot | `model` | unmet, listed |
-| Supply power at 1.8 V | at most 12 mW | 10.85 mW | | `cancel` | met |
-| Power gain at 2.14 GHz | at least 12 dB | 14.91 dB | 13.27 dB, ff_hot | `rx` | met |
-| Noise figure at 2.14 GHz (.noise estimate) | at most 5.5 dB | 4.45 dB | 5.42 dB, ff_hot | `rx` | met |
-| Noise-figure penalty of the primary | at most 0.3 dB | 1.44 dB | 1.90 dB, ff_hot | `rx` | unmet, listed |
-| Worst S11, 2.11 to 2.17 GHz (stretch) | at most -8 dB | -14.08 dB | -10.89 dB, ff_cold | `rx` | stretch, met |
-| IIP3, canceller at code 0 (stretch) | at least -10 dBm | -6.19 dBm | -6.96 dBm, ff_cold | `iip3` | stretch, met |
+| Suppression of the -23 dBm leakage at the worst of 16 phases, whole circuit with the search logic | at least 18 dB | 23.58 dB | 18.28 dB, ss_hot | `cancel` | met |
+| Model: search from reset, worst over every phase and -6 to +6 dB | at least 19 dB | 4.35 dB | 2.52 dB, ss_hot | `model` | unmet, listed |
+| Model: search from reset at -23 dBm, worst phase (project row, tt) | at least 19 dB | 8.83 dB |  | `model` | unmet, listed |
+| Model against transistors at the cancel bench's held code (tt) | at most 2 dB | 0.14 dB |  | `cancel` | met |
+| Vector error of the cancel bench's fit at its held code, over the residual there (project row, tt) | at most 0.2 | 0.013 |  | `cancel` | met |
+| Model: vector error of the fit on the held-out codes about each quadrant's trim (project row) | at most 1% | 0.26 % | 0.49 %, ff_hot | `model` | met |
+| Supply power at 1.8 V | at most 12 mW | 11.52 mW |  | `cancel` | met |
+| LNA bias loop current after a 1 us supply ramp, over its operating point (project row) | at least 0.95 | 1.000 | 1.000, tt | `startup` | met |
+| Power gain at 2.14 GHz | at least 12 dB | 15.03 dB | 13.38 dB, ss_hot | `rx` | met |
+| Noise figure at 2.14 GHz (.noise estimate) | at most 5.5 dB | 4.48 dB | 5.42 dB, ss_hot | `rx` | met |
+| Noise-figure penalty of the primary | at most 0.3 dB | 1.50 dB | 1.94 dB, ff_hot | `rx` | unmet, listed |
+| Worst S11, 2.11 to 2.17 GHz (stretch) | at most -8 dB | -14.14 dB | -10.91 dB, ff_cold | `rx` | stretch, met |
+| IIP3, canceller at code 0 (stretch) | at least -10 dBm | -6.33 dBm | -7.21 dBm, ff_cold | `iip3` | stretch, met |
 | Wrong decisions, -45 against -44 dBm | 0 | 0 of 20 | 0 of 100 | `rank` | met |
 | Wrong decisions, -17 against -17.15 dBm, high range | 0 | 0 of 20 | 0 of 100 | `rank` | met |
-| Least ranking margin over the decision noise (.noise estimate, project row) | at least 5 | 3.83 | 0.98, ss_hot seed 8 | `rank` | unmet, listed |
+| Least ranking margin over the decision noise (.noise estimate, project row) | at least 5 | 5.25 | 2.79, ff_hot seed 2 | `rank` | unmet, listed |
 | Least mu of the receive path, 0.1 to 10 GHz | at least 1 | 1.036 | 1.028, ss_hot | `stability` | met |
-| Phase margin of the autozero loop | at least 60 deg | 110 deg | 102 deg, ss_cold | `stability` | met |
-| L3 current at code 63 over the nominal code (project row) | at least 2.6 | 1.00 (`signoff sim`, tt) | 1.00 | `canceller` | unmet, listed |
-| I/Q angle, distance from 90 degrees (project row) | at most 20 deg | 64 deg (`signoff sim`, tt) | 58 deg at ss_hot (`signoff sim`, other corners not run) | `canceller` | unmet, listed |
-| Resistance reflected into L2 at 2.14 GHz, calibrated pair (project row) | at most 5 ohm | 15.3 ohm (`signoff sim`, tt) | 14.5 ohm at ss_hot (`signoff sim`, other corners not run) | `canceller` | unmet, listed |
+| Phase margin of the autozero loop | at least 60 deg | 107 deg | 97 deg, ss_cold | `stability` | met |
+| L3 current at code 63 over the nominal code (project row) | at least 2.6 | 1.02 | 1.00, ss_cold | `canceller` | unmet, listed |
+| I/Q angle, distance from 90 degrees (project row) | at most 20 deg | 64 deg | 80 deg, ff_hot | `canceller` | unmet, listed |
+| Resistance reflected into L2 at 2.14 GHz, calibrated pair (project row) | at most 5 ohm | 16.49 ohm | 20.37 ohm, ff_hot | `canceller` | unmet, listed |
 
 The `cancel` bench trims the codes by AC at 16 leakage phases (both axes, the four bisectors and
 the midpoints between them) and runs the whole circuit with the search logic at the phase whose
@@ -84,8 +86,17 @@ tt. The `model` bench fits it at the corner from AC and transient runs of the ne
 fit near the trim of each sign quadrant, and runs `rtl/search.sv` against it in Icarus from reset
 at every leakage phase in 1 degree steps and -6 to +6 dB in 1 dB steps. The search leaves a step
 between codes 0 and -1 unjudged, because the straight and crossed reverser states do not meet
-there and an axis would otherwise stall at code 0 (`doc/design_notes.rst` 8.6). On the extracted
-core the search still falls short of the +6 dB leakage, because of the canceller's range.
+there and an axis would otherwise stall at code 0 (`doc/design_notes.rst` 8.6). The fit now
+holds the coupling between the bottom plates of adjacent bits of the drawn `cap_dac`, which
+brought its error near the trims under 1%, and showed that the step from code 35 to 36 (and 51
+to 52) moves the canceller by only 0.15 LSB. The sign-sign search turns on that step, so the
+search from reset at the nominal leakage misses 19 dB at some phases (8.8), and on the extracted
+core the search falls short of the +6 dB leakage, because of the canceller's range.
+
+The LNA core current comes from a bias loop in `bias` whose current rises with temperature, fed
+from the reference by a small start-up device. The `startup` bench ramps the supply and the
+reference from zero and checks that the loop reaches its operating point at every corner
+(`doc/design_notes.rst` 6.3).
 
 `signoff/pending` lists every unmet row.
 
