@@ -1357,6 +1357,54 @@ decision noise                   ``.noise`` of the ``rank`` bench (estimate), ea
 
    The fit error row is met at every corner. The nominal row is met only at ff_cold.
 
+8.9 Guard tracks between the bottom plates
+   Attempt N1 on the ``nominal`` row put a vss track between every two switched tracks of each
+   row's channel in ``layout/cap_dac.tcl``, tied to the vss spine, and a vss guard spine between
+   every two switched spines, tied to the ground strap under the array. The merged extraction
+   (``make extracted``) then coupled each of ``bot0`` to ``bot4`` to the next by 0.4 to 1.6 fF
+   instead of 14 to 17 fF, and the load dummies by at most 1.7 fF instead of 22 fF. DRC and LVS
+   passed (``signoff run signoff/cap_dac.toml --only drc,lvs``), and the area grew from 27216 to
+   29683 um^2. The guards added 37 fF to ground on the six bottom-plate nets together and
+   5.6 fF on ``top``.
+
+   The table below gives the runs on N1 against the design as it stands (N0, the clean-clone
+   run of commit 3ab6a74), all on the extracted core. The ``model`` figures come from
+   ``signoff sim signoff/becanto.toml model --corner tt -j 2``, the ``cancel`` figures from
+   ``signoff sim signoff/becanto.toml cancel --corner ss_hot,tt -j 2`` and ``trim`` from
+   ``signoff sim signoff/cap_dac.toml trim --corner tt``.
+
+   ======= ========== ========== ========== ========== ============ ============
+   Attempt Nominal,   Search,    Cancel,    Cancel,    Held fit,    Trim, tt
+           tt         tt         tt         ss_hot     tt
+   ======= ========== ========== ========== ========== ============ ============
+   N0      8.83 dB    4.35 dB    23.58 dB   18.28 dB   0.013        34.4 dB
+   N1      14.10 dB   3.84 dB    31.82 dB   15.06 dB   0.302        37.5 dB
+   ======= ========== ========== ========== ========== ============ ============
+
+   N1 was withdrawn, because it lost the ``cancel`` row at ss_hot. The code-63 current only just
+   meets the nominal leakage there (``canceller_range`` 1.00), and the bottom plates of the on
+   bits load the divider input through their switches, so the guards' capacitance took about 3%
+   of the drive. The search held I 63 and the AC optimum at the worst phase fell from about 18.3
+   to 16.2 dB. At tt the held code suppressed 36.0 dB, and the ``held_fit`` row, the cancel
+   bench's fit error over the transistors' residual at that code, failed at 0.30 against 0.2,
+   because the residual there was four times smaller than before.
+
+   With N1 the 74 phases that ended under 19 dB at the nominal amplitude all ended on I code 47
+   or -47, with Q between -22 and 22. The worst was 243 degrees, ending on I -47, Q 14, where the
+   model's optimum lies at I -57, Q 24. Scratch AC of the transistors at tt (the model bench's
+   closed deck, I from -52 to -42 at Q 14) agreed with the model. Each step along I moved the
+   canceller by 1.1 to 1.5 LSB at 141 to 166 degrees from its code vector, except the step from
+   -48 to -47, which moved it by 0.72 LSB at 89 degrees, so I -47 was a local minimum on both
+   axes. The divider input ``iq_i`` fell by 1.9% from I -47 to -48 (2.3% from -15 to -16),
+   while a step of bit 0 alone moved it by 0.1 to 0.7%. The load dummies therefore do not hold
+   the input load at every code, and the weight of a major carry changes with the bit pattern.
+   The I and Q directions, 64 degrees from quadrature at tt, let a turned step stop the search
+   where axes in quadrature would not.
+
+   Any fix of the coupling must therefore come with drive to spare at ss_hot, and the carry at
+   47 needs dummies whose load follows the signal units bit by bit. Neither is made, and no
+   third attempt is recorded.
+
 9. Rows not met
 ---------------
 
@@ -1370,7 +1418,7 @@ Row                    Limit      Worst figure                  Attempts
 search                 >= 19 dB   2.52 dB, ss_hot               2.7 (T1 to S2), 2.10 (A1 to X3),
                                                                 2.11 (B1 to X6), 2.13 (C1, C2),
                                                                 8.6, 8.8
-nominal                >= 19 dB   8.83 dB, tt                   8.6, 8.8
+nominal                >= 19 dB   8.83 dB, tt                   8.6, 8.8, 8.9 (N1, withdrawn)
 nf_penalty             <= 0.3 dB  1.94 dB, ff_hot               locked row, 2.7, 2.9, 2.10
 rank_margin            >= 5       2.79, ff_hot seed 2           3.19 (R0 to R3), 3.26 (D1 to D3)
 canceller_range        >= 2.6     1.00, ss_cold and ss_hot      2.7, 2.10, 2.11, 2.13
@@ -1404,9 +1452,11 @@ A larger step needs more conversion gain per microampere of the detector or less
 ``det``, and the detector has 1 mW at most. The row is not shown out of reach: no attempt has
 yet been made on the detector's step at the hot corners.
 
-Nominal. The row is not out of reach. The search turns on the flat step from code 35 to 36 (8.8),
-which the bottom-plate tracks of adjacent bits leave in the drawn ``cap_dac``, where they run
-side by side along every row's channel. Tracks of ``vss`` between the bottom-plate tracks of
-different bits, or a search that does not turn on a step smaller than its decision noise, would
-remove it. Neither was made, so the planted slip in ``quad_split`` that aims at this row cannot
-be caught and stands in the pending list as well.
+Nominal. The row is not out of reach. The search turns on the flat step from code 35 to 36
+(8.8), which the bottom-plate tracks of adjacent bits leave in the drawn ``cap_dac``, where
+they run side by side along the channel of row 7. Guard tracks between them (N1 of 8.9) raised
+the row to 14.1 dB at tt but cost the drive that the ``cancel`` row needs at ss_hot, and then
+showed the next obstacle, the carry from 47 to 48, where the load dummies do not follow the
+signal units' load. Two attempts are recorded (N0, N1). The planted slip in ``quad_split`` that
+aims at this row cannot be caught while the row fails, so it stands in the pending list as
+well.
