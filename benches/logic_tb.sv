@@ -204,6 +204,34 @@ module logic_tb;
         end
     endtask
 
+    // Leakage phase, in 5 degree steps, whose best code holds the given axis
+    // (0 for I, 1 for Q) at 0 and leaves the most residual with that axis at
+    // -1 instead, the far side of the reverser crossing.
+    task automatic phase_for_crossing(input real amplitude_db, input int axis, output real phase,
+                                      output int best_i, output int best_q, output real penalty_db);
+        int  found_i, found_q;
+        real watt, across, penalty;
+        penalty_db = -1000.0;
+        phase      = 0.0;
+        best_i     = 0;
+        best_q     = 0;
+        for (int degree = 0; degree < 360; degree += 5) begin
+            model.set_leakage(amplitude_db, degree);
+            best_code(found_i, found_q, watt);
+            if ((axis == 0 ? found_i : found_q) == 0) begin
+                if (axis == 0) model.load_power_at(-1, found_q, across);
+                else           model.load_power_at(found_i, -1, across);
+                penalty = 10.0 * $log10(across / watt);
+                if (penalty > penalty_db) begin
+                    penalty_db = penalty;
+                    phase      = degree;
+                    best_i     = found_i;
+                    best_q     = found_q;
+                end
+            end
+        end
+    endtask
+
     // ------------------------------------------------------------------------
     // Reference of the search
     // ------------------------------------------------------------------------
@@ -211,16 +239,19 @@ module logic_tb;
     // whose comparison says the residual grew reverses its axis, a step that
     // would pass +/-63 goes the other way instead, and the comparisons that
     // span the switch out of the high range or a step between 0 and -1 are
-    // dropped. After the last step an axis whose last comparison said worse
-    // steps back once.
+    // dropped, except that a step between 0 and -1 is judged in the last four
+    // steps. After the last step an axis whose last comparison said worse,
+    // or whose last step went unjudged, steps back once.
+
+    localparam int TAIL_STEPS = 4;
 
     int  ref_i, ref_q, dir_i, dir_q;
     bit  worse_i, worse_q, ref_crossed;
 
-    task automatic reference_step(inout int value, inout int direction);
+    task automatic reference_step(inout int value, inout int direction, input bit in_tail);
         if (value + direction > CODE_MAX || value + direction < -CODE_MAX)
             direction = -direction;
-        ref_crossed = (value == 0 && direction < 0) || (value == -1 && direction > 0);
+        ref_crossed = !in_tail && ((value == 0 && direction < 0) || (value == -1 && direction > 0));
         value += direction;
     endtask
 
@@ -267,9 +298,9 @@ module logic_tb;
             if (step > 0) begin
                 judged_worse = cmp;
                 axis_of_last = (step - 1) % 2;
-                if ((!is_warm && step - 1 == HIGH_STEPS - 1) || ref_crossed) judged_worse = 0;
-                else if (axis_of_last == 0 && judged_worse) dir_i = -dir_i;
-                else if (axis_of_last == 1 && judged_worse) dir_q = -dir_q;
+                if ((!is_warm && step - 1 == HIGH_STEPS - 1) || ref_crossed) judged_worse = step + 1 >= count;
+                if (axis_of_last == 0 && judged_worse) dir_i = -dir_i;
+                if (axis_of_last == 1 && judged_worse) dir_q = -dir_q;
                 if (axis_of_last == 0) worse_i = judged_worse;
                 else                   worse_q = judged_worse;
             end
@@ -277,8 +308,8 @@ module logic_tb;
             // end of clock B: step one axis, or step back and hold
             @(negedge clk);
             if (step < count) begin
-                if (step % 2 == 0) reference_step(ref_i, dir_i);
-                else               reference_step(ref_q, dir_q);
+                if (step % 2 == 0) reference_step(ref_i, dir_i, step + TAIL_STEPS >= count);
+                else               reference_step(ref_q, dir_q, step + TAIL_STEPS >= count);
             end else begin
                 if (worse_i) ref_i += dir_i;
                 if (worse_q) ref_q += dir_q;
@@ -362,6 +393,24 @@ module logic_tb;
         judge_monitors(name);
     endtask
 
+    // A search too short to reach the best code, judged on its steps alone
+    task automatic short_case(input string name, input bit is_warm, input int start_i, input int start_q,
+                              input int count);
+        int mismatches;
+
+        clear_monitors();
+        steps = count;
+        warm  = is_warm;
+        @(posedge clk);
+        #3 en = 1;
+        follow_search(is_warm, start_i, start_q, count, name, mismatches);
+        final_i = code_i();
+        final_q = code_q();
+        $display("     %s: final %0d %0d after %0d steps", name, final_i, final_q, count);
+        check(mismatches == 0, {name, ": every step as the reference"});
+        judge_monitors(name);
+    endtask
+
     task automatic judge_monitors(input string name);
         check(unknown_outputs == 0, {name, ": no unknown output"});
         check(moved_in_window == 0 && overlaps == 0, {name, ": codes still during az and strobe, which never overlap"});
@@ -378,8 +427,8 @@ module logic_tb;
     // Cases
     // ------------------------------------------------------------------------
 
-    real phase, phase_pn, phase_np, phase_nn;
-    int  depth;
+    real phase, phase_pn, phase_np, phase_nn, penalty;
+    int  depth, cross_i, cross_q;
 
     initial begin
         // Reset with every other input unknown: nothing unknown may come out.
@@ -503,6 +552,40 @@ module logic_tb;
         #3 rst_n = 1;
         repeat (2) @(posedge clk);
         search_case("cold start after reset", 0, 0, 0, 150);
+        stop_search();
+
+        // Last step of an axis from 0 to -1 into a larger residual. From the
+        // best code the axis turns at +1, returns to 0 and crosses to -1 on
+        // its last step, at the end of the search or one step before it.
+        phase_for_crossing(0.0, 1, phase, cross_i, cross_q, penalty);
+        check(penalty > 1.0, $sformatf("crossing at the end: Q -1 leaves %.1f dB more than Q 0 at %.0f degrees",
+                                       penalty, phase));
+        leak(0.0, phase);
+        for (int count = 6; count <= 7; count++) begin
+            init_i = cross_i;
+            init_q = 0;
+            search_case($sformatf("crossing at the end, Q, %0d steps", count), 1, cross_i, 0, count);
+            check(final_q == 0, $sformatf("crossing at the end, Q, %0d steps: Q held at 0, not at -1", count));
+            stop_search();
+        end
+
+        phase_for_crossing(0.0, 0, phase, cross_i, cross_q, penalty);
+        check(penalty > 1.0, $sformatf("crossing at the end: I -1 leaves %.1f dB more than I 0 at %.0f degrees",
+                                       penalty, phase));
+        leak(0.0, phase);
+        for (int count = 5; count <= 6; count++) begin
+            init_i = 0;
+            init_q = cross_q;
+            search_case($sformatf("crossing at the end, I, %0d steps", count), 1, 0, cross_q, count);
+            check(final_i == 0, $sformatf("crossing at the end, I, %0d steps: I held at 0, not at -1", count));
+            stop_search();
+        end
+
+        // Range change on the last step of Q, then one step before it
+        leak(0.0, phase_nn);
+        short_case("cold start of 80 steps", 0, 0, 0, 80);
+        stop_search();
+        short_case("cold start of 81 steps", 0, 0, 0, 81);
         stop_search();
 
         check(unknown_total == 0, "no unknown output over the whole run");

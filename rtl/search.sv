@@ -32,6 +32,9 @@ module search (
     localparam logic signed [7:0] CODE_MIN   = -8'sd63;
     localparam logic        [7:0] HIGH_STEPS = 8'd80;
 
+    // Steps at the end in which a crossing is judged, two for each axis
+    localparam logic        [8:0] TAIL_STEPS = 9'd4;
+
     // ------------------------------------------------------------------------
     // State
     // ------------------------------------------------------------------------
@@ -48,6 +51,8 @@ module search (
     logic               discard;
     logic               crossed;
     logic               strobe_window;
+    logic               in_tail;
+    logic               last_of_axis;
 
     // Opened on the rising edge, so az only closes in the low half of clock A.
     logic               az_window;
@@ -82,10 +87,20 @@ module search (
     endfunction
 
     // Between 0 and -1 the reverser changes state, and the two states do not
-    // meet there, so a step across cannot be judged like the others.
+    // meet there, so a step across is left unjudged while the search travels.
+    // In the tail it is judged like any other, so that the held codes rest on
+    // a comparison. A stall at code 0 cannot form in so few steps.
     function automatic logic crosses(input logic signed [7:0] code, input logic down);
         crosses = down ? (code == 8'sd0) : (code == -8'sd1);
     endfunction
+
+    // ------------------------------------------------------------------------
+    // End of the search
+    // ------------------------------------------------------------------------
+
+    // in_tail is read as a step is made, last_of_axis as it is judged.
+    assign in_tail      = 9'(step) + TAIL_STEPS >= 9'(steps);
+    assign last_of_axis = 9'(step) + 9'd1 >= 9'(steps);
 
     // ------------------------------------------------------------------------
     // Search sequence
@@ -142,12 +157,18 @@ module search (
                 strobe_window <= 1'b0;
                 in_b          <= 1'b1;
                 if (step != 8'd0) begin
-                    // an odd count means the step under judgement moved I
-                    // the axis keeps its direction through an unjudged step
+                    // An odd count means the step under judgement moved I.
+                    // The axis keeps its direction through an unjudged step,
+                    // unless it was the axis's last, which is then undone.
                     if (discard || crossed) begin
                         discard <= 1'b0;
-                        if (step[0]) worse_i <= 1'b0;
-                        else         worse_q <= 1'b0;
+                        if (step[0]) begin
+                            worse_i <= last_of_axis;
+                            down_i  <= down_i ^ last_of_axis;
+                        end else begin
+                            worse_q <= last_of_axis;
+                            down_q  <= down_q ^ last_of_axis;
+                        end
                     end else if (step[0]) begin
                         worse_i <= cmp;
                         down_i  <= down_i ^ cmp;
@@ -164,11 +185,11 @@ module search (
                     if (step[0]) begin
                         code_q  <= stepped(code_q, down_q);
                         down_q  <= down_q ^ turned(code_q, down_q);
-                        crossed <= crosses(code_q, down_q);
+                        crossed <= crosses(code_q, down_q) && !in_tail;
                     end else begin
                         code_i  <= stepped(code_i, down_i);
                         down_i  <= down_i ^ turned(code_i, down_i);
-                        crossed <= crosses(code_i, down_i);
+                        crossed <= crosses(code_i, down_i) && !in_tail;
                     end
                     if (range && step == HIGH_STEPS - 8'd1) begin
                         range   <= 1'b0;
@@ -177,7 +198,7 @@ module search (
                     step          <= step + 8'd1;
                     strobe_window <= 1'b1;
                 end else begin
-                    // After a judged step down_* already points back.
+                    // After a worse step down_* already points back.
                     if (worse_i) code_i <= down_i ? code_i - 8'sd1 : code_i + 8'sd1;
                     if (worse_q) code_q <= down_q ? code_q - 8'sd1 : code_q + 8'sd1;
                     running <= 1'b0;
