@@ -1074,6 +1074,10 @@ full scale + -, - +             +6 dB, ``init`` of +63 and -64 (loaded as -63), 
 en falling                      ``en`` low after 60 clocks, codes cleared, then a cold start
 second cold start at +6 dB      no reset, stale ``init``, must load code 0 in the high range
 reset mid-search                asynchronous reset after 40 clocks, then a cold start
+crossing at the end, Q and I    warm start at a best code with one axis at 0, where -1 leaves 6.4 dB
+                                (Q) or 9.0 dB (I) more; that axis crosses to -1 on its last step,
+                                at the end of the search or one step before it, and must hold 0
+cold start of 80 and 81 steps   the range change falls on the last step of Q, which is undone
 =============================== =====================================================================
 
 7.1 Known concatenation reported unknown
@@ -1133,9 +1137,42 @@ reset mid-search                asynchronous reset after 40 clocks, then a cold 
    where clocks 24 to 27 held 27 dB (``doc/search.png``). Cause: the step across the crossing is
    left unjudged (8.6), which also clears the axis's last judgement, and the step back after the
    last step only follows a judged step, so an axis whose last step crossed ends on the far side
-   whatever the residual there. Not fixed. The search should step back over an unjudged last
-   step, or judge it against the code before it; the ``cancel`` row is met at every corner
-   without it.
+   whatever the residual there. Fix: a crossing in the last four steps of the search, two on each
+   axis, is judged like any other step. The comparator compares the new code with the one before
+   it across the crossing too, and a stall at code 0 can cost no more than those few steps. Two
+   steps an axis are needed because, with the last one alone judged, an axis that crossed on its
+   second-to-last step and then found the next code worse returns to the far side of the
+   crossing, never compared with code 0. A range change that falls on the last step of an axis (a
+   cold start of 80 or 81 steps) still cannot be judged, as its comparison spans both ranges, so
+   that step is undone at the end.
+
+   The table below gives the attempts, each a scratch run of ``benches/model_search.sv`` in Icarus
+   against the model's built-in values (the tt fit), 4680 searches of 150 steps from reset,
+   compared search by search with the logic before the fix.
+
+   ============================== ========= ======= ======= ========== ============= ========
+   Crossing judged in             Searches  Better  Worse   Largest    Below 19 dB   Nominal
+                                  changed                   loss       at nominal
+   ============================== ========= ======= ======= ========== ============= ========
+   never (before the fix)         0         0       0       0          86 of 360     8.31 dB
+   last step of each axis         33        32      1       3.8 dB     86 of 360     8.31 dB
+   last two steps of each axis    49        48      1       3.8 dB     84 of 360     8.31 dB
+   last three steps of each axis  66        64      2       12.7 dB    83 of 360     8.31 dB
+   ============================== ========= ======= ======= ========== ============= ========
+
+   The largest gain is 23.6 dB in each attempt (-6 dB, 258 degrees, Q held at 0 instead of -1,
+   21.2 to 44.8 dB), and the worst search over the grid stays at 3.65 dB (+6 dB, 68 degrees), a
+   shortfall of range. The loss common to all three is a search near a deep null (-5 dB, 153
+   degrees, 35.0 to 31.2 dB with I at 0 instead of -1), where the comparisons follow the noise.
+   The last three steps also lost 12.7 dB at one search, so two steps an axis were kept.
+
+   The logic bench holds the new cases of the table in section 7. Against the logic before the
+   fix they fail 10 checks: the Q axis ends at -1 with 22.9 dB where 0 gives 29.3 dB (265
+   degrees), the I axis at -1 with 22.8 dB where 0 gives 31.7 dB (160 degrees), and the cold
+   starts of 80 and 81 steps leave the range change standing. With the fix the bench has no
+   failure (``signoff sim signoff/becanto.toml logic``, run on both versions of
+   ``rtl/search.sv``), and the planted wrap fault (``tests/faults/search_wrap.patch``, applied to a
+   copy) still fails 11 checks.
 
 8. Model
 --------
@@ -1227,7 +1264,8 @@ decision noise                   ``.noise`` of the ``rank`` bench (estimate), ea
    amplitude, 107 end under 19 dB at tt: 23 of them with a code held at 0 and 76 with a code at
    full scale. Fix: the search logic leaves a step between 0 and -1 unjudged, as it does the
    comparison that spans the range change, so the axis keeps its direction through the crossing
-   and the next comparison is between two codes of the same reverser state. With the redrawn
+   and the next comparison is between two codes of the same reverser state. In the last two
+   steps of each axis the crossing is judged (7.5). With the redrawn
    ``cap_dac`` and L3 at 5.2 nH the nominal figure at tt rose from 7.3 to 21.2 dB and the
    search figure from 2.5 to 4.3 dB, and at ss_hot from 0.7 to 9.1 dB and from 0.7 to 2.5 dB
    (``signoff sim signoff/becanto.toml model --corner tt,ss_hot``, before and after). What is

@@ -86,7 +86,9 @@ tt. The `model` bench fits it at the corner from AC and transient runs of the ne
 fit near the trim of each sign quadrant, and runs `rtl/search.sv` against it in Icarus from reset
 at every leakage phase in 1 degree steps and -6 to +6 dB in 1 dB steps. The search leaves a step
 between codes 0 and -1 unjudged, because the straight and crossed reverser states do not meet
-there and an axis would otherwise stall at code 0 (`doc/design_notes.rst` 8.6). The fit now
+there and an axis would otherwise stall at code 0 (`doc/design_notes.rst` 8.6). In the last two
+steps of each axis that step is judged like any other, so the held codes never rest on an
+unjudged crossing (7.5). The fit now
 holds the coupling between the bottom plates of adjacent bits of the drawn `cap_dac`, which
 brought its error near the trims under 1%, and showed that the step from code 35 to 36 (and 51
 to 52) moves the canceller by only 0.15 LSB. The sign-sign search turns on that step, so the
@@ -142,7 +144,8 @@ default cores for the others.
 whose last step made the residual larger. A cold start begins at code 0 in the high range and
 moves to the low range after 80 steps, a warm start loads `init_i` and `init_q` in the low range,
 and after `steps` steps each axis ends on the better of its last two codes and `done` is
-asserted. The detector enable `den` follows `en` without a register and falls once `done` is
+asserted. A step between codes 0 and -1, where the reverser changes state, is left unjudged
+except in the last four steps, and a last step left unjudged by the range change is undone. The detector enable `den` follows `en` without a register and falls once `done` is
 asserted, so the detector idles outside a search. The detector's gate bias then settles over
 several microseconds after each rise of `en`, which biases the first comparisons of a search
 (`doc/design_notes.rst` 3.24).
