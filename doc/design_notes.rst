@@ -1128,7 +1128,11 @@ cold start of 80 and 81 steps   the range change falls on the last step of Q, wh
    ============================== ==============================
 
    The worst setup path runs from a code register, clocked on the falling edge, to ``mag_q``,
-   which has half a period less the 4 ns output delay of the SDC.
+   which has half a period less the 4 ns output delay of the SDC. With the crossing judged in
+   the last steps (7.5) the bench gave 0.813 ns of setup slack at the slow corner and 0.109 ns
+   of hold slack at the fast corner, with no router or DRC violation (515 cells after synthesis,
+   5.0 minutes with two cores, ``signoff sim signoff/becanto.toml flow``). The worst setup path
+   still ends at ``mag_q``.
 
 7.5 Search ending on an unjudged step across the reverser crossing
    In the clean-clone run of ``make check`` on commit 3ab6a74 the ``cancel`` search at tt and
