@@ -554,14 +554,15 @@ module logic_tb;
         search_case("cold start after reset", 0, 0, 0, 150);
         stop_search();
 
-        // Last step of an axis from 0 to -1 into a larger residual. From the
-        // best code the axis turns at +1, returns to 0 and crosses to -1 on
-        // its last step, at the end of the search or one step before it.
+        // Step of an axis from 0 to -1 into a larger residual. From the best
+        // code the axis turns at +1, returns to 0 and crosses to -1 on its
+        // last step (at the end of the search or one step before it) or on
+        // the step before its last.
         phase_for_crossing(0.0, 1, phase, cross_i, cross_q, penalty);
         check(penalty > 1.0, $sformatf("crossing at the end: Q -1 leaves %.1f dB more than Q 0 at %.0f degrees",
                                        penalty, phase));
         leak(0.0, phase);
-        for (int count = 6; count <= 7; count++) begin
+        for (int count = 6; count <= 9; count++) begin
             init_i = cross_i;
             init_q = 0;
             search_case($sformatf("crossing at the end, Q, %0d steps", count), 1, cross_i, 0, count);
@@ -573,7 +574,7 @@ module logic_tb;
         check(penalty > 1.0, $sformatf("crossing at the end: I -1 leaves %.1f dB more than I 0 at %.0f degrees",
                                        penalty, phase));
         leak(0.0, phase);
-        for (int count = 5; count <= 6; count++) begin
+        for (int count = 5; count <= 8; count++) begin
             init_i = 0;
             init_q = cross_q;
             search_case($sformatf("crossing at the end, I, %0d steps", count), 1, 0, cross_q, count);

@@ -1075,8 +1075,8 @@ en falling                      ``en`` low after 60 clocks, codes cleared, then 
 second cold start at +6 dB      no reset, stale ``init``, must load code 0 in the high range
 reset mid-search                asynchronous reset after 40 clocks, then a cold start
 crossing at the end, Q and I    warm start at a best code with one axis at 0, where -1 leaves 6.4 dB
-                                (Q) or 9.0 dB (I) more; that axis crosses to -1 on its last step,
-                                at the end of the search or one step before it, and must hold 0
+                                (Q) or 9.0 dB (I) more, and 5 to 9 steps, so that axis crosses to
+                                -1 on its last or second-to-last step and must hold 0
 cold start of 80 and 81 steps   the range change falls on the last step of Q, which is undone
 =============================== =====================================================================
 
@@ -1171,12 +1171,22 @@ cold start of 80 and 81 steps   the range change falls on the last step of Q, wh
    The last three steps also lost 12.7 dB at one search, so two steps an axis were kept.
 
    The logic bench holds the new cases of the table in section 7. Against the logic before the
-   fix they fail 10 checks: the Q axis ends at -1 with 22.9 dB where 0 gives 29.3 dB (265
-   degrees), the I axis at -1 with 22.8 dB where 0 gives 31.7 dB (160 degrees), and the cold
-   starts of 80 and 81 steps leave the range change standing. With the fix the bench has no
-   failure (``signoff sim signoff/becanto.toml logic``, run on both versions of
-   ``rtl/search.sv``), and the planted wrap fault (``tests/faults/search_wrap.patch``, applied to a
-   copy) still fails 11 checks.
+   fix they fail 18 checks: the Q axis ends at -1 with 22.9 or 25.6 dB where 0 gives 29.3 dB (265
+   degrees), the I axis at -1 or -2 with 22.8 or 24.6 dB where 0 gives 31.7 dB (160 degrees), and
+   the cold starts of 80 and 81 steps leave the range change standing. With the crossing judged
+   on the last step of each axis alone, the cases of 8 and 9 Q steps and 7 and 8 I steps still
+   end across the crossing. With the fix the bench has no failure (``signoff sim
+   signoff/becanto.toml logic``, run on each version of ``rtl/search.sv``), and the planted wrap
+   fault (``tests/faults/search_wrap.patch``, applied to a copy) fails 15 checks.
+
+   The ``model`` bench at tt with the fix gave 4.35 dB over the grid (+6 dB, 355 degrees, I 8,
+   Q -52), 8.83 dB at the nominal amplitude (259 degrees, I -35, Q -3) and a fit error of 0.26%,
+   as in the clean-clone run of commit 3ab6a74 (``signoff sim signoff/becanto.toml model --corner
+   tt -j 2``, extracted ``lna_core``, ``cap_dac`` and ``reverser``). Both worst searches end away
+   from the crossing, so the fix leaves them. The fitted parameters of that run, searched again
+   in Icarus with the logic before the fix, show 39 of the 4680 searches changed: 38 gained, by
+   up to 18.8 dB (-6 dB, 78 degrees, 20.1 to 38.9 dB), and one lost 0.57 dB (-6 dB, 81 degrees,
+   26.9 to 26.3 dB). At the nominal amplitude 40 of 360 phases end under 19 dB, against 41.
 
 8. Model
 --------
