@@ -1168,7 +1168,8 @@ cold start of 80 and 81 steps   the range change falls on the last step of Q, wh
    21.2 to 44.8 dB), and the worst search over the grid stays at 3.65 dB (+6 dB, 68 degrees), a
    shortfall of range. The loss common to all three is a search near a deep null (-5 dB, 153
    degrees, 35.0 to 31.2 dB with I at 0 instead of -1), where the comparisons follow the noise.
-   The last three steps also lost 12.7 dB at one search, so two steps an axis were kept.
+   Judging in the last three steps of each axis also lost 12.7 dB at one search, so two steps an
+   axis were kept.
 
    The logic bench holds the new cases of the table in section 7. Against the logic before the
    fix they fail 18 checks: the Q axis ends at -1 with 22.9 or 25.6 dB where 0 gives 29.3 dB (265
@@ -1182,8 +1183,8 @@ cold start of 80 and 81 steps   the range change falls on the last step of Q, wh
    The ``model`` bench at tt with the fix gave 4.35 dB over the grid (+6 dB, 355 degrees, I 8,
    Q -52), 8.83 dB at the nominal amplitude (259 degrees, I -35, Q -3) and a fit error of 0.26%,
    as in the clean-clone run of commit 3ab6a74 (``signoff sim signoff/becanto.toml model --corner
-   tt -j 2``, extracted ``lna_core``, ``cap_dac`` and ``reverser``). Both worst searches end away
-   from the crossing, so the fix leaves them. The fitted parameters of that run, searched again
+   tt -j 2``, extracted ``lna_core``, ``cap_dac`` and ``reverser``). Neither worst search is
+   changed by the fix. The fitted parameters of that run, searched again
    in Icarus with the logic before the fix, show 39 of the 4680 searches changed: 38 gained, by
    up to 18.8 dB (-6 dB, 78 degrees, 20.1 to 38.9 dB), and one lost 0.57 dB (-6 dB, 81 degrees,
    26.9 to 26.3 dB). At the nominal amplitude 40 of 360 phases end under 19 dB, against 41.
