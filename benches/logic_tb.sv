@@ -239,9 +239,9 @@ module logic_tb;
     // whose comparison says the residual grew reverses its axis, a step that
     // would pass +/-63 goes the other way instead, and the comparisons that
     // span the switch out of the high range or a step between 0 and -1 are
-    // dropped, except that a step between 0 and -1 is judged in the last four
-    // steps. After the last step an axis whose last comparison said worse,
-    // or whose last step went unjudged, steps back once.
+    // dropped. In the last four steps a step between 0 and -1 is judged and
+    // the range does not change. After the last step an axis whose last
+    // comparison said worse steps back once.
 
     localparam int TAIL_STEPS = 4;
 
@@ -259,9 +259,10 @@ module logic_tb;
     // Returns the number of mismatches.
     task automatic follow_search(input bit is_warm, input int start_i, input int start_q,
                                  input int count, input string name, output int mismatches);
-        bit judged_worse;
+        bit judged_worse, ranged;
         int axis_of_last, clocks;
         mismatches = 0;
+        ranged = !is_warm && count >= HIGH_STEPS + TAIL_STEPS;
 
         // load on the first falling edge with en high
         @(negedge clk);
@@ -298,9 +299,9 @@ module logic_tb;
             if (step > 0) begin
                 judged_worse = cmp;
                 axis_of_last = (step - 1) % 2;
-                if ((!is_warm && step - 1 == HIGH_STEPS - 1) || ref_crossed) judged_worse = step + 1 >= count;
-                if (axis_of_last == 0 && judged_worse) dir_i = -dir_i;
-                if (axis_of_last == 1 && judged_worse) dir_q = -dir_q;
+                if ((ranged && step - 1 == HIGH_STEPS - 1) || ref_crossed) judged_worse = 0;
+                else if (axis_of_last == 0 && judged_worse) dir_i = -dir_i;
+                else if (axis_of_last == 1 && judged_worse) dir_q = -dir_q;
                 if (axis_of_last == 0) worse_i = judged_worse;
                 else                   worse_q = judged_worse;
             end
@@ -321,7 +322,7 @@ module logic_tb;
                              name, step, code_i(), code_q(), ref_i, ref_q);
                 mismatches++;
             end
-            if (step < count && range !== (!is_warm && step < HIGH_STEPS - 1)) begin
+            if (step < count && range !== (!is_warm && (step < HIGH_STEPS - 1 || !ranged))) begin
                 if (mismatches < 5)
                     $display("     %s: range %b after step %0d", name, range, step);
                 mismatches++;
@@ -582,12 +583,15 @@ module logic_tb;
             stop_search();
         end
 
-        // Range change on the last step of Q, then one step before it
+        // Range change after step 80 only with the whole tail to follow
         leak(0.0, phase_nn);
-        short_case("cold start of 80 steps", 0, 0, 0, 80);
-        stop_search();
-        short_case("cold start of 81 steps", 0, 0, 0, 81);
-        stop_search();
+        for (int count = 80; count <= 84; count++) begin
+            short_case($sformatf("cold start of %0d steps", count), 0, 0, 0, count);
+            check(range === (count < HIGH_STEPS + TAIL_STEPS),
+                  $sformatf("cold start of %0d steps: range %0d when done", count,
+                            count < HIGH_STEPS + TAIL_STEPS));
+            stop_search();
+        end
 
         check(unknown_total == 0, "no unknown output over the whole run");
         $display("failures = %0d", failures);

@@ -52,7 +52,6 @@ module search (
     logic               crossed;
     logic               strobe_window;
     logic               in_tail;
-    logic               last_of_axis;
 
     // Opened on the rising edge, so az only closes in the low half of clock A.
     logic               az_window;
@@ -98,9 +97,10 @@ module search (
     // End of the search
     // ------------------------------------------------------------------------
 
-    // in_tail is read as a step is made, last_of_axis as it is judged.
-    assign in_tail      = 9'(step) + TAIL_STEPS >= 9'(steps);
-    assign last_of_axis = 9'(step) + 9'd1 >= 9'(steps);
+    // Every comparison in the tail is judged, so the step back and the held
+    // codes rest on comparisons. A cold start of fewer than 84 steps stays in
+    // the high range to the end for the same reason.
+    assign in_tail = 9'(step) + TAIL_STEPS >= 9'(steps);
 
     // ------------------------------------------------------------------------
     // Search sequence
@@ -157,18 +157,12 @@ module search (
                 strobe_window <= 1'b0;
                 in_b          <= 1'b1;
                 if (step != 8'd0) begin
-                    // An odd count means the step under judgement moved I.
-                    // The axis keeps its direction through an unjudged step,
-                    // unless it was the axis's last, which is then undone.
+                    // an odd count means the step under judgement moved I
+                    // the axis keeps its direction through an unjudged step
                     if (discard || crossed) begin
                         discard <= 1'b0;
-                        if (step[0]) begin
-                            worse_i <= last_of_axis;
-                            down_i  <= down_i ^ last_of_axis;
-                        end else begin
-                            worse_q <= last_of_axis;
-                            down_q  <= down_q ^ last_of_axis;
-                        end
+                        if (step[0]) worse_i <= 1'b0;
+                        else         worse_q <= 1'b0;
                     end else if (step[0]) begin
                         worse_i <= cmp;
                         down_i  <= down_i ^ cmp;
@@ -191,14 +185,14 @@ module search (
                         down_i  <= down_i ^ turned(code_i, down_i);
                         crossed <= crosses(code_i, down_i) && !in_tail;
                     end
-                    if (range && step == HIGH_STEPS - 8'd1) begin
+                    if (range && step == HIGH_STEPS - 8'd1 && !in_tail) begin
                         range   <= 1'b0;
                         discard <= 1'b1;
                     end
                     step          <= step + 8'd1;
                     strobe_window <= 1'b1;
                 end else begin
-                    // After a worse step down_* already points back.
+                    // After a judged step down_* already points back.
                     if (worse_i) code_i <= down_i ? code_i - 8'sd1 : code_i + 8'sd1;
                     if (worse_q) code_q <= down_q ? code_q - 8'sd1 : code_q + 8'sd1;
                     running <= 1'b0;
