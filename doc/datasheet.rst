@@ -121,12 +121,13 @@ An axis reverses when its last step made the residual larger, and at +/-63 it re
 than wrapping. A step between codes 0 and -1 changes the reverser's state, and its comparison is
 discarded so that the axis keeps its direction through code 0, except in the last four steps (two
 on each axis), where it is judged like any other step. A cold start changes to the low range
-after step 80 and discards the comparison that spans the change. After the last step each axis
-steps back once if its last step made the residual larger or was discarded, the codes are held,
-and ``done`` is asserted from clock 304. ``den`` falls with ``done``, so the detector and
-comparator draw no current while the codes are held, and ``en`` falling returns both codes to 0.
-From reset, and from the fall of ``en`` until the first hold of a search, ``az`` is held closed
-so that the comparator follows the detector while its bias settles.
+after step 80 when at least four steps follow, and discards the comparison that spans the change.
+A cold start of fewer than 84 steps stays in the high range. After the last step each axis steps
+back once if its last step made the residual larger, the codes are held, and ``done`` is asserted
+from clock 304. ``den`` falls with ``done``, so the detector and comparator draw no current while
+the codes are held, and ``en`` falling returns both codes to 0. From reset, and from the fall of
+``en`` until the first hold of a search, ``az`` is held closed so that the comparator follows the
+detector while its bias settles.
 
 5. Electrical characteristics
 -----------------------------

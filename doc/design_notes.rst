@@ -1077,7 +1077,8 @@ reset mid-search                asynchronous reset after 40 clocks, then a cold 
 crossing at the end, Q and I    warm start at a best code with one axis at 0, where -1 leaves 6.4 dB
                                 (Q) or 9.0 dB (I) more, and 5 to 9 steps, so that axis crosses to
                                 -1 on its last or second-to-last step and must hold 0
-cold start of 80 and 81 steps   the range change falls on the last step of Q, which is undone
+cold start of 80 to 84 steps    the range changes only with the four steps of the tail to follow,
+                                so up to 83 steps the search stays in the high range
 =============================== =====================================================================
 
 7.1 Known concatenation reported unknown
@@ -1146,9 +1147,12 @@ cold start of 80 and 81 steps   the range change falls on the last step of Q, wh
    it across the crossing too, and a stall at code 0 can cost no more than those few steps. Two
    steps an axis are needed because, with the last one alone judged, an axis that crossed on its
    second-to-last step and then found the next code worse returns to the far side of the
-   crossing, never compared with code 0. A range change that falls on the last step of an axis (a
-   cold start of 80 or 81 steps) still cannot be judged, as its comparison spans both ranges, so
-   that step is undone at the end.
+   crossing, never compared with code 0. The comparison that spans the range change cannot be
+   judged at all, so a cold start of fewer than 84 steps, whose range change would fall in the
+   last four steps, stays in the high range to the end. Every comparison of the last four steps
+   is then judged. A first form undid a discarded last step instead, which left a cold start of
+   82 or 83 steps free to return to the code that the range change had reached, so it was
+   replaced by the rule on the range.
 
    The table below gives the attempts, each a scratch run of ``benches/model_search.sv`` in Icarus
    against the model's built-in values (the tt fit), 4680 searches of 150 steps from reset,
@@ -1172,9 +1176,9 @@ cold start of 80 and 81 steps   the range change falls on the last step of Q, wh
    axis were kept.
 
    The logic bench holds the new cases of the table in section 7. Against the logic before the
-   fix they fail 18 checks: the Q axis ends at -1 with 22.9 or 25.6 dB where 0 gives 29.3 dB (265
+   fix they fail 24 checks: the Q axis ends at -1 with 22.9 or 25.6 dB where 0 gives 29.3 dB (265
    degrees), the I axis at -1 or -2 with 22.8 or 24.6 dB where 0 gives 31.7 dB (160 degrees), and
-   the cold starts of 80 and 81 steps leave the range change standing. With the crossing judged
+   the cold starts of 80 to 83 steps change range in the last four steps. With the crossing judged
    on the last step of each axis alone, the cases of 8 and 9 Q steps and 7 and 8 I steps still
    end across the crossing. With the fix the bench has no failure (``signoff sim
    signoff/becanto.toml logic``, run on each version of ``rtl/search.sv``), and the planted wrap
@@ -1183,8 +1187,10 @@ cold start of 80 and 81 steps   the range change falls on the last step of Q, wh
    The ``model`` bench at tt with the fix gave 4.35 dB over the grid (+6 dB, 355 degrees, I 8,
    Q -52), 8.83 dB at the nominal amplitude (259 degrees, I -35, Q -3) and a fit error of 0.26%,
    as in the clean-clone run of commit 3ab6a74 (``signoff sim signoff/becanto.toml model --corner
-   tt -j 2``, extracted ``lna_core``, ``cap_dac`` and ``reverser``). Neither worst search is
-   changed by the fix. The fitted parameters of that run, searched again
+   tt -j 2``, extracted ``lna_core``, ``cap_dac`` and ``reverser``). That run had the first form
+   of the fix, and the final logic, run in Icarus on the run's fitted parameters, gives the same
+   4680 results, as a cold start of 150 steps changes range at step 80 in both. Neither worst
+   search is changed by the fix. The fitted parameters of that run, searched again
    in Icarus with the logic before the fix, show 39 of the 4680 searches changed: 38 gained, by
    up to 18.8 dB (-6 dB, 78 degrees, 20.1 to 38.9 dB), and one lost 0.57 dB (-6 dB, 81 degrees,
    26.9 to 26.3 dB). At the nominal amplitude 40 of 360 phases end under 19 dB, against 41.

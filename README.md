@@ -145,7 +145,8 @@ whose last step made the residual larger. A cold start begins at code 0 in the h
 moves to the low range after 80 steps, a warm start loads `init_i` and `init_q` in the low range,
 and after `steps` steps each axis ends on the better of its last two codes and `done` is
 asserted. A step between codes 0 and -1, where the reverser changes state, is left unjudged
-except in the last four steps, and a last step left unjudged by the range change is undone. The detector enable `den` follows `en` without a register and falls once `done` is
+except in the last four steps, and a cold start of fewer than 84 steps stays in the high range,
+so every comparison of the last four steps is judged. The detector enable `den` follows `en` without a register and falls once `done` is
 asserted, so the detector idles outside a search. The detector's gate bias then settles over
 several microseconds after each rise of `en`, which biases the first comparisons of a search
 (`doc/design_notes.rst` 3.24).
