@@ -1061,7 +1061,8 @@ The logic bench (``benches/logic_tb.sv``) runs ``rtl/search.sv`` against the rea
 ``model/frontend_model.sv`` with its built-in typical values in Icarus Verilog. A reference in
 the testbench follows every step of each search from the comparator's decisions, and each search
 must end within 1 dB of the model's best code or below -45 dBm at the antenna port, where the
-detector need not rank one LSB. The table below gives the cases.
+detector need not rank one LSB. The cold starts of 80 to 84 steps are too short to reach the best
+code and are judged on their steps alone. The table below gives the cases.
 
 =============================== =====================================================================
 Case                            What it holds

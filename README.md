@@ -162,8 +162,8 @@ The table gives the figures of the logic, from `signoff sim signoff/becanto.toml
 | Routing and DRC violations of the routed logic | 0 | 0 | `flow` | met |
 
 The logic bench runs the logic against the real-number model with its typical values in Icarus
-Verilog. A reference in the testbench follows every step, and each search must end within 1 dB
-of the model's best code or below -45 dBm at the antenna port. The flow is the stock OpenROAD flow, configured in
+Verilog. A reference in the testbench follows every step, and each search long enough to reach
+it must end within 1 dB of the model's best code or below -45 dBm at the antenna port. The flow is the stock OpenROAD flow, configured in
 `flow/` and run in the bench's own folder. It took 8.2 minutes in the clean-clone run of `make check` on
 commit 189f287, which gave the slacks above.
 
