@@ -1196,6 +1196,20 @@ cold start of 80 to 84 steps    the range changes only with the four steps of th
    up to 18.8 dB (-6 dB, 78 degrees, 20.1 to 38.9 dB), and one lost 0.57 dB (-6 dB, 81 degrees,
    26.9 to 26.3 dB). At the nominal amplitude 40 of 360 phases end under 19 dB, against 41.
 
+   The ``cancel`` bench at tt with the fix gave 23.58 dB at I -51, Q -1, as before (``signoff sim
+   signoff/becanto.toml cancel --corner tt``, after ``make rtl``). The logic now judged the
+   crossing step (step 13 of 16, Q 0 to -1, residual 2.0e-7 to 6.9e-7 W) as worse and took Q
+   back to 0 on its last step. That last comparison, from (-52, -1) at 6.6e-7 W to (-52, 0), where
+   clock 24 held 2.2e-7 W, came out worse as well, so Q stepped back to -1. At that strobe ``det``
+   stood 2.3 mV above its level at the end of the autozero, a step that was ranked better two
+   steps earlier, but it had fallen 8.3 mV at the crossing step and drifted down a further 2.5 mV
+   over the two steps after it. The wrong decision is therefore in the comparator's analog path
+   after a large step, not in the logic. Its cause was not established in this run. A slow
+   settling of the stored level after the 8.3 mV fall, as in 3.22, is one candidate. The
+   real-number model has no such memory, which is why the ``model`` bench does not show it. A
+   first ``cancel`` run used the logic image that ``make all`` had built before the change, so it
+   ran the old logic (same 23.58 dB, Q through -1 to -2 and back) and is not counted.
+
 8. Model
 --------
 
