@@ -1201,9 +1201,9 @@ cold start of 80 to 84 steps    the range changes only with the four steps of th
    crossing step (step 13 of 16, Q 0 to -1, residual 2.0e-7 to 6.9e-7 W) as worse and took Q
    back to 0 on its last step. That last comparison, from (-52, -1) at 6.6e-7 W to (-52, 0), where
    clock 24 held 2.2e-7 W, came out worse as well, so Q stepped back to -1. At that strobe ``det``
-   stood 2.3 mV above its level at the end of the autozero, a step that was ranked better two
-   steps earlier, but it had fallen 8.3 mV at the crossing step and drifted down a further 2.5 mV
-   over the two steps after it. The wrong decision is therefore in the comparator's analog path
+   stood 2.3 mV above its level at the end of the autozero, where a rise of 2.8 mV had been ranked
+   better at step 11 (Q 1 to 0). It had fallen 8.3 mV at the crossing step, though, and drifted
+   down a further 2.5 mV before the last step. The wrong decision is therefore in the comparator's analog path
    after a large step, not in the logic. Its cause was not established in this run. A slow
    settling of the stored level after the 8.3 mV fall, as in 3.22, is one candidate. The
    real-number model has no such memory, which is why the ``model`` bench does not show it. A
