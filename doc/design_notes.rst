@@ -1131,10 +1131,12 @@ cold start of 80 to 84 steps    the range changes only with the four steps of th
 
    The worst setup path runs from a code register, clocked on the falling edge, to ``mag_q``,
    which has half a period less the 4 ns output delay of the SDC. With the crossing judged in
-   the last steps (7.5) the bench gave 0.813 ns of setup slack at the slow corner and 0.109 ns
-   of hold slack at the fast corner, with no router or DRC violation (515 cells after synthesis,
-   5.0 minutes with two cores, ``signoff sim signoff/becanto.toml flow``). The worst setup path
-   still ends at ``mag_q``.
+   the last four steps and the range change kept out of them (7.5) the bench gave 0.516 ns of
+   setup slack at the slow corner and 0.116 ns of hold slack at the fast corner, with no router
+   or DRC violation (436 cells after synthesis, 5.8 minutes with two cores, ``signoff sim
+   signoff/becanto.toml flow``), and its worst setup path ends at ``mag_i``. The first form of
+   that fix, which undid a discarded last step,
+   gave 0.813 ns and 0.109 ns with 515 cells.
 
 7.5 Search ending on an unjudged step across the reverser crossing
    In the clean-clone run of ``make check`` on commit 3ab6a74 the ``cancel`` search at tt and
