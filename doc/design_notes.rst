@@ -1135,8 +1135,7 @@ cold start of 80 to 84 steps    the range changes only with the four steps of th
    setup slack at the slow corner and 0.116 ns of hold slack at the fast corner, with no router
    or DRC violation (436 cells after synthesis, 5.8 minutes with two cores, ``signoff sim
    signoff/becanto.toml flow``), and its worst setup path ends at ``mag_i``. The first form of
-   that fix, which undid a discarded last step,
-   gave 0.813 ns and 0.109 ns with 515 cells.
+   that fix, which undid a discarded last step, gave 0.813 ns and 0.109 ns with 515 cells.
 
 7.5 Search ending on an unjudged step across the reverser crossing
    In the clean-clone run of ``make check`` on commit 3ab6a74 the ``cancel`` search at tt and
