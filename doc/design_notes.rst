@@ -1061,7 +1061,8 @@ The logic bench (``benches/logic_tb.sv``) runs ``rtl/search.sv`` against the rea
 ``model/frontend_model.sv`` with its built-in typical values in Icarus Verilog. A reference in
 the testbench follows every step of each search from the comparator's decisions, and each search
 must end within 1 dB of the model's best code or below -45 dBm at the antenna port, where the
-detector need not rank one LSB. The table below gives the cases.
+detector need not rank one LSB. The cold starts of 80 to 84 steps are too short to reach the best
+code and are judged on their steps alone. The table below gives the cases.
 
 =============================== =====================================================================
 Case                            What it holds
@@ -1074,6 +1075,11 @@ full scale + -, - +             +6 dB, ``init`` of +63 and -64 (loaded as -63), 
 en falling                      ``en`` low after 60 clocks, codes cleared, then a cold start
 second cold start at +6 dB      no reset, stale ``init``, must load code 0 in the high range
 reset mid-search                asynchronous reset after 40 clocks, then a cold start
+crossing at the end, Q and I    warm start at a best code with one axis at 0, where -1 leaves 6.4 dB
+                                (Q) or 9.0 dB (I) more, and 5 to 9 steps, so that axis crosses to
+                                -1 on its last or second-to-last step and must hold 0
+cold start of 80 to 84 steps    the range changes only with the four steps of the tail to follow,
+                                so up to 83 steps the search stays in the high range
 =============================== =====================================================================
 
 7.1 Known concatenation reported unknown
@@ -1124,7 +1130,12 @@ reset mid-search                asynchronous reset after 40 clocks, then a cold 
    ============================== ==============================
 
    The worst setup path runs from a code register, clocked on the falling edge, to ``mag_q``,
-   which has half a period less the 4 ns output delay of the SDC.
+   which has half a period less the 4 ns output delay of the SDC. With the crossing judged in
+   the last four steps and the range change kept out of them (7.5) the bench gave 0.516 ns of
+   setup slack at the slow corner and 0.116 ns of hold slack at the fast corner, with no router
+   or DRC violation (436 cells after synthesis, 5.8 minutes with two cores, ``signoff sim
+   signoff/becanto.toml flow``), and its worst setup path ends at ``mag_i``. The first form of
+   that fix, which undid a discarded last step, gave 0.813 ns and 0.109 ns with 515 cells.
 
 7.5 Search ending on an unjudged step across the reverser crossing
    In the clean-clone run of ``make check`` on commit 3ab6a74 the ``cancel`` search at tt and
@@ -1133,9 +1144,72 @@ reset mid-search                asynchronous reset after 40 clocks, then a cold 
    where clocks 24 to 27 held 27 dB (``doc/search.png``). Cause: the step across the crossing is
    left unjudged (8.6), which also clears the axis's last judgement, and the step back after the
    last step only follows a judged step, so an axis whose last step crossed ends on the far side
-   whatever the residual there. Not fixed. The search should step back over an unjudged last
-   step, or judge it against the code before it; the ``cancel`` row is met at every corner
-   without it.
+   whatever the residual there. Fix: a crossing in the last four steps of the search, two on each
+   axis, is judged like any other step. The comparator compares the new code with the one before
+   it across the crossing too, and a stall at code 0 can cost no more than those few steps. Two
+   steps an axis are needed because, with the last one alone judged, an axis that crossed on its
+   second-to-last step and then found the next code worse returns to the far side of the
+   crossing, never compared with code 0. The comparison that spans the range change cannot be
+   judged at all, so a cold start of fewer than 84 steps, whose range change would fall in the
+   last four steps, stays in the high range to the end. Every comparison of the last four steps
+   is then judged. A first form undid a discarded last step instead, which left a cold start of
+   82 or 83 steps free to return to the code that the range change had reached, so it was
+   replaced by the rule on the range.
+
+   The table below gives the attempts, each a scratch run of ``benches/model_search.sv`` in Icarus
+   against the model's built-in values (the tt fit), 4680 searches of 150 steps from reset,
+   compared search by search with the logic before the fix.
+
+   ============================== ========= ======= ======= ========== ============= ========
+   Crossing judged in             Searches  Better  Worse   Largest    Below 19 dB   Nominal
+                                  changed                   loss       at nominal
+   ============================== ========= ======= ======= ========== ============= ========
+   never (before the fix)         0         0       0       0          86 of 360     8.31 dB
+   last step of each axis         33        32      1       3.8 dB     86 of 360     8.31 dB
+   last two steps of each axis    49        48      1       3.8 dB     84 of 360     8.31 dB
+   last three steps of each axis  66        64      2       12.7 dB    83 of 360     8.31 dB
+   ============================== ========= ======= ======= ========== ============= ========
+
+   The largest gain is 23.6 dB in each attempt (-6 dB, 258 degrees, Q held at 0 instead of -1,
+   21.2 to 44.8 dB), and the worst search over the grid stays at 3.65 dB (+6 dB, 68 degrees), a
+   shortfall of range. The loss common to all three is a search near a deep null (-5 dB, 153
+   degrees, 35.0 to 31.2 dB with I at 0 instead of -1), where the comparisons follow the noise.
+   Judging in the last three steps of each axis also lost 12.7 dB at one search, so two steps an
+   axis were kept.
+
+   The logic bench holds the new cases of the table in section 7. Against the logic before the
+   fix they fail 24 checks: the Q axis ends at -1 with 22.9 or 25.6 dB where 0 gives 29.3 dB (265
+   degrees), the I axis at -1 or -2 with 22.8 or 24.6 dB where 0 gives 31.7 dB (160 degrees), and
+   the cold starts of 80 to 83 steps change range in the last four steps. With the crossing judged
+   on the last step of each axis alone, the cases of 8 and 9 Q steps and 7 and 8 I steps still
+   end across the crossing. With the fix the bench has no failure (``signoff sim
+   signoff/becanto.toml logic``, run on each version of ``rtl/search.sv``), and the planted wrap
+   fault (``tests/faults/search_wrap.patch``, applied to a copy) fails 15 checks.
+
+   The ``model`` bench at tt with the fix gave 4.35 dB over the grid (+6 dB, 355 degrees, I 8,
+   Q -52), 8.83 dB at the nominal amplitude (259 degrees, I -35, Q -3) and a fit error of 0.26%,
+   as in the clean-clone run of commit 3ab6a74 (``signoff sim signoff/becanto.toml model --corner
+   tt -j 2``, extracted ``lna_core``, ``cap_dac`` and ``reverser``). That run had the first form
+   of the fix, and the final logic, run in Icarus on the run's fitted parameters, gives the same
+   4680 results, as a cold start of 150 steps changes range at step 80 in both. Neither worst
+   search is changed by the fix. The fitted parameters of that run, searched again
+   in Icarus with the logic before the fix, show 39 of the 4680 searches changed: 38 gained, by
+   up to 18.8 dB (-6 dB, 78 degrees, 20.1 to 38.9 dB), and one lost 0.57 dB (-6 dB, 81 degrees,
+   26.9 to 26.3 dB). At the nominal amplitude 40 of 360 phases end under 19 dB, against 41.
+
+   The ``cancel`` bench at tt with the fix gave 23.58 dB at I -51, Q -1, as before (``signoff sim
+   signoff/becanto.toml cancel --corner tt``, after ``make rtl``). The logic now judged the
+   crossing step (step 13 of 16, Q 0 to -1, residual 2.0e-7 to 6.9e-7 W) as worse and took Q
+   back to 0 on its last step. That last comparison, from (-52, -1) at 6.6e-7 W to (-52, 0), where
+   clock 24 held 2.2e-7 W, came out worse as well, so Q stepped back to -1. At that strobe ``det``
+   stood 2.3 mV above its level at the end of the autozero, where a rise of 2.8 mV had been ranked
+   better at step 11 (Q 1 to 0). It had fallen 8.3 mV at the crossing step, though, and drifted
+   down a further 2.5 mV before the last step. The wrong decision is therefore in the comparator's analog path
+   after a large step, not in the logic. Its cause was not established in this run. A slow
+   settling of the stored level after the 8.3 mV fall, as in 3.22, is one candidate. The
+   real-number model has no such memory, which is why the ``model`` bench does not show it. A
+   first ``cancel`` run used the logic image that ``make all`` had built before the change, so it
+   ran the old logic (same 23.58 dB, Q through -1 to -2 and back) and is not counted.
 
 8. Model
 --------
@@ -1227,7 +1301,8 @@ decision noise                   ``.noise`` of the ``rank`` bench (estimate), ea
    amplitude, 107 end under 19 dB at tt: 23 of them with a code held at 0 and 76 with a code at
    full scale. Fix: the search logic leaves a step between 0 and -1 unjudged, as it does the
    comparison that spans the range change, so the axis keeps its direction through the crossing
-   and the next comparison is between two codes of the same reverser state. With the redrawn
+   and the next comparison is between two codes of the same reverser state. In the last two
+   steps of each axis the crossing is judged (7.5). With the redrawn
    ``cap_dac`` and L3 at 5.2 nH the nominal figure at tt rose from 7.3 to 21.2 dB and the
    search figure from 2.5 to 4.3 dB, and at ss_hot from 0.7 to 9.1 dB and from 0.7 to 2.5 dB
    (``signoff sim signoff/becanto.toml model --corner tt,ss_hot``, before and after). What is

@@ -32,6 +32,9 @@ module search (
     localparam logic signed [7:0] CODE_MIN   = -8'sd63;
     localparam logic        [7:0] HIGH_STEPS = 8'd80;
 
+    // Steps at the end in which a crossing is judged, two for each axis
+    localparam logic        [8:0] TAIL_STEPS = 9'd4;
+
     // ------------------------------------------------------------------------
     // State
     // ------------------------------------------------------------------------
@@ -48,6 +51,7 @@ module search (
     logic               discard;
     logic               crossed;
     logic               strobe_window;
+    logic               in_tail;
 
     // Opened on the rising edge, so az only closes in the low half of clock A.
     logic               az_window;
@@ -82,10 +86,21 @@ module search (
     endfunction
 
     // Between 0 and -1 the reverser changes state, and the two states do not
-    // meet there, so a step across cannot be judged like the others.
+    // meet there, so a step across is left unjudged while the search travels.
+    // In the tail it is judged like any other, so that the held codes rest on
+    // a comparison. A stall at code 0 cannot form in so few steps.
     function automatic logic crosses(input logic signed [7:0] code, input logic down);
         crosses = down ? (code == 8'sd0) : (code == -8'sd1);
     endfunction
+
+    // ------------------------------------------------------------------------
+    // End of the search
+    // ------------------------------------------------------------------------
+
+    // Every comparison in the tail is judged, so the step back and the held
+    // codes rest on comparisons. A cold start of fewer than 84 steps stays in
+    // the high range to the end for the same reason.
+    assign in_tail = 9'(step) + TAIL_STEPS >= 9'(steps);
 
     // ------------------------------------------------------------------------
     // Search sequence
@@ -164,13 +179,13 @@ module search (
                     if (step[0]) begin
                         code_q  <= stepped(code_q, down_q);
                         down_q  <= down_q ^ turned(code_q, down_q);
-                        crossed <= crosses(code_q, down_q);
+                        crossed <= crosses(code_q, down_q) && !in_tail;
                     end else begin
                         code_i  <= stepped(code_i, down_i);
                         down_i  <= down_i ^ turned(code_i, down_i);
-                        crossed <= crosses(code_i, down_i);
+                        crossed <= crosses(code_i, down_i) && !in_tail;
                     end
-                    if (range && step == HIGH_STEPS - 8'd1) begin
+                    if (range && step == HIGH_STEPS - 8'd1 && !in_tail) begin
                         range   <= 1'b0;
                         discard <= 1'b1;
                     end
