@@ -803,6 +803,116 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    from 1.028 (ss_hot) to 1.044. One ``rank`` run took about 3 minutes on one core with two
    runs side by side, and the 40 hot runs took 61 minutes.
 
+3.27 Attempts on the detector's step at the hot corners
+   The margin of a ranking decision referred to ``det`` is its step less the offset that the
+   autozero leaves, over the decision noise. With ``az`` closed each preamplifier input device is a
+   diode, so the outputs differ by A/(1+A) of the input offset, and that difference stands at the
+   outputs when ``az`` opens. Referred to ``det`` it is ``offset_mv`` over the preamplifier gain,
+   1.07 mV at ff_hot and 0.90 mV at ss_hot on seed 2 (2.47 mV over 2.30 and 2.67 mV over 2.98), and
+   no change in the detector moves it. On the same seed the low-range step at ff_hot was 2.65 mV
+   against 592 uV of decision noise, of which 544 uV is the noise at ``det``. Three quarters of the
+   noise power at ``det`` is the channel noise of the low-range pair (``xm1``, ``xm2``), 5% that of
+   the load, 3.5% the LNA and 3% the cascode (scratch ``.noise`` at ff_hot, seed 2, each device's
+   spectrum weighted as in 3.20).
+
+   In weak inversion a pair's step is its current times (a / n Ut)^2 / 4 for a gate amplitude a,
+   and its noise at ``det`` goes as the square root of its current times the load over the
+   capacitance at ``det``. The drop across the load is held by the follower's headroom at ss_hot
+   (``det`` at 0.96 V and ``fin`` at 0.27 V), so at a given current density the step over its own
+   noise goes as the square root of the pair current times the time constant at ``det``. M1
+   lengthens the time constant, M2 raises the current at the same current density, and M3 raises it
+   at the same width.
+
+   The table below gives each attempt, run through the ``rank`` bench at the sign-off header of
+   each corner and seed (schematic comparator and detector, extracted core). Steps and noise are
+   the low range's on seed 2. The detector current includes its bias branch and is from a scratch
+   operating point at tt, seed 1.
+
+   ======== ============================= ============= ============= ========= ========= ========
+   Attempt  Change                        Margin ss_hot Margin ff_hot Step      Noise     Detector
+                                          seed 2 / 15   seed 2 / 15   ss_hot /  ss_hot /  at tt
+                                          (sigma)       (sigma)       ff_hot    ff_hot
+   ======== ============================= ============= ============= ========= ========= ========
+   M0       design of 3.26                2.85 / 3.76   2.79 / 3.93   2.55 /    552 /     354 uA
+                                                                      2.65 mV   592 uV
+   M1       ``xcd`` 0.9 pF                2.83 / 2.84   3.05 / 4.37   2.10 /    478 /     354 uA
+                                                                      2.60 mV   518 uV
+            ``xcd`` 1.2 pF                -0.08 / not   3.12 / not    0.29 /    432 /     354 uA
+                                          run           run           2.50 mV   472 uV
+   M2       pairs, couplings, attenuator, 3.69 / 4.66   5.02 / 6.01   2.73 /    478 /     492 uA
+            tails, cascodes and steering                              3.50 mV   517 uV
+            1.5 times wider, load 1.8
+            kohm, ``xcd`` 0.9 pF
+   M3       M2 with the pairs, couplings  2.92 / 3.88   2.60 / 3.79   2.44 /    501 /     534 uA
+            and attenuator of M0, ``xmb``                             2.35 mV   536 uV
+            at 40 um
+   ======== ============================= ============= ============= ========= ========= ========
+
+   M0 at seed 2 is from ``signoff sim signoff/becanto.toml rank --corner ff_hot,ss_hot --samples
+   2``, and every other figure from the bench run alone in a scratch folder with the sign-off
+   header of that seed, which gave 3.691 sigma for M2 at ss_hot, seed 2, as did the sweep below. No
+   run made a wrong decision except M1 at 1.2 pF. There the first comparison after the drop at
+   ss_hot had a step of 0.29 mV, because ``det`` was still recovering from the -25 dBm level of 30
+   ns before when ``az`` opened, and the recovery worked against the step. At 0.9 pF the same
+   comparison lost 0.45 mV of its 2.55 mV, so the gain in noise is spent at ss_hot, where the load
+   is largest. M3 raised the pair current by about 1.5 at the same width, which moved the pairs
+   toward moderate inversion, and the step per microampere fell by as much as the noise: the steps
+   fell by 4 to 11% and the margins moved by under 0.2 sigma.
+
+   M2 is the only attempt that raises the margin at both hot corners. Its couplings are scaled with
+   the pair gates, so each LNA drain carries about 53 fF more, which moves the tank down toward the
+   1.95 GHz tone of the ``rank`` bench. The drain swing at 1.95 GHz rose by 1.16 dB at ff_hot and
+   0.31 dB at ss_hot, and the output at 2.14 GHz fell by 0.84 dB at ss_hot (scratch AC, seed 2).
+   The step's 32% rise at ff_hot is nearly all this swing. At ss_hot the step rose by the same 7%
+   as the square of the swing and the noise fell by 13%. The cascode keeps 0.475 V of drain-source
+   voltage at ss_cold and 1.62 V (scratch operating point, seed 1).
+
+   The table below gives the ``rank`` bench on M2 (``signoff sim signoff/becanto.toml rank --corner
+   ff_hot,ss_hot --samples 20 -j 3`` and ``--corner tt,ss_cold,ff_cold --samples 2``, schematic
+   comparator and detector, extracted core). No run made a wrong decision.
+
+   ======== ======= ============= ============ ============ ============
+   Corner   Seeds   Least margin  Low-range    High-range   Noise, low
+                                  step         step         range
+   ======== ======= ============= ============ ============ ============
+   ss_hot   20      3.69, seed 2  2.42-4.45 mV 3.03-5.31 mV 478-509 uV
+   ff_hot   20      5.02, seed 2  3.19-4.68 mV 3.18-4.72 mV 517-545 uV
+   tt       2       7.97, seed 2  4.31-5.12 mV 5.16-5.74 mV 456-465 uV
+   ss_cold  2       7.40, seed 2  3.52-4.50 mV 4.45-5.38 mV 382-391 uV
+   ff_cold  2       11.95, seed 2 5.65-6.48 mV 5.43-6.48 mV 443-455 uV
+   ======== ======= ============= ============ ============ ============
+
+   At ss_hot seeds 2, 11, 15 and 7 stay under 5 sigma (3.69, 4.57, 4.66 and 4.66), and every ff_hot
+   seed meets it. The other rows that M2 touches were run once each on the extracted core. The
+   ``rx`` bench gave a gain of 12.54 dB and a noise figure of 5.497 dB at ss_hot, against 13.38 and
+   5.42 dB in the clean-clone run, so the noise figure keeps 0.003 dB of its limit (``signoff sim
+   signoff/becanto.toml rx -j 2``; S11 -11.22 dB at ff_cold, penalty 1.94 dB at ff_hot). The
+   ``stability`` bench gave mu of at least 1.0279 (ss_hot) and an autozero phase margin from 97.1
+   degrees (ss_cold) to 112.85 (``signoff sim signoff/becanto.toml stability``). The ``cancel``
+   bench gave 28.69 dB at tt and 18.38 dB at ss_hot against 23.58 and 18.28 dB, 11.63 mW of supply
+   power at tt against 11.52 mW, the model within 1.02 dB of the transistors at tt against 0.14 dB,
+   and a held-code fit ratio of 0.036 against 0.013 (``signoff sim signoff/becanto.toml cancel
+   --corner tt,ss_hot -j 2``). The ``iip3`` bench gave -9.43 dBm at ff_cold against -7.21 dBm, 0.57
+   dB above the stretch limit (``signoff sim signoff/becanto.toml iip3 --corner ff_cold``). The
+   ``rank`` bench beyond two seeds at tt, ss_cold and ff_cold, the ``cancel`` bench at ss_cold,
+   ff_cold and ff_hot, ``iip3`` at the other corners, and the ``model``, ``canceller`` and
+   ``startup`` benches were not run on M2.
+
+   Out of reach. At ss_hot, seed 2, M2 leaves 478 uV of decision noise and 0.90 mV of offset
+   referred to ``det``, so 5 sigma needs a 3.29 mV step against 2.73 mV. Holding the step, it needs
+   366 uV of decision noise, and with the comparator's share (213 uV) unchanged the noise at
+   ``det`` must fall from 428 to 298 uV. At a fixed current density that noise goes as one over the
+   square root of the pair current, so it takes about twice the pair current of M2. The pair
+   current could grow by about 1.5 within the detector's 1 mW and the ``power`` row, and M2 takes
+   that (492 uA against 354 uA at tt). Twice as much again is beyond 1 mW, and would load each
+   drain with about 90 fF more where the noise figure has no margin left. A longer time constant at
+   ``det`` is spent on the recovery from the drop at ss_hot (M1), and more current at the same
+   width is spent on the pair's inversion level (M3). What remains is the comparator's residual
+   offset, which takes 0.9 to 1.1 mV of the step on seed 2 at the hot corners. It goes as the
+   preamplifier's input offset over one plus its gain, and the gain is held near 3 by the 0.3 V
+   that the loads may drop for the PMOS autozero switches (3.15). Within 1 mW for the detector and
+   the ``power`` row, the row is therefore out of reach at ss_hot with this detector and
+   comparator.
 4. Benches
 ----------
 
@@ -1372,7 +1482,8 @@ search                 >= 19 dB   2.52 dB, ss_hot               2.7 (T1 to S2), 
                                                                 8.6, 8.8
 nominal                >= 19 dB   8.83 dB, tt                   8.6, 8.8
 nf_penalty             <= 0.3 dB  1.94 dB, ff_hot               locked row, 2.7, 2.9, 2.10
-rank_margin            >= 5       2.79, ff_hot seed 2           3.19 (R0 to R3), 3.26 (D1 to D3)
+rank_margin            >= 5       2.79, ff_hot seed 2           3.19 (R0 to R3), 3.26 (D1 to D3),
+                                                                3.27 (M1 to M3)
 canceller_range        >= 2.6     1.00, ss_cold and ss_hot      2.7, 2.10, 2.11, 2.13
 canceller_angle        <= 20 deg  80 deg, ff_hot                2.4, 2.8, 2.10 (A2, A4, X3),
                                                                 2.11 (X5, X6)
@@ -1396,13 +1507,14 @@ the worst phase, and turning the RC arm either way on the extracted core (X5, X6
 0.9 to 1.4 dB. The loop current returning through the on units into both split outputs adds 18
 to 27 degrees at the grid corners that no sizing of the split removes.
 
-Margin. With the drift of 3.22 cut (3.26), the low-range step over its noise bounds the
-least margin at the hot corners at about 4.5 sigma at ss_hot and 3.1 at ff_hot (sweep of 3.26,
-before the LNA bias loop). The clean-clone run gives 2.79 sigma at ff_hot and 2.85 at ss_hot,
-both on seed 2, so on some seeds the offset left after autozero still takes part of the margin.
-A larger step needs more conversion gain per microampere of the detector or less noise at
-``det``, and the detector has 1 mW at most. The row is not shown out of reach: no attempt has
-yet been made on the detector's step at the hot corners.
+Margin. The margin is the low-range step less the comparator's residual offset, over the
+decision noise, and at ss_hot both are near their bounds. The detector of 3.27 (M2) raised the
+least margin at ss_hot from 2.85 to 3.69 sigma and met 5 sigma at ff_hot (5.02), with the pair
+current at about 1.5 times that of 3.26 and the detector at 492 uA. At ss_hot, seed 2, 5 sigma
+needs the noise at ``det`` to fall from 428 to 298 uV, about twice the pair current again,
+which is beyond the detector's 1 mW, while the residual offset of 0.9 to 1.1 mV on that seed is
+held by the preamplifier's gain near 3. Seeds 2, 11, 15 and 7 stay under 5 sigma at ss_hot. The
+three attempts of 3.27 show the row out of reach within 1 mW with this detector and comparator.
 
 Nominal. The row is not out of reach. The search turns on the flat step from code 35 to 36 (8.8),
 which the bottom-plate tracks of adjacent bits leave in the drawn ``cap_dac``, where they run
