@@ -455,7 +455,7 @@ made them. All are schematic simulations unless stated.
 
 The detector is a pair of weak-inversion NMOS squarers on the LNA drains, one for each range, AC
 coupled with 4.6 Mohm gate bias. Both pairs always conduct, and ``range`` steers their
-cascoded currents either into a 2.7 kohm load at ``det`` or to vdd, so ``det`` falls as the
+cascoded currents either into a 1.8 kohm load at ``det`` or to vdd, so ``det`` falls as the
 residual grows. The comparator buffers ``det`` with a source follower, stores the preamplifier
 offset on 2 pF in unity feedback during ``az``, and decides with a second gain stage, a
 StrongARM latch and an SR latch. The table below gives the main sizes as they stand.
@@ -464,11 +464,11 @@ StrongARM latch and an SR latch. The table below gives the main sizes as they st
 Element                             Value
 =================================== =============================================
 detector bias                       75 uA from ``bias``
-low-range pair                      2 x 96 um, L 0.15, about 225 uA at tt
-coupling, low range                 1 pF, 0.91 of the drain swing at the gate
-high-range attenuator               27 fF into 25 fF and the gate, about 9 dB
+low-range pair                      2 x 144 um, L 0.15, about 300 uA at tt
+coupling, low range                 1.5 pF, 0.91 of the drain swing at the gate
+high-range attenuator               40 fF into 37 fF and the gate, about 9 dB
 gate bias                           4.6 Mohm from a filtered bias node
-load and filter at ``det``          2.7 kohm and 0.6 pF, tau near 2 ns at tt
+load and filter at ``det``          1.8 kohm and 0.9 pF, tau near 2 ns at tt
 cascode gate ``casc``               two thirds of vdd, held by 4 pF
 input followers                     2 x 40 um, 100 uA each
 storage capacitors                  1 pF each side
@@ -896,7 +896,9 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    dB above the stretch limit (``signoff sim signoff/becanto.toml iip3 --corner ff_cold``). The
    ``rank`` bench beyond two seeds at tt, ss_cold and ff_cold, the ``cancel`` bench at ss_cold,
    ff_cold and ff_hot, ``iip3`` at the other corners, and the ``model``, ``canceller`` and
-   ``startup`` benches were not run on M2.
+   ``startup`` benches were not run on M2. M2 is the design in the cells: it holds every row that
+   was run, but it leaves the noise figure at ss_hot with no margin and takes 2.2 dB of the stretch
+   IIP3 at ff_cold.
 
    Out of reach. At ss_hot, seed 2, M2 leaves 478 uV of decision noise and 0.90 mV of offset
    referred to ``det``, so 5 sigma needs a 3.29 mV step against 2.73 mV. Holding the step, it needs
