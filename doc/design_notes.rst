@@ -812,8 +812,8 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    no change in the detector moves it. On the same seed the low-range step at ff_hot was 2.65 mV
    against 592 uV of decision noise, of which 544 uV is the noise at ``det``. Three quarters of the
    noise power at ``det`` is the channel noise of the low-range pair (``xm1``, ``xm2``), 5% that of
-   the load, 3.5% the LNA and 3% the cascode (scratch ``.noise`` at ff_hot, seed 2, each device's
-   spectrum weighted as in 3.20).
+   the load, about 9% that of the LNA's devices and 3% that of the cascode (scratch ``.noise`` at
+   ff_hot, seed 2, each device's spectrum weighted as in 3.20).
 
    In weak inversion a pair's step is its current times (a / n Ut)^2 / 4 for a gate amplitude a,
    and its noise at ``det`` goes as the square root of its current times the load over the
@@ -889,16 +889,17 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    signoff/becanto.toml rx -j 2``; S11 -11.22 dB at ff_cold, penalty 1.94 dB at ff_hot). The
    ``stability`` bench gave mu of at least 1.0279 (ss_hot) and an autozero phase margin from 97.1
    degrees (ss_cold) to 112.85 (``signoff sim signoff/becanto.toml stability``). The ``cancel``
-   bench gave 28.69 dB at tt and 18.38 dB at ss_hot against 23.58 and 18.28 dB, 11.63 mW of supply
+   bench gave 28.69 dB at tt, 18.38 dB at ss_hot and 24.32 to 24.75 dB at the other three corners,
+   against 23.58 dB at tt and 18.28 dB at ss_hot in the clean-clone run. It gave 11.63 mW of supply
    power at tt against 11.52 mW, the model within 1.02 dB of the transistors at tt against 0.14 dB,
-   and a held-code fit ratio of 0.036 against 0.013 (``signoff sim signoff/becanto.toml cancel
-   --corner tt,ss_hot -j 2``). The ``iip3`` bench gave -9.43 dBm at ff_cold against -7.21 dBm, 0.57
-   dB above the stretch limit (``signoff sim signoff/becanto.toml iip3 --corner ff_cold``). The
-   ``rank`` bench beyond two seeds at tt, ss_cold and ff_cold, the ``cancel`` bench at ss_cold,
-   ff_cold and ff_hot, ``iip3`` at the other corners, and the ``model``, ``canceller`` and
-   ``startup`` benches were not run on M2. M2 is the design in the cells: it holds every row that
-   was run, but it leaves the noise figure at ss_hot with no margin and takes 2.2 dB of the stretch
-   IIP3 at ff_cold.
+   and a held-code fit ratio of at most 0.051 (``signoff sim signoff/becanto.toml cancel --corner
+   tt,ss_hot -j 2`` and ``--corner ss_cold,ff_cold,ff_hot -j 3``). The ``iip3`` bench gave -9.43
+   dBm at ff_cold and -7.59 dBm at tt, against -7.21 and -6.33 dBm, so the stretch row keeps 0.57
+   dB (``signoff sim signoff/becanto.toml iip3 --corner ff_cold`` and ``--corner
+   tt,ss_cold,ss_hot,ff_hot -j 3``). The ``rank`` bench beyond two seeds at tt, ss_cold and
+   ff_cold, and the ``model``, ``canceller`` and ``startup`` benches were not run on M2. M2 is the
+   design in the cells: it holds every row that was run, but it leaves the noise figure at ss_hot
+   with no margin and takes 2.2 dB of the stretch IIP3 at ff_cold.
 
    Out of reach. At ss_hot, seed 2, M2 leaves 478 uV of decision noise and 0.90 mV of offset
    referred to ``det``, so 5 sigma needs a 3.29 mV step against 2.73 mV. Holding the step, it needs
