@@ -57,53 +57,53 @@ xrb4  bias    gh2     vss  sky130_fd_pr__res_high_po   w=0.35  l=5000
 * ----------------------------------------------------------------------------
 * Low-range pair
 * ----------------------------------------------------------------------------
-* 1.5 pF, couples 0.91 of the drain swing with the pair's 0.15 pF of gate,
-* and loads each drain with about 136 fF
-xcl1  dp      gl1     sky130_fd_pr__cap_mim_m3_1  w=27.39  l=27.39
-* 1.5 pF, matches xcl1
-xcl2  dn      gl2     sky130_fd_pr__cap_mim_m3_1  w=27.39  l=27.39
-* 144 um, about 150 uA near weak inversion
-xm1   dl      gl1     sl   vss  sky130_fd_pr__nfet_01v8  w=144  l=0.15  nf=24
-+     ad=20.88  as=20.88  pd=157.92 ps=157.92
-* 144 um, separate instance, matches xm1
-xm2   dl      gl2     sl   vss  sky130_fd_pr__nfet_01v8  w=144  l=0.15  nf=24
-+     ad=20.88  as=20.88  pd=157.92 ps=157.92
-* 180 um, under 4 ohm, so its channel noise at the common source stays
+* 1 pF, couples 0.91 of the drain swing with the pair's 0.1 pF of gate,
+* and loads each drain with about 90 fF
+xcl1  dp      gl1     sky130_fd_pr__cap_mim_m3_1  w=22.36  l=22.36
+* 1 pF, matches xcl1
+xcl2  dn      gl2     sky130_fd_pr__cap_mim_m3_1  w=22.36  l=22.36
+* 96 um, about 110 uA near weak inversion
+xm1   dl      gl1     sl   vss  sky130_fd_pr__nfet_01v8  w=96  l=0.15  nf=16
++     ad=13.92  as=13.92  pd=105.28  ps=105.28
+* 96 um, separate instance, matches xm1
+xm2   dl      gl2     sl   vss  sky130_fd_pr__nfet_01v8  w=96  l=0.15  nf=16
++     ad=13.92  as=13.92  pd=105.28  ps=105.28
+* 120 um, under 5 ohm, so its channel noise at the common source stays
 * well below the pair's
-xtl   sl      ent     vss  vss  sky130_fd_pr__nfet_01v8  w=180  l=0.15  nf=36
-+     ad=26.1   as=26.1   pd=200.88 ps=200.88
+xtl   sl      ent     vss  vss  sky130_fd_pr__nfet_01v8  w=120  l=0.15  nf=24
++     ad=17.4   as=17.4   pd=133.92  ps=133.92
 * ----------------------------------------------------------------------------
 * High-range pair
 * ----------------------------------------------------------------------------
-* 40 fF into 37 fF and the gate, 9 dB below the low range
-xch1  dp      gh1     sky130_fd_pr__cap_mim_m3_1  w=4.5   l=4.5
-* 40 fF, matches xch1
-xch2  dn      gh2     sky130_fd_pr__cap_mim_m3_1  w=4.5   l=4.5
-* 37 fF, lower leg of the attenuator
-xcs1  gh1     vss     sky130_fd_pr__cap_mim_m3_1  w=4.33  l=4.33
-* 37 fF, matches xcs1
-xcs2  gh2     vss     sky130_fd_pr__cap_mim_m3_1  w=4.33  l=4.33
-* 54 um, same current density as the low-range pair
-xm3   dh      gh1     sh   vss  sky130_fd_pr__nfet_01v8  w=54  l=0.15  nf=9
-+     ad=7.83   as=7.83   pd=59.22  ps=59.22
-* 54 um, separate instance, matches xm3
-xm4   dh      gh2     sh   vss  sky130_fd_pr__nfet_01v8  w=54  l=0.15  nf=9
-+     ad=7.83   as=7.83   pd=59.22  ps=59.22
-* 30 um, own tail so the other pair's rectified current cannot move sh
-xth   sh      ent     vss  vss  sky130_fd_pr__nfet_01v8  w=30  l=0.15  nf=6
-+     ad=4.35   as=4.35   pd=33.48  ps=33.48
+* 27 fF into 25 fF and the gate, 9 dB below the low range
+xch1  dp      gh1     sky130_fd_pr__cap_mim_m3_1  w=3.67  l=3.67
+* 27 fF, matches xch1
+xch2  dn      gh2     sky130_fd_pr__cap_mim_m3_1  w=3.67  l=3.67
+* 25 fF, lower leg of the attenuator
+xcs1  gh1     vss     sky130_fd_pr__cap_mim_m3_1  w=3.54  l=3.54
+* 25 fF, matches xcs1
+xcs2  gh2     vss     sky130_fd_pr__cap_mim_m3_1  w=3.54  l=3.54
+* 36 um, same current density as the low-range pair
+xm3   dh      gh1     sh   vss  sky130_fd_pr__nfet_01v8  w=36  l=0.15  nf=6
++     ad=5.22   as=5.22   pd=39.48  ps=39.48
+* 36 um, separate instance, matches xm3
+xm4   dh      gh2     sh   vss  sky130_fd_pr__nfet_01v8  w=36  l=0.15  nf=6
++     ad=5.22   as=5.22   pd=39.48  ps=39.48
+* 20 um, own tail so the other pair's rectified current cannot move sh
+xth   sh      ent     vss  vss  sky130_fd_pr__nfet_01v8  w=20  l=0.15  nf=4
++     ad=2.9    as=2.9    pd=22.32  ps=22.32
 * ----------------------------------------------------------------------------
 * Cascodes and range steering
 * ----------------------------------------------------------------------------
 * Both pairs always conduct and range only steers their currents, so a range
 * change leaves every gate charge as it was. The cascodes keep the pair
 * drains still while the steering switches move.
-* 30 um, holds dl near 0.4 V
-xkl   cl      casc    dl   vss  sky130_fd_pr__nfet_01v8  w=30  l=0.15  nf=6
-+     ad=4.35   as=4.35   pd=33.48  ps=33.48
-* 15 um, holds dh near 0.4 V
-xkh   ch      casc    dh   vss  sky130_fd_pr__nfet_01v8  w=15  l=0.15  nf=3
-+     ad=2.17   as=2.17   pd=16.74  ps=16.74
+* 20 um, holds dl near 0.4 V
+xkl   cl      casc    dl   vss  sky130_fd_pr__nfet_01v8  w=20  l=0.15  nf=4
++     ad=2.9    as=2.9    pd=22.32  ps=22.32
+* 10 um, holds dh near 0.4 V
+xkh   ch      casc    dh   vss  sky130_fd_pr__nfet_01v8  w=10  l=0.15  nf=2
++     ad=1.45   as=1.45   pd=11.16  ps=11.16
 * 66 kohm, upper leg, cascode gate at two thirds of vdd
 xrc1  vdd     casc    vss  sky130_fd_pr__res_high_po   w=0.35  l=70
 * 131 kohm, lower leg
@@ -111,27 +111,27 @@ xrc2  casc    vss     vss  sky130_fd_pr__res_high_po   w=0.35  l=140
 * 4 pF, holds the cascode gate when det collapses under a strong tone, so
 * the drains do not drift back through the pair's gate-drain capacitance
 xcc   casc    vss     sky130_fd_pr__cap_mim_m3_1  w=44.7  l=44.7
-* 30 um, low-range current to the load
-xsl1  det     rangeb  cl   vss  sky130_fd_pr__nfet_01v8  w=30  l=0.15  nf=6
-+     ad=4.35   as=4.35   pd=33.48  ps=33.48
-* 30 um, low-range current to vdd in the high range
-xsl2  vdd     ranget  cl   vss  sky130_fd_pr__nfet_01v8  w=30  l=0.15  nf=6
-+     ad=4.35   as=4.35   pd=33.48  ps=33.48
-* 15 um, high-range current to the load
-xsh1  det     ranget  ch   vss  sky130_fd_pr__nfet_01v8  w=15  l=0.15  nf=3
-+     ad=2.17   as=2.17   pd=16.74  ps=16.74
-* 15 um, high-range current to vdd in the low range
-xsh2  vdd     rangeb  ch   vss  sky130_fd_pr__nfet_01v8  w=15  l=0.15  nf=3
-+     ad=2.17   as=2.17   pd=16.74  ps=16.74
+* 20 um, low-range current to the load
+xsl1  det     rangeb  cl   vss  sky130_fd_pr__nfet_01v8  w=20  l=0.15  nf=4
++     ad=2.9    as=2.9    pd=22.32  ps=22.32
+* 20 um, low-range current to vdd in the high range
+xsl2  vdd     ranget  cl   vss  sky130_fd_pr__nfet_01v8  w=20  l=0.15  nf=4
++     ad=2.9    as=2.9    pd=22.32  ps=22.32
+* 10 um, high-range current to the load
+xsh1  det     ranget  ch   vss  sky130_fd_pr__nfet_01v8  w=10  l=0.15  nf=2
++     ad=1.45   as=1.45   pd=11.16  ps=11.16
+* 10 um, high-range current to vdd in the low range
+xsh2  vdd     rangeb  ch   vss  sky130_fd_pr__nfet_01v8  w=10  l=0.15  nf=2
++     ad=1.45   as=1.45   pd=11.16  ps=11.16
 * ----------------------------------------------------------------------------
 * Load and output filter
 * ----------------------------------------------------------------------------
 * The steered current goes straight into a resistor. A PMOS mirror here
 * doubled the output noise for no gain in the step.
-* 1.8 kohm, det near 1.2 V with 300 uA in the low range
-xrd   vdd     det     vss  sky130_fd_pr__res_high_po   w=1.5   l=8.1
-* 0.9 pF, with xrd and the wiring tau is about 2 ns
-xcd   det     vss     sky130_fd_pr__cap_mim_m3_1  w=21.21  l=21.21
+* 2.7 kohm, det near 1.2 V with 225 uA in the low range
+xrd   vdd     det     vss  sky130_fd_pr__res_high_po   w=1     l=8.1
+* 0.6 pF, with xrd and the wiring tau is about 2 ns
+xcd   det     vss     sky130_fd_pr__cap_mim_m3_1  w=17.3  l=17.3
 * ----------------------------------------------------------------------------
 * Wire estimates
 * ----------------------------------------------------------------------------

@@ -455,7 +455,7 @@ made them. All are schematic simulations unless stated.
 
 The detector is a pair of weak-inversion NMOS squarers on the LNA drains, one for each range, AC
 coupled with 4.6 Mohm gate bias. Both pairs always conduct, and ``range`` steers their
-cascoded currents either into a 1.8 kohm load at ``det`` or to vdd, so ``det`` falls as the
+cascoded currents either into a 2.7 kohm load at ``det`` or to vdd, so ``det`` falls as the
 residual grows. The comparator buffers ``det`` with a source follower, stores the preamplifier
 offset on 2 pF in unity feedback during ``az``, and decides with a second gain stage, a
 StrongARM latch and an SR latch. The table below gives the main sizes as they stand.
@@ -464,11 +464,11 @@ StrongARM latch and an SR latch. The table below gives the main sizes as they st
 Element                             Value
 =================================== =============================================
 detector bias                       75 uA from ``bias``
-low-range pair                      2 x 144 um, L 0.15, about 300 uA at tt
-coupling, low range                 1.5 pF, 0.91 of the drain swing at the gate
-high-range attenuator               40 fF into 37 fF and the gate, about 9 dB
+low-range pair                      2 x 96 um, L 0.15, about 225 uA at tt
+coupling, low range                 1 pF, 0.91 of the drain swing at the gate
+high-range attenuator               27 fF into 25 fF and the gate, about 9 dB
 gate bias                           4.6 Mohm from a filtered bias node
-load and filter at ``det``          1.8 kohm and 0.9 pF, tau near 2 ns at tt
+load and filter at ``det``          2.7 kohm and 0.6 pF, tau near 2 ns at tt
 cascode gate ``casc``               two thirds of vdd, held by 4 pF
 input followers                     2 x 40 um, 100 uA each
 storage capacitors                  1 pF each side
@@ -897,9 +897,11 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    dBm at ff_cold and -7.59 dBm at tt, against -7.21 and -6.33 dBm, so the stretch row keeps 0.57
    dB (``signoff sim signoff/becanto.toml iip3 --corner ff_cold`` and ``--corner
    tt,ss_cold,ss_hot,ff_hot -j 3``). The ``rank`` bench beyond two seeds at tt, ss_cold and
-   ff_cold, and the ``model``, ``canceller`` and ``startup`` benches were not run on M2. M2 is the
-   design in the cells: it holds every row that was run, but it leaves the noise figure at ss_hot
-   with no margin and takes 2.2 dB of the stretch IIP3 at ff_cold.
+   ff_cold, and the ``model``, ``canceller`` and ``startup`` benches were not run on M2. M2 holds
+   every row that was run, but it was not kept in the cells. It leaves the noise figure at
+   ss_hot 0.003 dB inside its limit before mismatch, it takes 2.2 dB of the stretch IIP3 at
+   ff_cold, and at ff_hot most of its gain in step comes from detuning the LNA tank toward the
+   transmit tone at the cost of gain in the receive band. The detector in the cells is M0.
 
    Out of reach. At ss_hot, seed 2, M2 leaves 478 uV of decision noise and 0.90 mV of offset
    referred to ``det``, so 5 sigma needs a 3.29 mV step against 2.73 mV. Holding the step, it needs
@@ -916,6 +918,7 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    that the loads may drop for the PMOS autozero switches (3.15). Within 1 mW for the detector and
    the ``power`` row, the row is therefore out of reach at ss_hot with this detector and
    comparator.
+
 4. Benches
 ----------
 
@@ -1641,6 +1644,8 @@ needs the noise at ``det`` to fall from 428 to 298 uV, about twice the pair curr
 which is beyond the detector's 1 mW, while the residual offset of 0.9 to 1.1 mV on that seed is
 held by the preamplifier's gain near 3. Seeds 2, 11, 15 and 7 stay under 5 sigma at ss_hot. The
 three attempts of 3.27 show the row out of reach within 1 mW with this detector and comparator.
+M2 was not kept, because it leaves no margin on the noise figure at ss_hot, so the detector in
+the cells is that of 3.26 and its figure is the one in the table.
 
 Nominal. The row is not out of reach. The search turns on the flat step from code 35 to 36
 (8.8), which the bottom-plate tracks of adjacent bits leave in the drawn ``cap_dac``, where
