@@ -375,13 +375,7 @@ module logic_tb;
         best_code(best_i, best_q, best_watt);
         model.load_power_at(0, 0, open_watt);
 
-        steps = count;
-        warm  = is_warm;
-        @(posedge clk);
-        #3 en = 1;
-        follow_search(is_warm, start_i, start_q, count, name, mismatches);
-        final_i = code_i();
-        final_q = code_q();
+        run_search(name, is_warm, start_i, start_q, count, mismatches);
         model.load_power(watt);
 
         $display("     %s: final %0d %0d, best %0d %0d, %.1f dB at the final code, %.1f dB at the best",
@@ -394,12 +388,9 @@ module logic_tb;
         judge_monitors(name);
     endtask
 
-    // A search too short to reach the best code, judged on its steps alone
-    task automatic short_case(input string name, input bit is_warm, input int start_i, input int start_q,
-                              input int count);
-        int mismatches;
-
-        clear_monitors();
+    // One search from the start of en to done, checked step by step
+    task automatic run_search(input string name, input bit is_warm, input int start_i, input int start_q,
+                              input int count, output int mismatches);
         steps = count;
         warm  = is_warm;
         @(posedge clk);
@@ -407,6 +398,15 @@ module logic_tb;
         follow_search(is_warm, start_i, start_q, count, name, mismatches);
         final_i = code_i();
         final_q = code_q();
+    endtask
+
+    // A search too short to reach the best code, judged on its steps alone
+    task automatic short_case(input string name, input bit is_warm, input int start_i, input int start_q,
+                              input int count);
+        int mismatches;
+
+        clear_monitors();
+        run_search(name, is_warm, start_i, start_q, count, mismatches);
         $display("     %s: final %0d %0d after %0d steps", name, final_i, final_q, count);
         check(mismatches == 0, {name, ": every step as the reference"});
         judge_monitors(name);
