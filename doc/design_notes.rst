@@ -1308,8 +1308,7 @@ cold start of 80 to 84 steps    the range changes only with the four steps of th
    tt -j 2``, extracted ``lna_core``, ``cap_dac`` and ``reverser``). That run had the first form
    of the fix, and the final logic, run in Icarus on the run's fitted parameters, gives the same
    4680 results, as a cold start of 150 steps changes range at step 80 in both. Neither worst
-   search is changed by the fix. The fitted parameters of that run, searched again
-   in Icarus with the logic before the fix, show 39 of the 4680 searches changed: 38 gained, by
+   search is changed by the fix. The fitted parameters of that run, searched again in Icarus with the logic before the fix, show 39 of the 4680 searches changed: 38 gained, by
    up to 18.8 dB (-6 dB, 78 degrees, 20.1 to 38.9 dB), and one lost 0.57 dB (-6 dB, 81 degrees,
    26.9 to 26.3 dB). At the nominal amplitude 40 of 360 phases end under 19 dB, against 41.
 
@@ -1320,12 +1319,15 @@ cold start of 80 to 84 steps    the range changes only with the four steps of th
    clock 24 held 2.2e-7 W, came out worse as well, so Q stepped back to -1. At that strobe ``det``
    stood 2.3 mV above its level at the end of the autozero, where a rise of 2.8 mV had been ranked
    better at step 11 (Q 1 to 0). It had fallen 8.3 mV at the crossing step, though, and drifted
-   down a further 2.5 mV before the last step. The wrong decision is therefore in the comparator's analog path
-   after a large step, not in the logic. Its cause was not established in this run. A slow
+   down a further 2.5 mV before the last step. The wrong decision is therefore in the
+   comparator's analog path after a large step, not in the logic. Its cause was not established in this run. A slow
    settling of the stored level after the 8.3 mV fall, as in 3.22, is one candidate. The
    real-number model has no such memory, which is why the ``model`` bench does not show it. A
    first ``cancel`` run used the logic image that ``make all`` had built before the change, so it
-   ran the old logic (same 23.58 dB, Q through -1 to -2 and back) and is not counted.
+   ran the old logic (same 23.58 dB, Q through -1 to -2 and back) and is not counted. At the
+   other four corners the fix left the figures of the clean-clone run unchanged: 18.28 dB at
+   ss_hot, 24.29 dB at ss_cold, 28.22 dB at ff_hot and 24.95 dB at ff_cold (``signoff sim
+   signoff/becanto.toml cancel --corner ss_hot,ss_cold,ff_hot,ff_cold -j 4``).
 
 8. Model
 --------
