@@ -147,7 +147,7 @@ ff_cold   ff        1.98 V   -40 C    low          low
 ff_hot    ff        1.98 V   85 C     low          low
 ========= ========= ======== ======== ============ ============
 
-Figures come from the clean-clone run of ``make check`` on commit 3ab6a74, on the extracted
+Figures come from the clean-clone run of ``make check`` on commit 7db6556, on the extracted
 core, with the cells that are not drawn on their schematics. Model figures come from the
 ``model`` bench of the same run. Schematic figures of the same cells were not run, and the
 design notes give those of the design before layout (2.10). The tables below give the figure at
@@ -163,7 +163,7 @@ Suppression at the worst of 16 leakage phases,       >= 18 dB    23.58 dB    18.
 whole circuit with the search logic
 Model, search from reset, every phase, -6 to +6 dB   >= 19 dB    4.35 dB     2.52 dB, ss_hot          ``model``
 Model, search from reset, every phase at -23 dBm     >= 19 dB    8.83 dB     --                       ``model``
-Model against transistors at the held code           <= 2 dB     0.14 dB     --                       ``cancel``
+Model against transistors at the held code           <= 2 dB     0.138 dB    --                       ``cancel``
 Model fit, vector error near each trim               <= 1 %      0.26 %      0.49 %, ff_hot           ``model``
 Supply power at 1.8 V                                <= 12 mW    11.52 mW    --                       ``cancel``
 Model fit at the held code over the residual there   <= 0.2      0.013       --                       ``cancel``
@@ -211,8 +211,8 @@ The search logic is given below (no analog corner).
 Figure                                               Limit       Result                                   Bench
 ==================================================== =========== ======================================== ============
 Failed checks of the logic bench and reset test      0           0                                        ``logic``
-Setup slack after routing, 50 MHz, 5% derate         >= 0 ns     0.343 ns                                 ``flow``
-Hold slack after routing                             >= 0 ns     0.101 ns                                 ``flow``
+Setup slack after routing, 50 MHz, 5% derate         >= 0 ns     0.516 ns                                 ``flow``
+Hold slack after routing                             >= 0 ns     0.116 ns                                 ``flow``
 Routing and DRC violations                           0           0                                        ``flow``
 ==================================================== =========== ======================================== ============
 
@@ -247,9 +247,9 @@ configuration (``signoff run signoff/CELL.toml``, extracted).
 ============ ======= ======= ============ ========================================== ============
 Cell         DRC     LVS     Area         Row                                        Worst
 ============ ======= ======= ============ ========================================== ============
-lna_core     0       match   6700 um^2    gain at 2.14 GHz, canceller at code 0       12.90 dB, ff_hot
-reverser     0       match   2084 um^2    suppression at the trimmed code (``trim``)  38.4 dB, tt
-cap_dac      0       match   27216 um^2   suppression at the trimmed code (``trim``)  33.5 dB, ff_cold
+lna_core     0       match   6700 um^2    gain at 2.14 GHz, canceller at code 0       13.42 dB, ss_hot
+reverser     0       match   2084 um^2    suppression at the trimmed code (``trim``)  35.4 dB, ff_cold
+cap_dac      0       match   27216 um^2   suppression at the trimmed code (``trim``)  34.4 dB, ff_hot
 ============ ======= ======= ============ ========================================== ============
 
 .. image:: lna_core.png

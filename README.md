@@ -28,7 +28,7 @@ Icarus Verilog.
 ## Results
 
 The table gives the figures of the design as it stands, from the clean-clone CI run of commit
-3ab6a74 (`signoff run signoff/becanto.toml` as `make check` runs it). `lna_core`, `reverser`
+7db6556 (`signoff run signoff/becanto.toml` as `make check` runs it). `lna_core`, `reverser`
 and `cap_dac` are simulated from their Magic extraction (capacitance only, parallel fingers and
 units merged by `make extracted`) and every other cell from its schematic. Model figures come
 from the `model` bench of the same run, fitted to that netlist. Each worst case is taken over
@@ -41,7 +41,7 @@ figure into `build/signoff/becanto/spec/table.md`.
 | Suppression of the -23 dBm leakage at the worst of 16 phases, whole circuit with the search logic | at least 18 dB | 23.58 dB | 18.28 dB, ss_hot | `cancel` | met |
 | Model: search from reset, worst over every phase and -6 to +6 dB | at least 19 dB | 4.35 dB | 2.52 dB, ss_hot | `model` | unmet, listed |
 | Model: search from reset at -23 dBm, worst phase (project row, tt) | at least 19 dB | 8.83 dB |  | `model` | unmet, listed |
-| Model against transistors at the cancel bench's held code (tt) | at most 2 dB | 0.14 dB |  | `cancel` | met |
+| Model against transistors at the cancel bench's held code (tt) | at most 2 dB | 0.138 dB |  | `cancel` | met |
 | Vector error of the cancel bench's fit at its held code, over the residual there (project row, tt) | at most 0.2 | 0.013 |  | `cancel` | met |
 | Model: vector error of the fit on the held-out codes about each quadrant's trim (project row) | at most 1% | 0.26 % | 0.49 %, ff_hot | `model` | met |
 | Supply power at 1.8 V | at most 12 mW | 11.52 mW |  | `cancel` | met |
@@ -123,14 +123,13 @@ extracted netlist.
 
 | Cell | DRC errors | LVS | Area | Figure | tt | Worst corner | Run time |
 |---|---|---|---|---|---|---|---|
-| `lna_core` | 0 | match | 6700 um^2 | gain, canceller at code 0 (`lna`) | 14.79 dB | 12.90 dB, ff_hot | 57 s |
-| `reverser` | 0 | match | 2084 um^2 | suppression at the trimmed code (`trim`) | 38.4 dB | 38.4 dB, tt | 1 min 45 s |
-| `cap_dac` | 0 | match | 27216 um^2 | suppression at the trimmed code (`trim`) | 34.4 dB | 33.5 dB, ff_cold | 3 min 15 s |
+| `lna_core` | 0 | match | 6700 um^2 | gain, canceller at code 0 (`lna`) | 14.87 dB | 13.42 dB, ss_hot | 25 s |
+| `reverser` | 0 | match | 2084 um^2 | suppression at the trimmed code (`trim`) | 40.5 dB | 35.4 dB, ff_cold | 49 s |
+| `cap_dac` | 0 | match | 27216 um^2 | suppression at the trimmed code (`trim`) | 47.6 dB | 34.4 dB, ff_hot | 1 min 13 s |
 
-The `trim` figure is the worse of the two opposite-sign quadrants. Every row is with L3 at
-5.2 nH and the drain tank without its tuning capacitor; at ss_hot the trimmed codes of `cap_dac` are 54 and -58, inside the
-range. Run times are those of a whole `signoff run`, with one core for `lna_core` and the
-default cores for the others.
+The `trim` figure is the worse of the two opposite-sign quadrants. The figures are from the
+clean-clone run of `make check` on commit 7db6556, with L3 at 5.0 nH and the LNA bias loop. Run
+times are the sum of the check times that `signoff run` prints.
 
 ![lna_core](doc/lna_core.png)
 ![reverser](doc/reverser.png)
@@ -157,15 +156,15 @@ The table gives the figures of the logic, from `signoff sim signoff/becanto.toml
 | Figure | Limit | Result | Bench | Status |
 |---|---|---|---|---|
 | Failed checks of the logic bench against the model | 0 | 0 | `logic` | met |
-| Worst setup slack after routing, slow and fast corners, 5% derate, 50 MHz | at least 0 ns | 0.343 ns, slow | `flow` | met |
-| Worst hold slack after routing | at least 0 ns | 0.101 ns, fast | `flow` | met |
+| Worst setup slack after routing, slow and fast corners, 5% derate, 50 MHz | at least 0 ns | 0.516 ns, slow | `flow` | met |
+| Worst hold slack after routing | at least 0 ns | 0.116 ns, fast | `flow` | met |
 | Routing and DRC violations of the routed logic | 0 | 0 | `flow` | met |
 
 The logic bench runs the logic against the real-number model with its typical values in Icarus
 Verilog. A reference in the testbench follows every step, and each search long enough to reach
 it must end within 1 dB of the model's best code or below -45 dBm at the antenna port. The flow is the stock OpenROAD flow, configured in
-`flow/` and run in the bench's own folder. It took 8.2 minutes in the clean-clone run of `make check` on
-commit 189f287, which gave the slacks above.
+`flow/` and run in the bench's own folder. It took about 6 minutes in the clean-clone run of `make check`
+on commit 7db6556, which gave the slacks above.
 
 ## Use
 
