@@ -412,6 +412,33 @@ module logic_tb;
         judge_monitors(name);
     endtask
 
+    // Warm starts at the best code of a phase where the axis (0 for I, 1 for
+    // Q) sits at 0 and -1 is worse, for first to last steps. From the best
+    // code the axis turns at +1, returns to 0 and crosses to -1 on its last
+    // step (at the end of the search or one step before it) or on the step
+    // before its last.
+    task automatic crossing_cases(input int axis, input int first, input int last);
+        string label;
+        real   phase, penalty;
+        int    cross_i, cross_q, start_i, start_q;
+
+        label = axis == 0 ? "I" : "Q";
+        phase_for_crossing(0.0, axis, phase, cross_i, cross_q, penalty);
+        check(penalty > 1.0, $sformatf("crossing at the end: %s -1 leaves %.1f dB more than %s 0 at %.0f degrees",
+                                       label, penalty, label, phase));
+        leak(0.0, phase);
+        start_i = axis == 0 ? 0 : cross_i;
+        start_q = axis == 0 ? cross_q : 0;
+        for (int count = first; count <= last; count++) begin
+            init_i = start_i;
+            init_q = start_q;
+            search_case($sformatf("crossing at the end, %s, %0d steps", label, count), 1, start_i, start_q, count);
+            check((axis == 0 ? final_i : final_q) == 0,
+                  $sformatf("crossing at the end, %s, %0d steps: %s held at 0, not at -1", label, count, label));
+            stop_search();
+        end
+    endtask
+
     task automatic judge_monitors(input string name);
         check(unknown_outputs == 0, {name, ": no unknown output"});
         check(moved_in_window == 0 && overlaps == 0, {name, ": codes still during az and strobe, which never overlap"});
@@ -428,8 +455,8 @@ module logic_tb;
     // Cases
     // ------------------------------------------------------------------------
 
-    real phase, phase_pn, phase_np, phase_nn, penalty;
-    int  depth, cross_i, cross_q;
+    real phase, phase_pn, phase_np, phase_nn;
+    int  depth;
 
     initial begin
         // Reset with every other input unknown: nothing unknown may come out.
@@ -555,33 +582,9 @@ module logic_tb;
         search_case("cold start after reset", 0, 0, 0, 150);
         stop_search();
 
-        // Step of an axis from 0 to -1 into a larger residual. From the best
-        // code the axis turns at +1, returns to 0 and crosses to -1 on its
-        // last step (at the end of the search or one step before it) or on
-        // the step before its last.
-        phase_for_crossing(0.0, 1, phase, cross_i, cross_q, penalty);
-        check(penalty > 1.0, $sformatf("crossing at the end: Q -1 leaves %.1f dB more than Q 0 at %.0f degrees",
-                                       penalty, phase));
-        leak(0.0, phase);
-        for (int count = 6; count <= 9; count++) begin
-            init_i = cross_i;
-            init_q = 0;
-            search_case($sformatf("crossing at the end, Q, %0d steps", count), 1, cross_i, 0, count);
-            check(final_q == 0, $sformatf("crossing at the end, Q, %0d steps: Q held at 0, not at -1", count));
-            stop_search();
-        end
-
-        phase_for_crossing(0.0, 0, phase, cross_i, cross_q, penalty);
-        check(penalty > 1.0, $sformatf("crossing at the end: I -1 leaves %.1f dB more than I 0 at %.0f degrees",
-                                       penalty, phase));
-        leak(0.0, phase);
-        for (int count = 5; count <= 8; count++) begin
-            init_i = 0;
-            init_q = cross_q;
-            search_case($sformatf("crossing at the end, I, %0d steps", count), 1, 0, cross_q, count);
-            check(final_i == 0, $sformatf("crossing at the end, I, %0d steps: I held at 0, not at -1", count));
-            stop_search();
-        end
+        // Crossing from 0 to -1 on the last steps of an axis
+        crossing_cases(1, 6, 9);
+        crossing_cases(0, 5, 8);
 
         // Range change after step 80 only with the whole tail to follow
         leak(0.0, phase_nn);
