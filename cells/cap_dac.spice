@@ -108,27 +108,29 @@ xcr      ref    vss    sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=63  $ matches th
 * ----------------------------------------------------------------------------
 * An on unit reaches vss only through top and its load, which at full scale
 * carries about half of in, so a bare unit to vss would load in twice as much.
-* Each dummy unit is therefore two units in series, which holds the input
-* within about 0.2 pF from code 0 to 63. The bleeds give the middle nodes a DC
-* path and add under 0.1 ohm in series terms.
+* Each dummy is therefore two plates in series, each of the area of its bit's
+* units (2 fF/um^2 on the drawn side plus 0.15 um), which holds the input
+* within about 0.2 pF from code 0 to 63. A dummy sits beside its own switch,
+* outside the array, so no dummy wire runs beside another bit's. The bleeds
+* give the middle nodes a DC path and add under 0.1 ohm in series terms.
 
-xcd0a    dmid0 dum0   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=1   $ bit 0 dummy, input side
-xcd0b    dmid0 vss    sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=1   $ bit 0 dummy, stands for top's load
-xrd0     dmid0 vss    vss  sky130_fd_pr__res_high_po w=0.35 l=54  $ bleed, about 55 kohm
-xcd1a    dmid1 dum1   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=2   $ bit 1 dummy, input side
-xcd1b    dmid1 vss    sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=2   $ bit 1 dummy, stands for top's load
-xrd1     dmid1 vss    vss  sky130_fd_pr__res_high_po w=0.35 l=54  $ bleed, about 55 kohm
-xcd2a    dmid2 dum2   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=4   $ bit 2 dummy, input side
-xcd2b    dmid2 vss    sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=4   $ bit 2 dummy, stands for top's load
-xrd2     dmid2 vss    vss  sky130_fd_pr__res_high_po w=0.35 l=54  $ bleed, about 55 kohm
-xcd3a    dmid3 dum3   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=8   $ bit 3 dummy, input side
-xcd3b    dmid3 vss    sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=8   $ bit 3 dummy, stands for top's load
-xrd3     dmid3 vss    vss  sky130_fd_pr__res_high_po w=0.35 l=54  $ bleed, about 55 kohm
-xcd4a    dmid4 dum4   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=16  $ bit 4 dummy, input side
-xcd4b    dmid4 vss    sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=16  $ bit 4 dummy, stands for top's load
-xrd4     dmid4 vss    vss  sky130_fd_pr__res_high_po w=0.35 l=54  $ bleed, about 55 kohm
-xcd5a    dmid5 dum5   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=32  $ bit 5 dummy, input side
-xcd5b    dmid5 vss    sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 m=32  $ bit 5 dummy, stands for top's load
-xrd5     dmid5 vss    vss  sky130_fd_pr__res_high_po w=0.35 l=54  $ bleed, about 55 kohm
+xcd0a    dmid0 dum0   sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ bit 0 dummy, input side, 21 fF against 1 units of 21 fF
+xcd0b    dmid0 vss    sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1  $ bit 0 dummy, stands for top's load
+xrd0     dmid0 vss    vss  sky130_fd_pr__res_xhigh_po w=0.35 l=9  $ bleed, about 53 kohm
+xcd1a    dmid1 dum1   sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45  $ bit 1 dummy, input side, 42 fF against 2 units of 42 fF
+xcd1b    dmid1 vss    sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45  $ bit 1 dummy, stands for top's load
+xrd1     dmid1 vss    vss  sky130_fd_pr__res_xhigh_po w=0.35 l=9  $ bleed, about 53 kohm
+xcd2a    dmid2 dum2   sky130_fd_pr__cap_mim_m3_1 w=6.35 l=6.35  $ bit 2 dummy, input side, 84 fF against 4 units of 84 fF
+xcd2b    dmid2 vss    sky130_fd_pr__cap_mim_m3_1 w=6.35 l=6.35  $ bit 2 dummy, stands for top's load
+xrd2     dmid2 vss    vss  sky130_fd_pr__res_xhigh_po w=0.35 l=9  $ bleed, about 53 kohm
+xcd3a    dmid3 dum3   sky130_fd_pr__cap_mim_m3_1 w=9.04 l=9.04  $ bit 3 dummy, input side, 169 fF against 8 units of 169 fF
+xcd3b    dmid3 vss    sky130_fd_pr__cap_mim_m3_1 w=9.04 l=9.04  $ bit 3 dummy, stands for top's load
+xrd3     dmid3 vss    vss  sky130_fd_pr__res_xhigh_po w=0.35 l=9  $ bleed, about 53 kohm
+xcd4a    dmid4 dum4   sky130_fd_pr__cap_mim_m3_1 w=12.85 l=12.85  $ bit 4 dummy, input side, 338 fF against 16 units of 338 fF
+xcd4b    dmid4 vss    sky130_fd_pr__cap_mim_m3_1 w=12.85 l=12.85  $ bit 4 dummy, stands for top's load
+xrd4     dmid4 vss    vss  sky130_fd_pr__res_xhigh_po w=0.35 l=9  $ bleed, about 53 kohm
+xcd5a    dmid5 dum5   sky130_fd_pr__cap_mim_m3_1 w=18.24 l=18.24  $ bit 5 dummy, input side, 676 fF against 32 units of 676 fF
+xcd5b    dmid5 vss    sky130_fd_pr__cap_mim_m3_1 w=18.24 l=18.24  $ bit 5 dummy, stands for top's load
+xrd5     dmid5 vss    vss  sky130_fd_pr__res_xhigh_po w=0.35 l=9  $ bleed, about 53 kohm
 
 .ends cap_dac

@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 * The divider input is the shunt capacitor of this arm, so no MIM is placed.
 
-xri   txin  iq_i  vss  sky130_fd_pr__res_high_po w=20 l=2.925 $ 65 ohm, x near 1.1 with the divider input
+xri   txin  iq_i  vss  sky130_fd_pr__res_high_po w=20 l=2.7787 $ 62 ohm, x near 1.05 with the divider input, for the I axis at ss_hot
 
 * ----------------------------------------------------------------------------
 * Quadrature highpass

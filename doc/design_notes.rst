@@ -1595,8 +1595,92 @@ decision noise                   ``.noise`` of the ``rank`` bench (estimate), ea
    where axes in quadrature would not.
 
    Any fix of the coupling must therefore come with drive to spare at ss_hot, and the carry at
-   47 needs dummies whose load follows the signal units bit by bit. Neither is made, and no
-   third attempt is recorded.
+   47 needs dummies whose load follows the signal units bit by bit. Attempt N2 (8.10) takes the
+   dummies out of the array.
+
+8.10 Load dummies beside their switches
+   Cause: the two halves of each load dummy sat in the mirrored outer rows of the array, so the
+   ``dum`` and ``dmid`` nets of every bit ran a metal3 spine and metal4 spine over the whole
+   height of the array beside those of the next bit, and coupled to them by 7 to 22 fF
+   (``dum1`` to ``dum2`` 22.2 fF, ``dmid2`` to ``dmid3`` 22.1 fF). A coupling between the
+   nets of two bits loads the divider input only while the two bits differ, so the input moved
+   by up to 3.4% from one code to the next (scratch AC of the transistors along I at Q 14, tt),
+   and single steps fell to 0.14 LSB (35 to 36) and 0.19 LSB (-51 to -52). By the extracted
+   capacitances, the dummies' wiring also differed from their own bits' wiring, by about 15 fF of
+   load on bit 1 and 11 fF on bit 3.
+
+   The diagnosis ran the ``model`` bench itself (its fit and the search of 8.7) at tt on copies
+   of the extracted core whose merged ``cap_dac`` netlist was edited, through the bench's
+   ``$SIGNOFF_NETLIST``; ``cancel`` ran the same way at ss_hot. These are scratch runs, not
+   layouts. The unedited copy gave the clean-clone figure again (8.83 dB).
+
+   ============================================= ========== ========== ==========
+   Netlist edit, extracted core                  Nominal,   Cancel,    AC optimum,
+                                                 tt         ss_hot     ss_hot
+   ============================================= ========== ========== ==========
+   none                                          8.83 dB    18.28 dB   19.85 dB
+   couplings between bits removed                19.73 dB   --         --
+   only those among the dummy nets removed       21.67 dB   --         --
+   only those among the bottom plates removed    21.09 dB   --         --
+   all couplings between bits at a quarter       21.16 dB   --         --
+   every parasitic of the dummy nets removed     26.72 dB   19.34 dB   20.96 dB
+   ============================================= ========== ========== ==========
+
+   Fix (attempt N2): each dummy is two MIM plates in series beside its own switches, each of
+   the area of its bit's units (w = 3.25 sqrt(n) - 0.15 um, so the kit's area law gives n units'
+   capacitance), with a 0.35 x 9 um xhigh_po bleed of about 53 kohm on the middle node. The
+   input plate's own metal4 strip takes the dummy wire, which runs back from the switches on
+   metal4 in its own band, and no dummy wire meets another bit's. The array keeps only the 63
+   signal and 63 reference units. The inter-bit couplings of the switched nets fell from 237 to
+   70 fF, all of it now between the bottom-plate tracks of the signal rows, and the dummies'
+   wiring to ground from 370 to 154 fF. DRC and LVS passed (``signoff run
+   signoff/cap_dac.toml --only drc,lvs``), and the area fell from 27216 to 19534 um^2.
+
+   The table gives each layout of N2 on the extracted core: ``model`` and ``cancel`` run as
+   above, on the merged extraction of each layout (``make extracted``). N2a kept a square grid
+   of 12 x 12 inner places, which spread the reference array over eight rows and added 35 fF
+   from ``ref`` to ground; N2b puts the reference array back in four rows on a grid of 8 rows of
+   16; N2c, not kept, took ``ref`` onto metal5 straps, which cut 7 fF to ground but added 4 fF
+   from ``ref`` to ``top`` and left the AC optimum where it was. The drive that the cancel row
+   needs at ss_hot then came from the RC arm of ``quad_split``, whose resistor (65 ohm) had
+   been sized with the earlier divider's load: the AC optimum at the worst phase is
+   20.72 dB at 0.92 of it, 20.25 dB at 0.95, 19.95 dB at 0.97 and 18.61 dB at 1.07.
+
+   ========= ================ ========== ========== ========== ========== =============
+   Attempt   Layout, RC arm   Nominal,   Cancel,    Cancel,    Model      Nominal with
+                              tt         ss_hot     tt         error, tt  the CR slip
+   ========= ================ ========== ========== ========== ========== =============
+   N0        in the array,    8.83 dB    18.28 dB   23.58 dB   0.14 dB    --
+             65 ohm
+   N2a       12 x 12, 65 ohm  22.56 dB   17.65 dB   35.77 dB   2.84 dB    19.92 dB
+   N2b       8 x 16, 65 ohm   25.49 dB   18.07 dB   --         --         --
+   N2c       N2b, ref on      25.70 dB   --         --         --         --
+             metal5
+   N2b, 0.92 60 ohm           19.82 dB   19.01 dB   33.31 dB   1.83 dB    21.00 dB
+   N2b, 0.95 62 ohm           22.33 dB   18.65 dB   37.16 dB   1.48 dB    18.71 dB
+   N2b, 0.97 63 ohm           27.84 dB   18.41 dB   33.19 dB   0.18 dB    19.01 dB
+   ========= ================ ========== ========== ========== ========== =============
+
+   The design takes N2b with the RC arm at 62 ohm. The cancel row at ss_hot, the
+   specification's row at its worst corner, gains 0.37 dB over N0 there and 0.24 dB over the arm
+   at 63 ohm, and the nominal row keeps 3.3 dB. At 60 ohm the cancel row gains more, but the
+   nominal row keeps 0.8 dB, and that figure moves by several dB between neighbouring designs,
+   because it is the worst of 360 searches that each end on one code. The worst nominal case at
+   62 ohm ends at I 51, Q -1 (90 degrees), beside the reverser crossing, as the one at 60 ohm
+   does (I -51, Q -1 at 266 degrees), where scratch AC of the transistors gives 19.7 dB at
+   Q -1, 34.8 dB at Q 0 and 47.0 dB at Q 1; the search in the model stops at Q -1 there. The planted slip in the CR arm of ``quad_split`` puts the nominal row at
+   18.71 dB with the arm at 62 ohm, 19.01 dB at 63 ohm and 21.00 dB at 60 ohm; the last column
+   is given so that the choice can be read beside it.
+
+   With the deeper null, the ``model_error`` row at tt compares the model with a held residual
+   near 37 dB below the leakage. AC and transient of the transistors then differ: at the held
+   code of N2a (I 2, Q 60, 157.45 degrees, scratch transient of the fixture with the codes held,
+   trapezoidal rule) the transient residual was 1.8 dB under AC at 2, 1 and 0.5 ps, and at a
+   tenth of both drives as at full drive, so neither the step nor the signal level sets it.
+   Probing the transmit path alone, the transient matched AC within 0.01% at ``txin`` and 0.11%
+   at the divider input, and fell 0.28% short across the divider output, after which the ratio
+   held through the reverser, L3 and the LNA. A 0.28% error in one of two nearly equal vectors
+   is 1.7 dB at a 37 dB null. Its cause inside ``cap_dac`` is not found.
 
 9. Rows not met
 ---------------

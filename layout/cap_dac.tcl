@@ -7,9 +7,13 @@
 # ----------------------------------------------------------------------------
 
 set bits        6
-set unit_side   3.1                      ;# signal, reference and dummy units
+set unit_side   3.1                      ;# signal and reference units
+set dummy_side  {3.1 4.45 6.35 9.04 12.85 18.24} ;# each half of a load dummy: the area of its bit's units
+set dummy_gap   2.0                      ;# between the two plates of a load dummy
 set bleed_w     0.35                     ;# xrd0 to xrd5
-set bleed_l     54
+set bleed_l     9
+set bleed_end   5.5                      ;# contact centre from the resistor centre
+set bleed_step  2.0
 set switch_w    {1.5 3 6 6 6 6}          ;# finger width of each bit's switches
 set switch_nf   {1 1 1 2 4 8}
 set driver_nw   {1 1 1 4 4 4}
@@ -19,11 +23,14 @@ set gate_l      0.15
 # ----------------------------------------------------------------------------
 # Floorplan (um)
 # ----------------------------------------------------------------------------
-# Units sit on an 18 x 18 grid: a ring of shorted dummies around 16 x 16
-# inner places. The pitch keeps unrelated metal3 1.34 um from every MIM
-# (capm.11).
+# Units sit on a grid of 10 rows of 18: a ring of shorted dummies around 8
+# rows of 16 inner places for the 63 signal and 63 reference units, so the
+# reference array fills the two rows on either side of the four signal rows
+# and its top tracks stay in four channels. The pitch keeps unrelated metal3
+# 1.34 um from every MIM (capm.11).
 
-set grid        18
+set rows        10
+set columns     18
 set pitch_x     6.4
 set track_top0  3.2                      ;# first metal3 top-plate track above a row
 set track_top_step 0.9
@@ -50,17 +57,16 @@ source [file join [file dirname [info script]] draw.tcl]
 # Inner places are taken in pairs that mirror through the centre, row by row
 # from the middle outwards, so every group has its centroid at the centre.
 # Whole rows go to one group where they can, which keeps each bottom-plate
-# net to one or two channels and its metal2 short. Odd groups pair up: bit 0
-# with the input half of its load dummy, and the last reference unit with the
-# other half.
+# net to one or two channels and its metal2 short. The odd groups pair up:
+# bit 0 with the last reference unit. The load dummies are not in the array
+# (see the bit slices).
 
 proc assign {} {
-    global grid bits
-    set inner [expr {$grid - 2}]
+    global rows columns bits
     set pairs {}
-    for {set row [expr {$inner / 2}]} {$row >= 1} {incr row -1} {
-        for {set col 1} {$col <= $inner} {incr col} {
-            lappend pairs [list $row $col [expr {$grid - 1 - $row}] [expr {$grid - 1 - $col}]]
+    for {set row [expr {($rows - 2) / 2}]} {$row >= 1} {incr row -1} {
+        for {set col 1} {$col <= $columns - 2} {incr col} {
+            lappend pairs [list $row $col [expr {$rows - 1 - $row}] [expr {$columns - 1 - $col}]]
         }
     }
 
@@ -71,13 +77,9 @@ proc assign {} {
     for {set bit [expr {$bits - 1}]} {$bit >= 1} {incr bit -1} {
         lappend groups [list sig$bit sig$bit [expr {1 << ($bit - 1)}]]
     }
-    lappend groups [list sig0 dia0 1]
+    lappend groups [list sig0 ref 1]
     set reference [expr {((1 << $bits) - 1) / 2}]
-    lappend groups [list ref ref $reference] [list ref dib0 1]
-    for {set bit [expr {$bits - 1}]} {$bit >= 1} {incr bit -1} {
-        set count [expr {1 << ($bit - 1)}]
-        lappend groups [list dia$bit dia$bit $count] [list dib$bit dib$bit $count]
-    }
+    lappend groups [list ref ref $reference]
 
     set sequence {}
     foreach group $groups {
@@ -92,22 +94,20 @@ proc assign {} {
         set kind($row,$col) $first
         set kind($mate_row,$mate_col) $second
     }
-    for {set i 0} {$i < $grid} {incr i} {
-        foreach place [list "0,$i" "[expr {$grid - 1}],$i" "$i,0" "$i,[expr {$grid - 1}]"] {
-            set kind($place) spare
-        }
+    for {set i 0} {$i < $columns} {incr i} {
+        foreach place [list "0,$i" "[expr {$rows - 1}],$i"] { set kind($place) spare }
+    }
+    for {set i 0} {$i < $rows} {incr i} {
+        foreach place [list "$i,0" "$i,[expr {$columns - 1}]"] { set kind($place) spare }
     }
     return [array get kind]
 }
 
-# Plate nets of each unit kind: top plate, bottom plate. A load dummy is two
-# units in series through dmid: dia on the switch side, dib to vss.
+# Plate nets of each unit kind: top plate, bottom plate.
 proc plates {kind} {
     set bit [string range $kind 3 end]
     switch -glob $kind {
         sig*  { return [list top bot$bit] }
-        dia*  { return [list dmid$bit dum$bit] }
-        dib*  { return [list dmid$bit vss] }
         ref   { return [list ref vss] }
         spare { return [list vss vss] }
     }
@@ -127,16 +127,14 @@ array set kind [assign]
 # Nets of the bottom-plate channel below each row
 set bottom_order [list vss]
 for {set bit 0} {$bit < $bits} {incr bit} { lappend bottom_order bot$bit }
-for {set bit 0} {$bit < $bits} {incr bit} { lappend bottom_order dum$bit }
 set top_order {vss ref}
-for {set bit 0} {$bit < $bits} {incr bit} { lappend top_order dmid$bit }
 
 # top has no metal3 track: it runs on metal5 straps over its own rows
 set track_order $top_order
-for {set row 0} {$row < $grid} {incr row} {
+for {set row 0} {$row < $rows} {incr row} {
     set bottoms {}
     set tops {}
-    for {set col 0} {$col < $grid} {incr col} {
+    for {set col 0} {$col < $columns} {incr col} {
         lassign [plates $kind($row,$col)] top_net bottom_net
         lappend tops $top_net
         lappend bottoms $bottom_net
@@ -151,7 +149,7 @@ proc top_edge {row} {
     return [expr {$track_top0 + $track_top_step * ([llength $row_top($row)] - 1) + 0.25}]
 }
 set row_y(0) 0.0
-for {set row 1} {$row < $grid} {incr row} {
+for {set row 1} {$row < $rows} {incr row} {
     set below [expr {$row - 1}]
     set row_y($row) [expr {$row_y($below) + [top_edge $below] + 0.8 + \
                            $track_step * ([llength $row_bottom($row)] - 1) + $track_bot0}]
@@ -163,14 +161,14 @@ for {set row 1} {$row < $grid} {incr row} {
 # Top-plate nets leave to the right and bottom-plate nets to the left, except
 # vss, which leaves on the near side: its spines are the innermost of both.
 
-set x_right [expr {($grid - 1) * $pitch_x + 3.5}]
+set x_right [expr {($columns - 1) * $pitch_x + 3.5}]
 set spine_left  -4.5
 set spine_right [expr {$x_right + 1.0}]
 
 proc side {net col} {
-    global grid
+    global columns
     if {$net ne "vss"} { return only }
-    return [expr {$col < $grid / 2 ? "left" : "right"}]
+    return [expr {$col < $columns / 2 ? "left" : "right"}]
 }
 
 proc reach {name key x} {
@@ -183,9 +181,9 @@ proc reach {name key x} {
     }
 }
 
-for {set row 0} {$row < $grid} {incr row} {
+for {set row 0} {$row < $rows} {incr row} {
     set y $row_y($row)
-    for {set col 0} {$col < $grid} {incr col} {
+    for {set col 0} {$col < $columns} {incr col} {
         set x [expr {$col * $pitch_x}]
         place u${row}_$col sky130_fd_pr__cap_mim_m3_1 $x $y w $unit_side l $unit_side
         lassign [plates $kind($row,$col)] top_net bottom_net
@@ -256,17 +254,19 @@ for {set row 0} {$row < $grid} {incr row} {
 # ----------------------------------------------------------------------------
 # Each signal row has a metal5 strap over its own units, where the bottom
 # plates shield it from the substrate, and one metal5 spine joins the rows
-# over the last inner column.
+# over the last inner column. A row whose signal units end short of that
+# column runs its strap on over the reference units to the spine.
 
 set strap_rows [lsort -integer [array names reach_strap]]
-set x_top [expr {($grid - 2) * $pitch_x + $top_stub_x}]
+set x_top [expr {($columns - 2) * $pitch_x + $top_stub_x}]
 foreach row $strap_rows {
     lassign $reach_strap($row) low high
-    hwire m5 [expr {$low - 0.71}] [expr {$high + 0.71}] [expr {$row_y($row) + $strap_y}] $strap_w
+    hwire m5 [expr {$low - 0.71}] [expr {max($high, $x_top) + 0.71}] [expr {$row_y($row) + $strap_y}] $strap_w
 }
 set y_top_low  [expr {$row_y([lindex $strap_rows 0]) + $strap_y}]
 set y_top_high [expr {$row_y([lindex $strap_rows end]) + $strap_y}]
 vwire m5 $x_top [expr {$y_top_low - $strap_w / 2}] [expr {$y_top_high + $strap_w / 2}] $strap_w
+
 
 # ----------------------------------------------------------------------------
 # Ground strap
@@ -282,35 +282,19 @@ via2 $spine_left $y_low
 stack24 $x_vss_top $y_low
 
 # ----------------------------------------------------------------------------
-# Bleed resistors of the dummy middle nodes
-# ----------------------------------------------------------------------------
-# Each hangs under its own dmid spine. The top end lands just below a unit
-# row, clear of the metal3 tracks; the bottom ends meet under the array.
-
-set reach [expr {$bleed_l / 2.0 + 1.0}]
-set row_end 0
-while {$row_y($row_end) - 1.0 - 2 * $reach < $y_low - 1.0} { incr row_end }
-incr row_end -1
-set y_top_end [expr {$row_y($row_end) - 1.0}]
-set y_bot_end [expr {$y_top_end - 2 * $reach}]
-for {set bit 0} {$bit < $bits} {incr bit} {
-    set x [expr {$spine_right + [lsearch $top_order dmid$bit] * 1.5}]
-    place xrd$bit sky130_fd_pr__res_high_po_0p35 $x [expr {$y_top_end - $reach}] w $bleed_w l $bleed_l guard 0
-    via1 $x $y_top_end
-    stack24 $x $y_top_end
-    lappend right_rungs(dmid$bit) $y_top_end
-}
-hwire m1 [expr {$x_vss_top - 0.2}] [expr {$x + 0.2}] $y_bot_end 0.4
-via1 $x_vss_top $y_bot_end
-stack24 $x_vss_top $y_bot_end
-lappend right_rungs(vss) $y_bot_end
-
-# ----------------------------------------------------------------------------
 # Bit slices
 # ----------------------------------------------------------------------------
-# Each bit is one band left of the spines: its two inverters, then the
-# switches xmsi, xmsg, xmdi and xmdg over four metal2 tracks. The outputs
-# cross the spines on metal4.
+# Each bit is one band left of the spines: its load dummy, its two
+# inverters, then the switches xmsi, xmsg, xmdi and xmdg over four metal2
+# tracks. The bottom-plate output crosses the spines on metal4 and the dummy
+# output runs back on metal4 to the dummy beside the band.
+#
+# The load dummy is two MIM plates in series through dmid, each of the area
+# of its bit's units, with its bleed. It sits at its own switch, so its
+# wiring is a few um and meets no other bit's: in the array, the dummy
+# tracks and spines of adjacent bits coupled by 7 to 22 fF, a load on the
+# divider input that came and went with the bit pattern and left steps of a
+# sixth of an LSB and less.
 
 # The drain and source stripes of a 1.5 um finger end 0.75 um from its
 # centre, so bit 0 packs its tracks 0.41 um apart at the minimum width.
@@ -380,6 +364,49 @@ set x_b   [expr {$x_gnd - 3.0}]
 set x_a   [expr {$x_b - 3.0}]
 set x_vdd [expr {$x_a - 2.5}]
 
+# Dummy plates right-aligned just left of the vdd spine, bleeds and their
+# ground spine beyond the widest dummy
+set x_dummy_right [expr {$x_vdd - 2.0}]
+set widest_dummy [lindex $dummy_side end]
+set x_bleed0 [expr {$x_dummy_right - 2 * ($widest_dummy + 1.86) - $dummy_gap - 2.0}]
+set x_dummy_vss [expr {$x_bleed0 - $bits * $bleed_step}]
+
+# One load dummy centred on y, its input plate on dum through the plate's
+# metal4 strip. Returns the lowest and highest y it draws.
+proc dummy {bit y y_wire} {
+    global dummy_side dummy_gap x_dummy_right x_bleed0 x_dummy_vss bleed_w bleed_l bleed_end bleed_step
+    set w [lindex $dummy_side $bit]
+    set xa [expr {$x_dummy_right - $w / 2.0 - 0.93}]
+    set xb [expr {$xa - $w - 1.86 - $dummy_gap}]
+    place xcd${bit}a sky130_fd_pr__cap_mim_m3_1 $xa $y w $w l $w
+    place xcd${bit}b sky130_fd_pr__cap_mim_m3_1 $xb $y w $w l $w
+
+    # dum: the input wire lands on the input plate's strip
+    hwire m4 [expr {$xa + $w / 2.0 + 0.67}] $y_wire $y 0.4
+
+    # dmid: top plates joined above the strips, out to the bleed
+    set y_mid [expr {$y + $w / 2.0 + 0.9}]
+    foreach x [list $xa $xb] {
+        vwire m4 [expr {$x - 0.73}] [expr {$y + $w / 2.0 - 0.56}] [expr {$y_mid + 0.3}] 1.18
+    }
+    set x_bleed [expr {$x_bleed0 - $bit * $bleed_step}]
+    hwire m4 [expr {$x_bleed - 0.35}] [expr {$xa - 0.73 + 0.59}] $y_mid 0.6
+    place xrd$bit sky130_fd_pr__res_xhigh_po_0p35 $x_bleed [expr {$y_mid - $bleed_end}] w $bleed_w l $bleed_l guard 0
+    via1 $x_bleed $y_mid
+    stack24 $x_bleed $y_mid
+
+    # vss: the bleed's far end and the second plate, to the ground spine
+    set y_gnd [expr {$y_mid - 2 * $bleed_end}]
+    via1 $x_bleed $y_gnd
+    hwire m2 [expr {$x_dummy_vss - 0.2}] [expr {$x_bleed + 0.2}] $y_gnd 0.3
+    via2 $x_dummy_vss $y_gnd
+    set y_plate [expr {$y - max($w / 2.0 - 0.3, 1.2)}]
+    hwire m3 [expr {$x_dummy_vss - 0.25}] [expr {$xb - $w / 2.0 - 0.93 + 0.3}] $y_plate 0.5
+    return [list $y_gnd [expr {$y_mid + 0.3}]]
+}
+set dummy_low {}
+set dummy_high {}
+
 set y_slice  0.0
 for {set bit 0} {$bit < $bits} {incr bit} {
     set w  [lindex $switch_w $bit]
@@ -420,18 +447,23 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     lappend in_rungs [expr {$y + $track(in)}]
     lappend gnd_rungs [expr {$y + $track(vss)}]
 
-    # outputs over the spines on metal4
-    foreach {net dx} {bot 0.0 dum 1.0} {
-        set yo [expr {$y + $track($net)}]
-        set xo [expr {$x_stack + $dx}]
-        hwire m2 $left [expr {$xo + 0.2}] $yo $track_w
-        stack24 $xo $yo
-        set spine [expr {$spine_left - [lsearch $bottom_order $net$bit] * $spine_step}]
-        lappend left_rungs($net$bit) $yo
-        hwire m4 [expr {$xo - 0.2}] [expr {$spine + 0.2}] $yo 0.4
-        box [um [expr {$spine - 0.16}]] [um [expr {$yo - 0.16}]] [um [expr {$spine + 0.16}]] [um [expr {$yo + 0.16}]]
-        sky130::via3_draw
-    }
+    # bottom plates over the spines on metal4, the dummy back to its plates
+    set yo [expr {$y + $track(bot)}]
+    hwire m2 $left [expr {$x_stack + 0.2}] $yo $track_w
+    stack24 $x_stack $yo
+    set spine [expr {$spine_left - [lsearch $bottom_order bot$bit] * $spine_step}]
+    lappend left_rungs(bot$bit) $yo
+    hwire m4 [expr {$x_stack - 0.2}] [expr {$spine + 0.2}] $yo 0.4
+    box [um [expr {$spine - 0.16}]] [um [expr {$yo - 0.16}]] [um [expr {$spine + 0.16}]] [um [expr {$yo + 0.16}]]
+    sky130::via3_draw
+
+    set yo [expr {$y + $track(dum)}]
+    set xo [expr {$x_stack + 1.0}]
+    hwire m2 $left [expr {$xo + 0.2}] $yo $track_w
+    stack24 $xo $yo
+    lassign [dummy $bit $yo [expr {$xo + 0.2}]] low high
+    lappend dummy_low $low
+    lappend dummy_high $high
 
     # inverters: b -> nb (a), nb -> pb (b)
     foreach {tag x} [list a $x_a b $x_b] {
@@ -490,8 +522,11 @@ proc spine {x ys} {
 spine $x_in $in_rungs
 spine $x_vdd $vdd_rungs
 spine $x_gnd [concat $gnd_rungs $y_low]
-hwire m2 [expr {$x_gnd - 0.2}] [expr {$spine_left + 0.2}] $y_low 0.6
+hwire m2 [expr {$x_dummy_vss - 0.2}] [expr {$spine_left + 0.2}] $y_low 0.6
 via2 $x_gnd $y_low
+via2 $x_dummy_vss $y_low
+set ys [concat $dummy_low $y_low]
+vwire m3 $x_dummy_vss [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {[tcl::mathfunc::max {*}$dummy_high] - 0.5}] 0.5
 
 # ----------------------------------------------------------------------------
 # Array spines
