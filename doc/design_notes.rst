@@ -1682,6 +1682,14 @@ decision noise                   ``.noise`` of the ``rank`` bench (estimate), ea
    held through the reverser, L3 and the LNA. A 0.28% error in one of two nearly equal vectors
    is 1.7 dB at a 37 dB null. Its cause inside ``cap_dac`` is not found.
 
+   The clean-clone run of ``make check`` on commit e6dfb32 (extracted core) gave the figures of
+   the scratch runs again: ``nominal`` 22.33 dB at tt, ``cancel`` 37.15 dB at tt, 26.84 dB at
+   ss_cold, 18.64 dB at ss_hot, 29.43 dB at ff_cold and 29.54 dB at ff_hot, ``model_error``
+   1.489 dB and ``held_fit`` 0.017 at tt, and ``fit_error`` 0.11 to 0.23%. The noise figure at
+   ss_hot is 5.41 dB against 5.42 before, and the planted slip in ``quad_split`` fails the
+   ``nominal`` row (``faults``, 3 of 3 caught). At ss_hot and ff_hot the nominal figure of the
+   model is 13.07 and 16.44 dB, where the row is not judged.
+
 9. Rows not met
 ---------------
 
@@ -1692,17 +1700,16 @@ notes that record the attempts on it. Each stands in ``signoff/pending``.
 ====================== ========== ============================= ====================================
 Row                    Limit      Worst figure                  Attempts
 ====================== ========== ============================= ====================================
-search                 >= 19 dB   2.52 dB, ss_hot               2.7 (T1 to S2), 2.10 (A1 to X3),
+search                 >= 19 dB   2.98 dB, ss_hot               2.7 (T1 to S2), 2.10 (A1 to X3),
                                                                 2.11 (B1 to X6), 2.13 (C1, C2),
-                                                                8.6, 8.8
-nominal                >= 19 dB   8.83 dB, tt                   8.6, 8.8, 8.9 (N1, withdrawn)
-nf_penalty             <= 0.3 dB  1.94 dB, ff_hot               locked row, 2.7, 2.9, 2.10
-rank_margin            >= 5       2.79, ff_hot seed 2           3.19 (R0 to R3), 3.26 (D1 to D3),
+                                                                8.6, 8.8, 8.10
+nf_penalty             <= 0.3 dB  1.93 dB, ff_hot               locked row, 2.7, 2.9, 2.10
+rank_margin            >= 5       3.17, ss_hot seed 15          3.19 (R0 to R3), 3.26 (D1 to D3),
                                                                 3.27 (M1 to M3)
 canceller_range        >= 2.6     1.00, ss_cold and ss_hot      2.7, 2.10, 2.11, 2.13
-canceller_angle        <= 20 deg  80 deg, ff_hot                2.4, 2.8, 2.10 (A2, A4, X3),
+canceller_angle        <= 20 deg  51 deg, ss_cold               2.4, 2.8, 2.10 (A2, A4, X3),
                                                                 2.11 (X5, X6)
-canceller_r_reflected  <= 5 ohm   20.37 ohm, ff_hot             2.7, 2.10, 2.13
+canceller_r_reflected  <= 5 ohm   20.22 ohm, ff_hot             2.7, 2.10, 2.13
 ====================== ========== ============================= ====================================
 
 Range. The code-63 current of the weaker axis equals the current that cancels the nominal
@@ -1720,7 +1727,8 @@ Angle. The split is sized for the worst-phase suppression at ss_hot rather than 
 A split in quadrature at every corner (X3 of 2.10) gave both axes more current and lost 4 dB at
 the worst phase, and turning the RC arm either way on the extracted core (X5, X6 of 2.11) lost
 0.9 to 1.4 dB. The loop current returning through the on units into both split outputs adds 18
-to 27 degrees at the grid corners that no sizing of the split removes.
+to 27 degrees at the grid corners that no sizing of the split removes. With the dummies beside their switches
+(8.10) the angle is 31 to 51 degrees from quadrature, against 53 to 80 before.
 
 Margin. The margin is the low-range step less the comparator's residual offset, over the
 decision noise, and at ss_hot both are near their bounds. The detector of 3.27 (M2) raised the
@@ -1731,13 +1739,9 @@ which is beyond the detector's 1 mW, while the residual offset of 0.9 to 1.1 mV 
 held by the preamplifier's gain near 3. Seeds 2, 11, 15 and 7 stay under 5 sigma at ss_hot. The
 three attempts of 3.27 show the row out of reach within 1 mW with this detector and comparator.
 M2 was not kept, because it leaves no margin on the noise figure at ss_hot, so the detector in
-the cells is that of 3.26 and its figure is the one in the table.
+the cells is that of 3.26 and its figure is the one in the table. In the clean-clone run of commit e6dfb32 the least margin
+is 3.17 sigma at ss_hot (seed 15) and 3.28 at ff_hot (seed 8), with no wrong decision.
 
-Nominal. The row is not out of reach. The search turns on the flat step from code 35 to 36
-(8.8), which the bottom-plate tracks of adjacent bits leave in the drawn ``cap_dac``, where
-they run side by side along the channel of row 7. Guard tracks between them (N1 of 8.9) raised
-the row to 14.1 dB at tt but cost the drive that the ``cancel`` row needs at ss_hot, and then
-showed the next obstacle, the carry from 47 to 48, where the load dummies do not follow the
-signal units' load. Two attempts are recorded (N0, N1). The planted slip in ``quad_split`` that
-aims at this row cannot be caught while the row fails, so it stands in the pending list as
-well.
+Nominal. The row is met since 8.10, where the load dummies left the array, and the planted
+slip in ``quad_split`` that aims at it is caught. The attempts are N1 (8.9, withdrawn) and N2
+(8.10).

@@ -145,7 +145,8 @@ ss_hot and CI from a clean clone. The table below gives each finding in the same
      - serious
      - Each load dummy is two units in series with a bleed on the middle node, so it stands
        for the load that ``top`` puts on an on unit. The RC arm now turns by 1 degree over the
-       I code at tt.
+       I code at tt. The dummies now sit beside their switches as two plates of their bit's
+       area (design notes 8.10).
      - ``canceller_angle`` at every corner.
    * - F5
      - The closed loop reflected 18 - j31 ohm into L2. Its resistance made the 1.65 dB penalty, and

@@ -28,7 +28,7 @@ Icarus Verilog.
 ## Results
 
 The table gives the figures of the design as it stands, from the clean-clone CI run of commit
-7db6556 (`signoff run signoff/becanto.toml` as `make check` runs it). `lna_core`, `reverser`
+e6dfb32 (`signoff run signoff/becanto.toml` as `make check` runs it). `lna_core`, `reverser`
 and `cap_dac` are simulated from their Magic extraction (capacitance only, parallel fingers and
 units merged by `make extracted`) and every other cell from its schematic. Model figures come
 from the `model` bench of the same run, fitted to that netlist. Each worst case is taken over
@@ -38,27 +38,27 @@ figure into `build/signoff/becanto/spec/table.md`.
 
 | Figure | Limit | Extracted core, tt | Extracted core, worst | Bench | Status |
 |---|---|---|---|---|---|
-| Suppression of the -23 dBm leakage at the worst of 16 phases, whole circuit with the search logic | at least 18 dB | 23.58 dB | 18.28 dB, ss_hot | `cancel` | met |
-| Model: search from reset, worst over every phase and -6 to +6 dB | at least 19 dB | 4.35 dB | 2.52 dB, ss_hot | `model` | unmet, listed |
-| Model: search from reset at -23 dBm, worst phase (project row, tt) | at least 19 dB | 8.83 dB |  | `model` | unmet, listed |
-| Model against transistors at the cancel bench's held code (tt) | at most 2 dB | 0.138 dB |  | `cancel` | met |
-| Vector error of the cancel bench's fit at its held code, over the residual there (project row, tt) | at most 0.2 | 0.013 |  | `cancel` | met |
-| Model: vector error of the fit on the held-out codes about each quadrant's trim (project row) | at most 1% | 0.26 % | 0.49 %, ff_hot | `model` | met |
+| Suppression of the -23 dBm leakage at the worst of 16 phases, whole circuit with the search logic | at least 18 dB | 37.15 dB | 18.64 dB, ss_hot | `cancel` | met |
+| Model: search from reset, worst over every phase and -6 to +6 dB | at least 19 dB | 4.33 dB | 2.98 dB, ss_hot | `model` | unmet, listed |
+| Model: search from reset at -23 dBm, worst phase (project row, tt) | at least 19 dB | 22.33 dB |  | `model` | met |
+| Model against transistors at the cancel bench's held code (tt) | at most 2 dB | 1.489 dB |  | `cancel` | met |
+| Vector error of the cancel bench's fit at its held code, over the residual there (project row, tt) | at most 0.2 | 0.017 |  | `cancel` | met |
+| Model: vector error of the fit on the held-out codes about each quadrant's trim (project row) | at most 1% | 0.13 % | 0.23 %, ss_hot | `model` | met |
 | Supply power at 1.8 V | at most 12 mW | 11.52 mW |  | `cancel` | met |
 | LNA bias loop current after a 1 us supply ramp, over its operating point (project row) | at least 0.95 | 1.000 | 1.000, tt | `startup` | met |
-| Power gain at 2.14 GHz | at least 12 dB | 15.03 dB | 13.38 dB, ss_hot | `rx` | met |
-| Noise figure at 2.14 GHz (.noise estimate) | at most 5.5 dB | 4.48 dB | 5.42 dB, ss_hot | `rx` | met |
-| Noise-figure penalty of the primary | at most 0.3 dB | 1.50 dB | 1.94 dB, ff_hot | `rx` | unmet, listed |
-| Worst S11, 2.11 to 2.17 GHz (stretch) | at most -8 dB | -14.14 dB | -10.91 dB, ff_cold | `rx` | stretch, met |
-| IIP3, canceller at code 0 (stretch) | at least -10 dBm | -6.33 dBm | -7.21 dBm, ff_cold | `iip3` | stretch, met |
+| Power gain at 2.14 GHz | at least 12 dB | 15.04 dB | 13.39 dB, ss_hot | `rx` | met |
+| Noise figure at 2.14 GHz (.noise estimate) | at most 5.5 dB | 4.47 dB | 5.41 dB, ss_hot | `rx` | met |
+| Noise-figure penalty of the primary | at most 0.3 dB | 1.49 dB | 1.93 dB, ff_hot | `rx` | unmet, listed |
+| Worst S11, 2.11 to 2.17 GHz (stretch) | at most -8 dB | -14.15 dB | -10.92 dB, ff_cold | `rx` | stretch, met |
+| IIP3, canceller at code 0 (stretch) | at least -10 dBm | -6.34 dBm | -7.23 dBm, ff_cold | `iip3` | stretch, met |
 | Wrong decisions, -45 against -44 dBm | 0 | 0 of 20 | 0 of 100 | `rank` | met |
 | Wrong decisions, -17 against -17.15 dBm, high range | 0 | 0 of 20 | 0 of 100 | `rank` | met |
-| Least ranking margin over the decision noise (.noise estimate, project row) | at least 5 | 5.25 | 2.79, ff_hot seed 2 | `rank` | unmet, listed |
+| Least ranking margin over the decision noise (.noise estimate, project row) | at least 5 | 5.35 | 3.17, ss_hot seed 15 | `rank` | unmet, listed |
 | Least mu of the receive path, 0.1 to 10 GHz | at least 1 | 1.036 | 1.028, ss_hot | `stability` | met |
 | Phase margin of the autozero loop | at least 60 deg | 107 deg | 97 deg, ss_cold | `stability` | met |
-| L3 current at code 63 over the nominal code (project row) | at least 2.6 | 1.02 | 1.00, ss_cold | `canceller` | unmet, listed |
-| I/Q angle, distance from 90 degrees (project row) | at most 20 deg | 64 deg | 80 deg, ff_hot | `canceller` | unmet, listed |
-| Resistance reflected into L2 at 2.14 GHz, calibrated pair (project row) | at most 5 ohm | 16.49 ohm | 20.37 ohm, ff_hot | `canceller` | unmet, listed |
+| L3 current at code 63 over the nominal code (project row) | at least 2.6 | 1.04 | 1.00, ss_cold | `canceller` | unmet, listed |
+| I/Q angle, distance from 90 degrees (project row) | at most 20 deg | 43 deg | 51 deg, ss_cold | `canceller` | unmet, listed |
+| Resistance reflected into L2 at 2.14 GHz, calibrated pair (project row) | at most 5 ohm | 16.20 ohm | 20.22 ohm, ff_hot | `canceller` | unmet, listed |
 
 The `cancel` bench trims the codes by AC at 16 leakage phases (both axes, the four bisectors and
 the midpoints between them) and runs the whole circuit with the search logic at the phase whose
@@ -67,12 +67,13 @@ AC optimum suppresses least, printed as `phase_deg`. Its transient uses the trap
 null. The `rx` bench trims at the leakage phase on the bisector of each sign quadrant and reports
 the worst of each figure, with the noise figure of the open primary beside the penalty.
 
-The canceller does not yet have the range that the search needs. With `top` of the drawn
-`cap_dac` moved onto metal5 and L3 at 5.0 nH, the worst leakage phase at ss_hot is cancelled by
-18.3 dB, 0.3 dB over the row, with the I code at full scale (`cancel`, ss_hot). L3 at 5.0 nH is
+The canceller does not yet have the range that the search needs. With the load dummies of the
+drawn `cap_dac` beside their switches, the RC arm of `quad_split` at 62 ohm and L3 at 5.0 nH, the
+worst leakage phase at ss_hot is cancelled by 18.6 dB, 0.6 dB over the row, with the I code at
+full scale (`cancel`, ss_hot). L3 at 5.0 nH is
 paid for by an LNA current that rises with temperature, which holds the noise figure at the hot
 fast corners. The canceller sizing attempts, the range lost to layout and the LNA bias are in
-`doc/design_notes.rst` (2.10, 2.11, 2.13), and the crossing corners in `doc/crossings.rst`.
+`doc/design_notes.rst` (2.10, 2.11, 2.13, 8.10), and the crossing corners in `doc/crossings.rst`.
 
 The coils are lumped. L3 is 5.0 nH with a coupling of 0.35 to L2 and 0.05 to L1, the
 specification's figures. In the balun's own geometry, where a one-turn primary around the
@@ -88,12 +89,13 @@ at every leakage phase in 1 degree steps and -6 to +6 dB in 1 dB steps. The sear
 between codes 0 and -1 unjudged, because the straight and crossed reverser states do not meet
 there and an axis would otherwise stall at code 0 (`doc/design_notes.rst` 8.6). In the last two
 steps of each axis that step is judged like any other, so the held codes never rest on an
-unjudged crossing (7.5). The fit now
+unjudged crossing (7.5). The fit
 holds the coupling between the bottom plates of adjacent bits of the drawn `cap_dac`, which
-brought its error near the trims under 1%, and showed that the step from code 35 to 36 (and 51
-to 52) moves the canceller by only 0.15 LSB. The sign-sign search turns on that step, so the
-search from reset at the nominal leakage misses 19 dB at some phases (8.8), and on the extracted
-core the search falls short of the +6 dB leakage, because of the canceller's range.
+brought its error near the trims under 1% (8.8). With the load dummies in the array, the dummy
+wires of adjacent bits coupled by up to 22 fF and left single code steps of 0.14 LSB, on which
+the sign-sign search turned; with each dummy beside its own switches, the search from reset at
+the nominal leakage meets its row (8.10). On the extracted core the search falls short of the
++6 dB leakage, because of the canceller's range.
 
 The LNA core current comes from a bias loop in `bias` whose current rises with temperature, fed
 from the reference by a small start-up device. The `startup` bench ramps the supply and the
@@ -114,21 +116,23 @@ The input pair and the mirror diode of `lna_core` are 51 units of four 5 um fing
 interdigitated so that the p half mirrors onto the n half, with shorted dummies at the row ends.
 The cascodes follow in the same order. The four switches of `reverser` sit in a 2 x 2 block that
 maps onto itself under a half turn, so the straight and crossed states see the same wiring.
-`cap_dac` places its 63 signal, 63 reference and 126 load-dummy units common-centroid on an
-18 x 18 grid, inside a ring of shorted units. The signal units fill the four middle rows, and
-`top` runs on metal5 straps over them, which keeps its wiring off the substrate.
+`cap_dac` places its 63 signal and 63 reference units common-centroid on a grid of 10 rows of 18,
+inside a ring of shorted units. The signal units fill the four middle rows, and `top` runs on
+metal5 straps over them, which keeps its wiring off the substrate. Each bit's load dummy, two MIM
+plates in series of that bit's own area, sits beside the bit's switches, so no dummy wire runs
+beside another bit's (`doc/design_notes.rst` 8.10).
 
 The table gives the figures of the drawn cells, each from `signoff run signoff/CELL.toml` on the
 extracted netlist.
 
 | Cell | DRC errors | LVS | Area | Figure | tt | Worst corner | Run time |
 |---|---|---|---|---|---|---|---|
-| `lna_core` | 0 | match | 6700 um^2 | gain, canceller at code 0 (`lna`) | 14.87 dB | 13.42 dB, ss_hot | 25 s |
-| `reverser` | 0 | match | 2084 um^2 | suppression at the trimmed code (`trim`) | 40.5 dB | 35.4 dB, ff_cold | 49 s |
-| `cap_dac` | 0 | match | 27216 um^2 | suppression at the trimmed code (`trim`) | 47.6 dB | 34.4 dB, ff_hot | 1 min 13 s |
+| `lna_core` | 0 | match | 6700 um^2 | gain, canceller at code 0 (`lna`) | 14.87 dB | 13.42 dB, ss_hot | 23 s |
+| `reverser` | 0 | match | 2084 um^2 | suppression at the trimmed code (`trim`) | 42.5 dB | 36.8 dB, ff_cold | 48 s |
+| `cap_dac` | 0 | match | 19534 um^2 | suppression at the trimmed code (`trim`) | 44.5 dB | 37.7 dB, ff_cold | 54 s |
 
 The `trim` figure is the worse of the two opposite-sign quadrants. The figures are from the
-clean-clone run of `make check` on commit 7db6556, with L3 at 5.0 nH and the LNA bias loop. Run
+clean-clone run of `make check` on commit e6dfb32, with L3 at 5.0 nH and the LNA bias loop. Run
 times are the sum of the check times that `signoff run` prints.
 
 ![lna_core](doc/lna_core.png)
@@ -163,8 +167,8 @@ The table gives the figures of the logic, from `signoff sim signoff/becanto.toml
 The logic bench runs the logic against the real-number model with its typical values in Icarus
 Verilog. A reference in the testbench follows every step, and each search long enough to reach
 it must end within 1 dB of the model's best code or below -45 dBm at the antenna port. The flow is the stock OpenROAD flow, configured in
-`flow/` and run in the bench's own folder. It took about 6 minutes in the clean-clone run of `make check`
-on commit 7db6556, which gave the slacks above.
+`flow/` and run in the bench's own folder. It took about 4 minutes in the clean-clone run of `make check`
+on commit e6dfb32, which gave the slacks above.
 
 ## Use
 
