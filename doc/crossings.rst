@@ -21,9 +21,10 @@ ss_passive_low    ss        1.62 V   -40 C    low          low
 ``make crossings`` runs the shortest bench of each block at these corners (``signoff sim
 benches/crossings.toml canceller trim rx stability rank``), with two mismatch samples a corner
 for the rows that have samples. The figures below are from that run on the design of commit
-0355818 (the LNA bias loop, L3 at 5.0 nH, the comparator with 1 pF storage), in two parts
-(``canceller trim rx stability`` and then ``rank``, each with ``--samples 2 -j 2``), with
-``lna_core``, ``cap_dac`` and ``reverser`` extracted and every other cell on its schematic.
+e6dfb32 (the load dummies of ``cap_dac`` beside their switches, the RC arm of ``quad_split`` at
+62 ohm, the LNA bias loop, L3 at 5.0 nH), in one run with ``--samples 2 -j 7`` in the clean
+clone of that commit, with ``lna_core``, ``cap_dac`` and ``reverser`` extracted and every other
+cell on its schematic.
 ``cancel``, with its 35-minute transient, and the ``model`` bench were not run at these corners.
 
 2. Results
@@ -35,36 +36,35 @@ worse of the two samples. Figures outside a limit are marked.
 ============================== ============ ========== ============ =============== ==============
 Figure                         Limit        ss_cold    ff_hot_low   ff_passive_high ss_passive_low
 ============================== ============ ========== ============ =============== ==============
-Gain at 2.14 GHz (``rx``)      >= 12 dB     13.69 dB   14.02 dB     13.34 dB        15.76 dB
-Noise figure (``rx``)          <= 5.5 dB    3.91 dB    5.32 dB      5.17 dB         3.76 dB
+Gain at 2.14 GHz (``rx``)      >= 12 dB     13.70 dB   14.05 dB     13.35 dB        15.77 dB
+Noise figure (``rx``)          <= 5.5 dB    3.90 dB    5.30 dB      5.16 dB         3.75 dB
 Noise figure, primary open     --           2.74 dB    3.34 dB      3.69 dB         2.29 dB
-NF penalty (``rx``)            <= 0.3 dB    1.17 (x)   1.98 (x)     1.48 (x)        1.47 (x)
-Worst S11, 2.11 to 2.17 GHz    <= -8 dB     -15.8 dB   -13.1 dB     -15.8 dB        -12.5 dB
-Least mu (``stability``)       >= 1         1.030      1.048        1.029           1.046
-Autozero phase margin          >= 60 deg    98 deg     111 deg      112 deg         101 deg
-Trim suppression (``trim``)    >= 18 dB     39.7 dB    38.5 dB      36.8 dB         35.8 dB
-Code-63 current over nominal   >= 2.6       1.00 (x)   1.02 (x)     1.06 (x)        1.00 (x)
-I/Q angle from quadrature      <= 20 deg    53 deg (x) 88 deg (x)   53 deg (x)      79 deg (x)
-Reflected resistance           <= 5 ohm     14.2 (x)   21.0 (x)     15.3 (x)        18.6 (x)
+NF penalty (``rx``)            <= 0.3 dB    1.16 (x)   1.96 (x)     1.47 (x)        1.46 (x)
+Worst S11, 2.11 to 2.17 GHz    <= -8 dB     -15.8 dB   -13.1 dB     -15.8 dB        -12.6 dB
+Least mu (``stability``)       >= 1         1.030      1.049        1.029           1.047
+Autozero phase margin          >= 60 deg    97 deg     111 deg      112 deg         100 deg
+Trim suppression (``trim``)    >= 18 dB     40.1 dB    41.3 dB      41.4 dB         37.7 dB
+Code-63 current over nominal   >= 2.6       1.00 (x)   1.02 (x)     1.04 (x)        1.00 (x)
+I/Q angle from quadrature      <= 20 deg    51 deg (x) 38 deg (x)   53 deg (x)      35 deg (x)
+Reflected resistance           <= 5 ohm     14.0 (x)   20.8 (x)     15.2 (x)        18.4 (x)
 Wrong decisions (``rank``)     0            0          0            0               0
 Wrong decisions, high range    0            0          0            0               0
-Least margin over noise        >= 5         5.83       1.40 (x)     2.96 (x)        6.36
+Least margin over noise        >= 5         6.70       2.35 (x)     3.69 (x)        7.34
 ============================== ============ ========== ============ =============== ==============
 
-With mismatch the noise figure reaches 5.39 dB at ff_hot_low and 5.25 dB at ff_passive_high,
-and the gain falls to 13.00 dB at ff_passive_high.
+With mismatch the noise figure reaches 5.37 dB at ff_hot_low and 5.24 dB at ff_passive_high,
+and the gain falls to 13.01 dB at ff_passive_high.
 
 3. Cases outside a limit
 ------------------------
 
 - The NF penalty, the code-63 current, the I/Q angle, the reflected resistance and the margin
   over the decision noise fail here as they do at the sign-off corners, and are listed there.
-  The I/Q angle is worst at ff_hot_low (88 degrees), where the vectors of the two axes come
-  close to parallel at some codes, and the trim at the opposite-sign bisectors still holds
-  38.5 dB there. The margin is least at ff_hot_low (1.40 sigma on sample 2, against 2.79 at
-  ff_hot in the last sign-off run), where the low-range step is 1.75 to 1.94 mV against
-  about 500 uV of noise.
+  The I/Q angle is worst at ff_passive_high (53 degrees), and the trim at the opposite-sign
+  bisectors holds 41.4 dB there. The margin is least at ff_hot_low (2.35 sigma on sample 2,
+  against 3.28 at ff_hot in the sign-off run of the same commit), where the low-range step is
+  1.79 to 1.96 mV against about 510 uV of noise.
 
 Every row that is met at the sign-off corners is met at the four crossings. The noise figure
-at ff_hot_low, 5.55 dB with L3 at 5.2 nH in the earlier run, is 5.32 dB with the LNA bias loop
-and L3 at 5.0 nH (design notes 2.13).
+at ff_hot_low, 5.55 dB with L3 at 5.2 nH in an earlier run, is 5.30 dB on this design (5.37 dB
+with mismatch), against 5.32 dB on commit 0355818.

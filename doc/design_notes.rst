@@ -1612,7 +1612,8 @@ decision noise                   ``.noise`` of the ``rank`` bench (estimate), ea
    The diagnosis ran the ``model`` bench itself (its fit and the search of 8.7) at tt on copies
    of the extracted core whose merged ``cap_dac`` netlist was edited, through the bench's
    ``$SIGNOFF_NETLIST``; ``cancel`` ran the same way at ss_hot. These are scratch runs, not
-   layouts. The unedited copy gave the clean-clone figure again (8.83 dB).
+   layouts. The unedited copy gave the clean-clone figure again (8.83 dB); its ``cancel``
+   figures at ss_hot, and those of N0 below, are from the clean-clone run of commit 7db6556.
 
    ============================================= ========== ========== ==========
    Netlist edit, extracted core                  Nominal,   Cancel,    AC optimum,
