@@ -267,7 +267,6 @@ set y_top_low  [expr {$row_y([lindex $strap_rows 0]) + $strap_y}]
 set y_top_high [expr {$row_y([lindex $strap_rows end]) + $strap_y}]
 vwire m5 $x_top [expr {$y_top_low - $strap_w / 2}] [expr {$y_top_high + $strap_w / 2}] $strap_w
 
-
 # ----------------------------------------------------------------------------
 # Ground strap
 # ----------------------------------------------------------------------------
@@ -372,7 +371,9 @@ set x_bleed0 [expr {$x_dummy_right - 2 * ($widest_dummy + 1.86) - $dummy_gap - 2
 set x_dummy_vss [expr {$x_bleed0 - $bits * $bleed_step}]
 
 # One load dummy centred on y, its input plate on dum through the plate's
-# metal4 strip. Returns the lowest and highest y it draws.
+# metal4 strip. Returns the y of its bleed's ground end and of the top edge
+# of its dmid wire; the ground spine runs from the lowest of the first to
+# 0.5 um under the highest of the second.
 proc dummy {bit y y_wire} {
     global dummy_side dummy_gap x_dummy_right x_bleed0 x_dummy_vss bleed_w bleed_l bleed_end bleed_step
     set w [lindex $dummy_side $bit]
