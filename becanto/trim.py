@@ -175,6 +175,92 @@ def null_phases(pairs, values, phase_deg, directions=QUADRANTS):
     return found
 
 
+def axis_codes(transmit, leakage, directions=AXES):
+    """Code along each axis whose transmit part matches the leakage at code (0, 0).
+
+    transmit and leakage map code pairs to load phasors and must hold
+    (0, 0) and the full-scale pair of each direction. The transmit part is
+    taken as linear in code, and a leakage beyond full scale gets full
+    scale. Returns {direction: code pair}.
+    """
+    found = {}
+    for direction in directions:
+        end = (direction[0] * deck.FULL_SCALE, direction[1] * deck.FULL_SCALE)
+        if (0, 0) not in transmit or (0, 0) not in leakage or end not in transmit:
+            raise TrimError(f"no transmit or leakage phasor at (0, 0) or {end}")
+        step = abs(transmit[end] - transmit[(0, 0)]) / deck.FULL_SCALE
+        need = abs(leakage[(0, 0)])
+        if not (np.isfinite(step) and np.isfinite(need)) or step == 0 or need == 0:
+            raise TrimError(f"no usable transmit step or leakage towards {direction}")
+        code = min(deck.FULL_SCALE, int(round(need / step)))
+        found[direction] = (direction[0] * code, direction[1] * code)
+    return found
+
+
+def null_phase(transmit, leakage):
+    """Leakage phase in degrees at which the two parts of one code cancel."""
+    if not (np.isfinite(transmit) and np.isfinite(leakage)) or transmit == 0 or leakage == 0:
+        raise TrimError("a null phase needs finite, non-zero transmit and leakage parts")
+    return float(np.degrees(np.angle(-transmit / leakage)) % 360.0)
+
+
+def axis_window(code, side=20, depth=4):
+    """Code pairs about one on-axis code, the other code within +/-side.
+
+    The codes along the axis run depth either side of the given code and
+    stop at full scale and short of code 0.
+    """
+    axis = 0 if code[0] else 1
+    own = code[axis]
+    sign = 1 if own > 0 else -1
+    low = max(1, abs(own) - depth)
+    high = min(deck.FULL_SCALE, abs(own) + depth)
+    if own == 0 or abs(own) > deck.FULL_SCALE:
+        raise TrimError(f"no axis window about code {code}")
+    found = []
+    for magnitude in range(low, high + 1):
+        for other in range(-side, side + 1):
+            pair = [0, 0]
+            pair[axis], pair[1 - axis] = sign * magnitude, other
+            found.append(tuple(pair))
+    return found
+
+
+def worst_on_axis(pairs, transmit, leakage, zero, direction, phases, spread=1):
+    """The leakage phase whose best code lies at the axis and suppresses least.
+
+    Of each phase, the best of pairs is taken, and the phase counts where
+    that code has the other axis within spread of 0, where its reverser
+    changes state, and this axis on its own side of 0, inside the codes
+    given along the axis unless at full scale.
+    transmit and leakage are the parts at pairs, and zero the two parts at
+    code (0, 0). Returns (phase, code, suppression_db).
+    """
+    transmit = np.asarray(transmit, dtype=complex)
+    leakage = np.asarray(leakage, dtype=complex)
+    if len(pairs) != transmit.size or len(pairs) != leakage.size or not len(pairs):
+        raise TrimError("one transmit and one leakage part are needed for each code pair")
+    if not (np.all(np.isfinite(transmit)) and np.all(np.isfinite(leakage)) and np.all(np.isfinite(zero))):
+        raise TrimError("the transmit and leakage parts must be finite")
+    axis = 0 if direction[0] else 1
+    sign = direction[axis]
+    along = [pair[axis] * sign for pair in pairs]
+    inner, outer = min(along), max(along)
+    found = []
+    for phase in phases:
+        rotation = np.exp(1j * np.radians(phase))
+        power = np.abs(transmit + rotation * leakage) ** 2
+        code = pairs[int(np.argmin(power))]
+        own = code[axis] * sign
+        if abs(code[1 - axis]) > spread or own <= 0 or own == inner or (own == outer and own < deck.FULL_SCALE):
+            continue
+        reference = abs(zero[0] + rotation * zero[1]) ** 2
+        found.append((float(phase) % 360.0, code, measure.db_ratio(reference, float(np.min(power)))))
+    if not found:
+        raise TrimError(f"no phase puts the best code at axis {direction}")
+    return measure.worst_case(found, key=lambda item: item[2], lowest=True)
+
+
 def bisector_phases(pairs, values, phase_deg):
     """Leakage phases whose null lies on each sign quadrant's bisector."""
     return null_phases(pairs, values, phase_deg, QUADRANTS)

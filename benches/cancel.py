@@ -2,6 +2,7 @@
 # cancel.py    Whole-circuit calibration with the search logic
 # ----------------------------------------------------------------------------
 
+import collections
 import sys
 
 import numpy as np
@@ -152,19 +153,21 @@ def model_at(header, netlist, folder, vdd, phase, code, held_power):
     return abs(model_v) ** 2 / (2.0 * deck.LOAD_OHM), abs(model_v - ac_v) / held_v
 
 
-def main():
-    folder, vdd, _, header, netlist = spice.setting()
+Search = collections.namedtuple("Search", "suppression final held power_off mean_power")
+
+
+def search(header, netlist, folder, vdd, phase, optimum, name="cancel"):
+    """Whole circuit with the search logic, started 4 LSB from the optimum.
+
+    Runs in folder, which holds no other search, and writes the clock by
+    clock record beside the run.
+    """
     image = deck.logic_image(folder)
-
-    # AC trim at every phase, transient at the worst
-    phase, optimum, ac_suppression = worst_phase(header, netlist, folder, vdd)
     start = [start_code(code) for code in optimum]
-
-    # Whole circuit with the search logic
-    text = (deck.preamble("cancel transient", header, netlist, folder) +
+    text = (deck.preamble(f"{name} transient", header, netlist, folder) +
             deck.fixture(phase, None, control_source=False) +
             logic(start[0], start[1], STEPS, image) + transient_script(vdd))
-    spice.run(text, folder, "cancel_transient", timeout=spice.TRANSIENT_TIMEOUT)
+    spice.run(text, folder, f"{name}_transient", timeout=spice.TRANSIENT_TIMEOUT)
     time, vo, supply, code_i, code_q = spice.columns(folder / "transient.txt", 4)
 
     # Tone at the load, clock by clock
@@ -184,19 +187,28 @@ def main():
     rows += [f"clock {index} code {clock_code(time, code_i, begin)} {clock_code(time, code_q, begin)} "
              f"power {value:.4e} W" for index, (begin, value) in enumerate(zip(starts, powers))]
     rows += [f"held {index} power {value:.4e} W" for index, value in enumerate(held)]
-    (folder / "cancel_clocks.txt").write_text("\n".join(rows) + "\n")
+    (folder / f"{name}_clocks.txt").write_text("\n".join(rows) + "\n")
+    return Search(suppression, final, held, power_off, mean_power)
 
-    print(f"suppression_db = {suppression:.3f}")
+
+def main():
+    folder, vdd, _, header, netlist = spice.setting()
+
+    # AC trim at every phase, whole circuit at the worst
+    phase, optimum, ac_suppression = worst_phase(header, netlist, folder, vdd)
+    found = search(header, netlist, folder, vdd, phase, optimum)
+
+    print(f"suppression_db = {found.suppression:.3f}")
     print(f"phase_deg = {phase:.2f}")
     print(f"ac_suppression_db = {ac_suppression:.3f}")
-    print(f"power_mw = {mean_power * 1e3:.3f}")
-    print(f"code_i = {final[0]}")
-    print(f"code_q = {final[1]}")
-    print(f"held_suppression_db = {10 * np.log10(power_off / held[-1]):.3f}")
+    print(f"power_mw = {found.mean_power * 1e3:.3f}")
+    print(f"code_i = {found.final[0]}")
+    print(f"code_q = {found.final[1]}")
+    print(f"held_suppression_db = {10 * np.log10(found.power_off / found.held[-1]):.3f}")
 
     # Model at the held code
-    model_power, fit_ratio = model_at(header, netlist, folder, vdd, phase, final, held[-1])
-    print(f"model_error_db = {abs(measure.db_ratio(model_power, held[-1])):.3f}")
+    model_power, fit_ratio = model_at(header, netlist, folder, vdd, phase, found.final, found.held[-1])
+    print(f"model_error_db = {abs(measure.db_ratio(model_power, found.held[-1])):.3f}")
     print(f"held_fit_ratio = {fit_ratio:.4f}")
     return 0
 

@@ -55,8 +55,8 @@ xn3  na      na  vss  vss  sky130_fd_pr__nfet_01v8  w=5  l=1  nf=1  m=8
 * 160 um at L 1, four times xn3, its Vgs deficit across xr3
 xn4  pb      na  ns   vss  sky130_fd_pr__nfet_01v8  w=5  l=1  nf=1  m=32
 +    ad=1.45  as=1.45  pd=10.58  ps=10.58
-* 2.2 kohm, about 27 uA a branch at tt
-xr3  ns      vss vss  sky130_fd_pr__res_high_po  w=2  l=12.4
+* 2.16 kohm, about 28 uA a branch at tt
+xr3  ns      vss vss  sky130_fd_pr__res_high_po  w=2  l=12.15
 
 * 40 um at L 1, mirror into xn3
 xp4  na      pb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=10  l=1  nf=2  m=4

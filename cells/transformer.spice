@@ -18,8 +18,8 @@ l2b  ct   n2b  3.158n
 r2b  n2b  l2n  7.54
 
 * cancellation primary L3, Q 5
-l3   cp   n3   5.0n
-r3   n3   cn   12.57
+l3   cp   n3   4.85n
+r3   n3   cn   12.19
 
 * couplings
 k2ab l2a l2b  0.90

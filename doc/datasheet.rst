@@ -296,6 +296,9 @@ Bench           What it runs
 ``cancel``      AC trim at 16 leakage phases, then the whole circuit with the search logic in
                 ngspice (d_cosim) at the worst phase, from 4 LSB off the optimum, and the model
                 error at the held code (tt)
+``axes``        near each axis end, the leakage phase whose AC optimum lies within one code of the
+                other axis's reverser crossing and suppresses least, then the whole circuit with
+                the search logic there from 4 LSB off the optimum (ss_hot)
 ``model``       block fits at the corner, then 4680 searches from reset in Icarus over every
                 phase and -6 to +6 dB
 ``rx``          AC trim in each sign quadrant, then AC and ``.noise`` at that code and with the

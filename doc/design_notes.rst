@@ -450,6 +450,80 @@ made them. All are schematic simulations unless stated.
    full scale. At tt, ss_cold and ff_cold the search ends 3 to 9 dB short of the AC optimum, and
    at ff_cold it ends on I -35, the flat step of 8.8.
 
+2.14 Suppression lost at the reverser crossing with the other axis at full scale
+   Cause: at code 0 a divider's ``top`` reaches vss through the ground switches of its 63 units
+   (500 ohm a unit, about 8 ohm together at tt), while ``ref`` is 63 units straight to vss. With
+   the other axis at full scale the loop nodes swing, and the reverser moves that resistance from
+   one loop node to the other, which changes the other axis's full-scale vector. At ss_hot a step
+   of I from 0 to -1 with Q at 63 moves the residual by 3.9 LSB against 0.65 LSB from 0 to +1, and
+   a step of Q from 0 to -1 with I at 63 by 6.7 LSB against 1.0 (scratch AC, extracted core). The
+   schematic gives 3.9 and 7.2 LSB, so the cause is the circuit, not the layout. Where the
+   leakage lies at the end of an axis, the search dithers across the crossing and leaves several
+   decibels less than the AC optimum. None of the ``cancel`` bench's 16 phases fell there.
+
+   The ``axes`` bench (4.10) runs the whole circuit at ss_hot with the leakage at the worst phase
+   near each axis end whose AC optimum lies at the other axis's crossing. With L3 at 5.0 nH it gave
+   16.35 dB at 159.8 degrees, where the search ends on I 0, Q 63 and the AC optimum is 20.3 dB.
+
+   The attempts below start from that design (A0). Each row changes A0, or the row it names. The
+   columns are:
+
+   - Gap: the steps of 2.14's first paragraph, I then Q, in LSB.
+   - Reach: code-63 transmit part over the leakage part at code 0, +I and +Q axes.
+   - Edge: worst AC optimum at ss_hot over the leakage phases whose optimum lies on the edge of
+     the code plane away from the axes, from a scratch scan of the 3585 codes within 3 of an edge
+     or of a crossing, every 0.5 degrees. At A0 it is the I -63, Q +22 to +24 corner of the
+     opposite-sign quadrant, where the two vectors subtract.
+   - Axes: the ``axes`` bench at ss_hot, run on the edited netlist.
+   - NF: the ``rx`` bench at ss_hot.
+
+   ==== ======================================= ========== ========== ======== ======== ========
+   Row  Change                                  Gap        Reach      Edge     Axes     NF
+   ==== ======================================= ========== ========== ======== ======== ========
+   A0   L3 5.0 nH                               3.9, 6.7   0.94, 0.95 19.6 dB  16.35 dB 5.406 dB
+   A1   ``ref`` units to vss through an          1.3, 1.8   0.91, 0.92 16.8 dB  17.72 dB --
+        always-on 96 um NMOS
+   A2   A1 with the split driving both axes      --         --         15.4 dB  --       --
+        harder (xri l 2.4, xcq 33 um,
+        xrq l 2.4)
+   A3   ground switches xmsg and xmdg twice      1.8, 3.6   0.91, 0.93 17.2 dB  18.44 dB --
+        as wide
+   A4   A1 with L3 4.8 nH                       --         --         19.0 dB  --       5.517 dB
+   A5   A3 with L3 4.8 nH                       1.8, 3.6   0.95, 0.97 20.3 dB  22.94 dB 5.474 dB
+   A6   A3 with L3 4.9 nH                       --         --         18.6 dB  --       5.438 dB
+   A7   L3 4.8 nH                               3.9, 6.7   0.98, 0.99 24.1 dB  20.07 dB 5.475 dB
+   A8   A7 with xr3 12.4 to 11.9 um             3.9, 6.7   0.98, 0.99 24.1 dB  20.06 dB 5.414 dB
+   A9   A8 with L3 4.85 nH                      3.9, 6.7   0.97, 0.98 22.7 dB  18.77 dB 5.393 dB
+   A10  A8 with L3 4.9 nH                       --         --         --       17.94 dB --
+   A11  A9 with xr3 12.15 um                    --         --         --       18.77 dB 5.424 dB
+   ==== ======================================= ========== ========== ======== ======== ========
+
+   Every figure is from the extracted core with ``cap_dac`` edited in its merged extraction
+   (A1 to A6, not drawn) and the other cells as in the design. A1 and A3 close the gap, but the
+   switch in the reference leg adds its resistance to the loop, and the wider ground switches
+   load the divider input, so both lose 3 to 4% of reach and 2.4 to 2.9 dB at the opposite-sign
+   edge, which falls under the row. Driving the axes harder from the split (A2) turns the vectors
+   further apart and loses more at that edge, as X5 of 2.11 did. Reach from L3 pays for either
+   loss. A5 closes the gap and holds the axes by 4.9 dB, but its edge is 3.8 dB below that of
+   A7, which keeps the gap and holds the axes by 2.1 dB with its edge 4.5 dB higher. A5 would
+   also need ``cap_dac`` redrawn.
+
+   A7 left 0.025 dB on the noise figure at ss_hot, and A8 bought it back with about 4% more LNA core
+   current (2.13). A8 then failed ``model_error`` at tt: the ``cancel`` bench at tt ended on I -4, Q
+   -56, where the transistors' transient left 2.1 dB less than their own AC, and the row gave 2.43
+   dB against 2 dB. 0.39 dB of that difference is the detector, which is off in the held clocks and
+   on in the AC runs. The rest is the difference of 8.10, whose cause is not found. A9 and A10 raise
+   L3 to 4.85 and 4.9 nH, and A10 misses the axes row. A11 is A9 with half of A8's extra current,
+   which holds the supply power at 11.77 mW at tt against 11.97 mW for A9 (``cancel``, tt), with
+   ``model_error`` 0.35 dB (0.33 dB for A9).
+
+   A11 is the design: L3 4.85 nH (r3 12.19 ohm for Q 5) and xr3 12.15 um. The ``axes`` bench at
+   ss_hot gives 18.77 dB, at the +Q end again (159.8 degrees, final code 0, 63, AC 24.05 dB), so
+   the gap is not closed and the row is met by the reach that L3 leaves at the axis ends. The
+   ``rx`` bench gives a noise figure of 5.424 dB at ss_hot, 5.266 dB at ff_hot and 5.395 dB at
+   ff_hot_low, and the ``canceller`` bench a reflected resistance of 21.57 ohm at ff_hot for A9
+   (20.22 for A0). The whole-run figures are in the README.
+
 3. Detector and comparator
 --------------------------
 
@@ -1004,6 +1078,15 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    of 6e-24 s ("trouble with node vden#branch") at the same time with and without trapezoid
    damping or ``minbreak``. Fix: a 4.9 ps largest step, which divides none of the delays. The
    transient then ran to its end at tt in 14 minutes.
+
+4.10 Axis ends not run by the cancel bench
+   Cause: the ``cancel`` bench runs the transient only at the phase whose AC optimum suppresses
+   least, and the AC optimum does not rank the phases by what the search leaves near a reverser
+   crossing (2.14). Fix: the ``axes`` bench places the leakage, near each axis end, at the phase
+   whose AC optimum lies within one code of the other axis's crossing and suppresses least. It
+   takes those phases from the transmit and leakage parts of the codes about each axis null (41
+   by 9 codes, turned in 0.1 degree steps over 15 degrees either side), trims each by AC and runs
+   the four whole-circuit searches side by side. It runs at ss_hot, about 10 minutes.
 
 5. Layout
 ---------

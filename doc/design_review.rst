@@ -199,6 +199,12 @@ ss_hot and CI from a clean clone. The table below gives each finding in the same
      - The trapezoidal rule at a 5 ps largest step, chosen by a run at a fixed code against a
        1 ps run.
      - ``make convergence``; ``cancel``; ``model_error``.
+   * - F12
+     - At ss_hot with the leakage at the +Q end, the search leaves 16.4 dB. Each reverser's two
+       states differ at code 0 by the ground-switch resistance.
+     - serious
+     - L3 4.85 nH and 2% more LNA current give the axis ends the reach (design notes 2.14).
+     - ``axes`` at ss_hot.
 
 3. Findings on the plan for the corners, the layout and the model
 -----------------------------------------------------------------

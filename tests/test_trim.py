@@ -196,6 +196,80 @@ def test_null_phases_put_the_null_on_each_axis():
         assert null[1] == pytest.approx(dir_q * magnitude, abs=1e-6)
 
 
+def axis_parts(a, b, offset, leakage):
+    """Transmit parts of a linear canceller at (0, 0) and each full-scale pair, and its leakage."""
+    ends = [(0, 0), (63, 0), (-63, 0), (0, 63), (0, -63)]
+    return {pair: offset + a * pair[0] + b * pair[1] for pair in ends}, {pair: leakage for pair in ends}
+
+
+@pytest.mark.parametrize("strong, weak", [(0.011, 0.004), (0.004, 0.011)])
+def test_axis_codes_match_the_leakage_or_take_full_scale(strong, weak):
+    # 0.3 needs code 27 of a 0.011 step; a 0.004 step reaches only 0.252 at 63
+    transmit, leakage = axis_parts(strong * cmath.exp(0.3j), 1j * weak, 0.0, 0.3 * cmath.exp(2.0j))
+    codes = trim.axis_codes(transmit, leakage)
+    full_i, full_q = (27, 63) if strong > weak else (63, 27)
+    assert codes[(1, 0)] == (full_i, 0) and codes[(-1, 0)] == (-full_i, 0)
+    assert codes[(0, 1)] == (0, full_q) and codes[(0, -1)] == (0, -full_q)
+
+
+def test_null_phase_cancels_the_two_parts():
+    transmit, leakage = 0.2 * cmath.exp(0.7j), 0.25 * cmath.exp(-1.1j)
+    phase = trim.null_phase(transmit, leakage)
+    turned = leakage * cmath.exp(1j * math.radians(phase))
+    assert abs(transmit / abs(transmit) + turned / abs(turned)) < 1e-9
+    assert phase == pytest.approx(math.degrees(0.7 + 1.1 + math.pi) % 360.0)
+    # the opposite sign of the transmit part turns the phase by half a turn
+    assert trim.null_phase(-transmit, leakage) == pytest.approx((phase + 180.0) % 360.0)
+
+
+def test_axis_codes_and_null_phase_refuse_missing_or_garbled_parts():
+    transmit, leakage = axis_parts(0.011, 0.0095j, 0.0, 0.3)
+    del transmit[(0, -63)]
+    with pytest.raises(trim.TrimError):
+        trim.axis_codes(transmit, leakage)
+    transmit, leakage = axis_parts(0.011, 0.0095j, 0.0, float("nan"))
+    with pytest.raises(trim.TrimError):
+        trim.axis_codes(transmit, leakage)
+    with pytest.raises(trim.TrimError):
+        trim.null_phase(float("nan"), 0.3)
+    with pytest.raises(trim.TrimError):
+        trim.null_phase(0.2, 0.0)
+
+
+def test_axis_window_about_a_code():
+    window = trim.axis_window((0, 61))
+    assert {q for _, q in window} == {57, 58, 59, 60, 61, 62, 63}
+    assert {i for i, _ in window} == set(range(-20, 21))
+    window = trim.axis_window((-45, 0), side=2, depth=1)
+    assert sorted(window) == [(i, q) for i in (-46, -45, -44) for q in (-2, -1, 0, 1, 2)]
+    with pytest.raises(trim.TrimError):
+        trim.axis_window((0, 0))
+
+
+# Leakage part 1 at every code and at code 0, so every phase has a reference of 1 W.
+AXIS_PAIRS = [(63, 0), (62, 0), (61, 0), (60, 0), (62, 2)]
+AXIS_TRANSMIT = [-0.9, 0.8, 5.0, 5.0, -0.99j]
+
+
+@pytest.mark.parametrize("phases", [[0.0, 180.0, 90.0], [90.0, 180.0, 0.0]])
+def test_worst_on_axis_takes_the_least_suppression(phases):
+    # 0 deg leaves 0.1 at (63, 0), 20 dB; 180 deg leaves 0.2 at (62, 0),
+    # 14 dB; 90 deg is best at (62, 2), off the axis, so it does not count
+    phase, code, suppression = trim.worst_on_axis(AXIS_PAIRS, AXIS_TRANSMIT, [1.0] * 5, (0.0, 1.0),
+                                                  (1, 0), phases)
+    assert (phase, code) == (180.0, (62, 0))
+    assert suppression == pytest.approx(10 * math.log10(1 / 0.04))
+
+
+def test_worst_on_axis_refuses_other_side_and_garbled_parts():
+    with pytest.raises(trim.TrimError):
+        trim.worst_on_axis(AXIS_PAIRS, AXIS_TRANSMIT, [1.0] * 5, (0.0, 1.0), (-1, 0), [0.0, 180.0])
+    with pytest.raises(trim.TrimError):
+        trim.worst_on_axis(AXIS_PAIRS, AXIS_TRANSMIT[:4], [1.0] * 5, (0.0, 1.0), (1, 0), [0.0])
+    with pytest.raises(trim.TrimError):
+        trim.worst_on_axis(AXIS_PAIRS, [float("nan")] * 5, [1.0] * 5, (0.0, 1.0), (1, 0), [0.0])
+
+
 def test_null_phases_need_the_quadrant_probes():
     with pytest.raises(trim.TrimError):
         trim.null_phases([(0, 0), (16, 16)], [1.0, 0.5], 0.0, trim.AXES)
