@@ -24,7 +24,8 @@ for the rows that have samples. The figures below are from that run on the desig
 e6dfb32 (the load dummies of ``cap_dac`` beside their switches, the RC arm of ``quad_split`` at
 62 ohm, the LNA bias loop, L3 at 5.0 nH), in one run with ``--samples 2 -j 7`` in the clean
 clone of that commit, with ``lna_core``, ``cap_dac`` and ``reverser`` extracted and every other
-cell on its schematic.
+cell on its schematic. The design has since moved to L3 at 4.85 nH and 2% more LNA current
+(design notes 2.14), and the crossings were not rerun on it.
 ``cancel``, with its 35-minute transient, and the ``model`` bench were not run at these corners.
 
 2. Results

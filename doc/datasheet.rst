@@ -38,7 +38,7 @@ The blocks are listed below with their implementation.
 ============== ====================================================================== =========
 Block          Contents                                                               Drawn
 ============== ====================================================================== =========
-transformer    L1 3 nH, centre-tapped L2, L3 5.0 nH, couplings 0.85, 0.35 and 0.05    no
+transformer    L1 3 nH, centre-tapped L2, L3 4.85 nH, couplings 0.85, 0.35 and 0.05   no
 lna_core       cascode pair, 51 units of four 5 um fingers, mirror diode, gate bias    yes
 lna_coils      degeneration 0.4 nH and drain tank 7 nH a side, Q 10                   no
 lna_load       0.48 pF tap into the 100 ohm load, 1.8 kohm returns                    no
@@ -147,7 +147,7 @@ ff_cold   ff        1.98 V   -40 C    low          low
 ff_hot    ff        1.98 V   85 C     low          low
 ========= ========= ======== ======== ============ ============
 
-Figures come from the clean-clone run of ``make check`` on commit e6dfb32, on the extracted
+Figures come from the clean-clone run of ``make check`` on commit f615ba2, on the extracted
 core, with the cells that are not drawn on their schematics. Model figures come from the
 ``model`` bench of the same run. Schematic figures of the same cells were not run, and the
 design notes give those of the design before layout (2.10). The tables below give the figure at
@@ -159,13 +159,15 @@ The cancellation figures are given below.
 ==================================================== =========== =========== ======================== ============
 Figure                                               Limit       tt          Worst                    Bench
 ==================================================== =========== =========== ======================== ============
-Suppression at the worst of 16 leakage phases,       >= 18 dB    37.15 dB    18.64 dB, ss_hot         ``cancel``
+Suppression at the worst of 16 leakage phases,       >= 18 dB    34.75 dB    21.21 dB, ss_hot         ``cancel``
 whole circuit with the search logic
-Model, search from reset, every phase, -6 to +6 dB   >= 19 dB    4.33 dB     2.98 dB, ss_hot          ``model``
-Model, search from reset, every phase at -23 dBm     >= 19 dB    22.33 dB    --                       ``model``
-Model against transistors at the held code           <= 2 dB     1.489 dB    --                       ``cancel``
-Model fit, vector error near each trim               <= 1 %      0.13 %      0.23 %, ss_hot           ``model``
-Supply power at 1.8 V                                <= 12 mW    11.52 mW    --                       ``cancel``
+Suppression near each axis end, at the reverser      >= 18 dB    --          18.76 dB, ss_hot         ``axes``
+crossing, whole circuit with the search logic
+Model, search from reset, every phase, -6 to +6 dB   >= 19 dB    4.55 dB     2.98 dB, ss_hot          ``model``
+Model, search from reset, every phase at -23 dBm     >= 19 dB    20.57 dB    --                       ``model``
+Model against transistors at the held code           <= 2 dB     0.356 dB    --                       ``cancel``
+Model fit, vector error near each trim               <= 1 %      0.13 %      0.18 %, ff_cold          ``model``
+Supply power at 1.8 V                                <= 12 mW    11.71 mW    --                       ``cancel``
 Model fit at the held code over the residual there   <= 0.2      0.017       --                       ``cancel``
 LNA bias loop current after a supply ramp            >= 0.95     1.000       1.000, tt                ``startup``
 ==================================================== =========== =========== ======================== ============
@@ -175,11 +177,11 @@ The receive path is given below, at the canceller's trimmed code in each sign qu
 ==================================================== =========== =========== ======================== ============
 Figure                                               Limit       tt          Worst                    Bench
 ==================================================== =========== =========== ======================== ============
-Power gain at 2.14 GHz                               >= 12 dB    15.04 dB    13.39 dB, ss_hot         ``rx``
-Noise figure at 2.14 GHz (.noise estimate)           <= 5.5 dB   4.47 dB     5.41 dB, ss_hot          ``rx``
-Noise figure over that with the primary open         <= 0.3 dB   1.49 dB     1.93 dB, ff_hot          ``rx``
-Worst S11, 2.11 to 2.17 GHz (stretch)                <= -8 dB    -14.15 dB   -10.92 dB, ff_cold       ``rx``
-IIP3, canceller at code 0 (stretch)                  >= -10 dBm  -6.34 dBm   -7.23 dBm, ff_cold       ``iip3``
+Power gain at 2.14 GHz                               >= 12 dB    15.06 dB    13.45 dB, ss_hot         ``rx``
+Noise figure at 2.14 GHz (.noise estimate)           <= 5.5 dB   4.51 dB     5.43 dB, ss_hot          ``rx``
+Noise figure over that with the primary open         <= 0.3 dB   1.55 dB     2.01 dB, ff_hot          ``rx``
+Worst S11, 2.11 to 2.17 GHz (stretch)                <= -8 dB    -14.16 dB   -10.91 dB, ff_cold       ``rx``
+IIP3, canceller at code 0 (stretch)                  >= -10 dBm  -6.37 dBm   -7.17 dBm, ff_cold       ``iip3``
 Least mu, 0.1 to 10 GHz                              >= 1        1.036       1.028, ss_hot            ``stability``
 ==================================================== =========== =========== ======================== ============
 
@@ -190,7 +192,7 @@ Figure                                               Limit       tt          Wor
 ==================================================== =========== =========== ======================== ============
 Wrong decisions, -45 against -44 dBm                 0           0 of 20     0 of 100                 ``rank``
 Wrong decisions, -17 against -17.15 dBm              0           0 of 20     0 of 100                 ``rank``
-Least margin over the decision noise (.noise         >= 5        5.35        3.17, ss_hot seed 15      ``rank``
+Least margin over the decision noise (.noise         >= 5        5.38        3.23, ss_hot seed 15      ``rank``
 estimate)
 Phase margin of the autozero loop                    >= 60 deg   107 deg     97 deg, ss_cold          ``stability``
 ==================================================== =========== =========== ======================== ============
@@ -200,9 +202,9 @@ The canceller's own figures are given below.
 ==================================================== =========== =========== ======================== ============
 Figure                                               Limit       tt          Worst                    Bench
 ==================================================== =========== =========== ======================== ============
-L3 current at code 63 over the nominal code          >= 2.6      1.04        1.00, ss_cold            ``canceller``
+L3 current at code 63 over the nominal code          >= 2.6      1.08        1.00, ss_hot             ``canceller``
 I/Q angle, distance from 90 degrees                  <= 20 deg   43 deg      51 deg, ss_cold           ``canceller``
-Resistance reflected into L2, calibrated pair        <= 5 ohm    16.20 ohm   20.22 ohm, ff_hot        ``canceller``
+Resistance reflected into L2, calibrated pair        <= 5 ohm    17.16 ohm   21.57 ohm, ff_hot        ``canceller``
 ==================================================== =========== =========== ======================== ============
 
 The search logic is given below (no analog corner).
@@ -219,8 +221,9 @@ Routing and DRC violations                           0           0              
 6. Typical curves
 -----------------
 
-The gain, noise figure and S11 against frequency at tt (``curves`` bench, extracted core) are
-shown with the canceller at its trimmed code and with the primary open. The band 2.11 to
+The curves come from ``make plots`` in the clean clone of commit fca60fd, which holds the design
+of f615ba2. The gain, noise figure and S11 against frequency at tt (``curves`` bench, extracted
+core) are shown with the canceller at its trimmed code and with the primary open. The band 2.11 to
 2.17 GHz is shaded.
 
 .. image:: small_signal.png
@@ -247,9 +250,9 @@ configuration (``signoff run signoff/CELL.toml``, extracted).
 ============ ======= ======= ============ ========================================== ============
 Cell         DRC     LVS     Area         Row                                        Worst
 ============ ======= ======= ============ ========================================== ============
-lna_core     0       match   6700 um^2    gain at 2.14 GHz, canceller at code 0       13.42 dB, ss_hot
-reverser     0       match   2084 um^2    suppression at the trimmed code (``trim``)  36.8 dB, ff_cold
-cap_dac      0       match   19534 um^2   suppression at the trimmed code (``trim``)  37.7 dB, ff_cold
+lna_core     0       match   6700 um^2    gain at 2.14 GHz, canceller at code 0       13.46 dB, ss_hot
+reverser     0       match   2084 um^2    suppression at the trimmed code (``trim``)  35.9 dB, ff_cold
+cap_dac      0       match   19534 um^2   suppression at the trimmed code (``trim``)  36.7 dB, ff_cold
 ============ ======= ======= ============ ========================================== ============
 
 .. image:: lna_core.png
@@ -269,14 +272,14 @@ Figure                                      Limit        Worst                  
 =========================================== ============ ======================== ===================
 Model, search from reset, -6 to +6 dB       >= 19 dB     2.98 dB, ss_hot          2.7, 2.10, 2.11,
                                                                                   2.13, 8.6, 8.8, 8.10
-Noise figure over that with primary open    <= 0.3 dB    1.93 dB, ff_hot          2.5, 2.7, 2.10
-Margin over the decision noise              >= 5         3.17, ss_hot seed 15     3.19, 3.26, 3.27
-L3 current at code 63 over the nominal      >= 2.6       1.00, ss_cold and ss_hot 2.10, 2.11, 2.13
+Noise figure over that with primary open    <= 0.3 dB    2.01 dB, ff_hot          2.5, 2.7, 2.10
+Margin over the decision noise              >= 5         3.23, ss_hot seed 15     3.19, 3.26, 3.27
+L3 current at code 63 over the nominal      >= 2.6       1.00, ss_hot             2.10, 2.11, 2.13
 I/Q angle from quadrature                   <= 20 deg    51 deg, ss_cold          2.4, 2.10, 2.11
-Resistance reflected into L2                <= 5 ohm     20.22 ohm, ff_hot        2.7, 2.10
+Resistance reflected into L2                <= 5 ohm     21.57 ohm, ff_hot        2.7, 2.10
 =========================================== ============ ======================== ===================
 
-The canceller delivers a code-63 current equal to the nominal at the slow corners, so it has
+The canceller delivers a code-63 current equal to the nominal at ss_hot, so it has
 no range beyond the nominal leakage there. Each lever that adds range (L3, the reverser width,
 the RC-CR level) also adds reflected resistance and noise figure, about 0.35 dB of noise figure
 for each decibel of range.
@@ -321,5 +324,7 @@ Bench           What it runs
 Four planted faults, each a patch applied to a copy, check that the benches catch a slip: a
 decimal slip in one tap capacitor of ``lna_load`` (``gain``), a slip in the CR arm of
 ``quad_split`` (the model's ``nominal`` row), a missing via in ``lna_core`` (LVS) and a search
-that wraps at full scale instead of turning back (``logic``). The crossing corners
-outside CI are recorded in ``doc/crossings.rst``.
+that wraps at full scale instead of turning back (``logic``). Three are caught. The slip in
+``quad_split`` leaves the ``nominal`` row at 20.71 dB against 20.57 dB without it, so it is not
+caught and stands in ``signoff/pending``. The crossing corners outside CI are recorded in
+``doc/crossings.rst``.

@@ -522,7 +522,16 @@ made them. All are schematic simulations unless stated.
    the gap is not closed and the row is met by the reach that L3 leaves at the axis ends. The
    ``rx`` bench gives a noise figure of 5.424 dB at ss_hot, 5.266 dB at ff_hot and 5.395 dB at
    ff_hot_low, and the ``canceller`` bench a reflected resistance of 21.57 ohm at ff_hot for A9
-   (20.22 for A0). The whole-run figures are in the README.
+   (20.22 for A0).
+
+   The clean-clone run of ``make check`` on commit f615ba2 gave the same ``axes`` figure (18.76
+   dB at ss_hot, final code -1, 62) and ``cancel`` 34.75 dB at tt, 35.28 dB at ss_cold, 21.21 dB at
+   ss_hot, 26.85 dB at ff_cold and 25.89 dB at ff_hot, with ``model_error`` 0.356 dB and 11.71 mW
+   at tt, a noise figure of 5.43 dB at ss_hot and a penalty of 2.01 dB at ff_hot. The model's
+   ``nominal`` row fell from 22.33 to 20.57 dB at tt, and the planted slip in the CR arm of
+   ``quad_split`` now leaves it at 20.71 dB, so that fault is not caught.
+   A fault that the model rows catch on this design was not found in this work, and the slip
+   stands in ``signoff/pending``. The other figures are in the README.
 
 3. Detector and comparator
 --------------------------
@@ -1787,13 +1796,13 @@ Row                    Limit      Worst figure                  Attempts
 search                 >= 19 dB   2.98 dB, ss_hot               2.7 (T1 to S2), 2.10 (A1 to X3),
                                                                 2.11 (B1 to X6), 2.13 (C1, C2),
                                                                 8.6, 8.8, 8.10
-nf_penalty             <= 0.3 dB  1.93 dB, ff_hot               locked row, 2.7, 2.9, 2.10
-rank_margin            >= 5       3.17, ss_hot seed 15          3.19 (R0 to R3), 3.26 (D1 to D3),
+nf_penalty             <= 0.3 dB  2.01 dB, ff_hot               locked row, 2.7, 2.9, 2.10
+rank_margin            >= 5       3.23, ss_hot seed 15          3.19 (R0 to R3), 3.26 (D1 to D3),
                                                                 3.27 (M1 to M3)
-canceller_range        >= 2.6     1.00, ss_cold and ss_hot      2.7, 2.10, 2.11, 2.13
+canceller_range        >= 2.6     1.00, ss_hot                  2.7, 2.10, 2.11, 2.13, 2.14
 canceller_angle        <= 20 deg  51 deg, ss_cold               2.4, 2.8, 2.10 (A2, A4, X3),
                                                                 2.11 (X5, X6)
-canceller_r_reflected  <= 5 ohm   20.22 ohm, ff_hot             2.7, 2.10, 2.13
+canceller_r_reflected  <= 5 ohm   21.57 ohm, ff_hot             2.7, 2.10, 2.13, 2.14
 ====================== ========== ============================= ====================================
 
 Range. The code-63 current of the weaker axis equals the current that cancels the nominal
@@ -1801,11 +1810,11 @@ leakage at the slow corners, while the search row asks the canceller to follow a
 above nominal, twice that current, and the range row 2.6 times it. Every lever that raised the
 drive (L3, the reverser width, the RC-CR level, the unit switches) raised the resistance that the
 loop reflects into L2 with it, at about 0.35 dB of noise figure for each decibel of range (2.7).
-The noise figure at ss_hot is 5.42 dB against 5.5 with L3 at 5.0 nH, so 6 dB more range would put
+The noise figure at ss_hot is 5.43 dB against 5.5 with L3 at 4.85 nH, so 6 dB more range would put
 it near 7.5 dB. The search, range and reflected-resistance rows are out of reach together in
 this topology, and the penalty row with them. The temperature-rising LNA bias of 2.13 bought
-the noise-figure margin that paid for L3 at 5.0 nH, enough to cancel the nominal leakage at
-ss_hot but no range beyond it.
+the noise-figure margin that paid for L3 at 5.0 nH, and 2% more of that current pays for 4.85 nH
+(2.14), enough to cancel the nominal leakage at ss_hot but no range beyond it.
 
 Angle. The split is sized for the worst-phase suppression at ss_hot rather than for quadrature.
 A split in quadrature at every corner (X3 of 2.10) gave both axes more current and lost 4 dB at
@@ -1823,9 +1832,9 @@ which is beyond the detector's 1 mW, while the residual offset of 0.9 to 1.1 mV 
 held by the preamplifier's gain near 3. Seeds 2, 11, 15 and 7 stay under 5 sigma at ss_hot. The
 three attempts of 3.27 show the row out of reach within 1 mW with this detector and comparator.
 M2 was not kept, because it leaves no margin on the noise figure at ss_hot, so the detector in
-the cells is that of 3.26 and its figure is the one in the table. In the clean-clone run of commit e6dfb32 the least margin
-is 3.17 sigma at ss_hot (seed 15) and 3.28 at ff_hot (seed 8), with no wrong decision.
+the cells is that of 3.26 and its figure is the one in the table. In the clean-clone run of commit f615ba2 the least margin
+is 3.23 sigma at ss_hot (seed 15) and 3.26 at ff_hot (seed 8), with no wrong decision.
 
-Nominal. The row is met since 8.10, where the load dummies left the array, and the planted
-slip in ``quad_split`` that aims at it is caught. The attempts are N1 (8.9, withdrawn) and N2
-(8.10).
+Nominal. The row is met since 8.10, where the load dummies left the array. The attempts are N1
+(8.9, withdrawn) and N2 (8.10). The planted slip in ``quad_split`` that aims at it is not caught
+since L3 went to 4.85 nH (2.14) and stands in ``signoff/pending``.

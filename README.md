@@ -28,7 +28,7 @@ Icarus Verilog.
 ## Results
 
 The table gives the figures of the design as it stands, from the clean-clone CI run of commit
-e6dfb32 (`signoff run signoff/becanto.toml` as `make check` runs it). `lna_core`, `reverser`
+f615ba2 (`signoff run signoff/becanto.toml` as `make check` runs it). `lna_core`, `reverser`
 and `cap_dac` are simulated from their Magic extraction (capacitance only, parallel fingers and
 units merged by `make extracted`) and every other cell from its schematic. Model figures come
 from the `model` bench of the same run, fitted to that netlist. Each worst case is taken over
@@ -38,27 +38,28 @@ figure into `build/signoff/becanto/spec/table.md`.
 
 | Figure | Limit | Extracted core, tt | Extracted core, worst | Bench | Status |
 |---|---|---|---|---|---|
-| Suppression of the -23 dBm leakage at the worst of 16 phases, whole circuit with the search logic | at least 18 dB | 37.15 dB | 18.64 dB, ss_hot | `cancel` | met |
-| Model: search from reset, worst over every phase and -6 to +6 dB | at least 19 dB | 4.33 dB | 2.98 dB, ss_hot | `model` | unmet, listed |
-| Model: search from reset at -23 dBm, worst phase (project row, tt) | at least 19 dB | 22.33 dB |  | `model` | met |
-| Model against transistors at the cancel bench's held code (tt) | at most 2 dB | 1.489 dB |  | `cancel` | met |
+| Suppression of the -23 dBm leakage at the worst of 16 phases, whole circuit with the search logic | at least 18 dB | 34.75 dB | 21.21 dB, ss_hot | `cancel` | met |
+| Suppression of the -23 dBm leakage near each axis end, at the phase whose AC optimum lies at the other axis's reverser crossing, whole circuit with the search logic (project row, ss_hot) | at least 18 dB |  | 18.76 dB, ss_hot | `axes` | met |
+| Model: search from reset, worst over every phase and -6 to +6 dB | at least 19 dB | 4.55 dB | 2.98 dB, ss_hot | `model` | unmet, listed |
+| Model: search from reset at -23 dBm, worst phase (project row, tt) | at least 19 dB | 20.57 dB |  | `model` | met |
+| Model against transistors at the cancel bench's held code (tt) | at most 2 dB | 0.356 dB |  | `cancel` | met |
 | Vector error of the cancel bench's fit at its held code, over the residual there (project row, tt) | at most 0.2 | 0.017 |  | `cancel` | met |
-| Model: vector error of the fit on the held-out codes about each quadrant's trim (project row) | at most 1% | 0.13 % | 0.23 %, ss_hot | `model` | met |
-| Supply power at 1.8 V | at most 12 mW | 11.52 mW |  | `cancel` | met |
+| Model: vector error of the fit on the held-out codes about each quadrant's trim (project row) | at most 1% | 0.13 % | 0.18 %, ff_cold | `model` | met |
+| Supply power at 1.8 V | at most 12 mW | 11.71 mW |  | `cancel` | met |
 | LNA bias loop current after a 1 us supply ramp, over its operating point (project row) | at least 0.95 | 1.000 | 1.000, tt | `startup` | met |
-| Power gain at 2.14 GHz | at least 12 dB | 15.04 dB | 13.39 dB, ss_hot | `rx` | met |
-| Noise figure at 2.14 GHz (.noise estimate) | at most 5.5 dB | 4.47 dB | 5.41 dB, ss_hot | `rx` | met |
-| Noise-figure penalty of the primary | at most 0.3 dB | 1.49 dB | 1.93 dB, ff_hot | `rx` | unmet, listed |
-| Worst S11, 2.11 to 2.17 GHz (stretch) | at most -8 dB | -14.15 dB | -10.92 dB, ff_cold | `rx` | stretch, met |
-| IIP3, canceller at code 0 (stretch) | at least -10 dBm | -6.34 dBm | -7.23 dBm, ff_cold | `iip3` | stretch, met |
+| Power gain at 2.14 GHz | at least 12 dB | 15.06 dB | 13.45 dB, ss_hot | `rx` | met |
+| Noise figure at 2.14 GHz (.noise estimate) | at most 5.5 dB | 4.51 dB | 5.43 dB, ss_hot | `rx` | met |
+| Noise-figure penalty of the primary | at most 0.3 dB | 1.55 dB | 2.01 dB, ff_hot | `rx` | unmet, listed |
+| Worst S11, 2.11 to 2.17 GHz (stretch) | at most -8 dB | -14.16 dB | -10.91 dB, ff_cold | `rx` | stretch, met |
+| IIP3, canceller at code 0 (stretch) | at least -10 dBm | -6.37 dBm | -7.17 dBm, ff_cold | `iip3` | stretch, met |
 | Wrong decisions, -45 against -44 dBm | 0 | 0 of 20 | 0 of 100 | `rank` | met |
 | Wrong decisions, -17 against -17.15 dBm, high range | 0 | 0 of 20 | 0 of 100 | `rank` | met |
-| Least ranking margin over the decision noise (.noise estimate, project row) | at least 5 | 5.35 | 3.17, ss_hot seed 15 | `rank` | unmet, listed |
+| Least ranking margin over the decision noise (.noise estimate, project row) | at least 5 | 5.38 | 3.23, ss_hot seed 15 | `rank` | unmet, listed |
 | Least mu of the receive path, 0.1 to 10 GHz | at least 1 | 1.036 | 1.028, ss_hot | `stability` | met |
 | Phase margin of the autozero loop | at least 60 deg | 107 deg | 97 deg, ss_cold | `stability` | met |
-| L3 current at code 63 over the nominal code (project row) | at least 2.6 | 1.04 | 1.00, ss_cold | `canceller` | unmet, listed |
+| L3 current at code 63 over the nominal code (project row) | at least 2.6 | 1.08 | 1.00, ss_hot | `canceller` | unmet, listed |
 | I/Q angle, distance from 90 degrees (project row) | at most 20 deg | 43 deg | 51 deg, ss_cold | `canceller` | unmet, listed |
-| Resistance reflected into L2 at 2.14 GHz, calibrated pair (project row) | at most 5 ohm | 16.20 ohm | 20.22 ohm, ff_hot | `canceller` | unmet, listed |
+| Resistance reflected into L2 at 2.14 GHz, calibrated pair (project row) | at most 5 ohm | 17.16 ohm | 21.57 ohm, ff_hot | `canceller` | unmet, listed |
 
 The `cancel` bench trims the codes by AC at 16 leakage phases (both axes, the four bisectors and
 the midpoints between them) and runs the whole circuit with the search logic at the phase whose
@@ -68,17 +69,23 @@ null. The `rx` bench trims at the leakage phase on the bisector of each sign qua
 the worst of each figure, with the noise figure of the open primary beside the penalty.
 
 The canceller does not yet have the range that the search needs. With the load dummies of the
-drawn `cap_dac` beside their switches, the RC arm of `quad_split` at 62 ohm and L3 at 5.0 nH, the
-worst leakage phase at ss_hot is cancelled by 18.6 dB, 0.6 dB over the row, with the I code at
-full scale (`cancel`, ss_hot). L3 at 5.0 nH is
-paid for by an LNA current that rises with temperature, which holds the noise figure at the hot
-fast corners. The canceller sizing attempts, the range lost to layout and the LNA bias are in
-`doc/design_notes.rst` (2.10, 2.11, 2.13, 8.10), and the crossing corners in `doc/crossings.rst`.
+drawn `cap_dac` beside their switches, the RC arm of `quad_split` at 62 ohm and L3 at 4.85 nH, the
+worst of the 16 leakage phases at ss_hot is cancelled by 21.2 dB (`cancel`, ss_hot). At code 0 the
+two reverser states of a divider differ by its ground switches' resistance, so with the other
+axis at full scale the step from code 0 to -1 is 3.9 LSB (I) and 6.7 LSB (Q) at ss_hot instead of
+one. The `axes` bench places the leakage near each axis end at the phase whose AC optimum lies
+at that crossing and suppresses least, and holds the whole circuit there to the suppression row
+at ss_hot: 18.76 dB at the +Q end. Closing that step cost more reach at other phases than it gave,
+so L3 at 4.85 nH gives the axis ends their reach instead. L3 is paid for by an LNA current that
+rises with temperature, which holds the noise figure at the hot fast corners. The canceller
+sizing attempts, the range lost to layout, the LNA bias and the axis ends are in
+`doc/design_notes.rst` (2.10, 2.11, 2.13, 2.14, 8.10), and the crossing corners in
+`doc/crossings.rst`.
 
-The coils are lumped. L3 is 5.0 nH with a coupling of 0.35 to L2 and 0.05 to L1, the
+The coils are lumped. L3 is 4.85 nH with a coupling of 0.35 to L2 and 0.05 to L1, the
 specification's figures. In the balun's own geometry, where a one-turn primary around the
-two-turn L1 of the same diameter is about L1/4, 5.0 nH is about 2.6 turns, so the design assumes
-a primary of about 2.6 turns wound with the balun rather than one turn.
+two-turn L1 of the same diameter is about L1/4, 4.85 nH is about 2.5 turns, so the design assumes
+a primary of about 2.5 turns wound with the balun rather than one turn.
 
 The real-number model, `model/frontend_model.sv`, holds the canceller as a network of fitted
 elements solved for each code pair, the receive path to the drains, the detector law of both
@@ -127,12 +134,12 @@ extracted netlist.
 
 | Cell | DRC errors | LVS | Area | Figure | tt | Worst corner | Run time |
 |---|---|---|---|---|---|---|---|
-| `lna_core` | 0 | match | 6700 um^2 | gain, canceller at code 0 (`lna`) | 14.87 dB | 13.42 dB, ss_hot | 23 s |
-| `reverser` | 0 | match | 2084 um^2 | suppression at the trimmed code (`trim`) | 42.5 dB | 36.8 dB, ff_cold | 48 s |
-| `cap_dac` | 0 | match | 19534 um^2 | suppression at the trimmed code (`trim`) | 44.5 dB | 37.7 dB, ff_cold | 54 s |
+| `lna_core` | 0 | match | 6700 um^2 | gain, canceller at code 0 (`lna`) | 14.86 dB | 13.46 dB, ss_hot | 24 s |
+| `reverser` | 0 | match | 2084 um^2 | suppression at the trimmed code (`trim`) | 42.4 dB | 35.9 dB, ff_cold | 51 s |
+| `cap_dac` | 0 | match | 19534 um^2 | suppression at the trimmed code (`trim`) | 39.8 dB | 36.7 dB, ff_cold | 61 s |
 
 The `trim` figure is the worse of the two opposite-sign quadrants. The figures are from the
-clean-clone run of `make check` on commit e6dfb32, with L3 at 5.0 nH and the LNA bias loop. Run
+clean-clone run of `make check` on commit f615ba2, with L3 at 4.85 nH and the LNA bias loop. Run
 times are the sum of the check times that `signoff run` prints.
 
 ![lna_core](doc/lna_core.png)
@@ -168,7 +175,7 @@ The logic bench runs the logic against the real-number model with its typical va
 Verilog. A reference in the testbench follows every step, and each search long enough to reach
 it must end within 1 dB of the model's best code or below -45 dBm at the antenna port. The flow is the stock OpenROAD flow, configured in
 `flow/` and run in the bench's own folder. It took about 4 minutes in the clean-clone run of `make check`
-on commit e6dfb32, which gave the slacks above.
+on commit f615ba2, which gave the slacks above.
 
 ## Use
 
