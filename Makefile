@@ -100,14 +100,17 @@ trim-basin: all
 
 # Each block's shortest bench at the crossings. ss_cold is slow, cold and at
 # the low supply already. The rank rows run two mismatch samples a corner,
-# the fewest that signoff takes, because a count of 0 leaves them out.
-CROSSING_CORNERS := ss_cold,ff_hot_low,ff_passive_high,ss_passive_low
+# the fewest that signoff takes, because a count of 0 leaves them out. The
+# circle row runs at ss_hot_low alone, where the Q axis is shortest.
+CROSSING_CORNERS := ss_cold,ff_hot_low,ff_passive_high,ss_passive_low,ss_hot_low
 CROSSING_BENCHES := canceller trim rx stability rank
 
 crossings: all
 	mkdir -p build/crossings
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 2 \
-	    | tee build/crossings/crossings.log
+	    > build/crossings/crossings.log 2>&1; status=$$?; cat build/crossings/crossings.log; exit $$status
+	$(SIGNOFF) sim benches/crossings.toml circle --corner ss_hot_low \
+	    > build/crossings/circle.log 2>&1; status=$$?; cat build/crossings/circle.log; exit $$status
 
 clean:
 	rm -rf build

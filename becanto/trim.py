@@ -261,6 +261,72 @@ def worst_on_axis(pairs, transmit, leakage, zero, direction, phases, spread=1):
     return measure.worst_case(found, key=lambda item: item[2], lowest=True)
 
 
+def band_codes(rim=4, crossing=4):
+    """Code pairs near the edge of the code plane or near a reverser crossing.
+
+    A pair is kept where either code lies within rim of full scale, or
+    within crossing of the step between -1 and 0, where its reverser
+    changes state. The phases whose best code lies elsewhere have their
+    null inside one sign quadrant, within a fraction of a step.
+    """
+    if rim < 1 or crossing < 1:
+        raise TrimError("a band needs a rim and a crossing of one code or more")
+
+    def from_crossing(code):
+        return code if code >= 0 else -1 - code
+
+    return [(code_i, code_q)
+            for code_i in range(-deck.FULL_SCALE, deck.FULL_SCALE + 1)
+            for code_q in range(-deck.FULL_SCALE, deck.FULL_SCALE + 1)
+            if max(abs(code_i), abs(code_q)) > deck.FULL_SCALE - rim
+            or min(from_crossing(code_i), from_crossing(code_q)) < crossing]
+
+
+def worst_in_band(pairs, transmit, leakage, zero, phases):
+    """Of each leakage phase, the best code of a band and its suppression.
+
+    transmit and leakage are the parts at pairs, and zero the two parts at
+    code (0, 0). A phase whose best code has a neighbour outside the band
+    (inside the plane) may have a better code inside, so it is left out.
+    Returns [(phase, code, suppression_db)], least suppression first.
+    """
+    transmit = np.asarray(transmit, dtype=complex)
+    leakage = np.asarray(leakage, dtype=complex)
+    if len(pairs) != transmit.size or len(pairs) != leakage.size or not len(pairs):
+        raise TrimError("one transmit and one leakage part are needed for each code pair")
+    if not (np.all(np.isfinite(transmit)) and np.all(np.isfinite(leakage)) and np.all(np.isfinite(zero))):
+        raise TrimError("the transmit and leakage parts must be finite")
+    band = set(pairs)
+    edge = set()
+    for code_i, code_q in pairs:
+        for pair in ((code_i + 1, code_q), (code_i - 1, code_q), (code_i, code_q + 1), (code_i, code_q - 1)):
+            if max(abs(pair[0]), abs(pair[1])) <= deck.FULL_SCALE and pair not in band:
+                edge.add((code_i, code_q))
+    found = []
+    for phase in phases:
+        rotation = np.exp(1j * np.radians(phase))
+        power = np.abs(transmit + rotation * leakage) ** 2
+        code = pairs[int(np.argmin(power))]
+        if code in edge:
+            continue
+        reference = abs(zero[0] + rotation * zero[1]) ** 2
+        found.append((float(phase) % 360.0, code, measure.db_ratio(reference, float(np.min(power)))))
+    if not found:
+        raise TrimError("no phase has its best code inside the band")
+    return sorted(found, key=lambda item: item[2])
+
+
+def apart(found, count, spacing_deg):
+    """The first count items of found whose phases lie spacing_deg or more from every earlier pick."""
+    picked = []
+    for item in found:
+        if all(abs((item[0] - other[0] + 180.0) % 360.0 - 180.0) >= spacing_deg for other in picked):
+            picked.append(item)
+        if len(picked) == count:
+            return picked
+    raise TrimError(f"fewer than {count} phases lie {spacing_deg:g} degrees apart")
+
+
 def bisector_phases(pairs, values, phase_deg):
     """Leakage phases whose null lies on each sign quadrant's bisector."""
     return null_phases(pairs, values, phase_deg, QUADRANTS)

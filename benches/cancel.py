@@ -104,11 +104,11 @@ def transient_script(vdd):
 # Measures
 # ----------------------------------------------------------------------------
 
-def start_code(optimum):
-    """Start code 4 LSB above the optimum, or below it where that passes full scale."""
-    if optimum + START_OFFSET <= deck.FULL_SCALE:
-        return optimum + START_OFFSET
-    return optimum - START_OFFSET
+def start_code(optimum, sense=1):
+    """Start code 4 LSB from the optimum in sense (+1 above, -1 below), or the other way where that passes full scale."""
+    if abs(optimum + sense * START_OFFSET) <= deck.FULL_SCALE:
+        return optimum + sense * START_OFFSET
+    return optimum - sense * START_OFFSET
 
 
 def clock_code(time, code, start):
@@ -156,14 +156,15 @@ def model_at(header, netlist, folder, vdd, phase, code, held_power):
 Search = collections.namedtuple("Search", "suppression final held power_off mean_power")
 
 
-def search(header, netlist, folder, vdd, phase, optimum, name="cancel"):
-    """Whole circuit with the search logic, started 4 LSB from the optimum.
+def search(header, netlist, folder, vdd, phase, optimum, name="cancel", sense=1):
+    """Whole circuit with the search logic, started 4 LSB from the optimum on each axis.
 
-    Runs in folder, which holds no other search, and writes the clock by
-    clock record beside the run.
+    sense is the side of the start on both axes (start_code). Runs in
+    folder, which holds no other search, and writes the clock by clock
+    record beside the run.
     """
     image = deck.logic_image(folder)
-    start = [start_code(code) for code in optimum]
+    start = [start_code(code, sense) for code in optimum]
     text = (deck.preamble(f"{name} transient", header, netlist, folder) +
             deck.fixture(phase, None, control_source=False) +
             logic(start[0], start[1], STEPS, image) + transient_script(vdd))

@@ -177,6 +177,9 @@ def test_cancel_start_keeps_four_codes_from_the_optimum():
     assert bench_cancel.start_code(61) == 57
     assert bench_cancel.start_code(63) == 59
     assert bench_cancel.start_code(-63) == -59
+    assert bench_cancel.start_code(47, -1) == 43
+    assert bench_cancel.start_code(-61, -1) == -57
+    assert bench_cancel.start_code(-59, -1) == -63
 
 
 # ----------------------------------------------------------------------------
@@ -268,6 +271,55 @@ def test_worst_on_axis_refuses_other_side_and_garbled_parts():
         trim.worst_on_axis(AXIS_PAIRS, AXIS_TRANSMIT[:4], [1.0] * 5, (0.0, 1.0), (1, 0), [0.0])
     with pytest.raises(trim.TrimError):
         trim.worst_on_axis(AXIS_PAIRS, [float("nan")] * 5, [1.0] * 5, (0.0, 1.0), (1, 0), [0.0])
+
+
+def test_band_codes_hold_the_edge_and_the_crossings():
+    band = set(trim.band_codes(rim=2, crossing=1))
+    assert {(63, 5), (62, -40), (-62, 7), (5, -63), (0, 30), (-1, -30), (17, 0), (40, -1)} <= band
+    assert not {(61, 5), (-61, 7), (1, 30), (-2, 30), (30, 1), (30, -2)} & band
+    assert len(band) == 127 ** 2 - 121 ** 2
+    with pytest.raises(trim.TrimError):
+        trim.band_codes(rim=0)
+
+
+def band_canceller(pairs):
+    """Parts of a canceller 0.01 a code on I and 0.0105 on Q, leakage 0.7."""
+    return [0.01 * i + 0.0105j * q for i, q in pairs], [0.7] * len(pairs), (0.0, 0.7)
+
+
+@pytest.mark.parametrize("phases", [[180.0, 270.0, 225.0], [225.0, 270.0, 180.0]])
+def test_worst_in_band_orders_by_suppression(phases):
+    # 180 deg needs I 70 and leaves 0.07 at (63, 0), 20 dB; 270 deg needs Q
+    # 66.7 and leaves 0.0385 at (0, 63), 25.2 dB; 225 deg has its null at
+    # (49.5, 47.1), inside the band's inner edge, so it is left out
+    pairs = trim.band_codes(rim=2, crossing=2)
+    transmit, leakage, zero = band_canceller(pairs)
+    found = trim.worst_in_band(pairs, transmit, leakage, zero, phases)
+    assert [(phase, code) for phase, code, _ in found] == [(180.0, (63, 0)), (270.0, (0, 63))]
+    assert found[0][2] == pytest.approx(20.0)
+    assert found[1][2] == pytest.approx(20 * math.log10(0.7 / 0.0385))
+
+
+def test_worst_in_band_refuses_garbled_parts():
+    pairs = trim.band_codes(rim=2, crossing=2)
+    transmit, leakage, zero = band_canceller(pairs)
+    with pytest.raises(trim.TrimError):
+        trim.worst_in_band(pairs, transmit[:-1], leakage, zero, [180.0])
+    with pytest.raises(trim.TrimError):
+        trim.worst_in_band(pairs, [float("nan")] * len(pairs), leakage, zero, [180.0])
+    with pytest.raises(trim.TrimError):
+        trim.worst_in_band(pairs, transmit, leakage, zero, [225.0])
+
+
+@pytest.mark.parametrize("found", [[(10.0, None, 1.0), (100.0, None, 2.0), (200.0, None, 3.0)],
+                                   [(10.0, None, 1.0), (200.0, None, 2.0), (100.0, None, 3.0)]])
+def test_apart_takes_the_worst_phases_a_spacing_apart(found):
+    assert trim.apart(found, 2, 90.0) == found[:2]
+    # 350 deg lies 20 deg from 10 deg across 0
+    near = [(10.0, None, 1.0), (350.0, None, 1.5), (150.0, None, 2.0)]
+    assert trim.apart(near, 2, 90.0) == [near[0], near[2]]
+    with pytest.raises(trim.TrimError):
+        trim.apart(near[:2], 2, 90.0)
 
 
 def test_null_phases_need_the_quadrant_probes():
