@@ -16,17 +16,20 @@ ss_cold           ss        1.62 V   -40 C    high         high
 ff_hot_low        ff        1.62 V   85 C     low          low
 ff_passive_high   ff        1.98 V   85 C     high         high
 ss_passive_low    ss        1.62 V   -40 C    low          low
+ss_hot_low        ss        1.62 V   85 C     low          low
 ================= ========= ======== ======== ============ ============
 
 ``make crossings`` runs the shortest bench of each block at these corners (``signoff sim
 benches/crossings.toml canceller trim rx stability rank``), with two mismatch samples a corner
-for the rows that have samples. The figures below are from that run on the design of commit
+for the rows that have samples, and the ``circle`` row at ss_hot_low (section 3). The figures
+of section 2 are from that run at the first four corners on the design of commit
 e6dfb32 (the load dummies of ``cap_dac`` beside their switches, the RC arm of ``quad_split`` at
 62 ohm, the LNA bias loop, L3 at 5.0 nH), in one run with ``--samples 2 -j 7`` in the clean
 clone of that commit, with ``lna_core``, ``cap_dac`` and ``reverser`` extracted and every other
 cell on its schematic. The design has since moved to L3 at 4.85 nH and 2% more LNA current
 (design notes 2.14), and the crossings were not rerun on it.
-``cancel``, with its 35-minute transient, and the ``model`` bench were not run at these corners.
+``cancel``, with its 35-minute transient, and the ``model`` bench were not run at these corners,
+and the benches of section 2 were not run at ss_hot_low.
 
 2. Results
 ----------
@@ -56,7 +59,29 @@ Least margin over noise        >= 5         6.70       2.35 (x)     3.69 (x)    
 With mismatch the noise figure reaches 5.37 dB at ff_hot_low and 5.24 dB at ff_passive_high,
 and the gain falls to 13.01 dB at ff_passive_high.
 
-3. Cases outside a limit
+3. Suppression over the whole circle at ss_hot_low
+-------------------------------------------------
+
+With resistors and capacitors low the RC arm of ``quad_split`` gains and its CR arm does not,
+so at ss_hot_low the Q axis is the shorter one, and the leakage phases that need it at full scale
+form two narrow bands half a turn apart. The ``circle`` row of ``benches/crossings.toml`` holds
+the suppression row there at the two worst phases of the whole circle, taken on AC in 0.5 degree
+steps, with the whole circuit and the search logic started 4 LSB above and 4 LSB below the AC
+optimum on both axes (design notes 2.15 and 4.11). One run of ``signoff sim
+benches/crossings.toml circle --corner ss_hot_low`` on the files of commit 84392f8 (the design of
+2.14, ``lna_core``, ``cap_dac`` and ``reverser`` extracted, every other cell on its schematic)
+gave the figures below.
+
+============================ ============ ============ ============ ============ ============
+Leakage phase                AC optimum   AC           From above   From below   Limit
+============================ ============ ============ ============ ============ ============
+185.5 deg                    I -11, Q 63  20.006 dB    18.545 dB    18.404 dB    >= 18 dB
+5.5 deg                      I 11, Q -63  20.173 dB    18.546 dB    18.510 dB    >= 18 dB
+============================ ============ ============ ============ ============ ============
+
+The row is met, by 0.40 dB. At full scale the search dithers Q between 62 and 63.
+
+4. Cases outside a limit
 ------------------------
 
 - The NF penalty, the code-63 current, the I/Q angle, the reflected resistance and the margin
@@ -66,6 +91,7 @@ and the gain falls to 13.01 dB at ff_passive_high.
   against 3.28 at ff_hot in the sign-off run of the same commit), where the low-range step is
   1.79 to 1.96 mV against about 510 uV of noise.
 
-Every row that is met at the sign-off corners is met at the four crossings. The noise figure
+Of the rows run at the four crossings of section 2, every row that is met at the sign-off
+corners is met there too; ``cancel`` and ``model`` were not run there. The noise figure
 at ff_hot_low, 5.55 dB with L3 at 5.2 nH in an earlier run, is 5.30 dB on this design (5.37 dB
 with mismatch), against 5.32 dB on commit 0355818.

@@ -172,6 +172,12 @@ Model fit at the held code over the residual there   <= 0.2      0.017       -- 
 LNA bias loop current after a supply ramp            >= 0.95     1.000       1.000, tt                ``startup``
 ==================================================== =========== =========== ======================== ============
 
+At slow transistors, 1.62 V and 85 C with resistors and capacitors low, outside the sign-off
+corners, the Q axis is the shorter one. There the ``circle`` bench (``make crossings``) runs the
+whole circuit with the search logic at the two worst leakage phases of the whole circle and
+leaves 18.40 dB at 185.5 degrees, the worst of its four searches (``doc/crossings.rst``, files
+of commit 84392f8, extracted core).
+
 The receive path is given below, at the canceller's trimmed code in each sign quadrant.
 
 ==================================================== =========== =========== ======================== ============
@@ -327,4 +333,7 @@ decimal slip in one tap capacitor of ``lna_load`` (``gain``), a slip in the CR a
 that wraps at full scale instead of turning back (``logic``). Three are caught. The slip in
 ``quad_split`` leaves the ``nominal`` row at 20.71 dB against 20.57 dB without it, so it is not
 caught and stands in ``signoff/pending``. The crossing corners outside CI are recorded in
-``doc/crossings.rst``.
+``doc/crossings.rst``, with the ``circle`` bench: at slow transistors, 1.62 V and 85 C with
+resistors and capacitors low, it takes the two worst leakage phases of the whole circle on AC
+(0.5 degree steps) and runs the whole circuit with the search logic there from 4 LSB above and
+below the optimum.

@@ -481,12 +481,12 @@ made them. All are schematic simulations unless stated.
    Row  Change                                  Gap        Reach      Edge     Axes     NF
    ==== ======================================= ========== ========== ======== ======== ========
    A0   L3 5.0 nH                               3.9, 6.7   0.94, 0.95 19.6 dB  16.35 dB 5.406 dB
-   A1   ``ref`` units to vss through an          1.3, 1.8   0.91, 0.92 16.8 dB  17.72 dB --
+   A1   ``ref`` units to vss through an         1.3, 1.8   0.91, 0.92 16.8 dB  17.72 dB --
         always-on 96 um NMOS
    A2   A1 with the split driving both axes      --         --         15.4 dB  --       --
         harder (xri l 2.4, xcq 33 um,
         xrq l 2.4)
-   A3   ground switches xmsg and xmdg twice      1.8, 3.6   0.91, 0.93 17.2 dB  18.44 dB --
+   A3   ground switches xmsg and xmdg twice     1.8, 3.6   0.91, 0.93 17.2 dB  18.44 dB --
         as wide
    A4   A1 with L3 4.8 nH                       --         --         19.0 dB  --       5.517 dB
    A5   A3 with L3 4.8 nH                       1.8, 3.6   0.95, 0.97 20.3 dB  22.94 dB 5.474 dB
@@ -532,6 +532,47 @@ made them. All are schematic simulations unless stated.
    ``quad_split`` now leaves it at 20.71 dB, so that fault is not caught.
    A fault that the model rows catch on this design was not found in this work, and the slip
    stands in ``signoff/pending``. The other figures are in the README.
+
+2.15 Suppression at slow transistors, 1.62 V and 85 C with the passives low
+   Cause: with resistors and capacitors low, the RC arm of ``quad_split`` gains and the loaded CR
+   arm does not (2.2), so the Q axis is the shorter one at slow transistors, 1.62 V and 85 C
+   (``ss_hot_low`` in ``benches/crossings.toml``). The phases that need Q at full scale form two
+   narrow bands half a turn apart (on the design, 181 to 192.5 and 2 to 8 degrees lie within 0.5
+   dB of the worst AC optimum), which a fixed set of 16 phases can miss, and the crossings ran
+   the passives-low case only cold. With L3 at 5.0 nH the row was missed there.
+   Fix: the ``circle`` row (4.11) holds the whole circuit at the two worst phases of the whole
+   circle at ``ss_hot_low``. The design of 2.14 (L3 4.85 nH) gives the Q axis a code-63 reach of
+   0.963 (+Q) and 0.945 (-Q) of the leakage there against 1.358 and 1.341 for I, and the row gives
+   18.40 dB (leakage at 185.5 degrees, AC optimum I -11, Q 63 at 20.01 dB, search started below
+   the optimum; 18.55, 18.55 and 18.51 dB for the other three searches; ``circle``, ss_hot_low,
+   on the files of commit 84392f8). At the rail the search
+   dithers Q between 62 and 63, which costs about 1.3 dB; the held code leaves 19.7 dB, against
+   20.0 dB on AC.
+
+   The attempts below change the balance of the split from the design (A11 of 2.14). The AC
+   columns are the worst AC optimum over the whole circle in 0.5 degree steps where the best code
+   lies at full scale or at a reverser crossing (scratch scan of the codes within 2 of full scale
+   or 1 of a crossing, extracted core), with that code. Reach is the code-63 transmit part over
+   the leakage at code 0 at ``ss_hot_low``, +I then +Q. NF is the ``rx`` bench at ss_hot
+   on the edited netlist.
+
+   ==== ================================ =================== =================== ============= =========
+   Row  Change                           AC ss_hot_low       AC ss_hot           Reach         NF ss_hot
+   ==== ================================ =================== =================== ============= =========
+   A11  design                           20.00 dB (-11, 63)  20.90 dB (0, -63)   1.36, 0.96    5.424 dB
+   B1   ``xcq`` 30 to 31.5 um (+10%)     22.63 dB (-15, 63)  20.17 dB (-63, 24)  1.33, 1.00    5.422 dB
+   B2   B1 with ``xri`` 62 to 59 ohm     21.80 dB (-17, 63)  19.25 dB (-1, 63)   1.35, 1.00    --
+   B3   ``xcq`` 30 to 30.75 um (+5%)     21.27 dB (-13, 63)  18.65 dB (0, -63)   1.34, 0.98    --
+   ==== ================================ =================== =================== ============= =========
+
+   A larger CR capacitor lengthens the Q axis at ``ss_hot_low`` by about 4% for 10% of capacitance
+   and leaves the noise figure at ss_hot where it was, but it loads the transmit input, shortens
+   the I axis at ss_hot by 2% and moves the worst phase there onto the I edge (B1) or onto a
+   reverser crossing (B2, B3), where the step of 2.14 makes the figure move by more than 2 dB for
+   a 5% change. The design holds the two corners within 0.9 dB of each other on AC, and no change of
+   the split's balance raised the lesser of the two, so it is unchanged. In the same scan of the design,
+   no phase has its best code at full scale at tt, at the fast corners or at the fast crossings,
+   and at ss_cold and ``ss_passive_low`` the worst such phase leaves 38.6 and 31.9 dB on AC.
 
 3. Detector and comparator
 --------------------------
@@ -1096,6 +1137,18 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    takes those phases from the transmit and leakage parts of the codes about each axis null (41
    by 9 codes, turned in 0.1 degree steps over 15 degrees either side), trims each by AC and runs
    the four whole-circuit searches side by side. It runs at ss_hot, about 10 minutes.
+
+4.11 Phases between the 16 of the cancel bench
+   Cause: the ``cancel`` bench trims at 16 fixed phases, and where an axis runs out at a corner
+   the phases that it cannot cancel form bands about 12 degrees wide that can fall between them
+   (2.15).
+   Fix: the ``circle`` bench of ``benches/crossings.toml`` runs the transmit and leakage parts of
+   the 3808 codes within 4 of full scale or of a reverser crossing (eight run folders), takes the
+   best of them at each phase in 0.5 degree steps, leaves out a phase whose best code has a
+   neighbour inside the plane (its null lies inside a sign quadrant), and picks the two worst
+   phases a quarter turn or more apart. Each is trimmed by AC, and the whole circuit runs from 4
+   LSB above and from 4 LSB below the optimum on both axes, four searches side by side. It runs
+   at ``ss_hot_low``, about 25 minutes, outside CI (``make crossings``).
 
 5. Layout
 ---------

@@ -205,6 +205,12 @@ ss_hot and CI from a clean clone. The table below gives each finding in the same
      - serious
      - L3 4.85 nH and 2% more LNA current give the axis ends the reach (design notes 2.14).
      - ``axes`` at ss_hot.
+   * - F13
+     - Slow, 1.62 V, 85 C, passives low: the Q axis is shortest, and its full-scale phases can
+       fall between the 16 of ``cancel``.
+     - serious
+     - The ``circle`` row runs the two worst phases of the whole circle there: 18.4 dB.
+     - ``circle``, ``make crossings``.
 
 3. Findings on the plan for the corners, the layout and the model
 -----------------------------------------------------------------

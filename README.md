@@ -76,10 +76,13 @@ axis at full scale the step from code 0 to -1 is 3.9 LSB (I) and 6.7 LSB (Q) at 
 one. The `axes` bench places the leakage near each axis end at the phase whose AC optimum lies
 at that crossing and suppresses least, and holds the whole circuit there to the suppression row
 at ss_hot: 18.76 dB at the +Q end. Closing that step cost more reach at other phases than it gave,
-so L3 at 4.85 nH gives the axis ends their reach instead. L3 is paid for by an LNA current that
+so L3 at 4.85 nH gives the axis ends their reach instead. At slow transistors, 1.62 V and 85 C
+with resistors and capacitors low, the RC arm of the split gains and the Q axis is the shorter
+one; the `circle` row of `benches/crossings.toml`, outside CI, runs the whole circuit there at the
+two worst leakage phases of the whole circle and gives 18.40 dB (`doc/crossings.rst`). L3 is paid for by an LNA current that
 rises with temperature, which holds the noise figure at the hot fast corners. The canceller
 sizing attempts, the range lost to layout, the LNA bias and the axis ends are in
-`doc/design_notes.rst` (2.10, 2.11, 2.13, 2.14, 8.10), and the crossing corners in
+`doc/design_notes.rst` (2.10, 2.11, 2.13, 2.14, 2.15, 8.10), and the crossing corners in
 `doc/crossings.rst`.
 
 The coils are lumped. L3 is 4.85 nH with a coupling of 0.35 to L2 and 0.05 to L1, the
@@ -190,7 +193,7 @@ runs below stay outside CI, and `doc/design_notes.rst` records their results.
 | `make convergence` | the cancel transient's residual at a fixed code for each integration method and step, against a 1 ps run |
 | `make clock-kicks` | the 1.95 GHz tone at the load with both ports silent and the comparator clocked, three mismatch samples |
 | `make trim-basin` | the trim at the leakage phase where the first-cut trim stopped in a wrong basin, at ss_hot |
-| `make crossings` | each block's shortest bench at the crossing corners of `benches/crossings.toml` |
+| `make crossings` | each block's shortest bench at the crossing corners of `benches/crossings.toml`, and its `circle` row at ss_hot_low |
 | `make plots` | the layout pictures and datasheet curves in `doc/`, the search curves from the cancel runs of the last `make check` |
 
 `signoff` is the project's sign-off tool and is needed to run the benches and the checks. Only a
