@@ -226,6 +226,26 @@ def axis_window(code, side=20, depth=4):
     return found
 
 
+def checked_parts(pairs, transmit, leakage, zero):
+    """transmit and leakage as arrays, one finite part of each for every pair."""
+    transmit = np.asarray(transmit, dtype=complex)
+    leakage = np.asarray(leakage, dtype=complex)
+    if len(pairs) != transmit.size or len(pairs) != leakage.size or not len(pairs):
+        raise TrimError("one transmit and one leakage part are needed for each code pair")
+    if not (np.all(np.isfinite(transmit)) and np.all(np.isfinite(leakage)) and np.all(np.isfinite(zero))):
+        raise TrimError("the transmit and leakage parts must be finite")
+    return transmit, leakage
+
+
+def best_at(transmit, leakage, zero, phase):
+    """Index of the code that suppresses most at a leakage phase, and its suppression in dB."""
+    rotation = np.exp(1j * np.radians(phase))
+    power = np.abs(transmit + rotation * leakage) ** 2
+    index = int(np.argmin(power))
+    reference = abs(zero[0] + rotation * zero[1]) ** 2
+    return index, measure.db_ratio(reference, float(power[index]))
+
+
 def worst_on_axis(pairs, transmit, leakage, zero, direction, phases, spread=1):
     """The leakage phase whose best code lies at the axis and suppresses least.
 
@@ -236,26 +256,19 @@ def worst_on_axis(pairs, transmit, leakage, zero, direction, phases, spread=1):
     transmit and leakage are the parts at pairs, and zero the two parts at
     code (0, 0). Returns (phase, code, suppression_db).
     """
-    transmit = np.asarray(transmit, dtype=complex)
-    leakage = np.asarray(leakage, dtype=complex)
-    if len(pairs) != transmit.size or len(pairs) != leakage.size or not len(pairs):
-        raise TrimError("one transmit and one leakage part are needed for each code pair")
-    if not (np.all(np.isfinite(transmit)) and np.all(np.isfinite(leakage)) and np.all(np.isfinite(zero))):
-        raise TrimError("the transmit and leakage parts must be finite")
+    transmit, leakage = checked_parts(pairs, transmit, leakage, zero)
     axis = 0 if direction[0] else 1
     sign = direction[axis]
     along = [pair[axis] * sign for pair in pairs]
     inner, outer = min(along), max(along)
     found = []
     for phase in phases:
-        rotation = np.exp(1j * np.radians(phase))
-        power = np.abs(transmit + rotation * leakage) ** 2
-        code = pairs[int(np.argmin(power))]
+        index, suppression = best_at(transmit, leakage, zero, phase)
+        code = pairs[index]
         own = code[axis] * sign
         if abs(code[1 - axis]) > spread or own <= 0 or own == inner or (own == outer and own < deck.FULL_SCALE):
             continue
-        reference = abs(zero[0] + rotation * zero[1]) ** 2
-        found.append((float(phase) % 360.0, code, measure.db_ratio(reference, float(np.min(power)))))
+        found.append((float(phase) % 360.0, code, suppression))
     if not found:
         raise TrimError(f"no phase puts the best code at axis {direction}")
     return measure.worst_case(found, key=lambda item: item[2], lowest=True)
@@ -290,12 +303,7 @@ def worst_in_band(pairs, transmit, leakage, zero, phases):
     (inside the plane) may have a better code inside, so it is left out.
     Returns [(phase, code, suppression_db)], least suppression first.
     """
-    transmit = np.asarray(transmit, dtype=complex)
-    leakage = np.asarray(leakage, dtype=complex)
-    if len(pairs) != transmit.size or len(pairs) != leakage.size or not len(pairs):
-        raise TrimError("one transmit and one leakage part are needed for each code pair")
-    if not (np.all(np.isfinite(transmit)) and np.all(np.isfinite(leakage)) and np.all(np.isfinite(zero))):
-        raise TrimError("the transmit and leakage parts must be finite")
+    transmit, leakage = checked_parts(pairs, transmit, leakage, zero)
     band = set(pairs)
     edge = set()
     for code_i, code_q in pairs:
@@ -304,13 +312,10 @@ def worst_in_band(pairs, transmit, leakage, zero, phases):
                 edge.add((code_i, code_q))
     found = []
     for phase in phases:
-        rotation = np.exp(1j * np.radians(phase))
-        power = np.abs(transmit + rotation * leakage) ** 2
-        code = pairs[int(np.argmin(power))]
-        if code in edge:
+        index, suppression = best_at(transmit, leakage, zero, phase)
+        if pairs[index] in edge:
             continue
-        reference = abs(zero[0] + rotation * zero[1]) ** 2
-        found.append((float(phase) % 360.0, code, measure.db_ratio(reference, float(np.min(power)))))
+        found.append((float(phase) % 360.0, pairs[index], suppression))
     if not found:
         raise TrimError("no phase has its best code inside the band")
     return sorted(found, key=lambda item: item[2])
