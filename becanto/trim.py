@@ -97,6 +97,12 @@ def parts(pairs, netlist_text, folder, name, vdd):
     return found["transmit"], found["leakage"]
 
 
+def parts_job(arguments):
+    """parts() from one tuple (text, folder, name, vdd, pairs), for a process pool."""
+    text, folder, name, vdd, pairs = arguments
+    return parts(pairs, text, folder, name, vdd)
+
+
 def superposed(transmit, leakage, turn_deg):
     """Residuals with the leakage turned by turn_deg."""
     rotation = np.exp(1j * np.radians(turn_deg))

@@ -34,11 +34,6 @@ def axis_phases(header, netlist, folder, vdd):
             for direction, code, t, l in zip(trim.AXES, pairs, transmit, leakage)}
 
 
-def window_parts(arguments):
-    text, folder, name, vdd, pairs = arguments
-    return trim.parts(pairs, text, folder, name, vdd)
-
-
 def worst_phases(header, netlist, folder, vdd, nulls):
     """About each axis null, the phase whose best code stays at the axis and suppresses least.
 
@@ -50,7 +45,7 @@ def worst_phases(header, netlist, folder, vdd, nulls):
     jobs = [(text, folder, f"axes_window_{NAMES[direction]}", vdd, trim.axis_window(nulls[direction][0]))
             for direction in trim.AXES]
     with concurrent.futures.ProcessPoolExecutor(max_workers=len(jobs)) as pool:
-        parts = list(pool.map(window_parts, jobs))
+        parts = list(pool.map(trim.parts_job, jobs))
     found = {}
     for direction, job, (transmit, leakage) in zip(trim.AXES, jobs, parts):
         count = int(round(2 * SPAN_DEG / STEP_DEG)) + 1
@@ -66,12 +61,6 @@ def trimmed_at(header, netlist, folder, vdd, phase, name):
     return trim.trimmed(evaluate)
 
 
-def run_axis(arguments):
-    header, netlist, folder, vdd, phase, optimum, name = arguments
-    folder.mkdir(parents=True, exist_ok=True)
-    return cancel.search(header, netlist, folder, vdd, phase, optimum, name)
-
-
 def main():
     folder, vdd, _, header, netlist = spice.setting()
 
@@ -85,9 +74,9 @@ def main():
 
     # Whole circuit at each axis phase, one run folder each
     jobs = [(header, netlist, folder / NAMES[direction], vdd, phases[direction], optima[direction][0],
-             NAMES[direction]) for direction in trim.AXES]
+             NAMES[direction], 1) for direction in trim.AXES]
     with concurrent.futures.ProcessPoolExecutor(max_workers=len(jobs)) as pool:
-        found = dict(zip(trim.AXES, pool.map(run_axis, jobs)))
+        found = dict(zip(trim.AXES, pool.map(cancel.search_job, jobs)))
 
     for direction in trim.AXES:
         name = NAMES[direction]

@@ -192,6 +192,13 @@ def search(header, netlist, folder, vdd, phase, optimum, name="cancel", sense=1)
     return Search(suppression, final, held, power_off, mean_power)
 
 
+def search_job(arguments):
+    """search() from one tuple (header, netlist, folder, vdd, phase, optimum, name, sense), in its own folder."""
+    header, netlist, folder, vdd, phase, optimum, name, sense = arguments
+    folder.mkdir(parents=True, exist_ok=True)
+    return search(header, netlist, folder, vdd, phase, optimum, name, sense)
+
+
 def main():
     folder, vdd, _, header, netlist = spice.setting()
 

@@ -24,11 +24,6 @@ SPACING_DEG = 90.0
 SENSES = (1, -1)
 
 
-def chunk_parts(arguments):
-    text, folder, name, vdd, pairs = arguments
-    return trim.parts(pairs, text, folder, name, vdd)
-
-
 def band_parts(header, netlist, folder, vdd, pairs):
     """Transmit and leakage parts at pairs, one run folder a worker."""
     text = trim.phase_netlist(header, netlist, folder, 0.0)
@@ -37,16 +32,10 @@ def band_parts(header, netlist, folder, vdd, pairs):
             for index, start in enumerate(range(0, len(pairs), size))]
     transmit, leakage = [], []
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        for t, l in pool.map(chunk_parts, jobs):
+        for t, l in pool.map(trim.parts_job, jobs):
             transmit += t
             leakage += l
     return transmit, leakage
-
-
-def run_search(arguments):
-    header, netlist, folder, vdd, phase, optimum, name, sense = arguments
-    folder.mkdir(parents=True, exist_ok=True)
-    return cancel.search(header, netlist, folder, vdd, phase, optimum, name, sense)
 
 
 def main():
@@ -71,11 +60,12 @@ def main():
         optima.append(trim.trimmed(evaluate))
 
     # Whole circuit from either side of each optimum, one run folder each
-    jobs = [(header, netlist, folder / f"phase{index}_{'up' if sense > 0 else 'down'}", vdd, picked[index][0],
-             optima[index][0], f"phase{index}_{'up' if sense > 0 else 'down'}", sense)
-            for index in range(len(picked)) for sense in SENSES]
+    names = {(index, sense): f"phase{index}_{'up' if sense > 0 else 'down'}"
+             for index in range(len(picked)) for sense in SENSES}
+    jobs = [(header, netlist, folder / name, vdd, picked[index][0], optima[index][0], name, sense)
+            for (index, sense), name in names.items()]
     with concurrent.futures.ProcessPoolExecutor(max_workers=len(jobs)) as pool:
-        searches = list(pool.map(run_search, jobs))
+        searches = list(pool.map(cancel.search_job, jobs))
 
     for index, (phase, code, value) in enumerate(picked):
         print(f"band_suppression_{index}_db = {value:.3f}")
