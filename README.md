@@ -79,8 +79,9 @@ at ss_hot: 18.76 dB at the +Q end. Closing that step cost more reach at other ph
 so L3 at 4.85 nH gives the axis ends their reach instead. At slow transistors, 1.62 V and 85 C
 with resistors and capacitors low, the RC arm of the split gains and the Q axis is the shorter
 one; the `circle` row of `benches/crossings.toml`, outside CI, runs the whole circuit there at the
-two worst leakage phases of the whole circle and gives 18.40 dB (`doc/crossings.rst`). L3 is paid for by an LNA current that
-rises with temperature, which holds the noise figure at the hot fast corners. The canceller
+two worst leakage phases of the whole circle and gives 18.40 dB (one run on the files of commit
+84392f8, extracted core; `doc/crossings.rst`). L3 is paid for by an LNA current that rises with
+temperature, which holds the noise figure at the hot fast corners. The canceller
 sizing attempts, the range lost to layout, the LNA bias and the axis ends are in
 `doc/design_notes.rst` (2.10, 2.11, 2.13, 2.14, 2.15, 8.10), and the crossing corners in
 `doc/crossings.rst`.
