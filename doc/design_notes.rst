@@ -1150,6 +1150,11 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    LSB above and from 4 LSB below the optimum on both axes, four searches side by side. It runs
    at ``ss_hot_low``, about 25 minutes, outside CI (``make crossings``).
 
+4.12 make crossings passing when signoff failed
+   Cause: each ``signoff sim`` line of ``make crossings`` was piped into ``tee``, and the shell
+   takes a pipe's status from its last command, so a failed run still ended the target with
+   success. Fix: each line writes its log, prints it and exits with signoff's own status.
+
 5. Layout
 ---------
 
