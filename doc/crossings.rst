@@ -92,6 +92,5 @@ The row is met, by 0.40 dB. At full scale the search dithers Q between 62 and 63
   1.79 to 1.96 mV against about 510 uV of noise.
 
 Of the rows run at the four crossings of section 2, every row that is met at the sign-off
-corners is met there too; ``cancel`` and ``model`` were not run there. The noise figure
-at ff_hot_low, 5.55 dB with L3 at 5.2 nH in an earlier run, is 5.30 dB on this design (5.37 dB
-with mismatch), against 5.32 dB on commit 0355818.
+corners is met there too; ``cancel`` and ``model`` were not run there. At ss_hot_low only the
+``circle`` row was run, and it is met (section 3).

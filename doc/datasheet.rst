@@ -72,7 +72,7 @@ Port                Type      Function
 ``az``              logic     comparator autozero, 1 closes the offset storage loop
 ``strobe``          logic     comparator strobe, rising edge decides
 ``rng``             logic     detector range, 1 selects the high range
-``den``             logic     detector and comparator enable
+``den``             logic     detector enable
 ``cmp``             logic out 1 when the second detector sample is the larger
 ``vdd``, ``vss``    supply    1.62 to 1.98 V
 =================== ========= ==========================================================
@@ -94,7 +94,7 @@ Port                Dir    Width         Function
 ``neg_i, neg_q``    out    1             reverser controls
 ``az, strobe``      out    1             comparator phases
 ``range``           out    1             detector range
-``den``             out    1             detector and comparator enable
+``den``             out    1             detector enable
 ``done``            out    1             search finished, codes held
 =================== ====== ============= =================================================
 
@@ -102,9 +102,9 @@ Port                Dir    Width         Function
 ----------------------------------
 
 The search runs once each time the transmitter comes on. ``en`` rising enables the detector
-and comparator (``den``) and loads the start codes on the next falling clock edge: code 0 on
-both axes in the high detector range for a cold start (``warm`` low), or ``init_i`` and
-``init_q`` in the low range for a warm start. The search then takes 150 steps, alternating
+(``den``) and loads the start codes on the next falling clock edge: code 0 on both axes in the
+high detector range for a cold start (``warm`` low), or ``init_i`` and ``init_q`` in the low
+range for a warm start. The search then takes 150 steps, alternating
 between the I and Q axes, and each step takes two clocks (A and B). The table gives the events
 of one step.
 
@@ -124,10 +124,10 @@ on each axis), where it is judged like any other step. A cold start changes to t
 after step 80 when at least four steps follow, and discards the comparison that spans the change.
 A cold start of fewer than 84 steps stays in the high range. After the last step each axis steps
 back once if its last step made the residual larger, the codes are held, and ``done`` is asserted
-from clock 304. ``den`` falls with ``done``, so the detector and comparator draw no current while
-the codes are held, and ``en`` falling returns both codes to 0. From reset, and from the fall of
-``en`` until the first hold of a search, ``az`` is held closed so that the comparator follows the
-detector while its bias settles.
+from clock 304. ``den`` falls with ``done``, so the detector draws no current while the codes
+are held. The comparator stays biased. ``en`` falling returns both codes to 0. From reset, and
+from the fall of ``en`` until the first hold of a search, ``az`` is held closed so that the
+comparator follows the detector while its bias settles.
 
 5. Electrical characteristics
 -----------------------------
@@ -172,11 +172,15 @@ Model fit at the held code over the residual there   <= 0.2      0.017       -- 
 LNA bias loop current after a supply ramp            >= 0.95     1.000       1.000, tt                ``startup``
 ==================================================== =========== =========== ======================== ============
 
+The 16 phases include none whose null falls between codes 0 and -1 of one axis, where the
+reverser changes state; suppression is lower at such phases. The ``axes`` row holds the whole
+circuit at such a phase near each axis end at ss_hot.
+
 At slow transistors, 1.62 V and 85 C with resistors and capacitors low, outside the sign-off
 corners, the Q axis is the shorter one. There the ``circle`` bench (``make crossings``) runs the
 whole circuit with the search logic at the two worst leakage phases of the whole circle and
-leaves 18.40 dB at 185.5 degrees, the worst of its four searches (``doc/crossings.rst``, files
-of commit 84392f8, extracted core).
+leaves 18.40 dB at 185.5 degrees, the worst of its four searches, against the 18 dB limit
+(``doc/crossings.rst``, files of commit 84392f8, extracted core).
 
 The receive path is given below, at the canceller's trimmed code in each sign quadrant.
 
@@ -234,9 +238,9 @@ core) are shown with the canceller at its trimmed code and with the primary open
 
 .. image:: small_signal.png
 
-The suppression of each clock of the whole-circuit search at the worst leakage phase of each
-corner (``cancel`` bench of the CI run, extracted core) is shown below, from the start 4 LSB
-from the AC optimum. The ``cancel`` figure is the mean of the last eight clocks.
+The suppression of each clock of the whole-circuit search at the worst of the 16 leakage phases
+at each corner (``cancel`` bench of the CI run, extracted core) is shown below, from the start
+4 LSB from the AC optimum. The ``cancel`` figure is the mean of the last eight clocks.
 
 .. image:: search.png
 
@@ -303,7 +307,7 @@ below.
 Bench           What it runs
 =============== ================================================================================
 ``cancel``      AC trim at 16 leakage phases, then the whole circuit with the search logic in
-                ngspice (d_cosim) at the worst phase, from 4 LSB off the optimum, and the model
+                ngspice (d_cosim) at the worst of them, from 4 LSB off the optimum, and the model
                 error at the held code (tt)
 ``axes``        near each axis end, the leakage phase whose AC optimum lies within one code of the
                 other axis's reverser crossing and suppresses least, then the whole circuit with

@@ -61,6 +61,10 @@ figure into `build/signoff/becanto/spec/table.md`.
 | I/Q angle, distance from 90 degrees (project row) | at most 20 deg | 43 deg | 51 deg, ss_cold | `canceller` | unmet, listed |
 | Resistance reflected into L2 at 2.14 GHz, calibrated pair (project row) | at most 5 ohm | 17.16 ohm | 21.57 ohm, ff_hot | `canceller` | unmet, listed |
 
+The 16 phases include none whose null falls between codes 0 and -1 of one axis, where the
+reverser changes state; suppression is lower at such phases. The `axes` row holds the whole
+circuit at such a phase near each axis end at ss_hot.
+
 The `cancel` bench trims the codes by AC at 16 leakage phases (both axes, the four bisectors and
 the midpoints between them) and runs the whole circuit with the search logic at the phase whose
 AC optimum suppresses least, printed as `phase_deg`. Its transient uses the trapezoidal rule at a
@@ -79,10 +83,10 @@ at ss_hot: 18.76 dB at the +Q end. Closing that step cost more reach at other ph
 so L3 at 4.85 nH gives the axis ends their reach instead. At slow transistors, 1.62 V and 85 C
 with resistors and capacitors low, the RC arm of the split gains and the Q axis is the shorter
 one; the `circle` row of `benches/crossings.toml`, outside CI, runs the whole circuit there at the
-two worst leakage phases of the whole circle and gives 18.40 dB (one run on the files of commit
-84392f8, extracted core; `doc/crossings.rst`). L3 is paid for by an LNA current that rises with
-temperature, which holds the noise figure at the hot fast corners. The canceller
-sizing attempts, the range lost to layout, the LNA bias and the axis ends are in
+two worst leakage phases of the whole circle and gives 18.40 dB against the 18 dB limit (one run
+on the files of commit 84392f8, extracted core; `doc/crossings.rst`). L3 is paid for by an LNA
+current that rises with temperature, which holds the noise figure at the hot fast corners. The
+canceller sizing attempts, the range lost to layout, the LNA bias and the axis ends are in
 `doc/design_notes.rst` (2.10, 2.11, 2.13, 2.14, 2.15, 8.10), and the crossing corners in
 `doc/crossings.rst`.
 
