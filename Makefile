@@ -105,12 +105,15 @@ trim-basin: all
 CROSSING_CORNERS := ss_cold,ff_hot_low,ff_passive_high,ss_passive_low,ss_hot_low
 CROSSING_BENCHES := canceller trim rx stability rank
 
+# A command with its output kept in a log and shown after it, exiting with the
+# command's status (a pipe into tee would exit with tee's).
+logged = $(1) > $(2) 2>&1; status=$$?; cat $(2); exit $$status
+
 crossings: all
 	mkdir -p build/crossings
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 2 \
-	    > build/crossings/crossings.log 2>&1; status=$$?; cat build/crossings/crossings.log; exit $$status
-	$(SIGNOFF) sim benches/crossings.toml circle --corner ss_hot_low \
-	    > build/crossings/circle.log 2>&1; status=$$?; cat build/crossings/circle.log; exit $$status
+	$(call logged,$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	    --samples 2,build/crossings/crossings.log)
+	$(call logged,$(SIGNOFF) sim benches/crossings.toml circle --corner ss_hot_low,build/crossings/circle.log)
 
 clean:
 	rm -rf build

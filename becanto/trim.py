@@ -218,11 +218,11 @@ def axis_window(code, side=20, depth=4):
     """
     axis = 0 if code[0] else 1
     own = code[axis]
+    if own == 0 or abs(own) > deck.FULL_SCALE:
+        raise TrimError(f"no axis window about code {code}")
     sign = 1 if own > 0 else -1
     low = max(1, abs(own) - depth)
     high = min(deck.FULL_SCALE, abs(own) + depth)
-    if own == 0 or abs(own) > deck.FULL_SCALE:
-        raise TrimError(f"no axis window about code {code}")
     found = []
     for magnitude in range(low, high + 1):
         for other in range(-side, side + 1):

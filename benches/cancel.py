@@ -105,7 +105,10 @@ def transient_script(vdd):
 # ----------------------------------------------------------------------------
 
 def start_code(optimum, sense=1):
-    """Start code 4 LSB from the optimum in sense (+1 above, -1 below), or the other way where that passes full scale."""
+    """Start code 4 LSB from the optimum in sense (+1 above, -1 below).
+
+    The start goes the other way where sense would pass full scale.
+    """
     if abs(optimum + sense * START_OFFSET) <= deck.FULL_SCALE:
         return optimum + sense * START_OFFSET
     return optimum - sense * START_OFFSET

@@ -74,12 +74,11 @@ def main():
         print(f"ac_code_{index}_i = {optima[index][0][0]}")
         print(f"ac_code_{index}_q = {optima[index][0][1]}")
     results = []
-    for job, found_search in zip(jobs, searches):
-        name = job[6]
+    for ((index, _), name), found_search in zip(names.items(), searches):
         print(f"suppression_{name}_db = {found_search.suppression:.3f}")
         print(f"code_{name}_i = {found_search.final[0]}")
         print(f"code_{name}_q = {found_search.final[1]}")
-        results.append((job[4], found_search.suppression))
+        results.append((picked[index][0], found_search.suppression))
     worst = measure.worst_case(results, key=lambda item: item[1], lowest=True)
     print(f"suppression_db = {worst[1]:.3f}")
     print(f"phase_deg = {worst[0]:.2f}")
