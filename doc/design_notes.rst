@@ -545,9 +545,8 @@ made them. All are schematic simulations unless stated.
    0.963 (+Q) and 0.945 (-Q) of the leakage there against 1.358 and 1.341 for I, and the row gives
    18.40 dB (leakage at 185.5 degrees, AC optimum I -11, Q 63 at 20.01 dB, search started below
    the optimum; 18.55, 18.55 and 18.51 dB for the other three searches; ``circle``, ss_hot_low,
-   on the files of commit 84392f8). At the rail the search
-   dithers Q between 62 and 63, which costs about 1.3 dB; the held code leaves 19.7 dB, against
-   20.0 dB on AC.
+   on the files of commit 84392f8). At the rail the search dithers Q between 62 and 63, which
+   costs about 1.3 dB; the held code leaves 19.7 dB, against 20.0 dB on AC.
 
    The attempts below change the balance of the split from the design (A11 of 2.14). The AC
    columns are the worst AC optimum over the whole circle in 0.5 degree steps where the best code
@@ -569,10 +568,11 @@ made them. All are schematic simulations unless stated.
    and leaves the noise figure at ss_hot where it was, but it loads the transmit input, shortens
    the I axis at ss_hot by 2% and moves the worst phase there onto the I edge (B1) or onto a
    reverser crossing (B2, B3), where the step of 2.14 makes the figure move by more than 2 dB for
-   a 5% change. The design holds the two corners within 0.9 dB of each other on AC, and no change of
-   the split's balance raised the lesser of the two, so it is unchanged. In the same scan of the design,
-   no phase has its best code at full scale at tt, at the fast corners or at the fast crossings,
-   and at ss_cold and ``ss_passive_low`` the worst such phase leaves 38.6 and 31.9 dB on AC.
+   a 5% change. The design holds the two corners within 0.9 dB of each other on AC, and no change
+   of the split's balance raised the lesser of the two, so it is unchanged. In the same scan of
+   the design, no phase has its best code at full scale at tt, at the fast corners or at the fast
+   crossings, and at ss_cold and ``ss_passive_low`` the worst such phase leaves 38.6 and 31.9 dB
+   on AC.
 
 3. Detector and comparator
 --------------------------
