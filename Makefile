@@ -101,7 +101,8 @@ trim-basin: all
 # Each block's shortest bench at the crossings. ss_cold is slow, cold and at
 # the low supply already. The rank rows run two mismatch samples a corner,
 # the fewest that signoff takes, because a count of 0 leaves them out. The
-# circle row runs at ss_hot_low alone, where the Q axis is shortest.
+# circle and axes benches run at ss_hot_low alone, where the Q axis is
+# shortest.
 CROSSING_CORNERS := ss_cold,ff_hot_low,ff_passive_high,ss_passive_low,ss_hot_low
 CROSSING_BENCHES := canceller trim rx stability rank
 
@@ -113,7 +114,7 @@ crossings: all
 	mkdir -p build/crossings
 	$(call logged,$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	    --samples 2,build/crossings/crossings.log)
-	$(call logged,$(SIGNOFF) sim benches/crossings.toml circle --corner ss_hot_low,build/crossings/circle.log)
+	$(call logged,$(SIGNOFF) sim benches/crossings.toml circle axes --corner ss_hot_low,build/crossings/circle.log)
 
 clean:
 	rm -rf build

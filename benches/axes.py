@@ -85,9 +85,13 @@ def main():
         print(f"phase_{name}_deg = {phases[direction]:.2f}")
         print(f"code_{name}_i = {found[direction].final[0]}")
         print(f"code_{name}_q = {found[direction].final[1]}")
+        print(f"held_suppression_{name}_db = {found[direction].held_suppression:.3f}")
     worst = measure.worst_case(trim.AXES, key=lambda direction: found[direction].suppression, lowest=True)
     print(f"suppression_db = {found[worst].suppression:.3f}")
     print(f"phase_deg = {phases[worst]:.2f}")
+    worst = measure.worst_case(trim.AXES, key=lambda direction: found[direction].held_suppression, lowest=True)
+    print(f"held_suppression_db = {found[worst].held_suppression:.3f}")
+    print(f"held_phase_deg = {phases[worst]:.2f}")
     return 0
 
 

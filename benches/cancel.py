@@ -156,7 +156,7 @@ def model_at(header, netlist, folder, vdd, phase, code, held_power):
     return abs(model_v) ** 2 / (2.0 * deck.LOAD_OHM), abs(model_v - ac_v) / held_v
 
 
-Search = collections.namedtuple("Search", "suppression final held power_off mean_power")
+Search = collections.namedtuple("Search", "suppression final held power_off mean_power held_suppression")
 
 
 def search(header, netlist, folder, vdd, phase, optimum, name="cancel", sense=1):
@@ -183,6 +183,7 @@ def search(header, netlist, folder, vdd, phase, optimum, name="cancel", sense=1)
     powers = [power(start_time) for start_time in starts]
     held = [power(HELD_START + index * CLOCK) for index in range(HELD)]
     suppression = measure.suppression_db(power_off, powers, AVERAGED)
+    held_suppression = measure.db_ratio(power_off, held[-1])
     final = (clock_code(time, code_i, HELD_START + CLOCK), clock_code(time, code_q, HELD_START + CLOCK))
     mean_power = float(np.trapezoid(supply, time) / (time[-1] - time[0])) * vdd
 
@@ -192,7 +193,7 @@ def search(header, netlist, folder, vdd, phase, optimum, name="cancel", sense=1)
              f"power {value:.4e} W" for index, (begin, value) in enumerate(zip(starts, powers))]
     rows += [f"held {index} power {value:.4e} W" for index, value in enumerate(held)]
     (folder / f"{name}_clocks.txt").write_text("\n".join(rows) + "\n")
-    return Search(suppression, final, held, power_off, mean_power)
+    return Search(suppression, final, held, power_off, mean_power, held_suppression)
 
 
 def search_job(arguments):
@@ -215,7 +216,7 @@ def main():
     print(f"power_mw = {found.mean_power * 1e3:.3f}")
     print(f"code_i = {found.final[0]}")
     print(f"code_q = {found.final[1]}")
-    print(f"held_suppression_db = {10 * np.log10(found.power_off / found.held[-1]):.3f}")
+    print(f"held_suppression_db = {found.held_suppression:.3f}")
 
     # Model at the held code
     model_power, fit_ratio = model_at(header, netlist, folder, vdd, phase, found.final, found.held[-1])

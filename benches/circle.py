@@ -78,10 +78,14 @@ def main():
         print(f"suppression_{name}_db = {found_search.suppression:.3f}")
         print(f"code_{name}_i = {found_search.final[0]}")
         print(f"code_{name}_q = {found_search.final[1]}")
-        results.append((picked[index][0], found_search.suppression))
+        print(f"held_suppression_{name}_db = {found_search.held_suppression:.3f}")
+        results.append((picked[index][0], found_search.suppression, found_search.held_suppression))
     worst = measure.worst_case(results, key=lambda item: item[1], lowest=True)
     print(f"suppression_db = {worst[1]:.3f}")
     print(f"phase_deg = {worst[0]:.2f}")
+    worst = measure.worst_case(results, key=lambda item: item[2], lowest=True)
+    print(f"held_suppression_db = {worst[2]:.3f}")
+    print(f"held_phase_deg = {worst[0]:.2f}")
     return 0
 
 

@@ -107,31 +107,36 @@ xsrp  ref     azb     outn vdd  sky130_fd_pr__pfet_01v8  w=6   l=0.15
 * The latch inputs would otherwise sit 0.3 V below vdd, where the StrongARM
 * showed over 10 mV of offset. This stage divides that by about 10 and sets
 * the latch inputs 0.5 V below vdd; its own offset is not stored.
-* 80 um at L 1, under 1 mV of offset, gain near 10 into 20 kohm
-xg1   ln      outp    tail2 vss  sky130_fd_pr__nfet_01v8  w=80  l=1  nf=8
-+     ad=11.6   as=11.6   pd=84.64  ps=84.64
-* 80 um at L 1, separate instance, matches xg1
-xg2   lp      outn    tail2 vss  sky130_fd_pr__nfet_01v8  w=80  l=1  nf=8
-+     ad=11.6   as=11.6   pd=84.64  ps=84.64
-* 4 um at L 1, one copy of xmb, 50 uA tail
-xmt2  tail2   ibias   vss   vss  sky130_fd_pr__nfet_01v8  w=4   l=1  nf=1
-+     ad=1.16   as=1.16   pd=8.58   ps=8.58
-* 20 kohm, 0.5 V drop at 25 uA
-xrg1  vdd     ln      vss  sky130_fd_pr__res_high_po   w=1.41  l=84
-* 20 kohm, matches xrg1
-xrg2  vdd     lp      vss  sky130_fd_pr__res_high_po   w=1.41  l=84
+* A step across a reverser crossing drives det 100 to 300 mV down for
+* about 2 ns, 8 ns before the strobe, and saturates both stages. Small gates
+* on the preamplifier outputs and a low load bring them back in time.
+* 40 um at L 0.5, a quarter of the gate area that an 80 um, L 1 pair puts on
+* the preamplifier outputs
+xg1   ln      outp    tail2 vss  sky130_fd_pr__nfet_01v8  w=40  l=0.5  nf=4
++     ad=5.8    as=5.8    pd=42.32  ps=42.32
+* 40 um at L 0.5, separate instance, matches xg1
+xg2   lp      outn    tail2 vss  sky130_fd_pr__nfet_01v8  w=40  l=0.5  nf=4
++     ad=5.8    as=5.8    pd=42.32  ps=42.32
+* three 4 um fingers at L 1, three copies of xmb, 150 uA tail
+xmt2  tail2   ibias   vss   vss  sky130_fd_pr__nfet_01v8  w=12  l=1  nf=3
++     ad=1.74   as=1.74   pd=13.74  ps=13.74
+* 6.7 kohm, 0.5 V drop at 75 uA; with three times the tail current the
+* gain stays near 9 at a third of the load
+xrg1  vdd     ln      vss  sky130_fd_pr__res_high_po   w=1.41  l=28
+* 6.7 kohm, matches xrg1
+xrg2  vdd     lp      vss  sky130_fd_pr__res_high_po   w=1.41  l=28
 * ----------------------------------------------------------------------------
 * StrongARM latch
 * ----------------------------------------------------------------------------
 * 16 um, latch tail
 xl0   latchs  clk     vss    vss  sky130_fd_pr__nfet_01v8  w=16  l=0.15  nf=4
 +     ad=2.32   as=2.32   pd=18.32  ps=18.32
-* 32 um at L 0.5, and its gate sets the second stage's pole
-xl1   nodep   lp      latchs vss  sky130_fd_pr__nfet_01v8  w=32  l=0.5  nf=4
-+     ad=4.64   as=4.64   pd=34.32  ps=34.32
-* 32 um at L 0.5, separate instance, matches xl1
-xl2   noden   ln      latchs vss  sky130_fd_pr__nfet_01v8  w=32  l=0.5  nf=4
-+     ad=4.64   as=4.64   pd=34.32  ps=34.32
+* 16 um at L 0.5; its gate sets the second stage's pole
+xl1   nodep   lp      latchs vss  sky130_fd_pr__nfet_01v8  w=16  l=0.5  nf=2
++     ad=2.32   as=2.32   pd=17.16  ps=17.16
+* 16 um at L 0.5, separate instance, matches xl1
+xl2   noden   ln      latchs vss  sky130_fd_pr__nfet_01v8  w=16  l=0.5  nf=2
++     ad=2.32   as=2.32   pd=17.16  ps=17.16
 * 8 um at L 0.5, cross-coupled NMOS. The inputs sit near 1.3 V, where the
 * input pair has little gm/Id, so this pair's mismatch is not divided down
 * much and must be small itself.
