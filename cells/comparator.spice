@@ -107,9 +107,10 @@ xsrp  ref     azb     outn vdd  sky130_fd_pr__pfet_01v8  w=6   l=0.15
 * The latch inputs would otherwise sit 0.3 V below vdd, where the StrongARM
 * showed over 10 mV of offset. This stage divides that by about 10 and sets
 * the latch inputs 0.5 V below vdd; its own offset is not stored.
-* A step across a reverser crossing drives det 100 to 300 mV down for
+* A step across a reverser crossing drives det down by about 150 mV for
 * about 2 ns, 8 ns before the strobe, and saturates both stages. Small gates
-* on the preamplifier outputs and a low load bring them back in time.
+* on the preamplifier outputs and a low load bring them back in time after
+* falls of up to 260 mV.
 * 40 um at L 0.5, a quarter of the gate area that an 80 um, L 1 pair puts on
 * the preamplifier outputs
 xg1   ln      outp    tail2 vss  sky130_fd_pr__nfet_01v8  w=40  l=0.5  nf=4

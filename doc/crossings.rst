@@ -20,14 +20,14 @@ ss_hot_low        ss        1.62 V   85 C     low          low
 ================= ========= ======== ======== ============ ============
 
 ``make crossings`` runs the shortest bench of each block at these corners (``signoff sim
-benches/crossings.toml canceller trim rx stability rank``), with two mismatch samples a corner
-for the rows that have samples, and the ``circle`` row at ss_hot_low (section 3). The figures
-of section 2 are from that run at the first four corners on the design of commit
-e6dfb32 (the load dummies of ``cap_dac`` beside their switches, the RC arm of ``quad_split`` at
-62 ohm, the LNA bias loop, L3 at 5.0 nH), in one run with ``--samples 2 -j 7`` in the clean
-clone of that commit, with ``lna_core``, ``cap_dac`` and ``reverser`` extracted and every other
-cell on its schematic. The design has since moved to L3 at 4.85 nH and 2% more LNA current
-(design notes 2.14), and the crossings were not rerun on it.
+benches/crossings.toml canceller trim rx stability rank``), with two mismatch samples a corner for
+the rows that have samples, and the ``circle`` and ``axes`` benches at ss_hot_low (section 3). The
+figures of section 2 are from that run at the first four corners on the design of commit e6dfb32
+(the load dummies of ``cap_dac`` beside their switches, the RC arm of ``quad_split`` at 62 ohm, the
+LNA bias loop, L3 at 5.0 nH), in one run with ``--samples 2 -j 7`` in the clean clone of that
+commit, with ``lna_core``, ``cap_dac`` and ``reverser`` extracted and every other cell on its
+schematic. The design has since moved to L3 at 4.85 nH and 2% more LNA current (design notes 2.14)
+and to the comparator of design notes 3.28, and the benches of section 2 were not rerun on it.
 ``cancel``, with its 35-minute transient, and the ``model`` bench were not run at these corners,
 and the benches of section 2 were not run at ss_hot_low.
 
@@ -68,18 +68,30 @@ form two narrow bands half a turn apart. The ``circle`` row of ``benches/crossin
 the suppression row there at the two worst phases of the whole circle, taken on AC in 0.5 degree
 steps, with the whole circuit and the search logic started 4 LSB above and 4 LSB below the AC
 optimum on both axes (design notes 2.15 and 4.11). One run of ``signoff sim
-benches/crossings.toml circle --corner ss_hot_low`` on the files of commit 84392f8 (the design of
-2.14, ``lna_core``, ``cap_dac`` and ``reverser`` extracted, every other cell on its schematic)
-gave the figures below.
+benches/crossings.toml circle --corner ss_hot_low`` on the files of commit 1cecc2a (the design of
+2.14 with the comparator of 3.28, ``lna_core``, ``cap_dac`` and ``reverser`` extracted, every
+other cell on its schematic) gave the figures below. The search columns are the mean of clocks 25
+to 32; the held columns are the suppression by the codes held after ``done``, the tone at the load
+over the last clock of the run, 20 to 40 ns after ``done``.
 
-============================ ============ ============ ============ ============ ============
-Leakage phase                AC optimum   AC           From above   From below   Limit
-============================ ============ ============ ============ ============ ============
-185.5 deg                    I -11, Q 63  20.006 dB    18.545 dB    18.404 dB    >= 18 dB
-5.5 deg                      I 11, Q -63  20.173 dB    18.546 dB    18.510 dB    >= 18 dB
-============================ ============ ============ ============ ============ ============
+============= ============ ========= ========== ========== ========== ========== ========
+Leakage phase AC optimum   AC        From above From below Held,      Held,      Limit
+                                                           above      below
+============= ============ ========= ========== ========== ========== ========== ========
+185.5 deg     I -11, Q 63  20.006 dB 18.545 dB  18.404 dB  19.692 dB  19.515 dB  >= 18 dB
+5.5 deg       I 11, Q -63  20.173 dB 18.546 dB  18.510 dB  19.657 dB  19.836 dB  >= 18 dB
+============= ============ ========= ========== ========== ========== ========== ========
 
-The row is met, by 0.40 dB. At full scale the search dithers Q between 62 and 63.
+The row is met by 0.40 dB and its held codes by 1.52 dB. At full scale the search dithers Q
+between 62 and 63.
+
+The circle's phases are those whose AC optimum suppresses least. The ``axes`` bench places the
+leakage near each axis end, at the phase whose AC optimum lies at the other axis's reverser
+crossing, where a step of the search kicks the detector (design notes 3.28). Run at ss_hot_low on
+the same files (``signoff sim benches/crossings.toml axes --corner ss_hot_low``), it gave 18.29 dB
+at the +Q end (177.84 degrees), the least of its four searches, and held I 0, Q 63 there with
+21.76 dB; the least held figure was 21.31 dB, at the -Q end (356.47 degrees). ``make crossings``
+runs both benches at ss_hot_low.
 
 4. Cases outside a limit
 ------------------------
@@ -93,4 +105,5 @@ The row is met, by 0.40 dB. At full scale the search dithers Q between 62 and 63
 
 Of the rows run at the four crossings of section 2, every row that is met at the sign-off
 corners is met there too; ``cancel`` and ``model`` were not run there. At ss_hot_low only the
-``circle`` row was run, and it is met (section 3).
+``circle`` and ``axes`` benches were run, and their rows are met, with the codes held after the
+search too (section 3).

@@ -147,12 +147,12 @@ ff_cold   ff        1.98 V   -40 C    low          low
 ff_hot    ff        1.98 V   85 C     low          low
 ========= ========= ======== ======== ============ ============
 
-Figures come from the clean-clone run of ``make check`` on commit f615ba2, on the extracted
-core, with the cells that are not drawn on their schematics. Model figures come from the
-``model`` bench of the same run. Schematic figures of the same cells were not run, and the
-design notes give those of the design before layout (2.10). The tables below give the figure at
-tt and the worst over the corners. For the rank rows they give the runs with a wrong decision
-out of those run.
+Figures come from ``signoff run signoff/becanto.toml`` on commit 1cecc2a, the run that ``make
+check`` makes, on the extracted core, with the cells that are not drawn on their schematics. Model
+figures come from the ``model`` bench of the same run. Schematic figures of the same cells were not
+run, and the design notes give those of the design before layout (2.10). The tables below give the
+figure at tt and the worst over the corners. For the rank rows they give the runs with a wrong
+decision out of those run.
 
 The cancellation figures are given below.
 
@@ -163,24 +163,34 @@ Suppression at the worst of 16 leakage phases,       >= 18 dB    34.75 dB    21.
 whole circuit with the search logic
 Suppression near each axis end, at the reverser      >= 18 dB    --          18.76 dB, ss_hot         ``axes``
 crossing, whole circuit with the search logic
+Suppression by the codes held after the search,      >= 18 dB    35.72 dB    22.68 dB, ss_hot         ``cancel``
+worst of 16 leakage phases
+Suppression by the codes held after the search,      >= 18 dB    --          22.75 dB, ss_hot         ``axes``
+near each axis end
 Model, search from reset, every phase, -6 to +6 dB   >= 19 dB    4.55 dB     2.98 dB, ss_hot          ``model``
 Model, search from reset, every phase at -23 dBm     >= 19 dB    20.57 dB    --                       ``model``
 Model against transistors at the held code           <= 2 dB     0.356 dB    --                       ``cancel``
 Model fit, vector error near each trim               <= 1 %      0.13 %      0.18 %, ff_cold          ``model``
-Supply power at 1.8 V                                <= 12 mW    11.71 mW    --                       ``cancel``
+Supply power at 1.8 V                                <= 12 mW    11.88 mW    --                       ``cancel``
 Model fit at the held code over the residual there   <= 0.2      0.017       --                       ``cancel``
 LNA bias loop current after a supply ramp            >= 0.95     1.000       1.000, tt                ``startup``
 ==================================================== =========== =========== ======================== ============
 
 The 16 phases include none whose null falls between codes 0 and -1 of one axis, where the
 reverser changes state; suppression is lower at such phases. The ``axes`` row holds the whole
-circuit at such a phase near each axis end at ss_hot.
+circuit at such a phase near each axis end at ss_hot. The search rows give the mean of clocks 25
+to 32. The held rows give what the receiver keeps after the trim: the tone at the load over the
+last clock of the run, 20 to 40 ns after ``done``, with the codes held. At the +Q end at ss_hot
+the search holds I 0, Q 63, which leaves 24.60 dB. Each step across a reverser crossing drives
+``det`` down by about 150 mV for about 2 ns at ss_hot, and the comparator is sized to recover from
+falls of up to 260 mV before the strobe (design notes 3.28).
 
 At slow transistors, 1.62 V and 85 C with resistors and capacitors low, outside the sign-off
 corners, the Q axis is the shorter one. There the ``circle`` bench (``make crossings``) runs the
 whole circuit with the search logic at the two worst leakage phases of the whole circle and
-leaves 18.40 dB at 185.5 degrees, the worst of its four searches, against the 18 dB limit
-(``doc/crossings.rst``, files of commit 84392f8, extracted core).
+leaves 18.40 dB at 185.5 degrees, the worst of its four searches, against the 18 dB limit, and
+19.52 dB with the codes held. The ``axes`` bench there holds at least 21.31 dB
+(``doc/crossings.rst``, one run of each on the files of commit 1cecc2a, extracted core).
 
 The receive path is given below, at the canceller's trimmed code in each sign quadrant.
 
@@ -202,9 +212,9 @@ Figure                                               Limit       tt          Wor
 ==================================================== =========== =========== ======================== ============
 Wrong decisions, -45 against -44 dBm                 0           0 of 20     0 of 100                 ``rank``
 Wrong decisions, -17 against -17.15 dBm              0           0 of 20     0 of 100                 ``rank``
-Least margin over the decision noise (.noise         >= 5        5.38        3.23, ss_hot seed 15      ``rank``
+Least margin over the decision noise (.noise         >= 5        5.56        3.29, ff_hot seed 8      ``rank``
 estimate)
-Phase margin of the autozero loop                    >= 60 deg   107 deg     97 deg, ss_cold          ``stability``
+Phase margin of the autozero loop                    >= 60 deg   110 deg     102 deg, ss_cold         ``stability``
 ==================================================== =========== =========== ======================== ============
 
 The canceller's own figures are given below.
@@ -231,8 +241,7 @@ Routing and DRC violations                           0           0              
 6. Typical curves
 -----------------
 
-The curves come from ``make plots`` in the clean clone of commit fca60fd, which holds the design
-of f615ba2. The gain, noise figure and S11 against frequency at tt (``curves`` bench, extracted
+The curves come from ``make plots`` on commit 1cecc2a, after its ``signoff run``. The gain, noise figure and S11 against frequency at tt (``curves`` bench, extracted
 core) are shown with the canceller at its trimmed code and with the primary open. The band 2.11 to
 2.17 GHz is shaded.
 
@@ -283,7 +292,7 @@ Figure                                      Limit        Worst                  
 Model, search from reset, -6 to +6 dB       >= 19 dB     2.98 dB, ss_hot          2.7, 2.10, 2.11,
                                                                                   2.13, 8.6, 8.8, 8.10
 Noise figure over that with primary open    <= 0.3 dB    2.01 dB, ff_hot          2.5, 2.7, 2.10
-Margin over the decision noise              >= 5         3.23, ss_hot seed 15     3.19, 3.26, 3.27
+Margin over the decision noise              >= 5         3.29, ff_hot seed 8      3.19, 3.26, 3.27
 L3 current at code 63 over the nominal      >= 2.6       1.00, ss_hot             2.10, 2.11, 2.13
 I/Q angle from quadrature                   <= 20 deg    51 deg, ss_cold          2.4, 2.10, 2.11
 Resistance reflected into L2                <= 5 ohm     21.57 ohm, ff_hot        2.7, 2.10
@@ -307,11 +316,12 @@ below.
 Bench           What it runs
 =============== ================================================================================
 ``cancel``      AC trim at 16 leakage phases, then the whole circuit with the search logic in
-                ngspice (d_cosim) at the worst of them, from 4 LSB off the optimum, and the model
-                error at the held code (tt)
+                ngspice (d_cosim) at the worst of them, from 4 LSB off the optimum, with the codes
+                held after ``done``, and the model error at the held code (tt)
 ``axes``        near each axis end, the leakage phase whose AC optimum lies within one code of the
                 other axis's reverser crossing and suppresses least, then the whole circuit with
-                the search logic there from 4 LSB off the optimum (ss_hot)
+                the search logic there from 4 LSB off the optimum, with the codes held after
+                ``done`` (ss_hot)
 ``model``       block fits at the corner, then 4680 searches from reset in Icarus over every
                 phase and -6 to +6 dB
 ``rx``          AC trim in each sign quadrant, then AC and ``.noise`` at that code and with the

@@ -1043,6 +1043,72 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    the ``power`` row, the row is therefore out of reach at ss_hot with this detector and
    comparator.
 
+3.28 Held code after a step across the reverser crossing
+   In the ``axes`` bench at ss_hot the search at the +Q axis end (159.75 degrees, AC optimum I 0,
+   Q 63, 24.05 dB) ended on I -1, Q 62, and the codes held after ``done`` left 16.01 dB, while the
+   mean of clocks 25 to 32 gave 18.76 dB (``signoff sim signoff/becanto.toml axes --corner
+   ss_hot``, schematic comparator and detector, extracted core). The search reached 0, 63 at clock
+   24 and stepped I to -1 and Q to 62, both worse. I's step back to 0 at clock 30, which took the
+   residual from 2.86 to 0.46 uW, was ranked worse, so I returned to -1 after the last step, and
+   Q's step to 62, 0.3 dB worse, was ranked better and kept.
+
+   Cause: a step of one axis between codes 0 and -1 reverses that divider across L3, and the loop
+   answers with about 1.5 ns of residual far above that of either code. In a scratch transient at
+   ss_hot (schematic, leakage at 159.8 degrees, Q at 63, I stepped from -1 to 0 and back by
+   sources) the tone at the load rose from 30 mV to 70 and 88 mV, and ``det`` fell by 90 and 140
+   mV before it settled 39 mV lower and 28 mV higher; with the reverser extracted it fell by 150
+   mV. The burst comes from reversing the divider on the loop, not from the drivers: drivers four
+   and eight times stronger still gave 100 to 106 mV, and a break-before-make driver (each switch
+   gate a NOR of the sign and the other gate) gave 580 to 610 mV, since the divider's capacitance
+   is then off the loop for a nanosecond. The reverser was kept as it is. ``det`` comes back with
+   its 2.7 ns time constant and stands on the correct side at the strobe, 10 ns after the step,
+   but the comparator did not come back in time. In a scratch rerun of the search at 159.8 degrees
+   with every comparator node written out, the preamplifier output crossed zero 1.8 ns after its
+   inputs, and the second stage (an 80 um, L 1 pair into 20 kohm) 2.3 ns after the preamplifier,
+   about when the latch fired. The 80 um x 1 um gates on the preamplifier outputs and the 20 kohm
+   loads set those delays, and both stages had saturated.
+
+   The attempts below were run on a replay of ``det`` into the comparator alone (scratch, ideal 50
+   uA bias): ``det`` falls by 130, 260 or 400 mV in 1 ns and settles with 2.7 ns to a level 4, 8
+   or 16 mV above or below its stored level at the strobe, 18 comparisons, each followed by a 1 mV
+   step without a fall. Every 1 mV step was ranked right in every run.
+
+   ======== ====================================== ========== ================================
+   Attempt  Change                                 Wrong of   Wrong at ss_hot
+                                                   18, ss_hot
+   ======== ====================================== ========== ================================
+   C0       first cut                              9          every +S, from +16 mV after 130
+   C1       second-stage pair 40 um at L 0.5       8          every +S but +16 after 130
+   C2       C1, 10 kohm loads, 100 uA tail, latch  5          +4 after 130; +4 and +8 after
+            inputs 16 um                                      260 and 400
+   C3       C2 with 6.7 kohm loads and 150 uA      3          +4 after 260; +4 and +8 after 400
+   ======== ====================================== ========== ================================
+
+   Follower sinks of 25 uA in place of 100 uA on the first cut gave 9 wrong, since the follower then
+   settles more slowly. C2 with the preamplifier pair halved to 80 um gave 4 wrong; it was not taken
+   further, since the preamplifier's noise is part of the decision noise of the ``rank`` rows and
+   the second stage's is not. C3 is the design in the cells. At ss_hot_low, ss_cold, tt, ff_hot and
+   ff_cold it leaves 2, 3, 3, 2 and 1 wrong, all at +4 mV after 260 or 400 mV or at +8 mV after 400
+   mV, where ``det`` at the strobe still carries several millivolts of the fall. With C3 the
+   ``axes`` bench at ss_hot held I 0, Q 63 at the +Q end (24.60 dB), and its least held suppression
+   was 22.75 dB at the -I end; at ss_hot_low (``signoff sim benches/crossings.toml axes --corner
+   ss_hot_low``) it held 0, 63 at the +Q end (21.76 dB) and least 21.31 dB at the -Q end. The means
+   of clocks 25 to 32 were those of the first cut at ss_hot. The ``rank`` bench over 20 seeds made
+   no wrong decision, with a least margin of 3.39 sigma at ss_hot (seed 15) and 3.29 at ff_hot (seed
+   8), against 3.23 and 3.26 before (``signoff sim signoff/becanto.toml rank --corner ss_hot
+   --samples 20 -j 3``, and the same at ff_hot).
+
+   The ``circle`` bench at ss_hot_low (``signoff sim benches/crossings.toml circle --corner
+   ss_hot_low``) gave the same searches as before, 18.40 dB at least, and its held codes left
+   19.52 dB at least. The whole sign-off run on C3 (``signoff run signoff/becanto.toml`` on commit
+   1cecc2a) gave the same search figures of ``cancel`` at every corner and of ``axes``, with the
+   codes held after the search leaving 35.72 dB at tt, 22.68 dB at ss_hot, 36.32 dB at ss_cold,
+   34.75 dB at ff_cold and 34.81 dB at ff_hot (``cancel_held``) and 22.75 dB at least near the axis
+   ends (``axes_held``). The supply power at tt rose from 11.71 to 11.88 mW with the 100 uA more of
+   the tail, the autozero loop's least phase margin from 97 to 102 degrees (ss_cold), and the
+   ``rank`` rows over 20 seeds a corner made no wrong decision, with a least margin of 3.29 sigma
+   (ff_hot, seed 8). The comparator is not drawn, so these figures hold it on its schematic.
+
 4. Benches
 ----------
 
@@ -1855,7 +1921,7 @@ search                 >= 19 dB   2.98 dB, ss_hot               2.7 (T1 to S2), 
                                                                 2.11 (B1 to X6), 2.13 (C1, C2),
                                                                 8.6, 8.8, 8.10
 nf_penalty             <= 0.3 dB  2.01 dB, ff_hot               locked row, 2.7, 2.9, 2.10
-rank_margin            >= 5       3.23, ss_hot seed 15          3.19 (R0 to R3), 3.26 (D1 to D3),
+rank_margin            >= 5       3.29, ff_hot seed 8           3.19 (R0 to R3), 3.26 (D1 to D3),
                                                                 3.27 (M1 to M3)
 canceller_range        >= 2.6     1.00, ss_hot                  2.7, 2.10, 2.11, 2.13, 2.14
 canceller_angle        <= 20 deg  51 deg, ss_cold               2.4, 2.8, 2.10 (A2, A4, X3),
@@ -1881,17 +1947,18 @@ the worst phase, and turning the RC arm either way on the extracted core (X5, X6
 to 27 degrees at the grid corners that no sizing of the split removes. With the dummies beside their switches
 (8.10) the angle is 31 to 51 degrees from quadrature, against 53 to 80 before.
 
-Margin. The margin is the low-range step less the comparator's residual offset, over the
-decision noise, and at ss_hot both are near their bounds. The detector of 3.27 (M2) raised the
-least margin at ss_hot from 2.85 to 3.69 sigma and met 5 sigma at ff_hot (5.02), with the pair
-current at about 1.5 times that of 3.26 and the detector at 492 uA. At ss_hot, seed 2, 5 sigma
-needs the noise at ``det`` to fall from 428 to 298 uV, about twice the pair current again,
-which is beyond the detector's 1 mW, while the residual offset of 0.9 to 1.1 mV on that seed is
-held by the preamplifier's gain near 3. Seeds 2, 11, 15 and 7 stay under 5 sigma at ss_hot. The
-three attempts of 3.27 show the row out of reach within 1 mW with this detector and comparator.
-M2 was not kept, because it leaves no margin on the noise figure at ss_hot, so the detector in
-the cells is that of 3.26 and its figure is the one in the table. In the clean-clone run of commit f615ba2 the least margin
-is 3.23 sigma at ss_hot (seed 15) and 3.26 at ff_hot (seed 8), with no wrong decision.
+Margin. The margin is the low-range step less the comparator's residual offset, over the decision
+noise, and at ss_hot both are near their bounds. The detector of 3.27 (M2) raised the least margin
+at ss_hot from 2.85 to 3.69 sigma and met 5 sigma at ff_hot (5.02), with the pair current at about
+1.5 times that of 3.26 and the detector at 492 uA. At ss_hot, seed 2, 5 sigma needs the noise at
+``det`` to fall from 428 to 298 uV, about twice the pair current again, which is beyond the
+detector's 1 mW, while the residual offset of 0.9 to 1.1 mV on that seed is held by the
+preamplifier's gain near 3. Seeds 2, 11, 15 and 7 stay under 5 sigma at ss_hot. The three attempts
+of 3.27 show the row out of reach within 1 mW with this detector and comparator. M2 was not kept,
+because it leaves no margin on the noise figure at ss_hot, so the detector in the cells is that of
+3.26 and its figure is the one in the table. In the sign-off run of commit 1cecc2a, with the
+comparator of 3.28, the least margin is 3.29 sigma at ff_hot (seed 8) and 3.39 at ss_hot (seed 15),
+with no wrong decision.
 
 Nominal. The row is met since 8.10, where the load dummies left the array. The attempts are N1
 (8.9, withdrawn) and N2 (8.10). The planted slip in ``quad_split`` that aims at it is not caught

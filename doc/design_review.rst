@@ -211,6 +211,12 @@ ss_hot and CI from a clean clone. The table below gives each finding in the same
      - serious
      - The ``circle`` row runs the two worst phases of the whole circle there: 18.4 dB.
      - ``circle``, ``make crossings``.
+   * - F14
+     - At ss_hot near the +Q end the held code left 16.0 dB; the step back across the crossing
+       ranked worse.
+     - serious
+     - Faster comparator second stage recovers from the crossing's kick (design notes 3.28).
+     - ``axes_held``, ``cancel_held``, ``circle_held``.
 
 3. Findings on the plan for the corners, the layout and the model
 -----------------------------------------------------------------

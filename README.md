@@ -27,8 +27,8 @@ Icarus Verilog.
 
 ## Results
 
-The table gives the figures of the design as it stands, from the clean-clone CI run of commit
-f615ba2 (`signoff run signoff/becanto.toml` as `make check` runs it). `lna_core`, `reverser`
+The table gives the figures of the design as it stands, from `signoff run signoff/becanto.toml`
+on commit 1cecc2a, the run that `make check` makes. `lna_core`, `reverser`
 and `cap_dac` are simulated from their Magic extraction (capacitance only, parallel fingers and
 units merged by `make extracted`) and every other cell from its schematic. Model figures come
 from the `model` bench of the same run, fitted to that netlist. Each worst case is taken over
@@ -40,12 +40,14 @@ figure into `build/signoff/becanto/spec/table.md`.
 |---|---|---|---|---|---|
 | Suppression of the -23 dBm leakage at the worst of 16 phases, whole circuit with the search logic | at least 18 dB | 34.75 dB | 21.21 dB, ss_hot | `cancel` | met |
 | Suppression of the -23 dBm leakage near each axis end, at the phase whose AC optimum lies at the other axis's reverser crossing, whole circuit with the search logic (project row, ss_hot) | at least 18 dB |  | 18.76 dB, ss_hot | `axes` | met |
+| Suppression by the codes held after the search, at the worst of 16 phases (project row) | at least 18 dB | 35.72 dB | 22.68 dB, ss_hot | `cancel` | met |
+| Suppression by the codes held after the search, near each axis end (project row, ss_hot) | at least 18 dB |  | 22.75 dB, ss_hot | `axes` | met |
 | Model: search from reset, worst over every phase and -6 to +6 dB | at least 19 dB | 4.55 dB | 2.98 dB, ss_hot | `model` | unmet, listed |
 | Model: search from reset at -23 dBm, worst phase (project row, tt) | at least 19 dB | 20.57 dB |  | `model` | met |
 | Model against transistors at the cancel bench's held code (tt) | at most 2 dB | 0.356 dB |  | `cancel` | met |
 | Vector error of the cancel bench's fit at its held code, over the residual there (project row, tt) | at most 0.2 | 0.017 |  | `cancel` | met |
 | Model: vector error of the fit on the held-out codes about each quadrant's trim (project row) | at most 1% | 0.13 % | 0.18 %, ff_cold | `model` | met |
-| Supply power at 1.8 V | at most 12 mW | 11.71 mW |  | `cancel` | met |
+| Supply power at 1.8 V | at most 12 mW | 11.88 mW |  | `cancel` | met |
 | LNA bias loop current after a 1 us supply ramp, over its operating point (project row) | at least 0.95 | 1.000 | 1.000, tt | `startup` | met |
 | Power gain at 2.14 GHz | at least 12 dB | 15.06 dB | 13.45 dB, ss_hot | `rx` | met |
 | Noise figure at 2.14 GHz (.noise estimate) | at most 5.5 dB | 4.51 dB | 5.43 dB, ss_hot | `rx` | met |
@@ -54,16 +56,18 @@ figure into `build/signoff/becanto/spec/table.md`.
 | IIP3, canceller at code 0 (stretch) | at least -10 dBm | -6.37 dBm | -7.17 dBm, ff_cold | `iip3` | stretch, met |
 | Wrong decisions, -45 against -44 dBm | 0 | 0 of 20 | 0 of 100 | `rank` | met |
 | Wrong decisions, -17 against -17.15 dBm, high range | 0 | 0 of 20 | 0 of 100 | `rank` | met |
-| Least ranking margin over the decision noise (.noise estimate, project row) | at least 5 | 5.38 | 3.23, ss_hot seed 15 | `rank` | unmet, listed |
+| Least ranking margin over the decision noise (.noise estimate, project row) | at least 5 | 5.56 | 3.29, ff_hot seed 8 | `rank` | unmet, listed |
 | Least mu of the receive path, 0.1 to 10 GHz | at least 1 | 1.036 | 1.028, ss_hot | `stability` | met |
-| Phase margin of the autozero loop | at least 60 deg | 107 deg | 97 deg, ss_cold | `stability` | met |
+| Phase margin of the autozero loop | at least 60 deg | 110 deg | 102 deg, ss_cold | `stability` | met |
 | L3 current at code 63 over the nominal code (project row) | at least 2.6 | 1.08 | 1.00, ss_hot | `canceller` | unmet, listed |
 | I/Q angle, distance from 90 degrees (project row) | at most 20 deg | 43 deg | 51 deg, ss_cold | `canceller` | unmet, listed |
 | Resistance reflected into L2 at 2.14 GHz, calibrated pair (project row) | at most 5 ohm | 17.16 ohm | 21.57 ohm, ff_hot | `canceller` | unmet, listed |
 
 The 16 phases include none whose null falls between codes 0 and -1 of one axis, where the
 reverser changes state; suppression is lower at such phases. The `axes` row holds the whole
-circuit at such a phase near each axis end at ss_hot.
+circuit at such a phase near each axis end at ss_hot. The search rows give the mean of clocks 25
+to 32; the held rows give what the receiver keeps after the trim, the tone at the load over the
+last clock of the run, 20 to 40 ns after `done`, with the codes held.
 
 The `cancel` bench trims the codes by AC at 16 leakage phases (both axes, the four bisectors and
 the midpoints between them) and runs the whole circuit with the search logic at the phase whose
@@ -72,23 +76,26 @@ AC optimum suppresses least, printed as `phase_deg`. Its transient uses the trap
 null. The `rx` bench trims at the leakage phase on the bisector of each sign quadrant and reports
 the worst of each figure, with the noise figure of the open primary beside the penalty.
 
-The canceller does not yet have the range that the search needs. With the load dummies of the
-drawn `cap_dac` beside their switches, the RC arm of `quad_split` at 62 ohm and L3 at 4.85 nH, the
-worst of the 16 leakage phases at ss_hot is cancelled by 21.2 dB (`cancel`, ss_hot). At code 0 the
-two reverser states of a divider differ by its ground switches' resistance, so with the other
-axis at full scale the step from code 0 to -1 is 3.9 LSB (I) and 6.7 LSB (Q) at ss_hot instead of
-one. The `axes` bench places the leakage near each axis end at the phase whose AC optimum lies
-at that crossing and suppresses least, and holds the whole circuit there to the suppression row
-at ss_hot: 18.76 dB at the +Q end. Closing that step cost more reach at other phases than it gave,
-so L3 at 4.85 nH gives the axis ends their reach instead. At slow transistors, 1.62 V and 85 C
-with resistors and capacitors low, the RC arm of the split gains and the Q axis is the shorter
-one; the `circle` row of `benches/crossings.toml`, outside CI, runs the whole circuit there at the
-two worst leakage phases of the whole circle and gives 18.40 dB against the 18 dB limit (one run
-on the files of commit 84392f8, extracted core; `doc/crossings.rst`). L3 is paid for by an LNA
-current that rises with temperature, which holds the noise figure at the hot fast corners. The
-canceller sizing attempts, the range lost to layout, the LNA bias and the axis ends are in
-`doc/design_notes.rst` (2.10, 2.11, 2.13, 2.14, 2.15, 8.10), and the crossing corners in
-`doc/crossings.rst`.
+The canceller does not yet have the range that the search needs. With the load dummies of the drawn
+`cap_dac` beside their switches, the RC arm of `quad_split` at 62 ohm and L3 at 4.85 nH, the worst
+of the 16 leakage phases at ss_hot is cancelled by 21.2 dB (`cancel`, ss_hot). At code 0 the two
+reverser states of a divider differ by its ground switches' resistance, so with the other axis at
+full scale the step from code 0 to -1 is 3.9 LSB (I) and 6.7 LSB (Q) at ss_hot instead of one. The
+`axes` bench places the leakage near each axis end at the phase whose AC optimum lies at that
+crossing and suppresses least, and holds the whole circuit there to the suppression row at ss_hot:
+18.76 dB at the +Q end, where the codes held after the search leave 24.60 dB. Closing that step
+cost more reach at other phases than it gave, so L3 at 4.85 nH gives the axis ends their reach
+instead. Each step across a reverser crossing drives the detector down by about 150 mV for about 2
+ns at ss_hot, and the comparator is sized to recover from falls of up to 260 mV before the strobe
+(`doc/design_notes.rst` 3.28). At slow transistors, 1.62 V and 85 C with resistors and capacitors
+low, the RC arm of the split gains and the Q axis is the shorter one; the `circle` row of
+`benches/crossings.toml`, outside CI, runs the whole circuit there at the two worst leakage phases
+of the whole circle and gives 18.40 dB against the 18 dB limit, and 19.52 dB with the codes held;
+the `axes` bench there holds 21.31 dB at least (one run of each on the files of commit 1cecc2a,
+extracted core; `doc/crossings.rst`). L3 is paid for by an LNA current that rises with temperature,
+which holds the noise figure at the hot fast corners. The canceller sizing attempts, the range lost
+to layout, the LNA bias and the axis ends are in `doc/design_notes.rst` (2.10, 2.11, 2.13, 2.14,
+2.15, 8.10), and the crossing corners in `doc/crossings.rst`.
 
 The coils are lumped. L3 is 4.85 nH with a coupling of 0.35 to L2 and 0.05 to L1, the
 specification's figures. In the balun's own geometry, where a one-turn primary around the
