@@ -1044,29 +1044,29 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    comparator.
 
 3.28 Held code after a step across the reverser crossing
-   In the ``axes`` bench at ss_hot the search at the +Q axis end (159.75 degrees, AC optimum I 0,
-   Q 63, 24.05 dB) ended on I -1, Q 62, and the codes held after ``done`` left 16.01 dB, while the
-   mean of clocks 25 to 32 gave 18.76 dB (``signoff sim signoff/becanto.toml axes --corner
-   ss_hot``, schematic comparator and detector, extracted core). The search reached 0, 63 at clock
-   24 and stepped I to -1 and Q to 62, both worse. I's step back to 0 at clock 30, which took the
-   residual from 2.86 to 0.46 uW, was ranked worse, so I returned to -1 after the last step, and
-   Q's step to 62, 0.3 dB worse, was ranked better and kept.
+   In the ``axes`` bench at ss_hot the search at the +Q axis end (159.75 degrees, AC optimum I 0, Q
+   63, 24.05 dB) ended on I -1, Q 62, and the codes held after ``done`` left 16.01 dB, while the
+   mean of clocks 25 to 32 gave 18.76 dB (``signoff sim signoff/becanto.toml axes --corner ss_hot``,
+   schematic comparator and detector, extracted core). The search reached 0, 63 at clock 24 and
+   stepped I to -1 and Q to 62, both worse. I's step back to 0 at clock 30, which took the residual
+   from 2.86 to 0.46 uW, was ranked worse, and so was Q's last step, from 62 to 63 at 750 ns (0.46
+   to 0.39 uW), so both axes stepped back after the last step.
 
    Cause: a step of one axis between codes 0 and -1 reverses that divider across L3, and the loop
    answers with about 1.5 ns of residual far above that of either code. In a scratch transient at
-   ss_hot (schematic, leakage at 159.8 degrees, Q at 63, I stepped from -1 to 0 and back by
-   sources) the tone at the load rose from 30 mV to 70 and 88 mV, and ``det`` fell by 90 and 140
-   mV before it settled 39 mV lower and 28 mV higher; with the reverser extracted it fell by 150
-   mV. The burst comes from reversing the divider on the loop, not from the drivers: drivers four
-   and eight times stronger still gave 100 to 106 mV, and a break-before-make driver (each switch
-   gate a NOR of the sign and the other gate) gave 580 to 610 mV, since the divider's capacitance
-   is then off the loop for a nanosecond. The reverser was kept as it is. ``det`` comes back with
-   its 2.7 ns time constant and stands on the correct side at the strobe, 10 ns after the step,
-   but the comparator did not come back in time. In a scratch rerun of the search at 159.8 degrees
-   with every comparator node written out, the preamplifier output crossed zero 1.8 ns after its
-   inputs, and the second stage (an 80 um, L 1 pair into 20 kohm) 2.3 ns after the preamplifier,
-   about when the latch fired. The 80 um x 1 um gates on the preamplifier outputs and the 20 kohm
-   loads set those delays, and both stages had saturated.
+   ss_hot (schematic, leakage at 159.8 degrees, Q at 63, I stepped from -1 to 0 and back by sources)
+   the tone at the load rose from 30 mV to 70 and 88 mV, and ``det`` fell by 90 and 140 mV before it
+   settled 39 mV lower and 28 mV higher; with the reverser extracted it fell by 150 mV. The burst
+   comes from reversing the divider on the loop, not from the drivers: drivers four and eight times
+   stronger still gave 100 to 106 mV in one direction, and a break-before-make driver (each switch
+   gate a NOR of the sign and the other gate) gave 580 to 610 mV, since the divider is then off the
+   loop until the other gate has risen. The reverser was kept as it is. ``det`` comes back with its
+   2.7 ns time constant and stands on the correct side at the strobe, 10 ns after the step, but the
+   comparator did not come back in time. In a scratch rerun of the search at 159.8 degrees with
+   every comparator node written out, the preamplifier output crossed zero 1.8 ns after its inputs,
+   and the second stage (an 80 um, L 1 pair into 20 kohm) 2.3 ns after the preamplifier, about when
+   the latch fired. The 80 um x 1 um gates on the preamplifier outputs and the 20 kohm loads set
+   those delays, and both stages had saturated.
 
    The attempts below were run on a replay of ``det`` into the comparator alone (scratch, ideal 50
    uA bias): ``det`` falls by 130, 260 or 400 mV in 1 ns and settles with 2.7 ns to a level 4, 8
