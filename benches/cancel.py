@@ -156,7 +156,12 @@ def model_at(header, netlist, folder, vdd, phase, code, held_power):
     return abs(model_v) ** 2 / (2.0 * deck.LOAD_OHM), abs(model_v - ac_v) / held_v
 
 
-Search = collections.namedtuple("Search", "suppression final held power_off mean_power held_suppression")
+class Search(collections.namedtuple("Search", "suppression final held power_off mean_power")):
+    """One whole-circuit search; held_suppression is that of the codes held in the last clock."""
+
+    @property
+    def held_suppression(self):
+        return measure.db_ratio(self.power_off, self.held[-1])
 
 
 def search(header, netlist, folder, vdd, phase, optimum, name="cancel", sense=1):
@@ -183,7 +188,6 @@ def search(header, netlist, folder, vdd, phase, optimum, name="cancel", sense=1)
     powers = [power(start_time) for start_time in starts]
     held = [power(HELD_START + index * CLOCK) for index in range(HELD)]
     suppression = measure.suppression_db(power_off, powers, AVERAGED)
-    held_suppression = measure.db_ratio(power_off, held[-1])
     final = (clock_code(time, code_i, HELD_START + CLOCK), clock_code(time, code_q, HELD_START + CLOCK))
     mean_power = float(np.trapezoid(supply, time) / (time[-1] - time[0])) * vdd
 
@@ -193,7 +197,7 @@ def search(header, netlist, folder, vdd, phase, optimum, name="cancel", sense=1)
              f"power {value:.4e} W" for index, (begin, value) in enumerate(zip(starts, powers))]
     rows += [f"held {index} power {value:.4e} W" for index, value in enumerate(held)]
     (folder / f"{name}_clocks.txt").write_text("\n".join(rows) + "\n")
-    return Search(suppression, final, held, power_off, mean_power, held_suppression)
+    return Search(suppression, final, held, power_off, mean_power)
 
 
 def search_job(arguments):
