@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# circle.py    Whole-circuit calibration at the worst leakage phases of the circle
+# circle.py    Search at the circle's phases of least AC optimum
 # ----------------------------------------------------------------------------
 
 import concurrent.futures
@@ -17,8 +17,8 @@ RIM = 4
 CROSSING = 4
 WORKERS = 8
 
-# The two worst phases at least a quarter turn apart: the bands where one axis
-# runs out lie half a turn apart, one for each sense of that axis.
+# The two phases of least AC optimum at least a quarter turn apart: the bands
+# where one axis runs out lie half a turn apart, one for each sense of that axis.
 PHASES = 2
 SPACING_DEG = 90.0
 SENSES = (1, -1)

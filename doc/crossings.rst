@@ -62,17 +62,17 @@ and the gain falls to 13.01 dB at ff_passive_high.
 3. Suppression over the whole circle at ss_hot_low
 -------------------------------------------------
 
-With resistors and capacitors low the RC arm of ``quad_split`` gains and its CR arm does not,
-so at ss_hot_low the Q axis is the shorter one, and the leakage phases that need it at full scale
-form two narrow bands half a turn apart. The ``circle`` row of ``benches/crossings.toml`` holds
-the suppression row there at the two worst phases of the whole circle, taken on AC in 0.5 degree
-steps, with the whole circuit and the search logic started 4 LSB above and 4 LSB below the AC
-optimum on both axes (design notes 2.15 and 4.11). One run of ``signoff sim
+With resistors and capacitors low the RC arm of ``quad_split`` gains and its CR arm does not, so at
+ss_hot_low the Q axis is the shorter one, and the leakage phases that need it at full scale form
+two narrow bands half a turn apart. The ``circle`` row of ``benches/crossings.toml`` holds the
+suppression row there at the two leakage phases of least AC optimum over the whole circle, taken in
+0.5 degree steps, with the whole circuit and the search logic started 4 LSB above and 4 LSB below
+the AC optimum on both axes (design notes 2.15 and 4.11). One run of ``signoff sim
 benches/crossings.toml circle --corner ss_hot_low`` on the files of commit 1cecc2a (the design of
-2.14 with the comparator of 3.28, ``lna_core``, ``cap_dac`` and ``reverser`` extracted, every
-other cell on its schematic) gave the figures below. The search columns are the mean of clocks 25
-to 32; the held columns are the suppression by the codes held after ``done``, the tone at the load
-over the last clock of the run, 20 to 40 ns after ``done``.
+2.14 with the comparator of 3.28, ``lna_core``, ``cap_dac`` and ``reverser`` extracted, every other
+cell on its schematic) gave the figures below. The search columns are the mean of clocks 25 to 32;
+the held columns are the suppression by the codes held after ``done``, the tone at the load over
+the last clock of the run, 20 to 40 ns after ``done``.
 
 ============= ============ ========= ========== ========== ========== ========== ========
 Leakage phase AC optimum   AC        From above From below Held,      Held,      Limit

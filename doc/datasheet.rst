@@ -187,9 +187,9 @@ falls of up to 260 mV before the strobe (design notes 3.28).
 
 At slow transistors, 1.62 V and 85 C with resistors and capacitors low, outside the sign-off
 corners, the Q axis is the shorter one. There the ``circle`` bench (``make crossings``) runs the
-whole circuit with the search logic at the two worst leakage phases of the whole circle and
-leaves 18.40 dB at 185.5 degrees, the worst of its four searches, against the 18 dB limit, and
-19.52 dB with the codes held. The ``axes`` bench there holds at least 21.31 dB
+whole circuit with the search logic at the two leakage phases of least AC optimum over the whole
+circle and leaves 18.40 dB at 185.5 degrees, the least of its four searches, against the 18 dB
+limit, and 19.52 dB with the codes held. The ``axes`` bench there holds at least 21.31 dB
 (``doc/crossings.rst``, one run of each on the files of commit 1cecc2a, extracted core).
 
 The receive path is given below, at the canceller's trimmed code in each sign quadrant.
@@ -341,13 +341,12 @@ Bench           What it runs
                 ``reverser`` configurations)
 =============== ================================================================================
 
-Four planted faults, each a patch applied to a copy, check that the benches catch a slip: a
-decimal slip in one tap capacitor of ``lna_load`` (``gain``), a slip in the CR arm of
-``quad_split`` (the model's ``nominal`` row), a missing via in ``lna_core`` (LVS) and a search
-that wraps at full scale instead of turning back (``logic``). Three are caught. The slip in
-``quad_split`` leaves the ``nominal`` row at 20.71 dB against 20.57 dB without it, so it is not
-caught and stands in ``signoff/pending``. The crossing corners outside CI are recorded in
-``doc/crossings.rst``, with the ``circle`` bench: at slow transistors, 1.62 V and 85 C with
-resistors and capacitors low, it takes the two worst leakage phases of the whole circle on AC
-(0.5 degree steps) and runs the whole circuit with the search logic there from 4 LSB above and
-below the optimum.
+Four planted faults, each a patch applied to a copy, check that the benches catch a slip: a decimal
+slip in one tap capacitor of ``lna_load`` (``gain``), a slip in the CR arm of ``quad_split`` (the
+model's ``nominal`` row), a missing via in ``lna_core`` (LVS) and a search that wraps at full scale
+instead of turning back (``logic``). Three are caught. The slip in ``quad_split`` leaves the
+``nominal`` row at 20.71 dB against 20.57 dB without it, so it is not caught and stands in
+``signoff/pending``. The crossing corners outside CI are recorded in ``doc/crossings.rst``, with
+the ``circle`` bench: at slow transistors, 1.62 V and 85 C with resistors and capacitors low, it
+takes the two leakage phases of least AC optimum over the whole circle (0.5 degree steps) and runs
+the whole circuit with the search logic there from 4 LSB above and below the optimum.

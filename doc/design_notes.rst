@@ -540,13 +540,14 @@ made them. All are schematic simulations unless stated.
    narrow bands half a turn apart (on the design, 181 to 192.5 and 2 to 8 degrees lie within 0.5
    dB of the worst AC optimum), which a fixed set of 16 phases can miss, and the crossings ran
    the passives-low case only cold. With L3 at 5.0 nH the row was missed there.
-   Fix: the ``circle`` row (4.11) holds the whole circuit at the two worst phases of the whole
-   circle at ``ss_hot_low``. The design of 2.14 (L3 4.85 nH) gives the Q axis a code-63 reach of
-   0.963 (+Q) and 0.945 (-Q) of the leakage there against 1.358 and 1.341 for I, and the row gives
-   18.40 dB (leakage at 185.5 degrees, AC optimum I -11, Q 63 at 20.01 dB, search started below
-   the optimum; 18.55, 18.55 and 18.51 dB for the other three searches; ``circle``, ss_hot_low,
-   on the files of commit 84392f8). At the rail the search dithers Q between 62 and 63, which
-   costs about 1.3 dB; the held code leaves 19.7 dB, against 20.0 dB on AC.
+   Fix: the ``circle`` row (4.11) holds the whole circuit at the two leakage phases of least AC
+   optimum over the whole circle at ``ss_hot_low``. The design of 2.14 (L3 4.85 nH) gives the Q
+   axis a code-63 reach of 0.963 (+Q) and 0.945 (-Q) of the leakage there against 1.358 and 1.341
+   for I, and the row gives 18.40 dB (leakage at 185.5 degrees, AC optimum I -11, Q 63 at 20.01 dB,
+   search started below the optimum; 18.55, 18.55 and 18.51 dB for the other three searches;
+   ``circle``, ss_hot_low, on the files of commit 84392f8). At the rail the search dithers Q
+   between 62 and 63, which costs about 1.3 dB; the held code leaves 19.7 dB, against 20.0 dB on
+   AC.
 
    The attempts below change the balance of the split from the design (A11 of 2.14). The AC
    columns are the worst AC optimum over the whole circle in 0.5 degree steps where the best code
@@ -1211,10 +1212,10 @@ second stage                        2 x 80 um at L 1, 50 uA tail, 20 kohm loads
    Fix: the ``circle`` bench of ``benches/crossings.toml`` runs the transmit and leakage parts of
    the 3808 codes within 4 of full scale or of a reverser crossing (eight run folders), takes the
    best of them at each phase in 0.5 degree steps, leaves out a phase whose best code has a
-   neighbour inside the plane (its null lies inside a sign quadrant), and picks the two worst
-   phases a quarter turn or more apart. Each is trimmed by AC, and the whole circuit runs from 4
-   LSB above and from 4 LSB below the optimum on both axes, four searches side by side. It runs
-   at ``ss_hot_low``, about 25 minutes, outside CI (``make crossings``).
+   neighbour inside the plane (its null lies inside a sign quadrant), and picks the two phases
+   of least AC optimum a quarter turn or more apart. Each is trimmed by AC, and the whole circuit
+   runs from 4 LSB above and from 4 LSB below the optimum on both axes, four searches side by
+   side. It runs at ``ss_hot_low``, about 25 minutes, outside CI (``make crossings``).
 
 4.12 make crossings passing when signoff failed
    Cause: each ``signoff sim`` line of ``make crossings`` was piped into ``tee``, and the shell

@@ -209,7 +209,7 @@ ss_hot and CI from a clean clone. The table below gives each finding in the same
      - Slow, 1.62 V, 85 C, passives low: the Q axis is shortest, and its full-scale phases can
        fall between the 16 of ``cancel``.
      - serious
-     - The ``circle`` row runs the two worst phases of the whole circle there: 18.4 dB.
+     - The ``circle`` row runs the two phases of least AC optimum there: 18.4 dB.
      - ``circle``, ``make crossings``.
    * - F14
      - At ss_hot near the +Q end the held code left 16.0 dB; the step back across the crossing

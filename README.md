@@ -67,7 +67,8 @@ The 16 phases include none whose null falls between codes 0 and -1 of one axis, 
 reverser changes state; suppression is lower at such phases. The `axes` row holds the whole
 circuit at such a phase near each axis end at ss_hot. The search rows give the mean of clocks 25
 to 32; the held rows give what the receiver keeps after the trim, the tone at the load over the
-last clock of the run, 20 to 40 ns after `done`, with the codes held.
+last clock of the run, 20 to 40 ns after `done`, with the codes held. At the +Q end at ss_hot
+the search holds I 0, Q 63, which leaves 24.60 dB.
 
 The `cancel` bench trims the codes by AC at 16 leakage phases (both axes, the four bisectors and
 the midpoints between them) and runs the whole circuit with the search logic at the phase whose
@@ -83,19 +84,19 @@ reverser states of a divider differ by its ground switches' resistance, so with 
 full scale the step from code 0 to -1 is 3.9 LSB (I) and 6.7 LSB (Q) at ss_hot instead of one. The
 `axes` bench places the leakage near each axis end at the phase whose AC optimum lies at that
 crossing and suppresses least, and holds the whole circuit there to the suppression row at ss_hot:
-18.76 dB at the +Q end, where the codes held after the search leave 24.60 dB. Closing that step
-cost more reach at other phases than it gave, so L3 at 4.85 nH gives the axis ends their reach
-instead. Each step across a reverser crossing drives the detector down by about 150 mV for about 2
-ns at ss_hot, and the comparator is sized to recover from falls of up to 260 mV before the strobe
-(`doc/design_notes.rst` 3.28). At slow transistors, 1.62 V and 85 C with resistors and capacitors
-low, the RC arm of the split gains and the Q axis is the shorter one; the `circle` row of
-`benches/crossings.toml`, outside CI, runs the whole circuit there at the two worst leakage phases
-of the whole circle and gives 18.40 dB against the 18 dB limit, and 19.52 dB with the codes held;
-the `axes` bench there holds 21.31 dB at least (one run of each on the files of commit 1cecc2a,
-extracted core; `doc/crossings.rst`). L3 is paid for by an LNA current that rises with temperature,
-which holds the noise figure at the hot fast corners. The canceller sizing attempts, the range lost
-to layout, the LNA bias and the axis ends are in `doc/design_notes.rst` (2.10, 2.11, 2.13, 2.14,
-2.15, 8.10), and the crossing corners in `doc/crossings.rst`.
+18.76 dB at the +Q end. Closing that step cost more reach at other phases than it gave, so L3 at
+4.85 nH gives the axis ends their reach instead. Each step across a reverser crossing drives the
+detector down by about 150 mV for about 2 ns at ss_hot, and the comparator is sized to recover from
+falls of up to 260 mV before the strobe (`doc/design_notes.rst` 3.28). At slow transistors, 1.62 V
+and 85 C with resistors and capacitors low, the RC arm of the split gains and the Q axis is the
+shorter one; the `circle` row of `benches/crossings.toml`, outside CI, runs the whole circuit there
+at the two leakage phases of least AC optimum over the whole circle and gives 18.40 dB against the
+18 dB limit, and 19.52 dB with the codes held; the `axes` bench there holds 21.31 dB at least (one
+run of each on the files of commit 1cecc2a, extracted core; `doc/crossings.rst`). L3 is paid for by
+an LNA current that rises with temperature, which holds the noise figure at the hot fast corners.
+The canceller sizing attempts, the range lost to layout, the LNA bias and the axis ends are in
+`doc/design_notes.rst` (2.10, 2.11, 2.13, 2.14, 2.15, 8.10), and the crossing corners in
+`doc/crossings.rst`.
 
 The coils are lumped. L3 is 4.85 nH with a coupling of 0.35 to L2 and 0.05 to L1, the
 specification's figures. In the balun's own geometry, where a one-turn primary around the
